@@ -1,0 +1,39 @@
+# kerfclk build: cell netlists, the loop bench and the tests
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PRESENT := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
+CONFIG := signoff/kerfclk.toml
+
+.PHONY: all setup cells models test loop signoff clean
+all: cells models
+
+cells: $(patsubst %,build/cells/%.spice,$(PRESENT))
+
+# xschem writes the top as a commented subcircuit, so the markers are restored here
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells/raw $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells/raw $<
+	@if grep -q -i "IS MISSING" build/cells/raw/$*.spice; then echo "$<: missing symbols"; exit 1; fi
+	@grep -q "^\*\*\.subckt $* " build/cells/raw/$*.spice || { echo "$<: no subcircuit written"; exit 1; }
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/cells/raw/$*.spice > $@
+
+models: $(patsubst model/%.va,build/model/%.osdi,$(wildcard model/*.va))
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Python packages the benches and tests import
+setup:
+	@python3 -c "import numpy, pytest" 2>/dev/null || python3 -m pip install --quiet numpy pytest
+
+test: setup all
+	python3 -m pytest -q tests
+
+loop: setup all
+	signoff sim $(CONFIG) loop --corner typ
+
+signoff: setup all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

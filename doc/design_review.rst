@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan of kerfclk was reviewed before any circuit work by reviewers who had only the specification
+and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of
+the plan and the specification added five cases (12 to 16), also found without simulation. The table
+keeps each failing case, the fix now in the design, and the test or run that covers it. A row marked
+pending names a test or run that is not built yet, and its case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Typical cold start counts tap_h over 64 clk62 cycles, so one count is 125 MHz against 80 MHz
+       bands. With 8.0 GHz near a band edge the search ends one or two codes off and the helper rails vt.
+     - high
+     - The band search counts fb in its own Gray counter (31 MHz a count), decides each step against
+       8.0 GHz and keeps the nearer of the last two codes. A helper that does not lock tries the
+       neighbouring band, then raises band_err.
+     - Pending: logic bench case with 8.0 GHz at a band boundary, and the model's cold start at every
+       corner.
+   * - 2
+     - 250 MHz/V over a 0.6 V window spans 150 MHz against 80 MHz steps, so adjacent bands overlap by
+       0.88 code at typical and 0.53 at slow.
+     - high
+     - K_v near 400 MHz/V at mid-window and at least 330 MHz/V across the window at slow, with K_pd cut
+       to about 0.375 uA/rad so the crossover stays.
+     - vco bench (vco_band_overlap, vco_low_end, vco_high_end) at both temperature ends of every corner.
+   * - 3
+     - With the sampling delay, 0.7 of the nominal loop gain gives 2.84 MHz and 1.4 gives 6.2 MHz, and
+       amplitude times K_v alone spans 0.68 to 1.38.
+     - high
+     - Hold the loop-gain product to 0.8 to 1.25 through the nearer-band search (K_v), amplitude control
+       (gm A), rppd degeneration (gm R) and the hold time (tau).
+     - Pending: loopgain bench at every corner, at the lock point and the neighbouring bands' lock points.
+   * - 4
+     - From a quarter-cycle error, ten reference cycles move the VCO by 0.06 to 0.12 cycle, so the
+       harmonic reads 31.988 to 31.994, and a fitted vt adds 0.005 for each 1.25 MHz of fit error.
+     - high
+     - The ten-cycle run trims vt with the sampler's pump off to within 0.5 MHz of 8.0 GHz and starts
+       from about 4 ps of phase error set by the reference source's delay.
+     - loop bench (lock rows) at every corner.
+   * - 5
+     - A 5 fF hold load switched onto the 0.99 pF tank only while tracking gives square FM of 10 MHz at
+       250 MHz, -38 dBc at the output.
+     - high
+     - A matched dummy sampler on each tank node, clocked in antiphase, so the tank always carries one
+       hold capacitor.
+     - Pending: sspd bench (reference_spur) at every corner. The dummy sampler is in the sspd cell.
+   * - 6
+     - The reference circuit's wide range is the union over four tuning voltages, and one setting locks
+       about 3.8 % at 2.4 V. At 1.14 V the buffer gives about 0.23 V of injection.
+     - medium
+     - ILFD codes about 1.5 % apart, so each code needs 2.75 % either side, and the injection comes from
+       its own vco_buf instance.
+     - Pending: ilfd bench at every corner, printing each code's edges.
+   * - 7
+     - With the PMOS tail at vdd the tank sits at the NMOS pair's V_GS, so an NMOS-pair buffer on it
+       leaves its tail in triode at 1.14 V.
+     - medium
+     - cap_cmim coupling into vco_buf, cml_buf and cml_div2, with their gates biased from vcm near
+       vdd - 0.4 V.
+     - Cells built with coupled inputs. Pending: the swing each stage delivers at slow, printed by the
+       vco and ilfd benches.
+   * - 8
+     - At 20 MHz the error transfer is 1.08 to 1.15 and the reference path reaches the output through
+       abs(H) of 0.06 to 0.17. The coherent sum is -41 dBc, and -39 dBc once K_v rises.
+     - medium
+     - supply_dbc uses abs(1 - H) for pushing inside the loop and abs(H) for the reference path, with
+       sub-budgets for every block.
+     - Pending: model bench (supply_sideband) at every corner, printing each block's share.
+   * - 9
+     - A loop that has fallen out with vt at a rail and the VCO 10 MHz off reads 255 or 256 over 256
+       cycles and keeps lock high.
+     - medium
+     - The helper's pump has a dead zone of a quarter reference period and a sticky slip flag. Lock
+       needs no slip over a 256-cycle window and both taps within one count.
+     - Pending: logic bench case with vt at a rail and the VCO 10 MHz off. The slip flag is in the
+       pfd_cp cell.
+   * - 10
+     - refin stops, clk62 stops, and lock stays high with the registers frozen while the VCO drifts.
+     - medium
+     - A watchdog in the tap_h domain drops lock and raises lol after 8 tap_h cycles without a clk62
+       toggle.
+     - Pending: logic bench case with the reference stopped.
+   * - 11
+     - -99 dBc/Hz at 1 MHz and a figure of merit of 181 dBc/Hz disagree at 2.4 mW.
+     - low
+     - The budget states -99 dBc/Hz, the conservative figure.
+     - Pending: the jitter estimate's phase noise by source.
+   * - 12
+     - Injection too weak for any ILFD code to lock. Codes free-running at -1.4, +0.1 and +1.6 % read
+       63, 64 and 65 against 64 on tap_h, so all three pass and the +0.1 % code is chosen. Over 256
+       cycles it reads 256 or 257, lock goes high, and the ADC clock is 4 MHz off.
+     - high
+     - After centring, a neighbouring code is also counted over 256 cycles and cal_err is raised unless
+       both read within one count. While locked, tap_o minus tap_h is accumulated across windows and a
+       drift beyond two counts is flagged.
+     - Pending: logic bench case with free-running codes near 4.0 GHz and no code locking.
+   * - 13
+     - The helper stops as soon as fb enters its dead zone. A lock 20 ps inside the edge at -40 C is
+       broken when a 2 % change of the zone's 1 ns delay moves the edge past fb as the chip warms, so
+       slip sets and lol restarts the band search with the right harmonic held.
+     - medium
+     - Acquire with the T_ref/4 zone, then widen it to 3 T_ref/8 once tap_h is within one count, before
+       slip is tested. Budget the drift of fb and of the zone delay below the difference at all corners.
+     - Pending: pfd_cp with a widened zone, and a logic bench case that moves fb across the narrow edge.
+   * - 14
+     - With sen miswired, a VCO that starts 4 ps late and 0.4 MHz high leaves 2 ps after ten cycles,
+       which the working model also leaves, so correction, harmonic and agreement pass with no loop.
+     - high
+     - The ten-cycle run goes from the same trimmed state with +4 ps and -4 ps of reference delay, and
+       the half-difference of the two error sequences is the phase-step response, so frequency drift
+       cancels. Correction and agreement come from that response.
+     - loop bench (lock_correction, model_agreement). Pending: a fault that disconnects sen in the top
+       level.
+   * - 15
+     - The settling run with a behavioural detector, pump and filter never runs the transistor sampler,
+       pump and filter in closed loop for longer than 40 ns, so a pump that drifts out of range as vc
+       moves still settles.
+     - high
+     - The settling run keeps bias, refbuf, sspd, pfd_cp and lpf as transistors around a Verilog-A
+       oscillator with an 8 GHz carrier fitted at the corner.
+     - loop bench (lock_settled) at every corner.
+   * - 16
+     - At slow the nearer band can leave only 14 MHz (42 mV of vt) of margin, while the tank's common
+       mode, which biases the varactor, moves 80 to 165 mV from -40 to 125 C. A part started cold and
+       taken hot leaves the window.
+     - medium
+     - Add the temperature drift to each band's required span and use a 128-cycle window for the
+       deciding search counts. The loopgain bench keeps the band found at one temperature end and
+       measures at the other.
+     - Pending: loopgain bench across temperature, and the logic's search window.

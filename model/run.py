@@ -1,0 +1,621 @@
+#!/usr/bin/env python3
+"""kerfclk loop bench: fits the model at the corner, settles it, then runs the transistor loop."""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import measure  # noqa: E402
+
+F_REF = 250e6
+T_REF = 1.0 / F_REF
+HARMONIC = 32
+F_TARGET = HARMONIC * F_REF
+MAX_STEP = 2.5e-12
+JOBS = 4
+TRIM_HZ = 0.5e6
+STEP_PS = 4.0
+BANDS = 16
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# filter values of the lpf cell, for the model
+FILTER = {"R": 20e3, "C1": 21e-12, "C2": 0.45e-12, "R3": 2e3, "C3": 0.5e-12}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Corner:
+    def __init__(self):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("environment lacks " + ", ".join(missing))
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.dir.mkdir(parents=True, exist_ok=True)
+
+    def includes(self):
+        header = self.header.read_text()
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        for path in (ROOT / "spice" / "coil.sp", pathlib.Path(os.path.expandvars(STDCELLS))):
+            if str(path) not in header and path.name not in header:
+                lines.append(f".include {path}")
+        lines += [f".include {ROOT / 'spice' / 'wires.sp'}", f".include {ROOT / 'spice' / 'kerfclk.sp'}"]
+        return "\n".join(lines)
+
+
+# ngspice runs
+
+def spiceinit(folder):
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    target = folder / ".spiceinit"
+    if not target.exists():
+        target.write_text(kit.read_text() + "\nset num_threads=1\n")
+
+
+def ngspice(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(log, "w") as handle:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    faults = [line for line in log.read_text(errors="replace").splitlines()
+              if re.search(r"\berror\b|fatal|aborted|timestep too small", line, re.I)]
+    if proc.returncode or faults:
+        raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {'; '.join(faults[:3])}")
+    return folder
+
+
+def run_all(jobs):
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
+def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=1e-4):
+    names = " ".join(waves)
+    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    # The first operating point needs more Newton steps and a 10 Gohm shunt on every node, because the
+    # CML latches leave it singular otherwise.
+    options = f".options method=trap reltol={reltol} itl1=1000 gminsteps=50 rshunt=1e10" + (" interp" if interpolate else "")
+    output = step if not interpolate else 20e-12
+    return f"""
+{options}
+.control
+{loads}
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {output} {stop} 0 {step}
+wrdata waves.txt {names}
+quit
+.endc
+.end
+"""
+
+
+def logic_source(name, node, value, vdd):
+    return f"v{name} {node}_drive 0 {value * vdd}\nr{name} {node}_drive {node} 1k\n"
+
+
+def kicks(nodes):
+    """Start-up kicks: a balanced oscillator or divider stays balanced in simulation without noise."""
+    lines = []
+    for index, (node, charge) in enumerate(nodes):
+        lines.append(f"ikick{index} vss {node} pulse(0 {charge / 10e-12} 10p 1p 1p 10p 1)")
+    return "\n".join(lines) + "\n"
+
+
+def reference(delay):
+    """0.8 V pp at the pin into the 50 ohm termination, 100 ps edges.
+
+    The source starts at its mean level, so refbuf's coupling capacitor starts where it settles. Started
+    at its low level, the self-biased input walks the clock edges by tens of ps over hundreds of ns.
+    """
+    width = T_REF / 2 - 100e-12
+    return (f"vref refsrc refstart pulse(-0.8 0.8 {delay} 100p 100p {width} {T_REF})\n"
+            f"vrefstart refstart 0 pwl(0 0.8 {delay} 0.8 {delay + 100e-12} 0)\n"
+            "rref refsrc refin 50\n")
+
+
+def codes(band, ilfd_code):
+    return {"b3": band >> 3 & 1, "b2": band >> 2 & 1, "b1": band >> 1 & 1, "b0": band & 1,
+            "k2": ilfd_code >> 2 & 1, "k1": ilfd_code >> 1 & 1, "k0": ilfd_code & 1}
+
+
+# oscillator fit: the vco with its real neighbours, vt from the bench
+
+def vco_deck(corner, band, vt, stop):
+    levels = codes(band, 0)
+    sources = "".join(logic_source(name, name, levels[name], corner.vdd) for name in ("b3", "b2", "b1", "b0"))
+    return f"""* kerfclk loop bench: oscillator at band {band}, vt {vt:.4f}
+{corner.includes()}
+vdd vdd 0 {corner.vdd}
+vss vss 0 0
+ven en 0 {corner.vdd}
+vsen sen 0 0
+vvt vt 0 {vt}
+{reference(1e-9)}
+{sources}
+xbias vdd vss en vbn vbp vcm vmid bias
+xrefbuf vdd vss refin ck ckb refbuf
+xsspd vdd vss vbn vbp ck ckb tp tn sen vc sspd
+cvc vc vss 21p
+xvco vdd vss vbn vt b0 b1 b2 b3 tp tn vco
+xcoil tp tn vss coil_vco
+xhelpbuf vdd vss vbn vcm tp tn hp hn vco_buf
+xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
+xhdiv vdd vss vbn vcm hp hn h4p h4n cml_div2
+xinjload1 inj vss cap_cmim w=5u l=5u
+xinjload2 injd vss cap_cmim w=5u l=5u
+ctp tp vss 8f
+ctn tn vss 8f
+{kicks([("tp", 50e-15), ("h4p", 10e-18)])}
+{control(["v(tp)", "v(tn)", "v(inj)"], stop)}"""
+
+
+def measure_vco(folder):
+    waves = measure.read_wrdata(folder / "waves.txt")
+    time = waves["time"]
+    diff = waves["v(tp)"] - waves["v(tn)"]
+    start = time[-1] * 0.5
+    window = time >= start
+    return {"frequency": measure.frequency(time, diff, start, time[-1]),
+            "amplitude": 0.5 * (diff[window].max() - diff[window].min()),
+            "common": float(np.mean(0.5 * (waves["v(tp)"] + waves["v(tn)"])[window])),
+            "inj": float(np.mean(waves["v(inj)"][window]))}
+
+
+def fit_oscillator(corner):
+    folder = corner.dir / "vco"
+    mid = corner.vdd / 2
+    stop = 8e-9
+    low, high = 0.3, corner.vdd - 0.3
+
+    def point(band, vt):
+        def job():
+            run = folder / f"band{band:02d}_vt{vt:.3f}"
+            ngspice(run, "vco", vco_deck(corner, band, vt, stop))
+            return measure_vco(run)
+        return job
+
+    # the bands are nearly evenly spaced, so the ends give the first guess
+    ends = run_all([point(0, mid), point(BANDS - 1, mid)])
+    at_mid = {0: ends[0], BANDS - 1: ends[1]}
+    step = (ends[0]["frequency"] - ends[1]["frequency"]) / (BANDS - 1)
+    if step <= 0:
+        raise BenchError("band code 0 is not the highest band")
+    guess = int(round((ends[0]["frequency"] - F_TARGET) / step))
+    guess = min(max(guess, 1), BANDS - 2)
+    near = [band for band in (guess - 1, guess, guess + 1) if band not in at_mid]
+    for band, result in zip(near, run_all([point(band, mid) for band in near])):
+        at_mid[band] = result
+    band = min(at_mid, key=lambda code: abs(at_mid[code]["frequency"] - F_TARGET))
+
+    voltages = np.linspace(low, high, 4)
+    points = run_all([point(band, vt) for vt in voltages])
+    frequencies = np.array([result["frequency"] for result in points])
+    coefficients = np.polyfit(voltages - mid, frequencies, 2)
+    roots = np.roots(coefficients - np.array([0, 0, F_TARGET]))
+    roots = [root.real + mid for root in roots
+             if abs(root.imag) < 1e-12 and low - 0.2 <= root.real + mid <= high + 0.2]
+    if not roots:
+        raise BenchError(f"band {band} does not reach {F_TARGET / 1e9} GHz near the window: {frequencies}")
+    vt_lock = min(roots, key=lambda root: abs(root - mid))
+
+    def at_lock(key):
+        return float(np.interp(vt_lock, voltages, [result[key] for result in points]))
+
+    return {"band": band, "band_mid_hz": {code: at_mid[code]["frequency"] for code in sorted(at_mid)},
+            "vt_mid": mid, "voltages": voltages, "frequencies": frequencies, "coefficients": coefficients,
+            "vt_lock": vt_lock, "kv": float(np.polyval(np.polyder(coefficients), vt_lock - mid)),
+            "amp": at_lock("amplitude"), "common": at_lock("common"), "inj": at_lock("inj")}
+
+
+def window_mean(time, values, start, stop):
+    window = (time >= start) & (time <= stop)
+    t, y = time[window], values[window]
+    if len(t) < 2:
+        raise BenchError(f"no samples between {start} and {stop}")
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+# the whole loop on transistors
+
+def loop_deck(corner, band, ilfd_code, vt, delay, sen_on, stop, waves):
+    levels = codes(band, ilfd_code)
+    sources = "".join(logic_source(name, name, levels[name], corner.vdd) for name in levels)
+    sources += logic_source("en", "en", 1, corner.vdd)
+    sources += logic_source("hen", "hen", 0, corner.vdd)
+    sources += logic_source("pre", "pre", 0, corner.vdd)
+    sources += logic_source("clr", "clr", 0, corner.vdd)
+    if sen_on is None:
+        sources += logic_source("sen", "sen", 0, corner.vdd)
+    else:
+        sources += (f"vsen sen_drive 0 pwl(0 0 {sen_on} 0 {sen_on + 100e-12} {corner.vdd})\n"
+                    "rsen sen_drive sen 1k\n")
+    return f"""* kerfclk loop bench: whole loop, band {band}, ILFD code {ilfd_code}
+{corner.includes()}
+vdd vdd 0 {corner.vdd}
+vss vss 0 0
+{reference(delay)}
+{sources}
+xtop vdd vss refin outp outn b3 b2 b1 b0 k2 k1 k0 hen sen pre en clr slip fb tap_h tap_o clk62 kerfclk
+xadcp outp vss cap_cmim w=8.1u l=8.1u
+xadcn outn vss cap_cmim w=8.1u l=8.1u
+{kicks([("xtop.tp", 50e-15), ("xtop.gp", 50e-15), ("xtop.h4p", 10e-18), ("xtop.h2p", 10e-18), ("xtop.mp", 10e-18)])}
+.ic v(xtop.vc)={vt} v(xtop.vt)={vt} {filter_nodes(corner, vt)}
+{control(waves, stop)}"""
+
+
+def filter_nodes(corner, vt, prefix="xtop.xlpf"):
+    return " ".join(f"v({prefix}.{node})={vt}" for node in capacitor_nodes(corner.netlist, "lpf"))
+
+
+def capacitor_nodes(netlist, cell):
+    """Inner nodes of a cell that hold charge on its cap_cmim devices."""
+    nodes, ports, inside = set(), [], False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            ports, inside = words[2:], True
+        elif inside and words and words[0].lower().startswith(".ends"):
+            break
+        elif inside and len(words) > 3 and words[3] == "cap_cmim":
+            nodes.update(words[1:3])
+    if not ports:
+        raise BenchError(f"{netlist} has no subcircuit {cell}")
+    return sorted(nodes - set(ports))
+
+
+# ILFD code: free-running frequencies pick the candidates, injection at 8.0 GHz decides
+
+ILFD_FREE_STOP = 12e-9
+ILFD_LOCK_STOP = 24e-9
+ILFD_LOCK_WINDOW = 8e-9
+ILFD_SPAN = 0.015
+
+
+def ilfd_deck(corner, code, stop, oscillator=None):
+    levels = codes(0, code)
+    sources = "".join(logic_source(name, name, levels[name], corner.vdd) for name in ("k2", "k1", "k0"))
+    if oscillator is None:
+        drive = f"vinj inj 0 {INJECTION_LEVEL[corner.name]}\n"
+        waves = ["v(dp)", "v(dn)"]
+    else:
+        drive = (f"nosc vt tp tn excess carrier\n{carrier_model(oscillator)}\nvvt vt 0 {oscillator['vt_lock']}\n"
+                 "xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf\n"
+                 "xinjdum1 vss injd vss vss sg13_lv_nmos w=4u l=0.13u ng=1\n"
+                 "xinjdum2 vss injd vss vss sg13_lv_nmos w=4u l=0.13u ng=1\n"
+                 "cinj inj vss 24.5f\ncinjd injd vss 24.5f\n.ic v(excess)=0\n")
+        waves = ["v(dp)", "v(dn)", "v(tp)", "v(tn)"]
+    return f"""* kerfclk loop bench: ILFD, code {code}, {'free running' if oscillator is None else 'injected'}
+{corner.includes()}
+vdd vdd 0 {corner.vdd}
+vss vss 0 0
+ven en 0 {corner.vdd}
+{drive}
+{sources}
+xbias vdd vss en vbn vbp vcm vmid bias
+xilfd vdd vss inj k0 k1 k2 gp gn dp dn ilfd
+xcoilp gp vss coil_ilfd
+xcoiln gn vss coil_ilfd
+xoutbuf vdd vss vbn vcm dp dn outp outn cml_buf
+xmdiv vdd vss vbn vcm dp dn mp mn cml_div2
+xadcp outp vss cap_cmim w=8.1u l=8.1u
+xadcn outn vss cap_cmim w=8.1u l=8.1u
+cdp dp vss 11f
+cdn dn vss 11f
+cgp gp vss 9.5f
+cgn gn vss 9.5f
+{kicks([("gp", 50e-15), ("mp", 10e-18)])}
+{control(waves, stop, osdi=[] if oscillator is None else [CARRIER])}"""
+
+
+# DC level of the injection buffer's output, set for each run from the oscillator fit
+INJECTION_LEVEL = {}
+
+
+def choose_ilfd_code(corner, oscillator):
+    folder = corner.dir / "ilfd"
+    INJECTION_LEVEL[corner.name] = oscillator["inj"]
+
+    def free_job(code):
+        def run():
+            target = folder / f"free{code}"
+            ngspice(target, "ilfd", ilfd_deck(corner, code, ILFD_FREE_STOP))
+            waves = measure.read_wrdata(target / "waves.txt")
+            return measure.frequency(waves["time"], waves["v(dp)"] - waves["v(dn)"],
+                                     ILFD_FREE_STOP / 2, ILFD_FREE_STOP)
+        return run
+
+    def lock_job(code):
+        def run():
+            target = folder / f"injected{code}"
+            ngspice(target, "ilfd", ilfd_deck(corner, code, ILFD_LOCK_STOP, oscillator))
+            waves = measure.read_wrdata(target / "waves.txt")
+            start = ILFD_LOCK_STOP - ILFD_LOCK_WINDOW
+            return measure.ratio(waves["time"], waves["v(tp)"] - waves["v(tn)"], waves["v(dp)"] - waves["v(dn)"],
+                                 start, ILFD_LOCK_STOP)
+        return run
+
+    free = run_all([free_job(code) for code in range(8)])
+    candidates = [code for code in range(8) if abs(2 * free[code] / F_TARGET - 1) <= ILFD_SPAN]
+    if not candidates:
+        raise BenchError("no ILFD code runs free within 1.5 % of 4.0 GHz: "
+                         + " ".join(f"{frequency / 1e9:.4f}" for frequency in free))
+    ratios = dict(zip(candidates, run_all([lock_job(code) for code in candidates])))
+    locked = [code for code in candidates if abs(ratios[code] - 2) < 1e-4]
+    if not locked:
+        raise BenchError("no ILFD code divides 8.0 GHz by two: "
+                         + ", ".join(f"code {code} {ratios[code]:.5f}" for code in candidates))
+
+    # middle of the locked run, as the logic's centring takes it
+    code = locked[(len(locked) - 1) // 2]
+    return code, free, ratios
+
+
+# trim with the sampler's pump off, then the lock runs
+
+TRIM_STOP = 14e-9
+TRIM_WINDOW = 6e-9
+SEN_ON = 14e-9
+CYCLES = 10
+LOOP_WAVES = ["v(xtop.tp)", "v(xtop.tn)", "v(xtop.ck)", "v(outp)", "v(outn)", "i(vdd)", "v(xtop.vt)"]
+
+
+def loop_waves(folder, corner):
+    waves = measure.read_wrdata(folder / "waves.txt")
+    time = waves["time"]
+    tank = waves["v(xtop.tp)"] - waves["v(xtop.tn)"]
+    samples = measure.crossings(time, waves["v(xtop.ck)"], corner.vdd / 2, -1)
+    return waves, time, tank, samples
+
+
+def trim(corner, band, ilfd_code, vt, kv):
+    history = []
+    for attempt in range(6):
+        folder = corner.dir / "trim" / f"step{attempt}"
+        ngspice(folder, "loop", loop_deck(corner, band, ilfd_code, vt, 1e-9, None, TRIM_STOP, LOOP_WAVES))
+        waves, time, tank, samples = loop_waves(folder, corner)
+        frequency = measure.frequency(time, tank, TRIM_STOP - TRIM_WINDOW, TRIM_STOP)
+        history.append((vt, frequency))
+        if abs(frequency - F_TARGET) <= TRIM_HZ:
+            return vt, folder, history
+        slope = kv
+        if len(history) > 1 and history[-1][0] != history[-2][0]:
+            slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+        vt -= (frequency - F_TARGET) / slope
+    raise BenchError(f"vt trim did not reach {TRIM_HZ / 1e6} MHz: {history}")
+
+
+def lock_delay(folder, corner, late_at_null):
+    """Reference delay that puts the tank's falling crossing where the detector's null is."""
+    waves, time, tank, samples = loop_waves(folder, corner)
+    falling = measure.crossings(time, tank, 0.0, -1)
+    window = samples[(samples > TRIM_STOP - TRIM_WINDOW) & (samples < TRIM_STOP - T_REF / 8)]
+    late = float(np.mean(measure.phase_error(falling, window, 1 / F_TARGET)))
+    shift = (late - late_at_null + 0.5 / F_TARGET) % (1 / F_TARGET) - 0.5 / F_TARGET
+    return 1e-9 + shift
+
+
+def lock_run(corner, name, band, ilfd_code, vt, delay):
+    folder = corner.dir / name
+    stop = SEN_ON + (CYCLES + 1.5) * T_REF
+    ngspice(folder, "loop", loop_deck(corner, band, ilfd_code, vt, delay, SEN_ON, stop, LOOP_WAVES))
+    waves, time, tank, samples = loop_waves(folder, corner)
+    samples = samples[samples > SEN_ON + 100e-12][:CYCLES + 1]
+    if len(samples) < CYCLES + 1:
+        raise BenchError(f"{name}: only {len(samples)} sampling instants after the pump was enabled")
+    falling = measure.crossings(time, tank, 0.0, -1)
+    errors = measure.phase_error(falling, samples, 1 / F_TARGET)
+    output = waves["v(outp)"] - waves["v(outn)"]
+    tank_cycles = measure.cycles_between(time, tank, samples[0], samples[-1])
+    output_cycles = measure.cycles_between(time, output, samples[0], samples[-1])
+    return {"samples": samples, "errors_ps": errors * 1e12,
+            "harmonic": tank_cycles / CYCLES, "division": tank_cycles / output_cycles,
+            "power_w": measure.average_power(time, waves["i(vdd)"], corner.vdd, samples[0], samples[-1])}
+
+
+# settling run: transistor bias, reference buffer, sampler, pump and filter around the model oscillator
+
+SETTLE_WINDOW = 0.8e-6
+NULL_WINDOW = 0.1e-6
+SETTLE_STEP = 12e-12
+SETTLE_SEN_ON = 12e-9
+CHARACTERISTIC_STOP = 40e-9
+CARRIER = ROOT / "build" / "model" / "vco_carrier.osdi"
+
+
+def carrier_model(oscillator):
+    c2, c1, _ = oscillator["coefficients"]
+    offset = oscillator["vt_lock"] - oscillator["vt_mid"]
+    return (f".model carrier vco_carrier f0={F_TARGET} vt0={oscillator['vt_lock']} kv={2 * c2 * offset + c1} "
+            f"k2={c2} fnom={F_TARGET} amp={oscillator['amp']} vcm={oscillator['common']} rout=10")
+
+
+def settle_deck(corner, oscillator, phase0, stop, waves, held=False):
+    vt = oscillator["vt_lock"]
+    sources = logic_source("en", "en", 1, corner.vdd) + logic_source("pre", "pre", 0, corner.vdd)
+    if held:
+        sources += logic_source("sen", "sen", 1, corner.vdd)
+        loop = f"vvc vc 0 {vt}\nvvt vt 0 {vt}\n"
+        state = ""
+    else:
+        sources += (f"vsen sen_drive 0 pwl(0 0 {SETTLE_SEN_ON} 0 {SETTLE_SEN_ON + 100e-12} {corner.vdd})\n"
+                    "rsen sen_drive sen 1k\n")
+        loop = "xlpf vss vc vt vmid pre lpf\ncvc vc vss 9.5f\ncvt vt vss 9.5f\n"
+        state = f"v(vc)={vt} v(vt)={vt} {filter_nodes(corner, vt, 'xlpf')}"
+
+    # The model gives the tank voltage with its loads already in the fit, so it drives the sampler
+    # stiffly and the buffers are left out. The disabled helper is left out too: its reset delay chain
+    # costs four times the run time of everything else, and it only loads ck and vc.
+    return f"""* kerfclk loop bench: sampler, pump and filter around the model oscillator
+{corner.includes()}
+vdd vdd 0 {corner.vdd}
+vss vss 0 0
+{reference(1e-9)}
+{sources}
+xbias vdd vss en vbn vbp vcm vmid bias
+xrefbuf vdd vss refin ck ckb refbuf
+xsspd vdd vss vbn vbp ck ckb tp tn sen vc sspd
+{loop}
+nosc vt tp tn excess carrier
+{carrier_model(oscillator)}
+ctp tp vss 8f
+ctn tn vss 8f
+.ic v(excess)={phase0} {state}
+{control(waves, stop, SETTLE_STEP, [CARRIER], not held, reltol=1e-3)}"""
+
+
+def detector(corner, oscillator):
+    """Pump current against the oscillator's phase, at four phases a quarter cycle apart.
+
+    Fitting a + b sin + c cos gives the stable null (current falling through zero as the oscillator
+    moves ahead), the detector gain there, and where the tank's falling crossing sits against the
+    falling edge of ck at that null.
+    """
+    if not CARRIER.is_file():
+        raise BenchError(f"{CARRIER} is missing: run make models")
+    folder = corner.dir / "detector"
+    phases = np.arange(4) / 4
+
+    def job(phase):
+        def run():
+            target = folder / f"phase{phase:.2f}"
+            ngspice(target, "detector", settle_deck(corner, oscillator, phase, CHARACTERISTIC_STOP,
+                                                    ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True))
+            waves = measure.read_wrdata(target / "waves.txt")
+            time = waves["time"]
+            # what the pump drives into vc enters the holding source at its + terminal
+            current = window_mean(time, waves["i(vvc)"], CHARACTERISTIC_STOP / 2, CHARACTERISTIC_STOP)
+            samples = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, -1)
+            samples = samples[samples > CHARACTERISTIC_STOP / 2]
+            falling = measure.crossings(time, waves["v(tp)"] - waves["v(tn)"], 0.0, -1)
+            late = float(np.mean(measure.phase_error(falling, samples, 1 / F_TARGET)))
+            return current, late
+        return run
+
+    results = run_all([job(phase) for phase in phases])
+    currents = np.array([current for current, _ in results])
+    basis = np.column_stack([np.ones(4), np.sin(2 * np.pi * phases), np.cos(2 * np.pi * phases)])
+    offset, sine, cosine = np.linalg.lstsq(basis, currents, rcond=None)[0]
+    amplitude = np.hypot(sine, cosine)
+    if amplitude <= abs(offset):
+        raise BenchError(f"pump offset {offset * 1e9:.1f} nA exceeds its swing {amplitude * 1e9:.1f} nA")
+
+    # I = offset + amplitude sin(2 pi phase + angle); the stable null has dI/dphase < 0
+    angle = np.arctan2(cosine, sine)
+    null = ((np.pi - np.arcsin(-offset / amplitude)) - angle) / (2 * np.pi) % 1.0
+    gain = 2 * np.pi * amplitude * np.cos(2 * np.pi * null + angle)
+    lates = np.array([late for _, late in results])
+    period = 1 / F_TARGET
+    shifted = lates - (null - phases) * period
+    shifted = shifted[0] + (shifted - shifted[0] + period / 2) % period - period / 2
+    late_at_null = (float(np.mean(shifted)) + period / 2) % period - period / 2
+    return {"null": float(null), "kpd_a_per_rad": float(-gain / (2 * np.pi)), "offset": float(offset),
+            "late_at_null": late_at_null, "currents": currents}
+
+
+def settle_run(corner, oscillator, null):
+    folder = corner.dir / "settle"
+    start = null + 0.25
+    stop = SETTLE_SEN_ON + SETTLE_WINDOW + NULL_WINDOW
+    ngspice(folder, "settle", settle_deck(corner, oscillator, start, stop, ["v(excess)", "v(vt)"]))
+    waves = measure.read_wrdata(folder / "waves.txt")
+
+    # the reference is ideal, so its sampling instants are a fixed grid
+    first = SETTLE_SEN_ON + 100e-12
+    instants = np.arange(first, stop, T_REF)
+    phase = np.interp(instants, waves["time"], waves["v(excess)"])
+    locked = instants >= stop - NULL_WINDOW
+    final = float(np.mean(phase[locked]))
+    error = phase - final
+    end = error[instants < first + SETTLE_WINDOW][-10:]
+    settled = abs(float(np.mean(end))) / abs(error[0]) * 100
+    outside = np.nonzero(np.abs(error) > 0.05 * abs(error[0]))[0]
+    settle_time = instants[outside[-1] + 1] - first if len(outside) and outside[-1] + 1 < len(instants) else 0.0
+    return {"settled_pct": settled, "start_cycles": float(error[0]), "settle_time_s": settle_time,
+            "slip_cycles": final - null, "vt_end": float(waves["v(vt)"][-1])}
+
+
+def loop_bench(corner):
+    say = print
+    oscillator = fit_oscillator(corner)
+    say(f"run fit-vco ({corner.name}, schematic): band {oscillator['band']} nearest 8.0 GHz at vt = vdd/2, "
+        f"vt for 8.0 GHz {oscillator['vt_lock']:.4f} V, K_v {oscillator['kv'] / 1e6:.1f} MHz/V, "
+        f"tank amplitude {oscillator['amp']:.3f} V, tank common mode {oscillator['common']:.3f} V")
+    ilfd_code, free, ratios = choose_ilfd_code(corner, oscillator)
+    say(f"run fit-ilfd ({corner.name}, schematic, injected from the model oscillator): free-running GHz by "
+        "code " + " ".join(f"{frequency / 1e9:.4f}" for frequency in free) + ", division at 8.0 GHz "
+        + ", ".join(f"code {code} {ratio:.5f}" for code, ratio in ratios.items()) + f", preset code {ilfd_code}")
+    null = detector(corner, oscillator)
+    say(f"run detector ({corner.name}, schematic around the model oscillator): K_pd "
+        f"{null['kpd_a_per_rad'] * 1e6:.3f} uA/rad, offset {null['offset'] * 1e9:.1f} nA, null "
+        f"{null['late_at_null'] * 1e12:+.1f} ps from the falling edge of ck to the tank's falling crossing")
+
+    settled = settle_run(corner, oscillator, null["null"])
+    say(f"run settle ({corner.name}): transistor bias, refbuf, sspd and lpf around the model oscillator "
+        f"fitted at this corner, start {settled['start_cycles']:+.3f} cycle from the final lock point, "
+        f"{settled['settle_time_s'] * 1e9:.0f} ns to 5 %, vt {settled['vt_end']:.4f} V at the end")
+    say(f"settled_pct = {settled['settled_pct']:.3f}")
+
+    vt, trimmed, history = trim(corner, oscillator["band"], ilfd_code, oscillator["vt_lock"], oscillator["kv"])
+    say(f"run trim ({corner.name}, schematic, sampler pump off): vt {vt:.5f} V gives "
+        f"{history[-1][1] / 1e9:.6f} GHz after {len(history)} runs")
+    centre = lock_delay(trimmed, corner, null["late_at_null"])
+    late, early = run_all([
+        lambda: lock_run(corner, "lock_late", oscillator["band"], ilfd_code, vt, centre - STEP_PS * 1e-12),
+        lambda: lock_run(corner, "lock_early", oscillator["band"], ilfd_code, vt, centre + STEP_PS * 1e-12)])
+    response = (late["errors_ps"] - early["errors_ps"]) / 2
+    say(f"run lock ({corner.name}, schematic, helper off): ten reference cycles from +{STEP_PS} ps and "
+        f"-{STEP_PS} ps starts; half-difference response in ps: " + " ".join(f"{value:.3f}" for value in response))
+    opposing = np.sign(response[0]) * (response[3] - response[0]) < 0
+    for name, run in (("late", late), ("early", early)):
+        say(f"run lock_{name} ({corner.name}, schematic): start error {run['errors_ps'][0]:+.3f} ps")
+        say(f"harmonic = {run['harmonic']:.5f}")
+        say(f"division = {run['division']:.5f}")
+    say(f"run lock ({corner.name}, schematic): correction from the half-difference response")
+    say(f"correction = {1 if opposing else -1}")
+    say(f"run lock_late ({corner.name}, schematic): supply power of every analog block")
+    say(f"power_mw = {late['power_w'] * 1e3:.3f}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", action="store_true", help="whole loop: model settling run and transistor lock runs")
+    args = parser.parse_args()
+    try:
+        corner = Corner()
+        if args.loop:
+            return loop_bench(corner)
+        raise BenchError("only --loop is built")
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,41 @@
+* kerfclk top level
+
+.subckt kerfclk vdd vss refin outp outn b3 b2 b1 b0 k2 k1 k0 hen sen pre en clr slip fb tap_h
++ tap_o clk62
+
+* bias and reference
+xbias vdd vss en vbn vbp vcm vmid bias
+xrefbuf vdd vss refin ck ckb refbuf
+xclkdiv vdd vss ck clk62 tspc_div4
+
+* sampling loop
+xsspd vdd vss vbn vbp ck ckb tp tn sen vc sspd
+xlpf vss vc vt vmid pre lpf
+xvco vdd vss vbn vt b0 b1 b2 b3 tp tn vco
+xcoil tp tn vss coil_vco
+
+* helper loop
+xhelpbuf vdd vss vbn vcm tp tn hp hn vco_buf
+xhdiv8g vdd vss vbn vcm hp hn h4p h4n cml_div2
+xhdiv4g vdd vss vbn vcm h4p h4n h2p h2n cml_div2
+xfbdiv vdd vss h2p h2n fb tspc_div8
+xtaph vdd vss fb tap_h tspc_div4
+xpfd vdd vss vbn vbp ck fb hen clr slip vc pfd_cp
+
+* divide-by-two and output
+xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
+* dummy gates on the buffer's other output, matched to the ILFD's two injection devices
+xinjdum1 vss injd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xinjdum2 vss injd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xilfd vdd vss inj k0 k1 k2 gp gn dp dn ilfd
+xcoilp gp vss coil_ilfd
+xcoiln gn vss coil_ilfd
+xoutbuf vdd vss vbn vcm dp dn outp outn cml_buf
+
+* monitor
+xmdiv vdd vss vbn vcm dp dn mp mn cml_div2
+xtapo vdd vss mp mn tap_o tspc_div32
+
+xwires vss tp tn ck ckb vc vt inj injd hp hn h4p h4n h2p h2n gp gn dp dn mp mn outp outn fb
++ tap_h tap_o clk62 vbn vbp vcm vmid wires
+.ends kerfclk

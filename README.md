@@ -1,0 +1,93 @@
+# kerfclk
+
+kerfclk is an 8.0 GHz sub-sampling PLL in IHP SG13G2 (1.2 V thin-oxide devices) that clocks a
+high-speed ADC. A 250 MHz reference is buffered and samples the oscillator's tank directly, so the
+loop needs no divider in its signal path. The 4.0 GHz differential ADC clock comes from a differential
+Colpitts injection-locked divide-by-two (ILFD). A sampling loop locks on whichever harmonic it finds
+and an ILFD can slip to another ratio, so a frequency monitor counts both ends of the chain against the
+reference.
+
+```
+ refin(50R) -> refbuf --ck/ckb--> sspd (sampler, antiphase dummy, gated gm pump) --+ vc
+                  |                 ^ samples the tank tp/tn                         v
+                  +--ck--> tspc_div4 -> clk62 (logic)                   lpf (rppd, cap_cmim) --vt--> vco
+                  +--ck--> pfd_cp (helper, dead zone T_ref/4, slip) ------^                       | tp/tn
+                             ^ fb 250 MHz                                      coil pi (outside) --+
+ tap_h <- tspc_div4 <- tspc_div8 <- cml_div2 <- cml_div2 <- vco_buf (helper) <-------------------+
+                          fb                                                                       |
+ tap_o <- tspc_div32 <- cml_div2 <- ilfd (Colpitts, 3-bit bank) <- inj <- vco_buf (injection) <---+
+                                      +-> cml_buf -> ADC clock (outp, outn)
+ bias: one constant-gm cell gives vbn, vbp, vcm and vmid to every block
+```
+
+Every block is one xschem schematic under `cells/`, drawn on the kit's devices. The levels above are
+hand-written SPICE in `spice/`: the top level `kerfclk.sp`, the coil pi models `coil.sp` (Q = 10 at
+8 GHz and at 4 GHz) and the estimated wire loads `wires.sp`. The behavioural model and the loop bench
+are in `model/`, and the other benches in `benches/`.
+
+## Results
+
+Each figure names the run that made it and whether it comes from the model, the schematic or an
+extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
+built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up, from the project's root:
+
+| command | what it does |
+|---|---|
+| `make loop` | netlists the cells, compiles the Verilog-A and runs the loop bench at the typical corner |
+| `make test` | the same build, then the measurement and model tests (pytest) |
+
+`make signoff` runs every bench at every corner, as CI does (about an hour on 8 cores).
+
+The project needs these tools on the path: ngspice, xschem, OpenVAF, Python 3 with numpy and pytest,
+the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges the
+design against the locked limits in `signoff/kerfclk.limits.toml`. Its last line is the verdict. Only
+SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
+which is the state of the project today.
+
+## Top-level ports
+
+| port | direction | use |
+|---|---|---|
+| vdd, vss | supply | 1.2 V +-5 % |
+| refin | in | 250 MHz reference through 50 ohm |
+| outp, outn | out | 4.0 GHz differential ADC clock |
+| b3..b0 | in | oscillator band, code 0 is the highest band |
+| k2..k0 | in | ILFD tank code, code 0 is the highest frequency |
+| hen | in | helper pump enable |
+| sen | in | sampling pump enable |
+| pre | in | ties vc and vt to vmid |
+| en | in | bias enable |
+| clr | in | clears slip |
+| slip | out | set by any helper pump pulse |
+| fb | out | 250 MHz helper feedback |
+| tap_h, tap_o | out | 62.5 MHz monitor taps of the helper chain and of the ILFD chain |
+| clk62 | out | reference divided by four, the logic clock |
+
+## The loop bench
+
+The whole loop on transistors would take far longer than 30 minutes a corner at 50 steps a cycle, so
+the loop bench (`model/run.py --loop`) uses the two-run form. Each run is named in the bench's output.
+
+1. `fit-vco` finds the band nearest 8.0 GHz and fits f(vt) from transient runs of the oscillator with
+   its neighbours, at the corner.
+2. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz, and keeps the middle of the codes that
+   divide by exactly two.
+3. `detector` measures the pump current against the oscillator's phase, with bias, refbuf and sspd as
+   transistors around a Verilog-A oscillator (`model/vco_carrier.va`) fitted in step 1.
+4. `settle` closes the loop with bias, refbuf, sspd and lpf as transistors around that oscillator,
+   starts a quarter cycle from lock and gives `settled_pct`.
+5. `trim` runs the whole top level with the sampling pump off and trims vt until the oscillator is
+   within 0.5 MHz of 8.0 GHz.
+6. `lock_late` and `lock_early` start the whole top level from the trimmed state with the reference
+   delayed so that the oscillator is 4 ps late or early, and run ten reference cycles with the pump on.
+   They give `harmonic`, `division` and `power_mw`. Half the difference of their phase errors is the
+   phase-step response with any residual frequency error cancelled, and `correction` is its sign.
+
+The helper loop stays disabled in the lock runs, because its dividers start in an arbitrary state and
+the runs are too short for it to acquire.
