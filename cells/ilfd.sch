@@ -51,15 +51,15 @@ T {10 kohm to its own drain, so the pair cannot latch at DC} 40 305 0 0 0.15 0.1
 C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R2 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=dn}
 C {lab_pin.sym} 320 290 0 0 {name=l24 lab=xn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M5 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M5 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l25 lab=dp}
-C {lab_pin.sym} 620 260 0 1 {name=l26 lab=inj}
+C {lab_pin.sym} 620 260 0 1 {name=l26 lab=ig}
 C {lab_pin.sym} 660 290 0 0 {name=l27 lab=gp}
 C {lab_pin.sym} 660 260 0 0 {name=l28 lab=vss}
-T {4u, injection switch from drain to gate} 680 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M6 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16u, injection switch from drain to gate, off at DC} 680 305 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M6 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l29 lab=dn}
-C {lab_pin.sym} 940 260 0 1 {name=l30 lab=inj}
+C {lab_pin.sym} 940 260 0 1 {name=l30 lab=ig}
 C {lab_pin.sym} 980 290 0 0 {name=l31 lab=gn}
 C {lab_pin.sym} 980 260 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M7 w=90u l=0.5u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
@@ -160,3 +160,14 @@ C {lab_pin.sym} 320 1330 0 0 {name=l98 lab=bp2}
 C {sg13g2_pr/rppd.sym} 640 1300 0 0 {name=R8 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1270 0 0 {name=l99 lab=kb2}
 C {lab_pin.sym} 640 1330 0 0 {name=l100 lab=bn2}
+C {sg13g2_pr/cap_cmim.sym} 960 1300 0 0 {name=C9 model=cap_cmim w=14.088u l=14.088u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1270 0 0 {name=l101 lab=inj}
+C {lab_pin.sym} 960 1330 0 0 {name=l102 lab=ig}
+T {300 fF, passes the injection and blocks the 0.7 V buffer level} 1000 1345 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=R9 w=0.5u l=64.539u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1270 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 1280 1330 0 0 {name=l104 lab=ig}
+T {33 kohm over 20 kohm holds ig at 0.45 V, so the switch conducts only on the injection peaks} 1320 1345 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=R10 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1270 0 0 {name=l105 lab=ig}
+C {lab_pin.sym} 1600 1330 0 0 {name=l106 lab=vss}

@@ -45,7 +45,7 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - high
      - The ten-cycle run trims vt with the sampler's pump off to within 0.5 MHz of 8.0 GHz and starts
        from about 4 ps of phase error set by the reference source's delay.
-     - loop bench (lock rows) at every corner.
+     - loop bench (lock rows) at every corner, met at typical.
    * - 5
      - A 5 fF hold load switched onto the 0.99 pF tank only while tracking gives square FM of 10 MHz at
        250 MHz, -38 dBc at the output.
@@ -125,9 +125,10 @@ pending names a test or run that is not built yet, and its case stands in ``sign
        pump and filter in closed loop for longer than 40 ns, so a pump that drifts out of range as vc
        moves still settles.
      - high
-     - The settling run keeps bias, refbuf, sspd, pfd_cp and lpf as transistors around a Verilog-A
-       oscillator with an 8 GHz carrier fitted at the corner.
-     - loop bench (lock_settled) at every corner.
+     - The settling run keeps bias, refbuf, sspd and lpf as transistors around a Verilog-A oscillator
+       with an 8 GHz carrier fitted at the corner. The disabled pfd_cp is still left out of it, because
+       its reset delay chain quadruples the run time.
+     - loop bench (lock_settled) at every corner. Pending: pfd_cp in the settling run.
    * - 16
      - At slow the nearer band can leave only 14 MHz (42 mV of vt) of margin, while the tank's common
        mode, which biases the varactor, moves 80 to 165 mV from -40 to 125 C. A part started cold and

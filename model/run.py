@@ -93,7 +93,7 @@ def run_all(jobs):
         return list(pool.map(lambda job: job(), jobs))
 
 
-def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=1e-4):
+def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=1e-4, start=0.0):
     names = " ".join(waves)
     loads = "\n".join(f"pre_osdi {path}" for path in osdi)
     # The first operating point needs more Newton steps and a 10 Gohm shunt on every node, because the
@@ -107,7 +107,7 @@ def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=1e-4)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-tran {output} {stop} 0 {step}
+tran {output} {stop} {start} {step}
 wrdata waves.txt {names}
 quit
 .endc
@@ -146,8 +146,11 @@ def codes(band, ilfd_code):
 
 # oscillator fit: the vco with its real neighbours, vt from the bench
 
-def vco_deck(corner, band, vt, stop):
+def vco_deck(corner, band, vt, stop, warm=None, save_inner=False):
     levels = codes(band, 0)
+    waves = ["v(tp)", "v(tn)", "v(inj)"]
+    if save_inner:
+        waves += [f"v(xvco.{node})" for node in inner_nodes(corner.netlist, "vco")]
     sources = "".join(logic_source(name, name, levels[name], corner.vdd) for name in ("b3", "b2", "b1", "b0"))
     return f"""* kerfclk loop bench: oscillator at band {band}, vt {vt:.4f}
 {corner.includes()}
@@ -172,14 +175,15 @@ xinjload2 injd vss cap_cmim w=5u l=5u
 ctp tp vss 8f
 ctn tn vss 8f
 {kicks([("tp", 50e-15), ("h4p", 10e-18)])}
-{control(["v(tp)", "v(tn)", "v(inj)"], stop)}"""
+{warm_ic(warm or {}, "xvco")}
+{control(waves, stop)}"""
 
 
 def measure_vco(folder):
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     diff = waves["v(tp)"] - waves["v(tn)"]
-    start = time[-1] * 0.5
+    start = time[-1] - VCO_WINDOW
     window = time >= start
     return {"frequency": measure.frequency(time, diff, start, time[-1]),
             "amplitude": 0.5 * (diff[window].max() - diff[window].min()),
@@ -187,21 +191,32 @@ def measure_vco(folder):
             "inj": float(np.mean(waves["v(inj)"][window]))}
 
 
+VCO_WINDOW = 4e-9
+VCO_SEARCH_STOP = 8e-9
+VCO_WARM_STOP = 36e-9
+VCO_TUNE_STOP = 12e-9
+
+
 def fit_oscillator(corner):
+    """Band nearest 8.0 GHz, and f(vt) at that band from runs started where a long run settled.
+
+    The oscillator's bias settles with a time constant of several ns after start-up (the tail mirror and
+    the varactor gate bias), and its frequency moves by tens of MHz meanwhile. Each tuning run and every
+    whole-loop run therefore starts from the inner node voltages at the end of one long run.
+    """
     folder = corner.dir / "vco"
     mid = corner.vdd / 2
-    stop = 8e-9
     low, high = 0.3, corner.vdd - 0.3
 
-    def point(band, vt):
+    def point(band, vt, stop, warm=None, save_inner=False, name=""):
         def job():
-            run = folder / f"band{band:02d}_vt{vt:.3f}"
-            ngspice(run, "vco", vco_deck(corner, band, vt, stop))
-            return measure_vco(run)
+            run = folder / f"{name}band{band:02d}_vt{vt:.3f}"
+            ngspice(run, "vco", vco_deck(corner, band, vt, stop, warm, save_inner))
+            return measure_vco(run) | {"folder": run}
         return job
 
     # the bands are nearly evenly spaced, so the ends give the first guess
-    ends = run_all([point(0, mid), point(BANDS - 1, mid)])
+    ends = run_all([point(0, mid, VCO_SEARCH_STOP), point(BANDS - 1, mid, VCO_SEARCH_STOP)])
     at_mid = {0: ends[0], BANDS - 1: ends[1]}
     step = (ends[0]["frequency"] - ends[1]["frequency"]) / (BANDS - 1)
     if step <= 0:
@@ -209,12 +224,15 @@ def fit_oscillator(corner):
     guess = int(round((ends[0]["frequency"] - F_TARGET) / step))
     guess = min(max(guess, 1), BANDS - 2)
     near = [band for band in (guess - 1, guess, guess + 1) if band not in at_mid]
-    for band, result in zip(near, run_all([point(band, mid) for band in near])):
+    for band, result in zip(near, run_all([point(band, mid, VCO_SEARCH_STOP) for band in near])):
         at_mid[band] = result
     band = min(at_mid, key=lambda code: abs(at_mid[code]["frequency"] - F_TARGET))
 
+    settled = point(band, mid, VCO_WARM_STOP, save_inner=True, name="warm_")()
+    warm = warm_state(settled["folder"], "xvco", inner_nodes(corner.netlist, "vco"))
+
     voltages = np.linspace(low, high, 4)
-    points = run_all([point(band, vt) for vt in voltages])
+    points = run_all([point(band, vt, VCO_TUNE_STOP, warm) for vt in voltages])
     frequencies = np.array([result["frequency"] for result in points])
     coefficients = np.polyfit(voltages - mid, frequencies, 2)
     roots = np.roots(coefficients - np.array([0, 0, F_TARGET]))
@@ -230,7 +248,8 @@ def fit_oscillator(corner):
     return {"band": band, "band_mid_hz": {code: at_mid[code]["frequency"] for code in sorted(at_mid)},
             "vt_mid": mid, "voltages": voltages, "frequencies": frequencies, "coefficients": coefficients,
             "vt_lock": vt_lock, "kv": float(np.polyval(np.polyder(coefficients), vt_lock - mid)),
-            "amp": at_lock("amplitude"), "common": at_lock("common"), "inj": at_lock("inj")}
+            "amp": at_lock("amplitude"), "common": at_lock("common"), "inj": at_lock("inj"),
+            "warm": warm, "settled_hz": settled["frequency"]}
 
 
 def window_mean(time, values, start, stop):
@@ -243,7 +262,8 @@ def window_mean(time, values, start, stop):
 
 # the whole loop on transistors
 
-def loop_deck(corner, band, ilfd_code, vt, delay, sen_on, stop, waves):
+def loop_deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0):
+    band, ilfd_code = setup["band"], setup["ilfd_code"]
     levels = codes(band, ilfd_code)
     sources = "".join(logic_source(name, name, levels[name], corner.vdd) for name in levels)
     sources += logic_source("en", "en", 1, corner.vdd)
@@ -265,8 +285,33 @@ xtop vdd vss refin outp outn b3 b2 b1 b0 k2 k1 k0 hen sen pre en clr slip fb tap
 xadcp outp vss cap_cmim w=8.1u l=8.1u
 xadcn outn vss cap_cmim w=8.1u l=8.1u
 {kicks([("xtop.tp", 50e-15), ("xtop.gp", 50e-15), ("xtop.h4p", 10e-18), ("xtop.h2p", 10e-18), ("xtop.mp", 10e-18)])}
+{clamp(corner, vt)}
 .ic v(xtop.vc)={vt} v(xtop.vt)={vt} {filter_nodes(corner, vt)}
-{control(waves, stop)}"""
+{initial_state(setup)}
+{control(waves, stop, start=start)}"""
+
+
+CLAMP_END = 3e-9
+
+
+def clamp(corner, vt):
+    """Holds the filter at vt while the oscillator starts, then lets go.
+
+    Every run starts the tank from rest, and as its swing builds up the varactors take charge from vt.
+    Without the hold vt jumps by about 15 mV and relaxes back through R for tens of ns.
+    """
+    nodes = ["xtop.vc", "xtop.vt"] + [f"xtop.xlpf.{node}" for node in capacitor_nodes(corner.netlist, "lpf")]
+    lines = [f"vclamp clamp_level 0 {vt}",
+             f"vclamp_gate clamp_gate 0 pwl(0 1 {CLAMP_END} 1 {CLAMP_END + 100e-12} 0)",
+             ".model clamp_switch sw vt=0.5 vh=0 ron=100 roff=1e13"]
+    lines += [f"sclamp{index} {node} clamp_level clamp_gate 0 clamp_switch" for index, node in enumerate(nodes)]
+    return "\n".join(lines)
+
+
+def initial_state(setup):
+    if "state" in setup:
+        return "\n".join(f".ic v({name})={value:.6f}" for name, value in setup["state"].items())
+    return warm_ic(setup["warm_vco"], "xtop.xvco") + "\n" + warm_ic(setup["warm_ilfd"], "xtop.xilfd")
 
 
 def filter_nodes(corner, vt, prefix="xtop.xlpf"):
@@ -289,6 +334,43 @@ def capacitor_nodes(netlist, cell):
     return sorted(nodes - set(ports))
 
 
+def subckt_lines(netlist, cell):
+    ports, lines, inside = [], [], False
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            ports, inside = words[2:], True
+        elif inside and words and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words and not words[0].startswith("*"):
+            lines.append(words)
+    if not ports:
+        raise BenchError(f"{netlist} has no subcircuit {cell}")
+    return ports, lines
+
+
+def inner_nodes(netlist, cell):
+    """Nodes of a cell's own devices that are not its ports."""
+    ports, lines = subckt_lines(netlist, cell)
+    nodes = set()
+    for words in lines:
+        named = [index for index, word in enumerate(words) if "=" in word]
+        end = (named[0] if named else len(words)) - 1
+        nodes.update(words[1:end])
+    return sorted(nodes - set(ports) - {"0"})
+
+
+def warm_state(folder, instance, nodes, window=2e-9):
+    """Mean of every inner node over the end of a long run, to start a later run where this one settled."""
+    waves = measure.read_wrdata(folder / "waves.txt")
+    time = waves["time"]
+    return {node: window_mean(time, waves[f"v({instance}.{node})"], time[-1] - window, time[-1]) for node in nodes}
+
+
+def warm_ic(state, prefix):
+    return "\n".join(f".ic v({prefix}.{node})={value:.6f}" for node, value in state.items())
+
+
 # ILFD code: free-running frequencies pick the candidates, injection at 8.0 GHz decides
 
 ILFD_FREE_STOP = 12e-9
@@ -306,10 +388,10 @@ def ilfd_deck(corner, code, stop, oscillator=None):
     else:
         drive = (f"nosc vt tp tn excess carrier\n{carrier_model(oscillator)}\nvvt vt 0 {oscillator['vt_lock']}\n"
                  "xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf\n"
-                 "xinjdum1 vss injd vss vss sg13_lv_nmos w=4u l=0.13u ng=1\n"
-                 "xinjdum2 vss injd vss vss sg13_lv_nmos w=4u l=0.13u ng=1\n"
+                 "xinjdum1 vss injd vss vss sg13_lv_nmos w=16u l=0.13u ng=4\n"
+                 "xinjdum2 vss injd vss vss sg13_lv_nmos w=16u l=0.13u ng=4\n"
                  "cinj inj vss 24.5f\ncinjd injd vss 24.5f\n.ic v(excess)=0\n")
-        waves = ["v(dp)", "v(dn)", "v(tp)", "v(tn)"]
+        waves = ["v(dp)", "v(dn)", "v(tp)", "v(tn)"] + [f"v(xilfd.{node})" for node in inner_nodes(corner.netlist, "ilfd")]
     return f"""* kerfclk loop bench: ILFD, code {code}, {'free running' if oscillator is None else 'injected'}
 {corner.includes()}
 vdd vdd 0 {corner.vdd}
@@ -371,16 +453,16 @@ def choose_ilfd_code(corner, oscillator):
         raise BenchError("no ILFD code divides 8.0 GHz by two: "
                          + ", ".join(f"code {code} {ratios[code]:.5f}" for code in candidates))
 
-    # middle of the locked run, as the logic's centring takes it
-    code = locked[(len(locked) - 1) // 2]
-    return code, free, ratios
+    # of the codes that lock, the one whose free-running frequency is nearest centres the lock range
+    code = min(locked, key=lambda candidate: abs(2 * free[candidate] - F_TARGET))
+    warm = warm_state(folder / f"injected{code}", "xilfd", inner_nodes(corner.netlist, "ilfd"))
+    return code, free, ratios, warm
 
 
 # trim with the sampler's pump off, then the lock runs
 
-TRIM_STOP = 14e-9
-TRIM_WINDOW = 6e-9
-SEN_ON = 14e-9
+TRIM_STOP = 12e-9
+SEN_ON = 4e-9
 CYCLES = 10
 LOOP_WAVES = ["v(xtop.tp)", "v(xtop.tn)", "v(xtop.ck)", "v(outp)", "v(outn)", "i(vdd)", "v(xtop.vt)"]
 
@@ -393,37 +475,91 @@ def loop_waves(folder, corner):
     return waves, time, tank, samples
 
 
-def trim(corner, band, ilfd_code, vt, kv):
+WARM_STOP = 24e-9
+WARM_WINDOW = 4e-9
+SLOW_RIPPLE = 5e-3
+
+# Blocks on the carrier whose nodes start at their mean, whatever they swing. Their coupled gates and
+# varactors rectify the swing, and starting them at the bias without it drags vt for several ns.
+# The coils' nodes are left to the operating point, since a coil shorts any two means that differ.
+CARRIER_BLOCKS = ("xtop.xvco.", "xtop.xhelpbuf.", "xtop.xinjbuf.", "xtop.xilfd.", "xtop.xoutbuf.")
+CARRIER_NETS = {"xtop.dp", "xtop.dn", "xtop.inj", "xtop.injd", "xtop.hp", "xtop.hn"}
+
+
+def read_all(path):
+    """Every vector of a 'wrdata ... all' file, by name. Time columns repeat, one for each vector kind."""
+    with open(path) as handle:
+        names = handle.readline().split()
+    try:
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from error
+    if rows.shape[1] != len(names) or rows.shape[0] < 10:
+        raise BenchError(f"{path}: {rows.shape} does not match {len(names)} names")
+    return {name.lower(): rows[:, index] for index, name in enumerate(names)}
+
+
+def settled_run(folder, corner, setup, vt, stop):
+    """The whole top level with the sampling pump off, saving every node over its last few ns.
+
+    Those ns give the oscillator's frequency, the sampling instants, and the settled voltage of every
+    slowly moving inner node, which starts the next run where this one settled.
+    """
+    ngspice(folder, "loop", loop_deck(corner, setup, vt, 1e-9, None, stop, ["all"], start=stop - WARM_WINDOW))
+    waves = read_all(folder / "waves.txt")
+    time = waves["time"]
+    frequency = measure.frequency(time, waves["xtop.tp"] - waves["xtop.tn"], time[0], time[-1])
+    waves["vt_mean"] = float(np.mean(waves["xtop.vt"]))
+
+    # the filter's nodes start from the trim voltage instead
+    held = {"xtop.vc", "xtop.vt"}
+    state = {name: float(np.mean(values)) for name, values in waves.items()
+             if name.startswith("xtop.") and "#" not in name and name not in held and not name.startswith("xtop.xlpf.")
+             and (np.ptp(values) < SLOW_RIPPLE or name.startswith(CARRIER_BLOCKS) or name in CARRIER_NETS)}
+    return frequency, state, waves
+
+
+def trim(corner, setup, vt, kv):
+    """Trim vt with the pump off until the oscillator is within TRIM_HZ of 8.0 GHz.
+
+    The first run is long enough for the oscillator's bias to settle, and each later run starts from the
+    slow nodes of the one before, so a step of vt is the only disturbance.
+    """
     history = []
-    for attempt in range(6):
+    stop = WARM_STOP
+    for attempt in range(5):
         folder = corner.dir / "trim" / f"step{attempt}"
-        ngspice(folder, "loop", loop_deck(corner, band, ilfd_code, vt, 1e-9, None, TRIM_STOP, LOOP_WAVES))
-        waves, time, tank, samples = loop_waves(folder, corner)
-        frequency = measure.frequency(time, tank, TRIM_STOP - TRIM_WINDOW, TRIM_STOP)
+        frequency, state, waves = settled_run(folder, corner, setup, vt, stop)
+        setup["state"] = state
+
+        # vt moves a few mV as the run starts, so the trim works on where it settled
+        vt = waves["vt_mean"]
         history.append((vt, frequency))
         if abs(frequency - F_TARGET) <= TRIM_HZ:
-            return vt, folder, history
+            return vt, waves, history
         slope = kv
         if len(history) > 1 and history[-1][0] != history[-2][0]:
             slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
         vt -= (frequency - F_TARGET) / slope
+        stop = TRIM_STOP
     raise BenchError(f"vt trim did not reach {TRIM_HZ / 1e6} MHz: {history}")
 
 
-def lock_delay(folder, corner, late_at_null):
+def lock_delay(waves, corner, late_at_null):
     """Reference delay that puts the tank's falling crossing where the detector's null is."""
-    waves, time, tank, samples = loop_waves(folder, corner)
-    falling = measure.crossings(time, tank, 0.0, -1)
-    window = samples[(samples > TRIM_STOP - TRIM_WINDOW) & (samples < TRIM_STOP - T_REF / 8)]
-    late = float(np.mean(measure.phase_error(falling, window, 1 / F_TARGET)))
+    time = waves["time"]
+    falling = measure.crossings(time, waves["xtop.tp"] - waves["xtop.tn"], 0.0, -1)
+    samples = measure.crossings(time, waves["xtop.ck"], corner.vdd / 2, -1)
+    samples = samples[(samples > falling[0]) & (samples < falling[-1])]
+    late = float(np.mean(measure.phase_error(falling, samples, 1 / F_TARGET)))
     shift = (late - late_at_null + 0.5 / F_TARGET) % (1 / F_TARGET) - 0.5 / F_TARGET
     return 1e-9 + shift
 
 
-def lock_run(corner, name, band, ilfd_code, vt, delay):
+def lock_run(corner, name, setup, vt, delay):
     folder = corner.dir / name
     stop = SEN_ON + (CYCLES + 1.5) * T_REF
-    ngspice(folder, "loop", loop_deck(corner, band, ilfd_code, vt, delay, SEN_ON, stop, LOOP_WAVES))
+    ngspice(folder, "loop", loop_deck(corner, setup, vt, delay, SEN_ON, stop, LOOP_WAVES))
     waves, time, tank, samples = loop_waves(folder, corner)
     samples = samples[samples > SEN_ON + 100e-12][:CYCLES + 1]
     if len(samples) < CYCLES + 1:
@@ -566,7 +702,9 @@ def loop_bench(corner):
     say(f"run fit-vco ({corner.name}, schematic): band {oscillator['band']} nearest 8.0 GHz at vt = vdd/2, "
         f"vt for 8.0 GHz {oscillator['vt_lock']:.4f} V, K_v {oscillator['kv'] / 1e6:.1f} MHz/V, "
         f"tank amplitude {oscillator['amp']:.3f} V, tank common mode {oscillator['common']:.3f} V")
-    ilfd_code, free, ratios = choose_ilfd_code(corner, oscillator)
+    ilfd_code, free, ratios, warm_ilfd = choose_ilfd_code(corner, oscillator)
+    setup = {"band": oscillator["band"], "ilfd_code": ilfd_code, "warm_vco": oscillator["warm"],
+             "warm_ilfd": warm_ilfd}
     say(f"run fit-ilfd ({corner.name}, schematic, injected from the model oscillator): free-running GHz by "
         "code " + " ".join(f"{frequency / 1e9:.4f}" for frequency in free) + ", division at 8.0 GHz "
         + ", ".join(f"code {code} {ratio:.5f}" for code, ratio in ratios.items()) + f", preset code {ilfd_code}")
@@ -581,13 +719,14 @@ def loop_bench(corner):
         f"{settled['settle_time_s'] * 1e9:.0f} ns to 5 %, vt {settled['vt_end']:.4f} V at the end")
     say(f"settled_pct = {settled['settled_pct']:.3f}")
 
-    vt, trimmed, history = trim(corner, oscillator["band"], ilfd_code, oscillator["vt_lock"], oscillator["kv"])
-    say(f"run trim ({corner.name}, schematic, sampler pump off): vt {vt:.5f} V gives "
-        f"{history[-1][1] / 1e9:.6f} GHz after {len(history)} runs")
+    vt, trimmed, history = trim(corner, setup, oscillator["vt_lock"], oscillator["kv"])
+    say(f"run trim ({corner.name}, schematic, sampler pump off): "
+        + ", ".join(f"vt {volts:.5f} V gives {frequency / 1e9:.6f} GHz" for volts, frequency in history)
+        + f"; the first run is {WARM_STOP * 1e9:.0f} ns, later ones {TRIM_STOP * 1e9:.0f} ns from its state")
     centre = lock_delay(trimmed, corner, null["late_at_null"])
     late, early = run_all([
-        lambda: lock_run(corner, "lock_late", oscillator["band"], ilfd_code, vt, centre - STEP_PS * 1e-12),
-        lambda: lock_run(corner, "lock_early", oscillator["band"], ilfd_code, vt, centre + STEP_PS * 1e-12)])
+        lambda: lock_run(corner, "lock_late", setup, vt, centre - STEP_PS * 1e-12),
+        lambda: lock_run(corner, "lock_early", setup, vt, centre + STEP_PS * 1e-12)])
     response = (late["errors_ps"] - early["errors_ps"]) / 2
     say(f"run lock ({corner.name}, schematic, helper off): ten reference cycles from +{STEP_PS} ps and "
         f"-{STEP_PS} ps starts; half-difference response in ps: " + " ".join(f"{value:.3f}" for value in response))

@@ -24,9 +24,9 @@ xpfd vdd vss vbn vbp ck fb hen clr slip vc pfd_cp
 
 * divide-by-two and output
 xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
-* dummy gates on the buffer's other output, matched to the ILFD's two injection devices
-xinjdum1 vss injd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
-xinjdum2 vss injd vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* dummy gates on the buffer's other output, sized as the ILFD's two injection devices
+xinjdum1 vss injd vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xinjdum2 vss injd vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 xilfd vdd vss inj k0 k1 k2 gp gn dp dn ilfd
 xcoilp gp vss coil_ilfd
 xcoiln gn vss coil_ilfd

@@ -88,10 +88,7 @@ and centred on twice the free-running frequency.
 
 ## Open
 
-The lock range misses the 2.75 % either side by a factor of about four, and slow and fast have not been
-run. The injection switch is the limit. Its gate sits at 0.7 V with its source on the 0 V coil node, so
-it conducts at DC and loads the tank about as much as its modulation injects. A 4u switch takes about
-0.8 mS of the 1 to 2 mS of spare negative conductance that 3 mA buys, and 8u stops the core. The range
-grew with the coil (attempt 10 against attempt 11), since it scales with the injected conductance over
-the tank susceptance. A larger coil with less fixed capacitance on the coil nodes, or more pair current,
-are the next things to try.
+The lock range missed the 2.75 % either side by a factor of about four, because the injection switch
+conducted at DC and loaded the tank. Its gate is now AC-coupled and biased near threshold inside the
+cell, and the ILFD lock range note covers that change, its attempts (13 on) and the figures at the
+corners. The free-running table above is for the cell of attempt 12.
