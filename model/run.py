@@ -522,26 +522,25 @@ def settled_run(folder, corner, setup, vt, stop):
 def trim(corner, setup, vt, kv):
     """Trim vt with the pump off until the oscillator is within TRIM_HZ of 8.0 GHz.
 
-    The first run is long enough for the oscillator's bias to settle, and each later run starts from the
-    slow nodes of the one before, so a step of vt is the only disturbance.
+    A first run is long enough for the oscillator's bias to settle. Every trim run and both lock runs
+    then start from its slow nodes with only vt changed, so they differ from each other in vt alone.
     """
-    history = []
-    stop = WARM_STOP
+    frequency, setup["state"], waves = settled_run(corner.dir / "trim" / "warm", corner, setup, vt, WARM_STOP)
+    vt = waves["vt_mean"]
+    history = [(vt, frequency)]
     for attempt in range(5):
+        slope = kv
+        if len(history) > 2:
+            slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+        target = vt - (frequency - F_TARGET) / slope
         folder = corner.dir / "trim" / f"step{attempt}"
-        frequency, state, waves = settled_run(folder, corner, setup, vt, stop)
-        setup["state"] = state
+        frequency, _, waves = settled_run(folder, corner, setup, target, TRIM_STOP)
 
-        # vt moves a few mV as the run starts, so the trim works on where it settled
+        # vt settles a few mV from where it was held, so the trim works on where it settled
         vt = waves["vt_mean"]
         history.append((vt, frequency))
         if abs(frequency - F_TARGET) <= TRIM_HZ:
-            return vt, waves, history
-        slope = kv
-        if len(history) > 1 and history[-1][0] != history[-2][0]:
-            slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
-        vt -= (frequency - F_TARGET) / slope
-        stop = TRIM_STOP
+            return target, waves, history
     raise BenchError(f"vt trim did not reach {TRIM_HZ / 1e6} MHz: {history}")
 
 
@@ -723,6 +722,7 @@ def loop_bench(corner):
     say(f"run trim ({corner.name}, schematic, sampler pump off): "
         + ", ".join(f"vt {volts:.5f} V gives {frequency / 1e9:.6f} GHz" for volts, frequency in history)
         + f"; the first run is {WARM_STOP * 1e9:.0f} ns, later ones {TRIM_STOP * 1e9:.0f} ns from its state")
+    say(f"run trim ({corner.name}): the lock runs hold the filter at {vt:.5f} V until the oscillator has started")
     centre = lock_delay(trimmed, corner, null["late_at_null"])
     late, early = run_all([
         lambda: lock_run(corner, "lock_late", setup, vt, centre - STEP_PS * 1e-12),
