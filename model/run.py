@@ -730,7 +730,8 @@ def loop_bench(corner):
     response = (late["errors_ps"] - early["errors_ps"]) / 2
     say(f"run lock ({corner.name}, schematic, helper off): ten reference cycles from +{STEP_PS} ps and "
         f"-{STEP_PS} ps starts; half-difference response in ps: " + " ".join(f"{value:.3f}" for value in response))
-    opposing = np.sign(response[0]) * (response[3] - response[0]) < 0
+    # a loop that is not there leaves the response flat, so the move must be a tenth of the start
+    opposing = np.sign(response[0]) * (response[0] - response[-1]) > 0.1 * abs(response[0])
     for name, run in (("late", late), ("early", early)):
         say(f"run lock_{name} ({corner.name}, schematic): start error {run['errors_ps'][0]:+.3f} ps")
         say(f"harmonic = {run['harmonic']:.5f}")
