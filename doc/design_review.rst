@@ -118,8 +118,8 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - The ten-cycle run goes from the same trimmed state with +4 ps and -4 ps of reference delay, and
        the half-difference of the two error sequences is the phase-step response, so frequency drift
        cancels. Correction and agreement come from that response.
-     - loop bench (lock_correction, model_agreement). Pending: a fault that disconnects sen in the top
-       level.
+     - loop bench (lock_correction). Pending: the model's step response against it (model_agreement),
+       and a fault that disconnects sen in the top level.
    * - 15
      - The settling run with a behavioural detector, pump and filter never runs the transistor sampler,
        pump and filter in closed loop for longer than 40 ns, so a pump that drifts out of range as vc

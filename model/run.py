@@ -526,21 +526,21 @@ def trim(corner, setup, vt, kv):
     then start from its slow nodes with only vt changed, so they differ from each other in vt alone.
     """
     frequency, setup["state"], waves = settled_run(corner.dir / "trim" / "warm", corner, setup, vt, WARM_STOP)
-    vt = waves["vt_mean"]
-    history = [(vt, frequency)]
+    held = vt
+    history = [(waves["vt_mean"], frequency)]
     for attempt in range(5):
         slope = kv
-        if len(history) > 2:
-            slope = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
-        target = vt - (frequency - F_TARGET) / slope
-        folder = corner.dir / "trim" / f"step{attempt}"
-        frequency, _, waves = settled_run(folder, corner, setup, target, TRIM_STOP)
+        if len(history) > 2 and abs(history[-1][0] - history[-2][0]) > 1e-3:
+            secant = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+            slope = min(max(secant, kv / 3), kv * 3)
 
-        # vt settles a few mV from where it was held, so the trim works on where it settled
-        vt = waves["vt_mean"]
-        history.append((vt, frequency))
+        # vt settles a few mV from where it was held, so the step applies to the held level
+        held -= (frequency - F_TARGET) / slope
+        folder = corner.dir / "trim" / f"step{attempt}"
+        frequency, _, waves = settled_run(folder, corner, setup, held, TRIM_STOP)
+        history.append((waves["vt_mean"], frequency))
         if abs(frequency - F_TARGET) <= TRIM_HZ:
-            return target, waves, history
+            return held, waves, history
     raise BenchError(f"vt trim did not reach {TRIM_HZ / 1e6} MHz: {history}")
 
 

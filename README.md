@@ -87,7 +87,9 @@ the loop bench (`model/run.py --loop`) uses the two-run form. Each run is named 
 6. `lock_late` and `lock_early` start the whole top level from the trimmed state with the reference
    delayed so that the oscillator is 4 ps late or early, and run ten reference cycles with the pump on.
    They give `harmonic`, `division` and `power_mw`. Half the difference of their phase errors is the
-   phase-step response with any residual frequency error cancelled, and `correction` is its sign.
+   phase-step response with any residual frequency error cancelled. `correction` is +1 when that
+   response has moved toward zero by more than a tenth of its start over the ten cycles, so a loop that
+   does not respond reads -1.
 
 The helper loop stays disabled in the lock runs, because its dividers start in an arbitrary state and
 the runs are too short for it to acquire.
