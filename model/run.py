@@ -320,17 +320,11 @@ def filter_nodes(corner, vt, prefix="xtop.xlpf"):
 
 def capacitor_nodes(netlist, cell):
     """Inner nodes of a cell that hold charge on its cap_cmim devices."""
-    nodes, ports, inside = set(), [], False
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            ports, inside = words[2:], True
-        elif inside and words and words[0].lower().startswith(".ends"):
-            break
-        elif inside and len(words) > 3 and words[3] == "cap_cmim":
+    ports, lines = subckt_lines(netlist, cell)
+    nodes = set()
+    for words in lines:
+        if len(words) > 3 and words[3] == "cap_cmim":
             nodes.update(words[1:3])
-    if not ports:
-        raise BenchError(f"{netlist} has no subcircuit {cell}")
     return sorted(nodes - set(ports))
 
 

@@ -31,7 +31,32 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
-RESULTS_TABLE
+Figures of the sign-off run at the corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, with the
+oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the oscillator also at 125 C).
+
+| row | limit | typ | slow | fast | run, source |
+|---|---|---|---|---|---|
+| coil_q_vco | at most 10.05 | 9.991 | 9.991 | 9.991 | coil deck, schematic (pi model) |
+| coil_q_ilfd | at most 10.05 | 9.991 | 9.991 | 9.991 | coil deck, schematic (pi model) |
+| vco_low_end (GHz) | at most 7.8 | 7.388 / 7.377 | pending: no start at -40 C / 7.239 | 7.509 / 7.490 | vco bench at -40 C / 125 C, schematic |
+| vco_high_end (GHz) | at least 8.2 | 8.653 / 8.632 | pending: no start at -40 C / 8.635 | 8.641 / 8.630 | vco bench at -40 C / 125 C, schematic |
+| vco_band_overlap (codes) | at least 1.0 | 2.93 / 2.94 | pending: no start at -40 C / 2.93 | 2.95 / 3.23 | vco bench at -40 C / 125 C, schematic |
+| lock_typ_settled (%) | at most 5 | 0.256 | | | loop bench, settle run: transistor bias, refbuf, sspd and lpf around the model oscillator |
+| lock_typ_harmonic | 31.995 to 32.005 | HARMONIC_TYP | | | loop bench, lock_late and lock_early runs, schematic |
+| lock_typ_division | 1.9995 to 2.0005 | DIVISION_TYP | | | loop bench, lock_late and lock_early runs, schematic |
+| lock_typ_correction | at least 1 | CORRECTION_TYP | | | loop bench, lock runs' half-difference response, schematic |
+| power (mW) | at most 36 | POWER_TYP | | | loop bench, lock_late run, schematic |
+| lock_settled (%) | at most 5 | 0.256 | pending: no ILFD code divides by two | 0.235 | as lock_typ_settled |
+| lock_harmonic, lock_division, lock_correction | as above | as above | pending: no ILFD code divides by two | FAST_LOCK | as the typ rows |
+
+Every other row (ILFD lock range, bandwidth, peaking, cold start, jitter, supply sideband, reference
+spur, model agreement, the logic's bench and flow) is pending, because its bench or its part is not
+built yet. At slow the ILFD stops oscillating under injection and the oscillator does not start at
+-40 C, so the loop bench stops there.
+
+Block figures from the loop bench at typ (schematic): band 8 is nearest 8.0 GHz, K_v is 591 MHz/V and
+the tank swings 0.75 V differential at the lock point, the detector gain is 0.138 uA/rad against the
+plan's 0.375 uA/rad, and ILFD code 3 divides 8.0 GHz by two.
 
 ## Using it
 
