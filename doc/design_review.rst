@@ -45,7 +45,8 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - high
      - The ten-cycle run trims vt with the sampler's pump off to within 0.5 MHz of 8.0 GHz and starts
        from about 4 ps of phase error set by the reference source's delay.
-     - loop bench (lock rows) at every corner, met at typical.
+     - loop bench (lock rows) at every corner. Pending: the lock runs have not finished inside a sign-off
+       run yet.
    * - 5
      - A 5 fF hold load switched onto the 0.99 pF tank only while tracking gives square FM of 10 MHz at
        250 MHz, -38 dBc at the output.

@@ -41,13 +41,13 @@ oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the oscillator also at 1
 | vco_low_end (GHz) | at most 7.8 | 7.388 / 7.377 | pending: no start at -40 C / 7.239 | 7.509 / 7.490 | vco bench at -40 C / 125 C, schematic |
 | vco_high_end (GHz) | at least 8.2 | 8.653 / 8.632 | pending: no start at -40 C / 8.635 | 8.641 / 8.630 | vco bench at -40 C / 125 C, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 2.93 / 2.94 | pending: no start at -40 C / 2.93 | 2.95 / 3.23 | vco bench at -40 C / 125 C, schematic |
-| lock_typ_settled (%) | at most 5 | 0.256 | | | loop bench, settle run: transistor bias, refbuf, sspd and lpf around the model oscillator |
-| lock_typ_harmonic | 31.995 to 32.005 | HARMONIC_TYP | | | loop bench, lock_late and lock_early runs, schematic |
-| lock_typ_division | 1.9995 to 2.0005 | DIVISION_TYP | | | loop bench, lock_late and lock_early runs, schematic |
-| lock_typ_correction | at least 1 | CORRECTION_TYP | | | loop bench, lock runs' half-difference response, schematic |
-| power (mW) | at most 36 | POWER_TYP | | | loop bench, lock_late run, schematic |
+| lock_typ_settled (%) | at most 5 | 0.256 (pending: its run was timed out) | | | loop bench, settle run: transistor bias, refbuf, sspd and lpf around the model oscillator |
+| lock_typ_harmonic | 31.995 to 32.005 | pending: lock runs not finished in a sign-off run yet | | | loop bench, lock_late and lock_early runs, schematic |
+| lock_typ_division | 1.9995 to 2.0005 | pending: lock runs not finished in a sign-off run yet | | | loop bench, lock_late and lock_early runs, schematic |
+| lock_typ_correction | at least 1 | pending: lock runs not finished in a sign-off run yet | | | loop bench, lock runs' half-difference response, schematic |
+| power (mW) | at most 36 | pending: lock runs not finished in a sign-off run yet | | | loop bench, lock_late run, schematic |
 | lock_settled (%) | at most 5 | 0.256 | pending: no ILFD code divides by two | 0.235 | as lock_typ_settled |
-| lock_harmonic, lock_division, lock_correction | as above | as above | pending: no ILFD code divides by two | FAST_LOCK | as the typ rows |
+| lock_harmonic, lock_division, lock_correction | as above | pending | pending: no ILFD code divides by two | pending | as the typ rows |
 
 Every other row (ILFD lock range, bandwidth, peaking, cold start, jitter, supply sideband, reference
 spur, model agreement, the logic's bench and flow) is pending, because its bench or its part is not
