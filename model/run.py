@@ -373,11 +373,11 @@ ILFD_LOCK_WINDOW = 8e-9
 ILFD_SPAN = 0.015
 
 
-def ilfd_deck(corner, code, stop, oscillator=None):
+def ilfd_deck(corner, code, stop, inj_level, oscillator=None):
     levels = codes(0, code)
     sources = "".join(logic_source(name, name, levels[name], corner.vdd) for name in ("k2", "k1", "k0"))
     if oscillator is None:
-        drive = f"vinj inj 0 {INJECTION_LEVEL[corner.name]}\n"
+        drive = f"vinj inj 0 {inj_level}\n"
         waves = ["v(dp)", "v(dn)"]
     else:
         drive = (f"nosc vt tp tn excess carrier\n{carrier_model(oscillator)}\nvvt vt 0 {oscillator['vt_lock']}\n"
@@ -409,18 +409,13 @@ cgn gn vss 9.5f
 {control(waves, stop, osdi=[] if oscillator is None else [CARRIER])}"""
 
 
-# DC level of the injection buffer's output, set for each run from the oscillator fit
-INJECTION_LEVEL = {}
-
-
 def choose_ilfd_code(corner, oscillator):
     folder = corner.dir / "ilfd"
-    INJECTION_LEVEL[corner.name] = oscillator["inj"]
 
     def free_job(code):
         def run():
             target = folder / f"free{code}"
-            ngspice(target, "ilfd", ilfd_deck(corner, code, ILFD_FREE_STOP))
+            ngspice(target, "ilfd", ilfd_deck(corner, code, ILFD_FREE_STOP, oscillator["inj"]))
             waves = measure.read_wrdata(target / "waves.txt")
             return measure.frequency(waves["time"], waves["v(dp)"] - waves["v(dn)"],
                                      ILFD_FREE_STOP / 2, ILFD_FREE_STOP)
@@ -429,7 +424,7 @@ def choose_ilfd_code(corner, oscillator):
     def lock_job(code):
         def run():
             target = folder / f"injected{code}"
-            ngspice(target, "ilfd", ilfd_deck(corner, code, ILFD_LOCK_STOP, oscillator))
+            ngspice(target, "ilfd", ilfd_deck(corner, code, ILFD_LOCK_STOP, oscillator["inj"], oscillator))
             waves = measure.read_wrdata(target / "waves.txt")
             start = ILFD_LOCK_STOP - ILFD_LOCK_WINDOW
             return measure.ratio(waves["time"], waves["v(tp)"] - waves["v(tn)"], waves["v(dp)"] - waves["v(dn)"],
