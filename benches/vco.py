@@ -3,20 +3,21 @@
 import concurrent.futures
 import os
 import re
-import shutil
-import subprocess
 import sys
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import spice  # noqa: E402
+
 COIL = os.path.join(ROOT, "spice", "coil.sp")
 PORTS = ["vdd", "vss", "vbn", "vt", "b0", "b1", "b2", "b3", "tp", "tn"]
 CODES = range(16)
 BAND_LOW, BAND_HIGH = 7.8, 8.2
 WINDOW_MARGIN = 0.3
 KV_STEP = 0.05
-PROCESSES = 4
 
 # transient timing
 STEP = 2.5e-12
@@ -33,8 +34,6 @@ LOADS = {
     "wire_helper": 9.5,
 }
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|singular matrix",
-                        re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -106,26 +105,20 @@ def deck(code, tunes, header, netlist, ports, vdd, folder, tag):
             f"tran {STEP:g} {STOP:g} {SETTLE:g} {STEP:g}",
             f"wrdata {folder}/{tag}_{code}_{index}.txt v(tp) v(tn)",
         ]
-    lines += [".endc", ".end", ""]
+    lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def run_band(code, tunes, header, netlist, ports, vdd, folder, tag="band"):
     name = f"{tag}_{code}"
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(deck(code, tunes, header, netlist, ports, vdd, folder, tag))
     for index in range(len(tunes)):
         path = os.path.join(folder, f"{tag}_{code}_{index}.txt")
         if os.path.exists(path):
             os.remove(path)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "-o", name + ".log", name + ".sp"], cwd=folder, env=env,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    log = open(os.path.join(folder, name + ".log"), errors="replace").read().splitlines()
-    bad = [line for line in log if ERROR_LINE.search(line)]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on band {code} (exit {result.returncode}): "
-                         + (bad[0].strip() if bad else f"see {name}.log"))
+    try:
+        spice.ngspice(folder, name, deck(code, tunes, header, netlist, ports, vdd, folder, tag))
+    except spice.SimulationError as error:
+        raise BenchError(f"band {code}: {error}") from None
     figures = []
     for index, tune in enumerate(tunes):
         path = os.path.join(folder, f"{tag}_{code}_{index}.txt")
@@ -190,12 +183,6 @@ def main():
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     os.makedirs(folder, exist_ok=True)
 
-    # own spiceinit, one thread a run
-    init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(init, os.path.join(folder, ".spiceinit"))
-    with open(os.path.join(folder, ".spiceinit"), "a") as handle:
-        handle.write("\nset num_threads=1\n")
-
     low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
     mid = round((low + high) / 2, 4)
     tunes = (low, mid, high)
@@ -204,7 +191,7 @@ def main():
 
         # every band at three tune points
         curves, amplitudes = {}, {}
-        with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+        with concurrent.futures.ThreadPoolExecutor(spice.JOBS) as pool:
             jobs = [pool.submit(run_band, code, tunes, header, netlist, ports, vdd, folder) for code in CODES]
             for job in concurrent.futures.as_completed(jobs):
                 code, figures = job.result()

@@ -3,8 +3,9 @@ Design review
 
 The plan of kerfclk was reviewed before any circuit work by reviewers who had only the specification
 and the plan. They worked concrete cases by hand and ran no circuit simulation. A second reading of
-the plan and the specification added five cases (12 to 16), also found without simulation. The table
-keeps each failing case, the fix now in the design, and the test or run that covers it. A row marked
+the plan and the specification added five cases (12 to 16), also found without simulation. Case 17
+came from reading the first loop on transistors and the logs of its sign-off run. The table keeps
+each failing case, the fix now in the design, and the test or run that covers it. A row marked
 pending names a test or run that is not built yet, and its case stands in ``signoff/pending``.
 
 .. list-table::
@@ -45,8 +46,7 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - high
      - The ten-cycle run trims vt with the sampler's pump off to within 0.5 MHz of 8.0 GHz and starts
        from about 4 ps of phase error set by the reference source's delay.
-     - loop bench (lock rows) at every corner. Pending: the lock runs have not finished inside a sign-off
-       run yet.
+     - loop bench (lock_typ rows) at typ. Pending: the lock rows at slow and fast.
    * - 5
      - A 5 fF hold load switched onto the 0.99 pF tank only while tracking gives square FM of 10 MHz at
        250 MHz, -38 dBc at the output.
@@ -139,3 +139,13 @@ pending names a test or run that is not built yet, and its case stands in ``sign
        deciding search counts. The loopgain bench keeps the band found at one temperature end and
        measures at the other.
      - Pending: loopgain bench across temperature, and the logic's search window.
+   * - 17
+     - In the sign-off run at typ both ten-cycle runs read harmonic 31.92 and correction -1, with start
+       errors of -40 and -48 ps against a null at -22 ps, while the oscillator held 8.000 GHz within
+       2 MHz. refbuf started each run from its operating point, and its self-biased input walked the
+       ck edges by about 100 ps over the window.
+     - high
+     - The loop bench runs the reference path alone until it settles, starts refbuf's coupling node in
+       every later deck at the settled level for the source's phase, and checks the ck period over
+       each lock window against the source's within 0.1 ps before it counts.
+     - loop bench (lock_typ rows, and the reference run's and each lock run's period check) at typ.

@@ -2,11 +2,8 @@
 """kerfclk loop bench: fits the model at the corner, settles it, then runs the transistor loop."""
 
 import argparse
-import concurrent.futures
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
@@ -16,13 +13,14 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
+from spice import CPU_SECONDS, SimulationError, ngspice, run_all  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 HARMONIC = 32
 F_TARGET = HARMONIC * F_REF
 MAX_STEP = 2.5e-12
-JOBS = 4
+RELTOL = 1e-3
 TRIM_HZ = 0.5e6
 STEP_PS = 4.0
 BANDS = 16
@@ -51,6 +49,7 @@ class Corner:
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
         self.dir.mkdir(parents=True, exist_ok=True)
+        self.reference_state = {}
 
     def includes(self):
         header = self.header.read_text()
@@ -62,38 +61,7 @@ class Corner:
         return "\n".join(lines)
 
 
-# ngspice runs
-
-def spiceinit(folder):
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    target = folder / ".spiceinit"
-    if not target.exists():
-        target.write_text(kit.read_text() + "\nset num_threads=1\n")
-
-
-def ngspice(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    with open(log, "w") as handle:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                              stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    faults = [line for line in log.read_text(errors="replace").splitlines()
-              if re.search(r"\berror\b|fatal|aborted|timestep too small", line, re.I)]
-    if proc.returncode or faults:
-        raise BenchError(f"ngspice failed on {deck} (exit {proc.returncode}): {'; '.join(faults[:3])}")
-    return folder
-
-
-def run_all(jobs):
-    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
-        return list(pool.map(lambda job: job(), jobs))
-
-
-def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=1e-4, start=0.0):
+def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=RELTOL, start=0.0):
     names = " ".join(waves)
     loads = "\n".join(f"pre_osdi {path}" for path in osdi)
     # The first operating point needs more Newton steps and a 10 Gohm shunt on every node, because the
@@ -109,6 +77,7 @@ set wr_vecnames
 set numdgt=12
 tran {output} {stop} {start} {step}
 wrdata waves.txt {names}
+rusage all
 quit
 .endc
 .end
@@ -128,15 +97,93 @@ def kicks(nodes):
 
 
 def reference(delay):
-    """0.8 V pp at the pin into the 50 ohm termination, 100 ps edges.
-
-    The source starts at its mean level, so refbuf's coupling capacitor starts where it settles. Started
-    at its low level, the self-biased input walks the clock edges by tens of ps over hundreds of ns.
-    """
+    """0.8 V pp at the pin into the 50 ohm termination, 100 ps edges, first rising at delay."""
     width = T_REF / 2 - 100e-12
-    return (f"vref refsrc refstart pulse(-0.8 0.8 {delay} 100p 100p {width} {T_REF})\n"
-            f"vrefstart refstart 0 pwl(0 0.8 {delay} 0.8 {delay + 100e-12} 0)\n"
-            "rref refsrc refin 50\n")
+    return f"vref refsrc 0 pulse(-0.8 0.8 {delay} 100p 100p {width} {T_REF})\nrref refsrc refin 50\n"
+
+
+# reference path: refbuf's input coupling and its self-bias settle over about 100 ns
+
+REFERENCE_STOP = 240e-9
+REFERENCE_STEP = 10e-12
+PERIOD_TOLERANCE = 0.1e-12
+
+
+def reference_deck(corner, stop):
+    nodes = capacitor_nodes(corner.netlist, "refbuf")
+    waves = ["v(ck)"] + [f"v(xrefbuf.{node})" for node in nodes]
+    sources = "".join(logic_source(name, name, 0, corner.vdd) for name in ("sen", "hen", "clr", "fb"))
+    return f"""* kerfclk loop bench: reference path with its loads
+{corner.includes()}
+vdd vdd 0 {corner.vdd}
+vss vss 0 0
+ven en 0 {corner.vdd}
+{reference(1e-9)}
+{sources}
+xbias vdd vss en vbn vbp vcm vmid bias
+xrefbuf vdd vss refin ck ckb refbuf
+xclkdiv vdd vss ck clk62 tspc_div4
+xsspd vdd vss vbn vbp ck ckb tp tn sen vc sspd
+xpfd vdd vss vbn vbp ck fb hen clr slip vc pfd_cp
+vtp tp 0 {corner.vdd / 2}
+vtn tn 0 {corner.vdd / 2}
+vvc vc 0 {corner.vdd / 2}
+cck ck vss 9.5f
+cckb ckb vss 9.5f
+cclk62 clk62 vss 9.5f
+{control(waves, stop, REFERENCE_STEP)}"""
+
+
+def settle_reference(corner):
+    """refbuf's coupling nodes over the last reference cycle, once the reference has run for REFERENCE_STOP.
+
+    Started from its operating point, the self-biased input recentres through its feedback resistor and
+    walks the clock edges by about 100 ps before it settles. Every later deck starts these nodes where
+    this run has them at the same time before a rising edge of the source (reference_start).
+    """
+    folder = corner.dir / "reference"
+    nodes = capacitor_nodes(corner.netlist, "refbuf")
+    ngspice(folder, "reference", reference_deck(corner, REFERENCE_STOP))
+    waves = measure.read_wrdata(folder / "waves.txt")
+    time = waves["time"]
+    edges = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, -1)
+    if len(edges) < 12:
+        raise BenchError(f"reference path: only {len(edges)} falling edges of ck")
+    period = (edges[-1] - edges[-11]) / 10
+    if abs(period - T_REF) > PERIOD_TOLERANCE:
+        raise BenchError(f"reference path: ck period {period * 1e12:.3f} ps after {REFERENCE_STOP * 1e9:.0f} ns, "
+                         f"not within {PERIOD_TOLERANCE * 1e12} ps of the source's")
+
+    # the last whole cycle before the last rising edge of the source, which starts at 1 ns
+    rise = 1e-9 + np.floor((time[-1] - 1e-9) / T_REF) * T_REF
+    cycle = (time >= rise - T_REF) & (time <= rise)
+    return {"rise": rise, "time": time[cycle],
+            "levels": {node: waves[f"v(xrefbuf.{node})"][cycle] for node in nodes}}, period
+
+
+REFERENCE_HOLD = 700e-12
+
+
+def reference_start(corner, delay, prefix):
+    """Bench switches that hold refbuf's coupling nodes at their settled levels, then let go.
+
+    An .ic on these nodes leaves some whole-top operating points without a solution, so the operating
+    point is left free and the switches (10 ohm onto about 1 pF) take the nodes to the level that the
+    settled run has at the same time before a rising edge of the source, and open at REFERENCE_HOLD.
+    """
+    state = corner.reference_state
+    if not state:
+        return ""
+    if not REFERENCE_HOLD < delay < T_REF / 2:
+        raise BenchError(f"reference delay {delay * 1e12:.1f} ps leaves no low half-cycle for the start")
+    instant = state["rise"] - (delay - REFERENCE_HOLD)
+    lines = [f"vrefhold refhold_gate 0 pwl(0 0 10p 1 {REFERENCE_HOLD - 20e-12} 1 {REFERENCE_HOLD} 0)",
+             ".model refhold_switch sw vt=0.5 vh=0 ron=10 roff=1e13"]
+    for index, (node, values) in enumerate(state["levels"].items()):
+        level = float(np.interp(instant, state["time"], values))
+        lines += [f"vrefhold{index} refhold{index} 0 {level:.6f}",
+                  f"srefhold{index} {prefix}.{node} refhold{index} refhold_gate 0 refhold_switch"]
+    return "\n".join(lines)
 
 
 def codes(band, ilfd_code):
@@ -176,6 +223,7 @@ ctp tp vss 8f
 ctn tn vss 8f
 {kicks([("tp", 50e-15), ("h4p", 10e-18)])}
 {warm_ic(warm or {}, "xvco")}
+{reference_start(corner, 1e-9, "xrefbuf")}
 {control(waves, stop)}"""
 
 
@@ -288,6 +336,7 @@ xadcn outn vss cap_cmim w=8.1u l=8.1u
 {clamp(corner, vt)}
 .ic v(xtop.vc)={vt} v(xtop.vt)={vt} {filter_nodes(corner, vt)}
 {initial_state(setup)}
+{reference_start(corner, delay, "xtop.xrefbuf")}
 {control(waves, stop, start=start)}"""
 
 
@@ -552,12 +601,16 @@ def lock_run(corner, name, setup, vt, delay):
     samples = samples[samples > SEN_ON + 100e-12][:CYCLES + 1]
     if len(samples) < CYCLES + 1:
         raise BenchError(f"{name}: only {len(samples)} sampling instants after the pump was enabled")
+    period = (samples[-1] - samples[0]) / CYCLES
+    if abs(period - T_REF) > PERIOD_TOLERANCE:
+        raise BenchError(f"{name}: ck period {period * 1e12:.3f} ps over the window, not within "
+                         f"{PERIOD_TOLERANCE * 1e12} ps of the source's, so the reference path did not start settled")
     falling = measure.crossings(time, tank, 0.0, -1)
     errors = measure.phase_error(falling, samples, 1 / F_TARGET)
     output = waves["v(outp)"] - waves["v(outn)"]
     tank_cycles = measure.cycles_between(time, tank, samples[0], samples[-1])
     output_cycles = measure.cycles_between(time, output, samples[0], samples[-1])
-    return {"samples": samples, "errors_ps": errors * 1e12,
+    return {"samples": samples, "errors_ps": errors * 1e12, "period": period,
             "harmonic": tank_cycles / CYCLES, "division": tank_cycles / output_cycles,
             "power_w": measure.average_power(time, waves["i(vdd)"], corner.vdd, samples[0], samples[-1])}
 
@@ -568,7 +621,8 @@ SETTLE_WINDOW = 0.8e-6
 NULL_WINDOW = 0.1e-6
 SETTLE_STEP = 12e-12
 SETTLE_SEN_ON = 12e-9
-CHARACTERISTIC_STOP = 40e-9
+CHARACTERISTIC_STOP = 24e-9
+CHARACTERISTIC_START = 8e-9
 CARRIER = ROOT / "build" / "model" / "vco_carrier.osdi"
 
 
@@ -610,7 +664,8 @@ nosc vt tp tn excess carrier
 ctp tp vss 8f
 ctn tn vss 8f
 .ic v(excess)={phase0} {state}
-{control(waves, stop, SETTLE_STEP, [CARRIER], not held, reltol=1e-3)}"""
+{reference_start(corner, 1e-9, "xrefbuf")}
+{control(waves, stop, MAX_STEP if held else SETTLE_STEP, [CARRIER], not held)}"""
 
 
 def detector(corner, oscillator):
@@ -633,9 +688,9 @@ def detector(corner, oscillator):
             waves = measure.read_wrdata(target / "waves.txt")
             time = waves["time"]
             # what the pump drives into vc enters the holding source at its + terminal
-            current = window_mean(time, waves["i(vvc)"], CHARACTERISTIC_STOP / 2, CHARACTERISTIC_STOP)
+            current = window_mean(time, waves["i(vvc)"], CHARACTERISTIC_START, CHARACTERISTIC_STOP)
             samples = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, -1)
-            samples = samples[samples > CHARACTERISTIC_STOP / 2]
+            samples = samples[samples > CHARACTERISTIC_START]
             falling = measure.crossings(time, waves["v(tp)"] - waves["v(tn)"], 0.0, -1)
             late = float(np.mean(measure.phase_error(falling, samples, 1 / F_TARGET)))
             return current, late
@@ -686,6 +741,10 @@ def settle_run(corner, oscillator, null):
 
 def loop_bench(corner):
     say = print
+    corner.reference_state, period = settle_reference(corner)
+    say(f"run reference ({corner.name}, schematic): refbuf with its loads for {REFERENCE_STOP * 1e9:.0f} ns, "
+        f"ck period {period * 1e12:.3f} ps over the last ten cycles; every later run starts refbuf's "
+        "coupling nodes where this run has them")
     oscillator = fit_oscillator(corner)
     say(f"run fit-vco ({corner.name}, schematic): band {oscillator['band']} nearest 8.0 GHz at vt = vdd/2, "
         f"vt for 8.0 GHz {oscillator['vt_lock']:.4f} V, K_v {oscillator['kv'] / 1e6:.1f} MHz/V, "
@@ -722,13 +781,22 @@ def loop_bench(corner):
     # a loop that is not there leaves the response flat, so the move must be a tenth of the start
     opposing = np.sign(response[0]) * (response[0] - response[-1]) > 0.1 * abs(response[0])
     for name, run in (("late", late), ("early", early)):
-        say(f"run lock_{name} ({corner.name}, schematic): start error {run['errors_ps'][0]:+.3f} ps")
+        say(f"run lock_{name} ({corner.name}, schematic): start error {run['errors_ps'][0]:+.3f} ps, "
+            f"ck period {run['period'] * 1e12:.3f} ps over the window")
         say(f"harmonic = {run['harmonic']:.5f}")
         say(f"division = {run['division']:.5f}")
     say(f"run lock ({corner.name}, schematic): correction from the half-difference response")
     say(f"correction = {1 if opposing else -1}")
     say(f"run lock_late ({corner.name}, schematic): supply power of every analog block")
     say(f"power_mw = {late['power_w'] * 1e3:.3f}")
+
+    steps = {}
+    for deck, seconds in CPU_SECONDS.items():
+        step = pathlib.Path(deck).relative_to(corner.dir).parts[0]
+        steps[step] = steps.get(step, 0.0) + seconds
+    say(f"run cpu ({corner.name}): ngspice CPU seconds by step: "
+        + ", ".join(f"{step} {seconds:.0f}" for step, seconds in steps.items())
+        + f"; {sum(steps.values()) / 60:.1f} CPU-minutes in all")
     return 0
 
 
@@ -741,7 +809,7 @@ def main():
         if args.loop:
             return loop_bench(corner)
         raise BenchError("only --loop is built")
-    except (BenchError, measure.MeasureError, OSError) as error:
+    except (BenchError, SimulationError, measure.MeasureError, OSError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
 

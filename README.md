@@ -41,22 +41,27 @@ oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the oscillator also at 1
 | vco_low_end (GHz) | at most 7.8 | 7.388 / 7.377 | pending: no start at -40 C / 7.239 | 7.509 / 7.490 | vco bench at -40 C / 125 C, schematic |
 | vco_high_end (GHz) | at least 8.2 | 8.653 / 8.632 | pending: no start at -40 C / 8.635 | 8.641 / 8.630 | vco bench at -40 C / 125 C, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 2.93 / 2.94 | pending: no start at -40 C / 2.93 | 2.95 / 3.23 | vco bench at -40 C / 125 C, schematic |
-| lock_typ_settled (%) | at most 5 | 0.256 (pending: its run was timed out) | | | loop bench, settle run: transistor bias, refbuf, sspd and lpf around the model oscillator |
-| lock_typ_harmonic | 31.995 to 32.005 | pending: lock runs not finished in a sign-off run yet | | | loop bench, lock_late and lock_early runs, schematic |
-| lock_typ_division | 1.9995 to 2.0005 | pending: lock runs not finished in a sign-off run yet | | | loop bench, lock_late and lock_early runs, schematic |
-| lock_typ_correction | at least 1 | pending: lock runs not finished in a sign-off run yet | | | loop bench, lock runs' half-difference response, schematic |
-| power (mW) | at most 36 | pending: lock runs not finished in a sign-off run yet | | | loop bench, lock_late run, schematic |
-| lock_settled (%) | at most 5 | 0.256 | pending: no ILFD code divides by two | 0.235 | as lock_typ_settled |
-| lock_harmonic, lock_division, lock_correction | as above | pending | pending: no ILFD code divides by two | pending | as the typ rows |
+| lock_typ_settled (%) | at most 5 | 0.274 | | | loop bench, settle run: transistor bias, refbuf, sspd and lpf around the model oscillator |
+| lock_typ_harmonic | 31.995 to 32.005 | 32.00065 / 31.99951 | | | loop bench, lock_late / lock_early runs, schematic |
+| lock_typ_division | 1.9995 to 2.0005 | 1.99964 / 1.99964 | | | loop bench, lock_late / lock_early runs, schematic |
+| lock_typ_correction | at least 1 | 1 | | | loop bench, lock runs' half-difference response, schematic |
+| power (mW) | at most 36 | 31.546 | | | loop bench, lock_late run, schematic |
+| lock_settled (%) | at most 5 | 0.274 | pending: no ILFD code divides by two | 0.259 | as lock_typ_settled |
+| lock_harmonic | 31.995 to 32.005 | as typ | pending: no ILFD code divides by two | 31.99609 / 31.99639 | as lock_typ_harmonic |
+| lock_division | 1.9995 to 2.0005 | as typ | pending: no ILFD code divides by two | 1.99999 / 1.99999 | as lock_typ_division |
+| lock_correction | at least 1 | as typ | pending: no ILFD code divides by two | pending: -1 | as lock_typ_correction |
 
 Every other row (ILFD lock range, bandwidth, peaking, cold start, jitter, supply sideband, reference
 spur, model agreement, the logic's bench and flow) is pending, because its bench or its part is not
 built yet. At slow the ILFD stops oscillating under injection and the oscillator does not start at
--40 C, so the loop bench stops there.
+-40 C, so the loop bench stops there. At fast the lock runs count the right harmonic, but their
+half-difference response grows from 3.98 to 4.17 ps over the ten cycles, so correction reads -1
+(see `doc/notes/loop-fast-correction.md`).
 
-Block figures from the loop bench at typ (schematic): band 8 is nearest 8.0 GHz, K_v is 591 MHz/V and
-the tank swings 0.75 V differential at the lock point, the detector gain is 0.138 uA/rad against the
-plan's 0.375 uA/rad, and ILFD code 3 divides 8.0 GHz by two.
+Block figures from the loop bench at typ (schematic): band 8 is nearest 8.0 GHz, K_v is 569 MHz/V and
+the tank swings 0.75 V differential at the lock point, the detector gain is 0.128 uA/rad against the
+plan's 0.375 uA/rad with a pump offset of -95 nA, and ILFD code 3 divides 8.0 GHz by two. In the lock
+runs the half-difference response falls from 3.93 to 3.21 ps over the ten cycles.
 
 ## Using it
 
@@ -99,22 +104,44 @@ which is the state of the project today.
 The whole loop on transistors would take far longer than 30 minutes a corner at 50 steps a cycle, so
 the loop bench (`model/run.py --loop`) uses the two-run form. Each run is named in the bench's output.
 
-1. `fit-vco` finds the band nearest 8.0 GHz and fits f(vt) from transient runs of the oscillator with
+1. `reference` runs refbuf with its loads for 240 ns and checks that the ck period over the last ten
+   cycles is the source's within 0.1 ps. Every later run holds refbuf's coupling node at the level
+   that this run has at the same phase of the source, and lets it go before the first edge, because
+   refbuf started from its operating point walks ck by about 100 ps over the first 100 ns.
+2. `fit-vco` finds the band nearest 8.0 GHz and fits f(vt) from transient runs of the oscillator with
    its neighbours, at the corner.
-2. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz, and keeps the middle of the codes that
+3. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz, and keeps the middle of the codes that
    divide by exactly two.
-3. `detector` measures the pump current against the oscillator's phase, with bias, refbuf and sspd as
-   transistors around a Verilog-A oscillator (`model/vco_carrier.va`) fitted in step 1.
-4. `settle` closes the loop with bias, refbuf, sspd and lpf as transistors around that oscillator,
-   starts a quarter cycle from lock and gives `settled_pct`.
-5. `trim` runs the whole top level with the sampling pump off and trims vt until the oscillator is
+4. `detector` measures the pump current against the oscillator's phase, with bias, refbuf and sspd as
+   transistors around a Verilog-A oscillator (`model/vco_carrier.va`) fitted in step 2.
+5. `settle` closes the loop with bias, refbuf, sspd and lpf as transistors around that oscillator,
+   starts a quarter cycle from lock and gives `settled_pct`, the error left over the last ten cycles
+   of the settling window as a share of the start, both taken from the run's final lock point.
+6. `trim` runs the whole top level with the sampling pump off and trims vt until the oscillator is
    within 0.5 MHz of 8.0 GHz.
-6. `lock_late` and `lock_early` start the whole top level from the trimmed state with the reference
+7. `lock_late` and `lock_early` start the whole top level from the trimmed state with the reference
    delayed so that the oscillator is 4 ps late or early, and run ten reference cycles with the pump on.
-   They give `harmonic`, `division` and `power_mw`. Half the difference of their phase errors is the
+   Each checks that the ck period over its window is the source's within 0.1 ps, then gives
+   `harmonic`, `division` and `power_mw`. Half the difference of their phase errors is the
    phase-step response with any residual frequency error cancelled. `correction` is +1 when that
    response has moved toward zero by more than a tenth of its start over the ten cycles, so a loop that
    does not respond reads -1.
 
 The helper loop stays disabled in the lock runs, because its dividers start in an arbitrary state and
 the runs are too short for it to acquire.
+
+Every deck runs trap at reltol 1e-3 with a 2.5 ps maximum step, which keeps the step pinned at 2.5 ps
+so the tank sees the same numerical frequency shift in the fits, the trim and the lock runs
+(`doc/notes/loop-step-size.md`). A bench runs its ngspice decks one at a time, since signoff already
+runs benches and corners side by side on one core each. `KERFCLK_JOBS` raises that for a single bench
+run by hand. Every ngspice log ends with the run's CPU time.
+
+## CPU time
+
+| bench | CPU a corner | run, corner |
+|---|---|---|
+| coil | under a second | coil deck |
+| vco | about 5 minutes | 17 decks of the oscillator alone |
+| loop | 24.9 minutes at typ, 24.3 at fast | reference 1.5, fits 3.6, detector 0.7, settle 2.0, trim 8.1, lock 9.6 minutes at typ |
+
+At slow the loop bench stops after its fits, because no ILFD code divides by two.
