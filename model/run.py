@@ -104,7 +104,7 @@ def reference(delay):
 
 # reference path: refbuf's input coupling and its self-bias settle over about 100 ns
 
-REFERENCE_STOP = 240e-9
+REFERENCE_STOP = 320e-9
 REFERENCE_STEP = 10e-12
 PERIOD_TOLERANCE = 0.1e-12
 

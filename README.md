@@ -104,7 +104,7 @@ which is the state of the project today.
 The whole loop on transistors would take far longer than 30 minutes a corner at 50 steps a cycle, so
 the loop bench (`model/run.py --loop`) uses the two-run form. Each run is named in the bench's output.
 
-1. `reference` runs refbuf with its loads for 240 ns and checks that the ck period over the last ten
+1. `reference` runs refbuf with its loads for 320 ns and checks that the ck period over the last ten
    cycles is the source's within 0.1 ps. Every later run holds refbuf's coupling node at the level
    that this run has at the same phase of the source, and lets it go before the first edge, because
    refbuf started from its operating point walks ck by about 100 ps over the first 100 ns.

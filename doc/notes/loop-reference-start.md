@@ -24,11 +24,12 @@ operating point and walked ck by tens of ps.
 ## Fix
 
 The loop bench first runs refbuf with its real loads (sspd, tspc_div4, pfd_cp and the wire loads) for
-240 ns and checks that the ck period over the last ten cycles is the source's within 0.1 ps. Every
-later deck holds refbuf's coupling node, through a 10 ohm bench switch, at the level that this run has
-at the same time before a rising edge of the source, and opens the switch 0.7 ns into the run, before
-the first edge. The lock runs check that the ck period over their counted window is the source's
-within 0.1 ps before they count anything.
+320 ns and checks that the ck period over the last ten cycles is the source's within 0.1 ps. At slow
+the input recentres with a time constant of about 39 ns, and 240 ns left the period 0.117 ps long in
+the first clean-clone sign-off run with this fix. Every later deck holds refbuf's coupling node,
+through a 10 ohm bench switch, at the level that this run has at the same time before a rising edge of
+the source, and opens the switch 0.7 ns into the run, before the first edge. The lock runs check that
+the ck period over their counted window is the source's within 0.1 ps before they count anything.
 
 | attempt | start of refbuf's coupling node | ck period, first cycles after the start |
 |---|---|---|
