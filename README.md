@@ -42,20 +42,20 @@ oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the oscillator also at 1
 | vco_high_end (GHz) | at least 8.2 | 8.653 / 8.632 | pending: no start at -40 C / 8.635 | 8.641 / 8.630 | vco bench at -40 C / 125 C, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 2.93 / 2.94 | pending: no start at -40 C / 2.93 | 2.95 / 3.23 | vco bench at -40 C / 125 C, schematic |
 | lock_typ_settled (%) | at most 5 | 0.274 | | | loop bench, settle run: transistor bias, refbuf, sspd and lpf around the model oscillator |
-| lock_typ_harmonic | 31.995 to 32.005 | 32.00065 / 31.99951 | | | loop bench, lock_late / lock_early runs, schematic |
+| lock_typ_harmonic | 31.995 to 32.005 | 32.00061 / 31.99946 | | | loop bench, lock_late / lock_early runs, schematic |
 | lock_typ_division | 1.9995 to 2.0005 | 1.99964 / 1.99964 | | | loop bench, lock_late / lock_early runs, schematic |
 | lock_typ_correction | at least 1 | 1 | | | loop bench, lock runs' half-difference response, schematic |
 | power (mW) | at most 36 | 31.546 | | | loop bench, lock_late run, schematic |
 | lock_settled (%) | at most 5 | 0.274 | pending: no ILFD code divides by two | 0.259 | as lock_typ_settled |
-| lock_harmonic | 31.995 to 32.005 | as typ | pending: no ILFD code divides by two | 31.99609 / 31.99639 | as lock_typ_harmonic |
+| lock_harmonic | 31.995 to 32.005 | as typ | pending: no ILFD code divides by two | 31.99607 / 31.99638 | as lock_typ_harmonic |
 | lock_division | 1.9995 to 2.0005 | as typ | pending: no ILFD code divides by two | 1.99999 / 1.99999 | as lock_typ_division |
 | lock_correction | at least 1 | as typ | pending: no ILFD code divides by two | pending: -1 | as lock_typ_correction |
 
 Every other row (ILFD lock range, bandwidth, peaking, cold start, jitter, supply sideband, reference
 spur, model agreement, the logic's bench and flow) is pending, because its bench or its part is not
-built yet. At slow the ILFD stops oscillating under injection and the oscillator does not start at
--40 C, so the loop bench stops there. At fast the lock runs count the right harmonic, but their
-half-difference response grows from 3.98 to 4.17 ps over the ten cycles, so correction reads -1
+built yet. At slow no ILFD code divides the model oscillator's 8.0 GHz by two (code 2 gives 1.99857 and
+code 3 1.11960), so the loop bench stops there, and the oscillator does not start at -40 C. At fast the lock runs count the right harmonic, but their
+half-difference response grows from 3.98 to 4.18 ps over the ten cycles, so correction reads -1
 (see `doc/notes/loop-fast-correction.md`).
 
 Block figures from the loop bench at typ (schematic): band 8 is nearest 8.0 GHz, K_v is 569 MHz/V and
@@ -72,7 +72,7 @@ Two commands do all the set-up, from the project's root:
 | `make loop` | netlists the cells, compiles the Verilog-A and runs the loop bench at the typical corner |
 | `make test` | the same build, then the measurement and model tests (pytest) |
 
-`make signoff` runs every bench at every corner, as CI does (about an hour on 8 cores).
+`make signoff` runs every bench at every corner, as CI does (about 26 minutes on 8 cores).
 
 The project needs these tools on the path: ngspice, xschem, OpenVAF, Python 3 with numpy and pytest,
 the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges the
@@ -138,10 +138,14 @@ run by hand. Every ngspice log ends with the run's CPU time.
 
 ## CPU time
 
-| bench | CPU a corner | run, corner |
+A clean clone's `.ci/run`, with a copy of the shared lock beside it as in CI, took 25 min 45 s on 8
+cores and 75.1 CPU-minutes (user plus system, `/usr/bin/time -v`). The sign-off run inside it ends
+SIGNOFF OPEN with the seven typical-corner rows met.
+
+| bench | CPU a run | figures from that run |
 |---|---|---|
-| coil | under a second | coil deck |
-| vco | about 5 minutes | 17 decks of the oscillator alone |
-| loop | 24.9 minutes at typ, 24.3 at fast | reference 1.5, fits 3.6, detector 0.7, settle 2.0, trim 8.1, lock 9.6 minutes at typ |
+| coil | under 2 seconds, signoff's own start-up included | coil deck at typ, run by hand with `signoff sim` |
+| vco | 4.4 to 4.7 minutes, 3.5 where it stops at slow and -40 C | 17 decks of the oscillator alone at each corner and temperature end |
+| loop | 22.0 minutes at typ, 21.9 at fast | at typ: reference 2.0, fits 2.8, detector 0.6, settle 1.6, trim 7.3, lock 7.6 minutes |
 
 At slow the loop bench stops after its fits, because no ILFD code divides by two.

@@ -2,8 +2,8 @@
 
 ## Failure
 
-At fast (ff, 1.26 V, -40 C, schematic) both lock runs count the right harmonic (31.99609 and
-31.99639) and divide by two, but the half-difference response grows from 3.98 to 4.17 ps over the ten
+At fast (ff, 1.26 V, -40 C, schematic) both lock runs count the right harmonic (31.99607 and
+31.99638) and divide by two, but the half-difference response grows from 3.98 to 4.18 ps over the ten
 reference cycles, so correction reads -1. Both runs start where the bench aims them, 4.6 ps late and
 3.3 ps early of the detector's null at -12.6 ps, and both drift about 4.7 ps later over the window,
 which is the oscillator running about 1 MHz below 8.0 GHz although the trim left it 0.07 MHz below.
