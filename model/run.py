@@ -105,6 +105,7 @@ def reference(delay):
 # reference path: refbuf's input coupling and its self-bias settle over about 100 ns
 
 REFERENCE_STOP = 320e-9
+REFERENCE_DELAY = 1e-9
 REFERENCE_STEP = 10e-12
 PERIOD_TOLERANCE = 0.1e-12
 
@@ -118,7 +119,7 @@ def reference_deck(corner, stop):
 vdd vdd 0 {corner.vdd}
 vss vss 0 0
 ven en 0 {corner.vdd}
-{reference(1e-9)}
+{reference(REFERENCE_DELAY)}
 {sources}
 xbias vdd vss en vbn vbp vcm vmid bias
 xrefbuf vdd vss refin ck ckb refbuf
@@ -154,8 +155,8 @@ def settle_reference(corner):
         raise BenchError(f"reference path: ck period {period * 1e12:.3f} ps after {REFERENCE_STOP * 1e9:.0f} ns, "
                          f"not within {PERIOD_TOLERANCE * 1e12} ps of the source's")
 
-    # the last whole cycle before the last rising edge of the source, which starts at 1 ns
-    rise = 1e-9 + np.floor((time[-1] - 1e-9) / T_REF) * T_REF
+    # the last whole cycle before the last rising edge of the source
+    rise = REFERENCE_DELAY + np.floor((time[-1] - REFERENCE_DELAY) / T_REF) * T_REF
     cycle = (time >= rise - T_REF) & (time <= rise)
     return {"rise": rise, "time": time[cycle],
             "levels": {node: waves[f"v(xrefbuf.{node})"][cycle] for node in nodes}}, period
@@ -206,7 +207,7 @@ vss vss 0 0
 ven en 0 {corner.vdd}
 vsen sen 0 0
 vvt vt 0 {vt}
-{reference(1e-9)}
+{reference(REFERENCE_DELAY)}
 {sources}
 xbias vdd vss en vbn vbp vcm vmid bias
 xrefbuf vdd vss refin ck ckb refbuf
@@ -223,7 +224,7 @@ ctp tp vss 8f
 ctn tn vss 8f
 {kicks([("tp", 50e-15), ("h4p", 10e-18)])}
 {warm_ic(warm or {}, "xvco")}
-{reference_start(corner, 1e-9, "xrefbuf")}
+{reference_start(corner, REFERENCE_DELAY, "xrefbuf")}
 {control(waves, stop)}"""
 
 
@@ -543,7 +544,7 @@ def settled_run(folder, corner, setup, vt, stop):
     Those ns give the oscillator's frequency, the sampling instants, and the settled voltage of every
     slowly moving inner node, which starts the next run where this one settled.
     """
-    ngspice(folder, "loop", loop_deck(corner, setup, vt, 1e-9, None, stop, ["all"], start=stop - WARM_WINDOW))
+    ngspice(folder, "loop", loop_deck(corner, setup, vt, REFERENCE_DELAY, None, stop, ["all"], start=stop - WARM_WINDOW))
     waves = read_all(folder / "waves.txt")
     time = waves["time"]
     frequency = measure.frequency(time, waves["xtop.tp"] - waves["xtop.tn"], time[0], time[-1])
@@ -590,7 +591,7 @@ def lock_delay(waves, corner, late_at_null):
     samples = samples[(samples > falling[0]) & (samples < falling[-1])]
     late = float(np.mean(measure.phase_error(falling, samples, 1 / F_TARGET)))
     shift = (late - late_at_null + 0.5 / F_TARGET) % (1 / F_TARGET) - 0.5 / F_TARGET
-    return 1e-9 + shift
+    return REFERENCE_DELAY + shift
 
 
 def lock_run(corner, name, setup, vt, delay):
@@ -653,7 +654,7 @@ def settle_deck(corner, oscillator, phase0, stop, waves, held=False):
 {corner.includes()}
 vdd vdd 0 {corner.vdd}
 vss vss 0 0
-{reference(1e-9)}
+{reference(REFERENCE_DELAY)}
 {sources}
 xbias vdd vss en vbn vbp vcm vmid bias
 xrefbuf vdd vss refin ck ckb refbuf
@@ -664,7 +665,7 @@ nosc vt tp tn excess carrier
 ctp tp vss 8f
 ctn tn vss 8f
 .ic v(excess)={phase0} {state}
-{reference_start(corner, 1e-9, "xrefbuf")}
+{reference_start(corner, REFERENCE_DELAY, "xrefbuf")}
 {control(waves, stop, MAX_STEP if held else SETTLE_STEP, [CARRIER], not held)}"""
 
 

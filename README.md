@@ -31,8 +31,9 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
-Figures of the sign-off run at the corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C, with the
-oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the oscillator also at 125 C).
+Figures of the clean-clone sign-off run given under CPU time, at the corners (typ: tt, 1.2 V, 27 C;
+slow: ss, 1.14 V, 125 C, with the oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the
+oscillator also at 125 C).
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -41,7 +42,7 @@ oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the oscillator also at 1
 | vco_low_end (GHz) | at most 7.8 | 7.388 / 7.377 | pending: no start at -40 C / 7.239 | 7.509 / 7.490 | vco bench at -40 C / 125 C, schematic |
 | vco_high_end (GHz) | at least 8.2 | 8.653 / 8.632 | pending: no start at -40 C / 8.635 | 8.641 / 8.630 | vco bench at -40 C / 125 C, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 2.93 / 2.94 | pending: no start at -40 C / 2.93 | 2.95 / 3.23 | vco bench at -40 C / 125 C, schematic |
-| lock_typ_settled (%) | at most 5 | 0.274 | | | loop bench, settle run: transistor bias, refbuf, sspd and lpf around the model oscillator |
+| lock_typ_settled (%) | at most 5 | 0.274 | | | loop bench, settle run: bias, refbuf, sspd and lpf as schematic around the model oscillator |
 | lock_typ_harmonic | 31.995 to 32.005 | 32.00061 / 31.99946 | | | loop bench, lock_late / lock_early runs, schematic |
 | lock_typ_division | 1.9995 to 2.0005 | 1.99964 / 1.99964 | | | loop bench, lock_late / lock_early runs, schematic |
 | lock_typ_correction | at least 1 | 1 | | | loop bench, lock runs' half-difference response, schematic |
@@ -53,10 +54,10 @@ oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the oscillator also at 1
 
 Every other row (ILFD lock range, bandwidth, peaking, cold start, jitter, supply sideband, reference
 spur, model agreement, the logic's bench and flow) is pending, because its bench or its part is not
-built yet. At slow no ILFD code divides the model oscillator's 8.0 GHz by two (code 2 gives 1.99857 and
-code 3 1.11960), so the loop bench stops there, and the oscillator does not start at -40 C. At fast the lock runs count the right harmonic, but their
-half-difference response grows from 3.98 to 4.18 ps over the ten cycles, so correction reads -1
-(see `doc/notes/loop-fast-correction.md`).
+built yet. At slow no ILFD code divides the model oscillator's 8.0 GHz by two (code 2 gives 1.99857
+and code 3 1.11960), so the loop bench stops there, and the oscillator does not start at -40 C. At
+fast the lock runs count the right harmonic, but their half-difference response grows from 3.98 to
+4.18 ps over the ten cycles, so correction reads -1 (see `doc/notes/loop-fast-correction.md`).
 
 Block figures from the loop bench at typ (schematic): band 8 is nearest 8.0 GHz, K_v is 569 MHz/V and
 the tank swings 0.75 V differential at the lock point, the detector gain is 0.128 uA/rad against the
