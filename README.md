@@ -73,7 +73,7 @@ Two commands do all the set-up, from the project's root:
 | `make loop` | netlists the cells, compiles the Verilog-A and runs the loop bench at the typical corner |
 | `make test` | the same build, then the measurement and model tests (pytest) |
 
-`make signoff` runs every bench at every corner, as CI does (about 26 minutes on 8 cores).
+`make signoff` runs every bench at every corner, as CI does (about 25 minutes on 8 cores).
 
 The project needs these tools on the path: ngspice, xschem, OpenVAF, Python 3 with numpy and pytest,
 the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges the
@@ -139,14 +139,15 @@ run by hand. Every ngspice log ends with the run's CPU time.
 
 ## CPU time
 
-A clean clone's `.ci/run`, with a copy of the shared lock beside it as in CI, took 25 min 45 s on 8
-cores and 75.1 CPU-minutes (user plus system, `/usr/bin/time -v`). The sign-off run inside it ends
-SIGNOFF OPEN with the seven typical-corner rows met.
+A clean clone's `.ci/run` of this revision, with a copy of the shared lock beside it as in CI, took
+23 min 17 s on 8 cores and 67.3 CPU-minutes (user plus system, `/usr/bin/time -v`). The sign-off run
+inside it ends SIGNOFF OPEN with the seven typical-corner rows met. CPU times move by about 10 % from
+run to run with the machine's load, and the figures do not move.
 
 | bench | CPU a run | figures from that run |
 |---|---|---|
 | coil | under 2 seconds, signoff's own start-up included | coil deck at typ, run by hand with `signoff sim` |
-| vco | 4.4 to 4.7 minutes, 3.5 where it stops at slow and -40 C | 17 decks of the oscillator alone at each corner and temperature end |
-| loop | 22.0 minutes at typ, 21.9 at fast | at typ: reference 2.0, fits 2.8, detector 0.6, settle 1.6, trim 7.3, lock 7.6 minutes |
+| vco | 3.8 to 4.0 minutes, 3.0 where it stops at slow and -40 C | 17 decks of the oscillator alone at each corner and temperature end |
+| loop | 20.1 minutes at typ and at fast | at typ: reference 1.7, fits 2.6, detector 0.6, settle 1.5, trim 6.5, lock 7.3 minutes |
 
 At slow the loop bench stops after its fits, because no ILFD code divides by two.
