@@ -2,7 +2,6 @@
 """kerfclk loop bench: fits the model at the corner, settles it, then runs the transistor loop."""
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -13,87 +12,25 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import measure  # noqa: E402
-from spice import CPU_SECONDS, SimulationError, ngspice, run_all  # noqa: E402
+from spice import (CPU_SECONDS, MAX_STEP, BenchError, Corner, SimulationError, control,  # noqa: E402
+                   kicks, logic_source, ngspice, run_all)
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 HARMONIC = 32
 F_TARGET = HARMONIC * F_REF
-MAX_STEP = 2.5e-12
-RELTOL = 1e-3
 TRIM_HZ = 0.5e6
 STEP_PS = 4.0
 BANDS = 16
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # filter values of the lpf cell, for the model
 FILTER = {"R": 20e3, "C1": 21e-12, "C2": 0.45e-12, "R3": 2e3, "C3": 0.5e-12}
 
 
-class BenchError(RuntimeError):
-    pass
 
 
-class Corner:
-    def __init__(self):
-        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise BenchError("environment lacks " + ", ".join(missing))
-        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ["SIGNOFF_CORNER"]
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise BenchError(f"{path} is missing")
-        self.dir.mkdir(parents=True, exist_ok=True)
-        self.reference_state = {}
-
-    def includes(self):
-        header = self.header.read_text()
-        lines = [f".include {self.header}", f".include {self.netlist}"]
-        for path in (ROOT / "spice" / "coil.sp", pathlib.Path(os.path.expandvars(STDCELLS))):
-            if str(path) not in header and path.name not in header:
-                lines.append(f".include {path}")
-        lines += [f".include {ROOT / 'spice' / 'wires.sp'}", f".include {ROOT / 'spice' / 'kerfclk.sp'}"]
-        return "\n".join(lines)
 
 
-def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=RELTOL, start=0.0):
-    names = " ".join(waves)
-    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
-    # The first operating point needs more Newton steps and a 10 Gohm shunt on every node, because the
-    # CML latches leave it singular otherwise.
-    options = f".options method=trap reltol={reltol} itl1=1000 gminsteps=50 rshunt=1e10" + (" interp" if interpolate else "")
-    output = step if not interpolate else 20e-12
-    return f"""
-{options}
-.control
-{loads}
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-tran {output} {stop} {start} {step}
-wrdata waves.txt {names}
-rusage all
-quit
-.endc
-.end
-"""
-
-
-def logic_source(name, node, value, vdd):
-    return f"v{name} {node}_drive 0 {value * vdd}\nr{name} {node}_drive {node} 1k\n"
-
-
-def kicks(nodes):
-    """Start-up kicks: a balanced oscillator or divider stays balanced in simulation without noise."""
-    lines = []
-    for index, (node, charge) in enumerate(nodes):
-        lines.append(f"ikick{index} vss {node} pulse(0 {charge / 10e-12} 10p 1p 1p 10p 1)")
-    return "\n".join(lines) + "\n"
 
 
 def reference(delay):

@@ -6,6 +6,13 @@ import pathlib
 import re
 import subprocess
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# every frequency run: trap at 50 steps a cycle of 8 GHz
+MAX_STEP = 2.5e-12
+RELTOL = 1e-3
+
 # signoff gives every bench run one core, so a bench runs its decks one at a time unless told otherwise
 JOBS = max(1, int(os.environ.get("KERFCLK_JOBS", "1")))
 FAULT = re.compile(r"\berror\b|fatal|aborted|timestep too small", re.IGNORECASE)
@@ -15,6 +22,10 @@ CPU_SECONDS = {}
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class BenchError(RuntimeError):
     pass
 
 
@@ -52,3 +63,65 @@ def ngspice(folder, name, text):
 def run_all(jobs):
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         return list(pool.map(lambda job: job(), jobs))
+
+
+class Corner:
+    def __init__(self):
+        names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise BenchError("environment lacks " + ", ".join(missing))
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        self.dir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ["SIGNOFF_CORNER"]
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.reference_state = {}
+
+    def includes(self):
+        header = self.header.read_text()
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        for path in (ROOT / "spice" / "coil.sp", pathlib.Path(os.path.expandvars(STDCELLS))):
+            if str(path) not in header and path.name not in header:
+                lines.append(f".include {path}")
+        lines += [f".include {ROOT / 'spice' / 'wires.sp'}", f".include {ROOT / 'spice' / 'kerfclk.sp'}"]
+        return "\n".join(lines)
+
+
+def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=RELTOL, start=0.0):
+    names = " ".join(waves)
+    loads = "\n".join(f"pre_osdi {path}" for path in osdi)
+    # The first operating point needs more Newton steps and a 10 Gohm shunt on every node, because the
+    # CML latches leave it singular otherwise.
+    options = f".options method=trap reltol={reltol} itl1=1000 gminsteps=50 rshunt=1e10" + (" interp" if interpolate else "")
+    output = step if not interpolate else 20e-12
+    return f"""
+{options}
+.control
+{loads}
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran {output} {stop} {start} {step}
+wrdata waves.txt {names}
+rusage all
+quit
+.endc
+.end
+"""
+
+
+def logic_source(name, node, value, vdd):
+    return f"v{name} {node}_drive 0 {value * vdd}\nr{name} {node}_drive {node} 1k\n"
+
+
+def kicks(nodes):
+    """Start-up kicks: a balanced oscillator or divider stays balanced in simulation without noise."""
+    lines = []
+    for index, (node, charge) in enumerate(nodes):
+        lines.append(f"ikick{index} vss {node} pulse(0 {charge / 10e-12} 10p 1p 1p 10p 1)")
+    return "\n".join(lines) + "\n"
