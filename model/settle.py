@@ -3,9 +3,6 @@
 
 import argparse
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,6 +12,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from measure import read_wrdata  # noqa: E402
+from spice import SimulationError, ngspice  # noqa: E402
 
 NOMINAL = {
     "f0_hz": 8.0e9, "kv_hz_per_v": 400e6, "k2": 0.0, "vt0": 0.6,
@@ -26,11 +24,7 @@ NOMINAL = {
 EDGE = 10e-12
 HOLD_CAP = 1e-12
 SWITCH_ON = 100.0
-ERROR_LINE = re.compile(r"error|timestep too small|aborted|singular", re.IGNORECASE)
-
-
-class SimulationError(RuntimeError):
-    pass
+MODELS = HERE.parent / "build" / "model"
 
 
 def _params(params):
@@ -80,21 +74,6 @@ def crossover(freqs_hz, gain):
     return float(np.exp(np.log(freqs_hz[i]) + share * np.log(freqs_hz[i + 1] / freqs_hz[i])))
 
 
-def _compile(name, out_dir):
-    source = HERE / f"{name}.va"
-    target = out_dir / f"{name}.osdi"
-    if target.exists() and target.stat().st_mtime >= source.stat().st_mtime:
-        return
-
-    # compile beside the run and rename, so a reader never loads half a file
-    partial = out_dir / f"{name}.osdi.partial"
-    result = subprocess.run(["openvaf", str(source), "-o", str(partial)],
-                            capture_output=True, text=True)
-    if result.returncode != 0 or not partial.exists():
-        raise SimulationError(f"openvaf failed on {source}:\n{result.stdout}{result.stderr}")
-    os.replace(partial, target)
-
-
 def _deck(p, title, phase0, t_end, waves, inject=None):
     period = 1 / p["f_ref"]
     hold = p["duty"] * period
@@ -136,8 +115,8 @@ n_lpf 0 vc vt filter
 .ic v(phase)={phase0:.9f} v(vc)={v_lock:.9f} v(vt)={v_lock:.9f}
 
 .control
-pre_osdi vco.osdi
-pre_osdi lpf.osdi
+pre_osdi {MODELS / "vco.osdi"}
+pre_osdi {MODELS / "lpf.osdi"}
 set wr_singlescale
 set wr_vecnames
 tran {period / 50:.6e} {t_end:.6e} 0 {period / 50:.6e}
@@ -149,28 +128,12 @@ wrdata {waves} {' '.join(f'v({node})' for node in dict.fromkeys(('phase', 'vt', 
 
 def _run(p, out_dir, name, phase0, t_end, inject=None):
     out_dir = Path(out_dir).resolve()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    _compile("vco", out_dir)
-    _compile("lpf", out_dir)
-    (out_dir / ".spiceinit").write_text("set num_threads=1\n")
-
-    deck = out_dir / f"{name}.sp"
     waves = out_dir / f"{name}.txt"
-    log = out_dir / f"{name}.log"
-    deck.write_text(_deck(p, name, phase0, t_end, waves.name, inject))
     if waves.exists():
         waves.unlink()
-
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=out_dir,
-                            capture_output=True, text=True, timeout=600)
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {log}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if ERROR_LINE.search(line)]
-    if errors:
-        raise SimulationError(f"ngspice reported errors in {log}:\n" + "\n".join(errors[:5]))
+    ngspice(out_dir, name, _deck(p, name, phase0, t_end, waves.name, inject))
     if not waves.exists():
-        raise SimulationError(f"ngspice wrote no {waves.name}, see {log}")
+        raise SimulationError(f"ngspice wrote no {waves.name} in {out_dir}")
 
     data = read_wrdata(waves)
     if data["time"][-1] < t_end * (1 - 1e-9):

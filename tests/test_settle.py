@@ -76,7 +76,7 @@ def test_crossover_matches_hand_figure(tmp_path):
 
 
 def test_ngspice_failure_raises(tmp_path):
-    with pytest.raises(settle.SimulationError, match="exited"):
+    with pytest.raises(settle.SimulationError, match="ngspice failed"):
         settle.settle(dict(NOMINAL, R=0.0, t_end=0.1e-6), tmp_path)
 
 
