@@ -31,7 +31,8 @@ def read_wrdata(path):
     if "time" not in names:
         raise MeasureError(f"{path}: header has no 'time' column: {lines[0][1].strip()!r}")
     if len(set(names)) != len(names):
-        raise MeasureError(f"{path}: header repeats a vector name: {lines[0][1].strip()!r}")
+        hint = " (time repeats when wr_singlescale is not set)" if names.count("time") > 1 else ""
+        raise MeasureError(f"{path}: header repeats a vector name{hint}: {lines[0][1].strip()!r}")
     if len(lines) < 2:
         raise MeasureError(f"{path}: header only, no data rows")
 
@@ -181,3 +182,138 @@ def ratio(t, v_fast, v_slow, t0, t1, level_fast=0.0, level_slow=0.0):
             f"{len(slow)} slow crossing(s) in [{t0:.6g}, {t1:.6g}] s, at least 2 are needed")
     fast = crossings(t, v_fast, level_fast, +1)
     return _cycles_in_window(fast, slow[0], slow[-1]) / (len(slow) - 1)
+
+
+# loop bench
+
+class SlipError(MeasureError):
+    pass
+
+
+def _series(name, values, minimum):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1:
+        raise MeasureError(f"{name} must be a list of numbers, not shape {values.shape}")
+    if len(values) < minimum:
+        raise MeasureError(f"{name} has {len(values)} value(s), at least {minimum} are needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name} holds a non-finite value at index {int(np.argmax(~np.isfinite(values)))}")
+    return values
+
+
+def detector_null(phases, currents, falling=True):
+    """Null and gain of the pump current against the oscillator's phase in cycles.
+
+    Fits I = offset + a sin(2 pi p) + b cos(2 pi p) and returns the zero crossing
+    where the current falls as the phase grows, or rises with falling=False.
+    """
+    phases = _series("phases", phases, 3)
+    currents = _series("currents", currents, 3)
+    if phases.shape != currents.shape:
+        raise MeasureError(f"{len(phases)} phases but {len(currents)} currents")
+
+    basis = np.column_stack([np.ones_like(phases), np.sin(2 * np.pi * phases), np.cos(2 * np.pi * phases)])
+    (offset, sine, cosine), _, rank, _ = np.linalg.lstsq(basis, currents, rcond=None)
+    if rank < 3:
+        raise MeasureError(f"phases {phases.tolist()} cycles do not fix a sinusoid (too few distinct ones)")
+    swing = float(np.hypot(sine, cosine))
+    if abs(offset) >= swing:
+        raise MeasureError(f"pump offset {offset:.4g} A is not below its swing {swing:.4g} A, so there is no null")
+
+    # I = offset + swing sin(x) with x = 2 pi p + angle, falling where cos(x) < 0
+    angle = np.arctan2(cosine, sine)
+    rising = np.arcsin(-offset / swing)
+    x = np.pi - rising if falling else rising
+    null = (x - angle) / (2 * np.pi) % 1.0
+    if null >= 1.0:
+        null = 0.0
+    gain = swing * np.cos(x)
+    return {"null": float(null), "gain_a_per_rad": float(gain), "kpd_a_per_rad": float(abs(gain)),
+            "offset": float(offset), "swing": swing}
+
+
+def lock_delay(falling, samples, period, late_at_null, reference_delay):
+    """Reference delay that puts the tank's falling crossing at the detector's null.
+
+    The shift from reference_delay is wrapped to the nearest, within half a period.
+    """
+    falling = _series("falling crossings", falling, 2)
+    samples = _series("sampling instants", samples, 1)
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period!r}")
+    if not (np.isfinite(late_at_null) and np.isfinite(reference_delay)):
+        raise MeasureError(f"late_at_null {late_at_null!r} and reference_delay {reference_delay!r} must be finite")
+    inside = samples[(samples > falling[0]) & (samples < falling[-1])]
+    if len(inside) == 0:
+        raise MeasureError(f"no sampling instant within the falling crossings [{falling[0]:.6g}, {falling[-1]:.6g}] s")
+
+    # Average about the first error, since errors near half a period wrap to either sign and a
+    # plain mean of +T/2 and -T/2 would read as zero.
+    errors = phase_error(falling, inside, period)
+    errors = errors[0] + (errors - errors[0] + period / 2) % period - period / 2
+    late = float(np.mean(errors))
+
+    shift = (late - late_at_null + period / 2) % period - period / 2
+    return reference_delay + shift
+
+
+def settling(phases, null, cycles=10):
+    """Phase error of a settling run against the detector's null, in cycles.
+
+    phases is the oscillator's unwrapped excess phase at each sampling instant.
+    A whole-cycle difference from the null at the end is a slip and raises SlipError.
+    """
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1):
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
+    phases = _series("phases", phases, cycles + 1)
+    if not np.isfinite(null):
+        raise MeasureError(f"null must be finite, not {null!r}")
+
+    errors = phases - null
+    start = float(errors[0])
+    if start == 0:
+        raise MeasureError("the run starts at the null, so there is no error to settle")
+    end = errors[-cycles:]
+    final = float(np.mean(end))
+    slip = round(final)
+    if slip != 0:
+        raise SlipError(f"the loop settled {final:+.4f} cycle from the null, a slip of {slip:+d} cycle(s)")
+    return {"start": start, "worst_pct": float(np.max(np.abs(end))) / abs(start) * 100,
+            "final": final, "slip": slip}
+
+
+def correction(response):
+    """Whether a phase-step response corrects the error it starts with.
+
+    The first step must move toward zero, the last value must be under 0.9 of
+    the start and no value may exceed 1.2 of it.
+    """
+    response = _series("response", response, 2)
+    start = response[0]
+    if start == 0:
+        raise MeasureError("the response starts at zero, so there is no step to correct")
+
+    opposes = bool(np.sign(start) * (start - response[1]) > 0)
+    ends_lower = bool(abs(response[-1]) < 0.9 * abs(start))
+    peak = float(np.max(np.abs(response)))
+    bounded = bool(peak <= 1.2 * abs(start))
+
+    failures = []
+    if not opposes:
+        failures.append(f"first step goes from {start:.4g} to {response[1]:.4g}, away from zero")
+    if not ends_lower:
+        failures.append(f"ends at {abs(response[-1]) / abs(start):.3f} of the start, not under 0.9")
+    if not bounded:
+        failures.append(f"peaks at {peak / abs(start):.3f} of the start, above 1.2")
+    return {"passed": opposes and ends_lower and bounded, "opposes": opposes, "ends_lower": ends_lower,
+            "bounded": bounded, "reason": "; ".join(failures)}
+
+
+def ck_period(samples, cycles):
+    """Mean period of the first cycles + 1 sampling instants."""
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1):
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
+    samples = _series("sampling instants", samples, cycles + 1)[:cycles + 1]
+    if np.any(np.diff(samples) <= 0):
+        raise MeasureError("sampling instants must increase")
+    return float((samples[-1] - samples[0]) / cycles)

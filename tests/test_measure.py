@@ -284,3 +284,18 @@ def test_read_wrdata_time_must_increase(tmp_path, times):
     write_wrdata(path, ["time", "v(a)"], [times, [1.0, 2.0, 3.0]])
     with pytest.raises(MeasureError, match=r":4: time does not increase"):
         read_wrdata(path)
+
+
+def test_read_wrdata_repeated_vector_name(tmp_path):
+    path = tmp_path / "repeated.txt"
+    write_wrdata(path, ["time", "v(a)", "V(A)"], [[0.0, 1e-12], [0.1, 0.2], [0.3, 0.4]])
+    with pytest.raises(MeasureError, match=r"repeats a vector name: "):
+        read_wrdata(path)
+
+
+def test_read_wrdata_refuses_one_scale_per_vector(tmp_path):
+    # without wr_singlescale, 'wrdata ... all' writes the time column again before every vector
+    path = tmp_path / "all.txt"
+    write_wrdata(path, ["time", "v(a)", "time", "i(vdd)"], [[0.0, 1e-12], [0.1, 0.2], [0.0, 1e-12], [-1e-3, -1e-3]])
+    with pytest.raises(MeasureError, match="wr_singlescale"):
+        read_wrdata(path)
