@@ -11,6 +11,10 @@ C {opin.sym} 0 120 0 0 {name=p4 lab=vbn}
 C {opin.sym} 0 160 0 0 {name=p5 lab=vbp}
 C {opin.sym} 0 200 0 0 {name=p6 lab=vcm}
 C {opin.sym} 0 240 0 0 {name=p7 lab=vmid}
+C {opin.sym} 0 280 0 0 {name=p8 lab=vpg}
+C {opin.sym} 0 320 0 0 {name=p9 lab=vvar}
+C {opin.sym} 0 360 0 0 {name=p10 lab=vtap}
+C {opin.sym} 0 400 0 0 {name=p11 lab=vig}
 T {bias: constant-gm core, start-up, enable, vcm and vmid divider} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l2 sig_type=std_logic lab=vbn}
@@ -117,3 +121,89 @@ C {lab_pin.sym} 2000 630 0 0 {name=l102 sig_type=std_logic lab=nd3}
 C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=R7 w=1u l=7.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l104 sig_type=std_logic lab=nd3}
 C {lab_pin.sym} 2400 630 0 0 {name=l105 sig_type=std_logic lab=vss}
+T {VCO PMOS gate and varactor levels} 3600 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 900 0 0 {name=Mpg1 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 930 0 1 {name=l_Mpg1d sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 3580 900 0 0 {name=l_Mpg1g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3620 870 0 1 {name=l_Mpg1s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3620 900 0 1 {name=l_Mpg1b sig_type=std_logic lab=vdd}
+T {40 uA, 30 uA of it in the replica} 3540 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 900 0 0 {name=Mpg2 l=0.13u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 930 0 1 {name=l_Mpg2d sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3980 900 0 0 {name=l_Mpg2g sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 4020 870 0 1 {name=l_Mpg2s sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 4020 900 0 1 {name=l_Mpg2b sig_type=std_logic lab=vtr}
+T {one finger of the VCO PMOS} 3940 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 900 0 0 {name=Mpg3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4420 870 0 1 {name=l_Mpg3d sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 4380 900 0 0 {name=l_Mpg3g sig_type=std_logic lab=ng}
+C {lab_pin.sym} 4420 930 0 1 {name=l_Mpg3s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4420 900 0 1 {name=l_Mpg3b sig_type=std_logic lab=vss}
+T {near zero TC at 5 uA/sq} 4340 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 900 0 0 {name=Mpg4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4820 930 0 1 {name=l_Mpg4d sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 4780 900 0 0 {name=l_Mpg4g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 4820 870 0 1 {name=l_Mpg4s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4820 900 0 1 {name=l_Mpg4b sig_type=std_logic lab=vdd}
+T {10 uA} 4740 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 900 0 0 {name=Mpg5 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 870 0 1 {name=l_Mpg5d sig_type=std_logic lab=ng}
+C {lab_pin.sym} 5180 900 0 0 {name=l_Mpg5g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5220 930 0 1 {name=l_Mpg5s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5220 900 0 1 {name=l_Mpg5b sig_type=std_logic lab=vss}
+T {10 uA} 5140 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 900 0 0 {name=Mpg6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 870 0 1 {name=l_Mpg6d sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 5580 900 0 0 {name=l_Mpg6g sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 5620 930 0 1 {name=l_Mpg6s sig_type=std_logic lab=ng}
+C {lab_pin.sym} 5620 900 0 1 {name=l_Mpg6b sig_type=std_logic lab=vss}
+T {second V_GS puts vtr near 0.9 V} 5540 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1200 0 0 {name=Cpg1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 3600 1170 0 0 {name=l_Cpg1a sig_type=std_logic lab=vpg}
+C {lab_pin.sym} 3600 1230 0 0 {name=l_Cpg1b sig_type=std_logic lab=vss}
+T {1 pF, dominant pole of the vtr loop} 3540 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 1200 0 0 {name=Rvar1 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4000 1170 0 0 {name=l_Rvar1a sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 4000 1230 0 0 {name=l_Rvar1b sig_type=std_logic lab=vvar}
+T {100 kohm, 0.8 MHz with Cvar1} 3940 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4400 1200 0 0 {name=Cvar1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} 4400 1170 0 0 {name=l_Cvar1a sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 4400 1230 0 0 {name=l_Cvar1b sig_type=std_logic lab=vss}
+T {2 pF} 4340 1270 0 0 0.2 0.2 {}
+T {ILFD tap and injection gate levels} 6000 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6000 900 0 0 {name=Mtap1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6020 930 0 1 {name=l_Mtap1d sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 5980 900 0 0 {name=l_Mtap1g sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 6020 870 0 1 {name=l_Mtap1s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6020 900 0 1 {name=l_Mtap1b sig_type=std_logic lab=vdd}
+T {1/26 of an ILFD core pMOS} 5940 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 900 0 0 {name=Mtap2 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6420 870 0 1 {name=l_Mtap2d sig_type=std_logic lab=vtap}
+C {lab_pin.sym} 6380 900 0 0 {name=l_Mtap2g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 6420 930 0 1 {name=l_Mtap2s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6420 900 0 1 {name=l_Mtap2b sig_type=std_logic lab=vss}
+T {60 uA from vbn} 6340 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6800 900 0 0 {name=Mig1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 6820 930 0 1 {name=l_Mig1d sig_type=std_logic lab=vtc}
+C {lab_pin.sym} 6780 900 0 0 {name=l_Mig1g sig_type=std_logic lab=vtc}
+C {lab_pin.sym} 6820 870 0 1 {name=l_Mig1s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 6820 900 0 1 {name=l_Mig1b sig_type=std_logic lab=vdd}
+T {copy of vtap} 6740 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 900 0 0 {name=Mig2 l=1u w=6.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 870 0 1 {name=l_Mig2d sig_type=std_logic lab=vtc}
+C {lab_pin.sym} 7180 900 0 0 {name=l_Mig2g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 7220 930 0 1 {name=l_Mig2s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7220 900 0 1 {name=l_Mig2b sig_type=std_logic lab=vss}
+T {65 uA, 5 uA of it from Mig3} 7140 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7600 900 0 0 {name=Mig3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7620 870 0 1 {name=l_Mig3d sig_type=std_logic lab=vig}
+C {lab_pin.sym} 7580 900 0 0 {name=l_Mig3g sig_type=std_logic lab=vig}
+C {lab_pin.sym} 7620 930 0 1 {name=l_Mig3s sig_type=std_logic lab=vtc}
+C {lab_pin.sym} 7620 900 0 1 {name=l_Mig3b sig_type=std_logic lab=vss}
+T {one finger of the injection switch} 7540 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8000 900 0 0 {name=Mig4 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8020 930 0 1 {name=l_Mig4d sig_type=std_logic lab=vig}
+C {lab_pin.sym} 7980 900 0 0 {name=l_Mig4g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 8020 870 0 1 {name=l_Mig4s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 8020 900 0 1 {name=l_Mig4b sig_type=std_logic lab=vdd}
+T {5 uA, just below conduction} 7940 970 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@
 + tap_o clk62
 
 * bias and reference
-xbias vdd vss en vbn vbp vcm vmid bias
+xbias vdd vss en vbn vbp vcm vmid vpg vvar vtap vig bias
 xrefbuf vdd vss refin ck ckb refbuf
 xclkdiv vdd vss ck clk62 tspc_div4
 
