@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PRESENT := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CONFIG := signoff/kerfclk.toml
 
-.PHONY: all setup cells models test loop signoff clean
+.PHONY: all setup cells models test loop signoff crossings clean
 all: cells models
 
 cells: $(patsubst %,build/cells/%.spice,$(PRESENT))
@@ -34,6 +34,10 @@ loop: setup all
 
 signoff: setup all
 	signoff run $(CONFIG)
+
+# each block's shortest bench beyond the signed-off corners, into doc/crossings.md; not run by CI
+crossings: setup all
+	python3 benches/crossings.py
 
 clean:
 	rm -rf build

@@ -9,10 +9,12 @@ class MeasureError(ValueError):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, saved_all=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays keyed by the lower-case vector names.
+    Returns a dict of numpy arrays keyed by the lower-case vector names. With saved_all the file
+    comes from 'wrdata ... all', which writes the time vector a second time among the others; that
+    copy is dropped once it matches the scale.
     """
     path = Path(path)
     if not path.is_file():
@@ -28,6 +30,8 @@ def read_wrdata(path):
 
     lines = [(number, line) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     names = [name.lower() for name in lines[0][1].split()]
+    copies = [index for index, name in enumerate(names) if name == "time"][1:] if saved_all else []
+    names = [name for index, name in enumerate(names) if index not in copies]
     if "time" not in names:
         raise MeasureError(f"{path}: header has no 'time' column: {lines[0][1].strip()!r}")
     if len(set(names)) != len(names):
@@ -39,6 +43,10 @@ def read_wrdata(path):
     rows = []
     for number, line in lines[1:]:
         fields = line.split()
+        if copies and len(fields) == len(names) + len(copies):
+            if any(fields[index] != fields[0] for index in copies):
+                raise MeasureError(f"{path}:{number}: a second time column differs from the scale")
+            fields = [field for index, field in enumerate(fields) if index not in copies]
         if len(fields) != len(names):
             raise MeasureError(
                 f"{path}:{number}: {len(fields)} fields where the header names {len(names)}")

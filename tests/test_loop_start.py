@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
-import run  # noqa: E402
+import reference  # noqa: E402
 import spice  # noqa: E402
 
 RISE = 100e-9
@@ -18,7 +18,7 @@ RISE = 100e-9
 
 def settled_corner(slope=15e6, level=0.2):
     """A coupling node that ramps at slope V/s through the low half-cycle before a rising edge at RISE."""
-    time = np.linspace(RISE - run.T_REF, RISE, 801)
+    time = np.linspace(RISE - reference.T_REF, RISE, 801)
     return SimpleNamespace(reference_state={"rise": RISE, "time": time,
                                             "levels": {"g1": level + slope * (time - RISE)}})
 
@@ -31,26 +31,26 @@ def held_level(text):
 
 def test_held_level_is_the_settled_level_at_the_release_phase():
     # released 0.7 ns into a run whose source rises at 1 ns: 0.3 ns before the edge
-    text = run.reference_start(settled_corner(), 1e-9, "xtop.xrefbuf")
+    text = reference.reference_start(settled_corner(), 1e-9, "xtop.xrefbuf")
     assert held_level(text) == pytest.approx(0.2 - 15e6 * 0.3e-9, abs=1e-6)
     assert "srefhold0 xtop.xrefbuf.g1 refhold0 refhold_gate 0 refhold_switch" in text
 
 
 def test_later_edge_holds_an_earlier_phase():
     corner = settled_corner()
-    early = held_level(run.reference_start(corner, 0.9e-9, "x"))
-    late = held_level(run.reference_start(corner, 1.1e-9, "x"))
+    early = held_level(reference.reference_start(corner, 0.9e-9, "x"))
+    late = held_level(reference.reference_start(corner, 1.1e-9, "x"))
     assert late - early == pytest.approx(-15e6 * 0.2e-9, abs=1e-6)
 
 
-@pytest.mark.parametrize("delay", [0.5e-9, run.REFERENCE_HOLD, 2.5e-9])
+@pytest.mark.parametrize("delay", [0.5e-9, reference.REFERENCE_HOLD, 2.5e-9])
 def test_delay_without_a_low_half_before_the_edge_fails(delay):
-    with pytest.raises(run.BenchError, match="delay"):
-        run.reference_start(settled_corner(), delay, "x")
+    with pytest.raises(reference.BenchError, match="delay"):
+        reference.reference_start(settled_corner(), delay, "x")
 
 
 def test_no_settled_state_adds_nothing():
-    assert run.reference_start(SimpleNamespace(reference_state={}), 1e-9, "x") == ""
+    assert reference.reference_start(SimpleNamespace(reference_state={}), 1e-9, "x") == ""
 
 
 @pytest.mark.ngspice

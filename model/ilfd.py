@@ -1,0 +1,91 @@
+"""ILFD preset for the loop: free-running frequencies pick the candidates, injection at 8.0 GHz decides."""
+
+import numpy as np
+
+import measure
+import top
+from sampling import CARRIER, carrier_model
+from spice import BenchError, control, kicks, logic_source, ngspice, run_all
+
+F_TARGET = 8.0e9
+CODES = range(8)
+
+# the divide-by-two from the injection buffer to the ADC clock input and the monitor divider
+NAMED = ("xbias", "xinjbuf", "xinjdum1", "xinjdum2", "xoutbuf", "xmdiv", "xwires")
+CELLS = ("ilfd", "coil_ilfd")
+ADC_LOAD = ("xadcp outp vss cap_cmim w=8.1u l=8.1u", "xadcn outn vss cap_cmim w=8.1u l=8.1u")
+
+FREE_STOP = 12e-9
+LOCK_STOP = 24e-9
+LOCK_WINDOW = 8e-9
+SPAN = 0.015
+
+
+def blocks():
+    _, found = top.instances()
+    names = set(NAMED) | {instance.name for instance in found if instance.cell in CELLS}
+    return top.blocks(names)
+
+
+def deck(corner, code, stop, oscillator, injected):
+    lines, used = blocks()
+    levels = {name: value for name, value in top.codes(0, code).items() if name.startswith("k")}
+    drives = [logic_source(name, name, level, corner.vdd).strip() for name, level in dict(levels, en=1).items()]
+    quiet = dict(oscillator, amp=oscillator["amp"] if injected else 0.0)
+    waves = ["v(dp)", "v(dn)", "v(tp)", "v(tn)"]
+    if injected:
+        waves += [f"v(xilfd.{node})" for node in top.inner_nodes(corner.netlist, "ilfd")]
+    return "\n".join([
+        f"* kerfclk ILFD at code {code}, {'injected from the model oscillator' if injected else 'free running'}",
+        corner.includes(),
+        f"vdd vdd 0 {corner.vdd}",
+        "vss vss 0 0",
+        *drives,
+        f"vvt vt 0 {oscillator['vt_lock']}",
+        "nosc vt tp tn excess carrier",
+        carrier_model(quiet),
+        ".ic v(excess)=0",
+        *lines,
+        *ADC_LOAD,
+        kicks([("gp", 50e-15), ("mp", 10e-18)]).strip(),
+    ]) + control(waves, stop, osdi=[CARRIER])
+
+
+def choose(corner, oscillator):
+    folder = corner.dir / "ilfd"
+
+    def free_job(code):
+        def run():
+            target = folder / f"free{code}"
+            ngspice(target, "ilfd", deck(corner, code, FREE_STOP, oscillator, False))
+            waves = measure.read_wrdata(target / "waves.txt")
+            return measure.frequency(waves["time"], waves["v(dp)"] - waves["v(dn)"], FREE_STOP / 2, FREE_STOP)
+        return run
+
+    def lock_job(code):
+        def run():
+            target = folder / f"injected{code}"
+            ngspice(target, "ilfd", deck(corner, code, LOCK_STOP, oscillator, True))
+            waves = measure.read_wrdata(target / "waves.txt")
+            start = LOCK_STOP - LOCK_WINDOW
+            ratio = measure.ratio(waves["time"], waves["v(tp)"] - waves["v(tn)"], waves["v(dp)"] - waves["v(dn)"],
+                                  start, LOCK_STOP)
+            return ratio, waves
+        return run
+
+    free = run_all([free_job(code) for code in CODES])
+    candidates = [code for code in CODES if abs(2 * free[code] / F_TARGET - 1) <= SPAN]
+    if not candidates:
+        raise BenchError("no ILFD code runs free within 1.5 % of 4.0 GHz: "
+                         + " ".join(f"{frequency / 1e9:.4f}" for frequency in free))
+    injected = dict(zip(candidates, run_all([lock_job(code) for code in candidates])))
+    ratios = {code: ratio for code, (ratio, _) in injected.items()}
+    locked = [code for code in candidates if abs(ratios[code] - 2) < 1e-4]
+    if not locked:
+        raise BenchError("no ILFD code divides 8.0 GHz by two: "
+                         + ", ".join(f"code {code} {ratios[code]:.5f}" for code in candidates))
+
+    # of the codes that lock, the one whose free-running frequency is nearest centres the lock range
+    code = min(locked, key=lambda candidate: abs(2 * free[candidate] - F_TARGET))
+    warm = top.warm_state(injected[code][1], "xilfd", top.inner_nodes(corner.netlist, "ilfd"))
+    return code, free, ratios, warm

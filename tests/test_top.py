@@ -1,0 +1,71 @@
+"""Reading the top level and cell netlists."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import measure  # noqa: E402
+import top  # noqa: E402
+from spice import BenchError  # noqa: E402
+
+SMALL = Path(__file__).resolve().parent / "cases" / "top_small.sp"
+
+
+def test_instances_join_continuations_and_skip_comments():
+    ports, found = top.instances(SMALL, "small")
+    assert ports == ["vdd", "vss", "in", "out", "en"]
+    assert [instance.name for instance in found] == ["xbuf", "xload", "xinv"]
+    assert found[0].nets == ["vdd", "vss", "in", "mid", "en"]
+    assert found[0].cell == "buf"
+
+
+def test_line_renames_only_the_named_nets():
+    _, found = top.instances(SMALL, "small")
+    assert top.line(found[0], {"vdd": "vdd_xbuf"}) == "xbuf vdd_xbuf vss in mid en buf"
+
+
+def test_a_device_in_the_top_level_is_refused(tmp_path):
+    netlist = tmp_path / "top.sp"
+    netlist.write_text(".subckt t a b\nr1 a b 1k\n.ends t\n")
+    with pytest.raises(BenchError, match="not a subcircuit instance"):
+        top.instances(netlist, "t")
+
+
+def test_a_missing_or_unfinished_subcircuit_is_refused(tmp_path):
+    netlist = tmp_path / "top.sp"
+    netlist.write_text(".subckt t a b\nx1 a b c\n")
+    with pytest.raises(BenchError, match="no whole subcircuit t"):
+        top.subcircuit(netlist, "t")
+    with pytest.raises(BenchError, match="no whole subcircuit u"):
+        top.subcircuit(SMALL, "u")
+
+
+def test_inner_and_capacitor_nodes_leave_out_the_ports():
+    assert top.inner_nodes(SMALL, "buf") == ["hold"]
+    assert top.capacitor_nodes(SMALL, "buf") == ["hold"]
+
+
+def test_the_real_top_level_reads():
+    ports, found = top.instances()
+    assert "refin" in ports and "vdd" in ports
+    assert any(instance.cell == "vco" for instance in found)
+
+
+def test_saved_all_drops_the_second_time_column(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time a time b\n0 1 0 2\n1e-9 3 1e-9 4\n")
+    with pytest.raises(measure.MeasureError, match="repeats"):
+        measure.read_wrdata(path)
+    waves = measure.read_wrdata(path, saved_all=True)
+    assert sorted(waves) == ["a", "b", "time"]
+    assert list(waves["b"]) == [2, 4]
+
+
+def test_saved_all_refuses_a_time_copy_that_differs(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time a time\n0 1 0\n1e-9 3 2e-9\n")
+    with pytest.raises(measure.MeasureError, match="differs"):
+        measure.read_wrdata(path, saved_all=True)
