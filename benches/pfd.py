@@ -9,7 +9,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
-from measure import crossings, read_wrdata  # noqa: E402
+from measure import charge, crossings, dead_zone_edge, pump_slope, quiet_level, read_wrdata  # noqa: E402
 from spice import BenchError, Corner, control, ngspice  # noqa: E402
 
 PORTS = ["vdd", "vss", "vbn", "vbp", "ref", "fb", "en", "wide", "clr", "slip", "vc"]
@@ -48,12 +48,10 @@ SAMPLER_LOAD_UM = 3.6
 
 
 class Cycle:
-    def __init__(self, delta_ns, part, en=1, wide=0, clr=0, vc=0.5):
+    def __init__(self, delta_ns, part, en=1, wide=0, clr=0, vc="mid"):
         self.delta = delta_ns * 1e-9
         self.part = part
         self.en, self.wide, self.clr = en, wide, clr
-
-        # vc as a share of vdd, from 0.3 V to vdd - 0.3 V in the idle cycles
         self.vc = vc
 
 
@@ -61,7 +59,7 @@ def schedule():
     cycles = [Cycle(0, "start", clr=1) for _ in range(2)]
     cycles += [Cycle(0, "lock") for _ in range(4)]
 
-    # fb moves at most 0.7 ns a cycle, so that no fb pulse is lost
+    # fb never steps back by more than 1.4 ns a cycle, so its source stays in time order
     cycles += [Cycle(-0.7, "gap"), Cycle(-1.4, "gap")]
 
     cycles += [Cycle(-delta, "narrow") for delta in reversed(NARROW)]
@@ -73,7 +71,7 @@ def schedule():
 
     # the flag is cleared, then the pump must stay off with fb well outside the zone, across the vc window
     cycles += [Cycle(-1.4, "gap", en=0), Cycle(-1.4, "gap", en=0, clr=1)]
-    for vc, deltas in ((0.25, (-1.4, -1.4, -0.7)), (0.5, (0, 0.7, 1.4)), (0.75, (0.7, 0, -0.7))):
+    for vc, deltas in (("low", (-1.4, -1.4, -0.7)), ("mid", (0, 0.7, 1.4)), ("high", (0.7, 0, -0.7))):
         cycles += [Cycle(deltas[0], "gap", en=0, vc=vc)]
         cycles += [Cycle(delta, "idle", en=0, vc=vc) for delta in deltas[1:]]
     return cycles
@@ -107,8 +105,8 @@ def level_pwl(name, node, cycles, field, vdd):
 
 
 def vc_pwl(cycles, vdd):
-    # vc sits at 0.3 V and vdd - 0.3 V for the window's ends
-    levels = {0.25: 0.3, 0.5: vdd / 2, 0.75: vdd - 0.3}
+    # the ends of the vc window
+    levels = {"low": 0.3, "mid": vdd / 2, "high": vdd - 0.3}
     return " ".join(f"{t:.4e} {levels[value]:.4f}" for t, value in level_times(cycles, "vc"))
 
 
@@ -171,44 +169,6 @@ cslip slip 0 9.5f
 {control(["v(ck)", "v(fb)", "v(slip)", "i(vvc)", "i(vcell)"], stop, step=MAX_STEP)}"""
 
 
-def window_charge(t, current, t0, t1):
-    inside = (t > t0) & (t < t1)
-    times = np.concatenate(([t0], t[inside], [t1]))
-    values = np.concatenate(([np.interp(t0, t, current)], current[inside], [np.interp(t1, t, current)]))
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
-
-
-def quiet_current(t, current, t0, t1):
-    """Median over a uniform grid, so the edges' short coupling spikes drop out and the leakage stays."""
-    grid = np.linspace(t0, t1, 401)
-    return float(np.median(np.interp(grid, t, current)))
-
-
-def zone_edge(deltas, charges, threshold=THRESHOLD):
-    """Smallest |delta| from which the pump acts on every larger one, interpolated on the charge."""
-    order = np.argsort(np.abs(deltas))
-    size = np.abs(np.asarray(deltas, dtype=float)[order])
-    charge = np.abs(np.asarray(charges, dtype=float)[order])
-    quiet = np.flatnonzero(charge < threshold)
-    if len(quiet) == 0:
-        raise BenchError(f"the pump acts at every offset down to {size[0] * 1e9:.3f} ns")
-    last = quiet[-1]
-    if last == len(size) - 1:
-        raise BenchError(f"the pump never acts up to {size[-1] * 1e9:.3f} ns")
-    d0, d1, q0, q1 = size[last], size[last + 1], charge[last], charge[last + 1]
-    return d0 + (threshold - q0) * (d1 - d0) / (q1 - q0)
-
-
-def pump_current(deltas, charges, edge, margin=FIT_MARGIN):
-    """Charge a cycle against offset, fitted where the pulses are well outside the zone."""
-    size = np.abs(np.asarray(deltas, dtype=float))
-    use = size >= edge + margin
-    if np.count_nonzero(use) < 3:
-        raise BenchError(f"fewer than three offsets beyond {(edge + margin) * 1e9:.3f} ns")
-    slope, _ = np.polyfit(size[use], np.asarray(charges, dtype=float)[use], 1)
-    return abs(slope)
-
-
 def measure(waves, cycles, vdd):
     t = waves["time"]
     refs = crossings(t, waves["v(ck)"], vdd / 2, +1)
@@ -222,23 +182,23 @@ def measure(waves, cycles, vdd):
     for cycle, ref, fb in zip(cycles, refs, fbs):
         delta = fb - ref
         t0 = ref + delta / 2 - PERIOD / 2
-        rows.append((cycle, delta, window_charge(t, pump, t0, t0 + PERIOD),
-                     window_charge(t, supply, t0, t0 + PERIOD) / PERIOD, quiet_current(t, pump, t0, t0 + PERIOD)))
+        rows.append((cycle, delta, charge(t, pump, t0, t0 + PERIOD), charge(t, supply, t0, t0 + PERIOD) / PERIOD,
+                     quiet_level(t, pump, t0, t0 + PERIOD)))
 
     figures = {}
     for mode in ("narrow", "wide"):
         edges = []
         for sign in (+1, -1):
-            side = [(delta, charge) for cycle, delta, charge, _, _ in rows
+            side = [(delta, amount) for cycle, delta, amount, _, _ in rows
                     if cycle.part == mode and np.sign(cycle.delta) == sign]
             deltas, charges = zip(*side)
-            if min(sign * charge for charge in charges) < -THRESHOLD:
+            if min(sign * amount for amount in charges) < -THRESHOLD:
                 raise BenchError(f"{mode} pump acts the wrong way for fb offsets of sign {sign}")
-            edge = zone_edge(deltas, charges)
+            edge = dead_zone_edge(deltas, charges, THRESHOLD)
             edges.append(edge)
             if mode == "narrow":
                 name = "pump_up_ua" if sign > 0 else "pump_dn_ua"
-                figures[name] = pump_current(deltas, charges, edge) * 1e6
+                figures[name] = pump_slope(deltas, charges, edge, FIT_MARGIN) * 1e6
         suffix = "" if mode == "narrow" else "_wide"
         figures[f"zone{suffix}_ns"] = min(edges) * 1e9
         figures[f"zone{suffix}_late_ns"] = edges[0] * 1e9
@@ -251,8 +211,8 @@ def measure(waves, cycles, vdd):
     figures["supply_ua"] = np.mean([row[3] for row in lock]) * 1e6
     figures["idle_ua"] = np.mean([row[3] for row in idle]) * 1e6
     figures["lock_na"] = max(abs(row[2]) / PERIOD for row in lock) * 1e9
-    for share, name in ((0.25, "leak_low_na"), (0.5, "leak_mid_na"), (0.75, "leak_high_na")):
-        figures[name] = max(abs(row[4]) for row in idle if row[0].vc == share) * 1e9
+    for level in ("low", "mid", "high"):
+        figures[f"leak_{level}_na"] = max(abs(row[4]) for row in idle if row[0].vc == level) * 1e9
     figures["leak_na"] = max(figures[name] for name in ("leak_low_na", "leak_mid_na", "leak_high_na"))
 
     # slip flag: clear through lock, set by the sweep, cleared again and held low while en is low

@@ -317,3 +317,63 @@ def ck_period(samples, cycles):
     if np.any(np.diff(samples) <= 0):
         raise MeasureError("sampling instants must increase")
     return float((samples[-1] - samples[0]) / cycles)
+
+
+# helper detector bench
+
+def charge(t, current, t0, t1):
+    """Charge a current carries over [t0, t1], trapezoidal."""
+    times, values = _window(t, current, t0, t1)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def quiet_level(t, y, t0, t1, points=401):
+    """Median of y on a uniform grid over [t0, t1].
+
+    Short spikes at clock edges drop out, so this reads a leakage current
+    that an integral over the same window would bury.
+    """
+    times, values = _window(t, y, t0, t1)
+    grid = np.linspace(t0, t1, points)
+    return float(np.median(np.interp(grid, times, values)))
+
+
+def dead_zone_edge(offsets, charges, threshold):
+    """Smallest |offset| from which the pump's charge stays at or above threshold.
+
+    Offsets of one sign, either order. The edge is interpolated between the
+    last quiet offset and the next one.
+    """
+    offsets = _series("offsets", offsets, 2)
+    charges = _series("charges", charges, 2)
+    if offsets.shape != charges.shape:
+        raise MeasureError(f"{len(offsets)} offsets but {len(charges)} charges")
+    if not threshold > 0:
+        raise MeasureError(f"threshold must be positive, not {threshold!r}")
+    order = np.argsort(np.abs(offsets))
+    size = np.abs(offsets[order])
+    amount = np.abs(charges[order])
+    if np.any(np.diff(size) <= 0):
+        raise MeasureError("offsets repeat")
+    quiet = np.flatnonzero(amount < threshold)
+    if len(quiet) == 0:
+        raise MeasureError(f"the pump acts at every offset down to {size[0]:.4g}")
+    last = quiet[-1]
+    if last == len(size) - 1:
+        raise MeasureError(f"the pump never acts up to {size[-1]:.4g}")
+    d0, d1, q0, q1 = size[last], size[last + 1], amount[last], amount[last + 1]
+    return float(d0 + (threshold - q0) * (d1 - d0) / (q1 - q0))
+
+
+def pump_slope(offsets, charges, edge, margin):
+    """Charge per unit offset, fitted on offsets at least margin beyond the edge."""
+    offsets = _series("offsets", offsets, 3)
+    charges = _series("charges", charges, 3)
+    if offsets.shape != charges.shape:
+        raise MeasureError(f"{len(offsets)} offsets but {len(charges)} charges")
+    size = np.abs(offsets)
+    use = size >= edge + margin
+    if np.count_nonzero(use) < 3:
+        raise MeasureError(f"fewer than three offsets beyond {edge + margin:.4g}")
+    slope, _ = np.polyfit(size[use], np.abs(charges[use]), 1)
+    return float(slope)
