@@ -36,9 +36,9 @@ ZONE_NARROW = PERIOD / 4
 ZONE_WIDE = 3 * PERIOD / 8
 ZONE_TOLERANCE = 0.15
 
-# pump leakage into vc with en low, worst over the vc window, of the first-cut pfd_cp (kit cells) through
-# this bench's idle cycles; the cell must not leak more (nA)
-FIRST_CUT_LEAK_NA = {"typ": 0.3226, "slow": 0.6175, "fast": 0.09101}
+# Pump leakage into vc with en low, worst over the vc window, of the first-cut pfd_cp (kit cells) through
+# this bench's idle cycles, by corner, vdd and temperature. The cell must not leak more (nA).
+FIRST_CUT_LEAK_NA = {("typ", 1.2, 27): 0.3226, ("slow", 1.14, 125): 0.6175, ("fast", 1.26, -40): 0.09101}
 
 # nets of the bench that keep their top-level wire load
 WIRED = {"ck", "vc", "fb", "vbn", "vbp", "vcm", "vmid"}
@@ -238,6 +238,13 @@ def zone_faults(figures):
     return faults
 
 
+def header_temperature(corner):
+    match = re.search(r"^\.temp\s+(\S+)", corner.header.read_text(), re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise BenchError(f"no .temp in {corner.header}")
+    return float(match.group(1))
+
+
 def main():
     corner = Corner()
     cycles = schedule()
@@ -248,8 +255,9 @@ def main():
         print(f"{name} = {value:.4g}")
 
     faults = zone_faults(figures)
-    if corner.name in FIRST_CUT_LEAK_NA and figures["leak_na"] > FIRST_CUT_LEAK_NA[corner.name]:
-        faults.append(f"leakage {figures['leak_na']:.3g} nA exceeds the first cut's {FIRST_CUT_LEAK_NA[corner.name]:.3g} nA")
+    first_cut = FIRST_CUT_LEAK_NA.get((corner.name, corner.vdd, header_temperature(corner)))
+    if first_cut is not None and figures["leak_na"] > first_cut:
+        faults.append(f"leakage {figures['leak_na']:.3g} nA exceeds the first cut's {first_cut:.3g} nA")
     if figures["slip_errors"]:
         faults.append(f"slip flag wrong in {figures['slip_errors']} cycles")
     if faults:
