@@ -87,8 +87,28 @@ We also tried longer pump switches (3 um by 0.2 um and 1.5 um by 0.2 um) at slow
 further. The up side fell from 0.514 to 0.110 nA at vc = 0.3 V but the down side rose from 0.132 to
 0.713 nA at vdd - 0.3 V, so the first cut's switches stay.
 
+## Crossings
+
+The zone holds at the three corners only because the bias current and the cap_cmim corner happen to
+cancel there. Over temperature the constant-gm current follows 1/mobility (rppd moves only 170 ppm/K):
+a 1 um by 1 um mirror of vbn carries 7.3, 9.2 and 12.4 uA at tt and -40, 27 and 125 C, 5.8 uA at ss,
+1.14 V and -40 C, and 14.4 uA at ff, 1.14 V and 125 C. The pfd bench at those two crossings
+(/work/runs/pfd/x_slow and x_fast) stops before its figures, and the charges it wrote give these:
+
+| crossing | zone, fb late / early | zone with wide | pump |
+|---|---|---|---|
+| slow at -40 C | about 1.9 ns / beyond 1.87 ns | beyond 1.98 ns (the pump never acts) | not fitted |
+| fast at 1.14 V and 125 C | about 0.34 / 0.42 ns (extrapolated) | about 0.53 / 0.61 ns | about 58 uA |
+
+Both miss the 15 % tolerance by far. A delay that follows C/I of a constant-gm current is
+free of mobility only as C/gm, which is an RC product, and with rppd and cap_cmim both at wcs that
+moves 21 % at slow. A zone taken from the reference itself (a current that charges a cap for half the
+ref period and a current of twice that which discharges it sets T_ref/4 independently of I and C) would
+hold everywhere but needs a hold stage between cycles, and it has not been built. The same current
+sets the pump, which reads 58 uA at the fast crossing.
+
 ## Open points
 
-The zone has not been run at the crossings (slow and -40 C, fast and 125 C at 1.14 V). The leakage
-at fast matches the first cut's to within 1 %, which is the resolution of this measurement, since the
-pump's devices are the same.
+The crossings above are not met and are listed here rather than mended. The leakage at fast matches
+the first cut's to within 1 %, which is the resolution of this measurement, since the pump's devices
+are the same.
