@@ -47,6 +47,7 @@ C {lab_pin.sym} 360 220 0 0 {name=l9 sig_type=std_logic lab=dn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 0 0 0 {name=Mbp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 680 0 700 0 {lab=vdd}
 C {lab_pin.sym} 700 0 0 1 {name=l10 sig_type=std_logic lab=vdd}
+T {parallel pull-up, as bp1} 730 -8 0 0 0.15 0.15 {}
 N 680 -30 700 -30 {lab=vdd}
 C {lab_pin.sym} 700 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 N 680 30 700 30 {lab=x}
@@ -64,6 +65,7 @@ T {drives four reset gates} 990 102 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 220 0 0 {name=Mrn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 940 220 960 220 {lab=vss}
 C {lab_pin.sym} 960 220 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {stacked pair at 2x} 990 212 0 0 0.15 0.15 {}
 N 940 30 940 80 {lab=rst}
 N 900 0 900 110 {lab=en}
 N 940 140 940 190 {lab=rm}
@@ -82,6 +84,7 @@ C {lab_pin.sym} 880 220 0 0 {name=l22 sig_type=std_logic lab=x}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 0 0 0 {name=Mrp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1200 0 1220 0 {lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l23 sig_type=std_logic lab=vdd}
+T {parallel pull-up, as rp1} 1250 -8 0 0 0.15 0.15 {}
 N 1200 -30 1220 -30 {lab=vdd}
 C {lab_pin.sym} 1220 -30 0 1 {name=l24 sig_type=std_logic lab=vdd}
 N 1200 30 1220 30 {lab=rst}
@@ -96,6 +99,7 @@ T {precharges au while ref is low} 470 592 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 710 0 0 {name=Mup2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 710 440 710 {lab=vdd}
 C {lab_pin.sym} 440 710 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {in series with up1, same size} 470 702 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 820 0 0 {name=Mun1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 420 820 440 820 {lab=vss}
 C {lab_pin.sym} 440 820 0 1 {name=l29 sig_type=std_logic lab=vss}
@@ -160,6 +164,7 @@ T {drives the delay, nand3 and reset gates} 1250 592 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 710 0 0 {name=Mun4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1200 710 1220 710 {lab=vss}
 C {lab_pin.sym} 1220 710 0 1 {name=l51 sig_type=std_logic lab=vss}
+T {half the pmos, minimum inverter ratio} 1250 702 0 0 0.15 0.15 {}
 N 1200 630 1200 680 {lab=up}
 N 1160 600 1160 710 {lab=bu}
 N 1200 570 1220 570 {lab=vdd}
@@ -178,9 +183,11 @@ T {as the up flip-flop} 470 1192 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1310 0 0 {name=Mdp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 420 1310 440 1310 {lab=vdd}
 C {lab_pin.sym} 440 1310 0 1 {name=l57 sig_type=std_logic lab=vdd}
+T {as up2} 470 1302 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1420 0 0 {name=Mdn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 420 1420 440 1420 {lab=vss}
 C {lab_pin.sym} 440 1420 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {as un1} 470 1412 0 0 0.15 0.15 {}
 N 420 1230 420 1280 {lab=da}
 N 420 1340 420 1390 {lab=ad}
 N 380 1310 380 1420 {lab=rst}
@@ -199,12 +206,15 @@ C {lab_pin.sym} 440 1450 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 1200 0 0 {name=Mdp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 680 1200 700 1200 {lab=vdd}
 C {lab_pin.sym} 700 1200 0 1 {name=l65 sig_type=std_logic lab=vdd}
+T {as up3} 730 1192 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1310 0 0 {name=Mdn2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 680 1310 700 1310 {lab=vss}
 C {lab_pin.sym} 700 1310 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {as un2} 730 1302 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 1420 0 0 {name=Mdn3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 680 1420 700 1420 {lab=vss}
 C {lab_pin.sym} 700 1420 0 1 {name=l67 sig_type=std_logic lab=vss}
+T {as un3} 730 1412 0 0 0.15 0.15 {}
 N 680 1230 680 1280 {lab=bd}
 N 680 1340 680 1390 {lab=dm}
 N 680 1170 700 1170 {lab=vdd}
@@ -234,9 +244,11 @@ C {lab_pin.sym} 880 1200 0 0 {name=l78 sig_type=std_logic lab=dn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1200 0 0 {name=Mdp4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1200 1200 1220 1200 {lab=vdd}
 C {lab_pin.sym} 1220 1200 0 1 {name=l79 sig_type=std_logic lab=vdd}
+T {as up4} 1250 1192 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 1310 0 0 {name=Mdn4 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1200 1310 1220 1310 {lab=vss}
 C {lab_pin.sym} 1220 1310 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {as un4} 1250 1302 0 0 0.15 0.15 {}
 N 1200 1230 1200 1280 {lab=dn}
 N 1160 1200 1160 1310 {lab=bd}
 N 1200 1170 1220 1170 {lab=vdd}
@@ -307,6 +319,7 @@ T {threshold near vdd/2} 3250 -8 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 110 0 0 {name=Muzin l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3200 110 3220 110 {lab=vss}
 C {lab_pin.sym} 3220 110 0 1 {name=l104 sig_type=std_logic lab=vss}
+T {half the pmos} 3250 102 0 0 0.15 0.15 {}
 N 3200 30 3200 80 {lab=upd}
 N 3160 0 3160 110 {lab=ux}
 N 3200 -30 3220 -30 {lab=vdd}
@@ -325,9 +338,11 @@ T {as the up delay} 2470 592 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 710 0 0 {name=Mdzn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 710 2440 710 {lab=vss}
 C {lab_pin.sym} 2440 710 0 1 {name=l110 sig_type=std_logic lab=vss}
+T {as uzn} 2470 702 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 820 0 0 {name=Mdz1 l=1u w=1.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 820 2440 820 {lab=vss}
 C {lab_pin.sym} 2440 820 0 1 {name=l111 sig_type=std_logic lab=vss}
+T {as uz1} 2470 812 0 0 0.15 0.15 {}
 N 2420 630 2420 680 {lab=dx}
 N 2380 600 2380 710 {lab=dn}
 N 2420 740 2420 790 {lab=ds}
@@ -346,9 +361,11 @@ C {lab_pin.sym} 2360 820 0 0 {name=l117 sig_type=std_logic lab=vbn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2660 600 0 0 {name=Mdz2 l=1u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2680 600 2700 600 {lab=vss}
 C {lab_pin.sym} 2700 600 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {as uz2} 2730 592 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2660 710 0 0 {name=Mdz3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2680 710 2700 710 {lab=vss}
 C {lab_pin.sym} 2700 710 0 1 {name=l119 sig_type=std_logic lab=vss}
+T {as uz3} 2730 702 0 0 0.15 0.15 {}
 N 2680 630 2680 680 {lab=dw}
 N 2680 570 2700 570 {lab=ds}
 C {lab_pin.sym} 2700 570 0 1 {name=l120 sig_type=std_logic lab=ds}
@@ -361,6 +378,7 @@ C {lab_pin.sym} 2700 740 0 1 {name=l123 sig_type=std_logic lab=vss}
 N 2620 710 2640 710 {lab=widen}
 C {lab_pin.sym} 2620 710 0 0 {name=l124 sig_type=std_logic lab=widen}
 C {sg13g2_pr/cap_cmim.sym} 2940 600 0 0 {name=Cdzc model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {as uzc} 2990 592 0 0 0.15 0.15 {}
 N 2940 570 2960 570 {lab=dx}
 C {lab_pin.sym} 2960 570 0 1 {name=l125 sig_type=std_logic lab=dx}
 N 2940 630 2960 630 {lab=vss}
@@ -368,9 +386,11 @@ C {lab_pin.sym} 2960 630 0 1 {name=l126 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3180 600 0 0 {name=Mdzip l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3200 600 3220 600 {lab=vdd}
 C {lab_pin.sym} 3220 600 0 1 {name=l127 sig_type=std_logic lab=vdd}
+T {as uzip} 3250 592 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3180 710 0 0 {name=Mdzin l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3200 710 3220 710 {lab=vss}
 C {lab_pin.sym} 3220 710 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {as uzin} 3250 702 0 0 0.15 0.15 {}
 N 3200 630 3200 680 {lab=dnd}
 N 3160 600 3160 710 {lab=dx}
 N 3200 570 3220 570 {lab=vdd}
@@ -389,6 +409,7 @@ T {minimum, static} 2470 1192 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1310 0 0 {name=Mwn l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 1310 2440 1310 {lab=vss}
 C {lab_pin.sym} 2440 1310 0 1 {name=l134 sig_type=std_logic lab=vss}
+T {minimum, static} 2470 1302 0 0 0.15 0.15 {}
 N 2420 1230 2420 1280 {lab=widen}
 N 2380 1200 2380 1310 {lab=wide}
 N 2420 1170 2440 1170 {lab=vdd}
@@ -411,9 +432,11 @@ T {stack of three at 3x} 4470 102 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 220 0 0 {name=Mgun2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4420 220 4440 220 {lab=vss}
 C {lab_pin.sym} 4440 220 0 1 {name=l141 sig_type=std_logic lab=vss}
+T {stack of three at 3x} 4470 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 330 0 0 {name=Mgun3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4420 330 4440 330 {lab=vss}
 C {lab_pin.sym} 4440 330 0 1 {name=l142 sig_type=std_logic lab=vss}
+T {stack of three at 3x} 4470 322 0 0 0.15 0.15 {}
 N 4420 30 4420 80 {lab=upb}
 N 4380 0 4380 110 {lab=up}
 N 4420 140 4420 190 {lab=gu1}
@@ -437,6 +460,7 @@ C {lab_pin.sym} 4360 330 0 0 {name=l150 sig_type=std_logic lab=x}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4660 0 0 0 {name=Mgup2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4680 0 4700 0 {lab=vdd}
 C {lab_pin.sym} 4700 0 0 1 {name=l151 sig_type=std_logic lab=vdd}
+T {parallel pull-up, 2:1 of a minimum nmos} 4730 -8 0 0 0.15 0.15 {}
 N 4680 -30 4700 -30 {lab=vdd}
 C {lab_pin.sym} 4700 -30 0 1 {name=l152 sig_type=std_logic lab=vdd}
 N 4680 30 4700 30 {lab=upb}
@@ -446,6 +470,7 @@ C {lab_pin.sym} 4620 0 0 0 {name=l154 sig_type=std_logic lab=upd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4920 0 0 0 {name=Mgup3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4940 0 4960 0 {lab=vdd}
 C {lab_pin.sym} 4960 0 0 1 {name=l155 sig_type=std_logic lab=vdd}
+T {parallel pull-up} 4990 -8 0 0 0.15 0.15 {}
 N 4940 -30 4960 -30 {lab=vdd}
 C {lab_pin.sym} 4960 -30 0 1 {name=l156 sig_type=std_logic lab=vdd}
 N 4940 30 4960 30 {lab=upb}
@@ -459,12 +484,15 @@ T {nand3} 5250 -8 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5180 110 0 0 {name=Mgdn1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5200 110 5220 110 {lab=vss}
 C {lab_pin.sym} 5220 110 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {stack of three at 3x} 5250 102 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5180 220 0 0 {name=Mgdn2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5200 220 5220 220 {lab=vss}
 C {lab_pin.sym} 5220 220 0 1 {name=l161 sig_type=std_logic lab=vss}
+T {stack of three at 3x} 5250 212 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5180 330 0 0 {name=Mgdn3 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5200 330 5220 330 {lab=vss}
 C {lab_pin.sym} 5220 330 0 1 {name=l162 sig_type=std_logic lab=vss}
+T {stack of three at 3x} 5250 322 0 0 0.15 0.15 {}
 N 5200 30 5200 80 {lab=dnb}
 N 5160 0 5160 110 {lab=dn}
 N 5200 140 5200 190 {lab=gd1}
@@ -488,6 +516,7 @@ C {lab_pin.sym} 5140 330 0 0 {name=l170 sig_type=std_logic lab=x}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5440 0 0 0 {name=Mgdp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5460 0 5480 0 {lab=vdd}
 C {lab_pin.sym} 5480 0 0 1 {name=l171 sig_type=std_logic lab=vdd}
+T {parallel pull-up} 5510 -8 0 0 0.15 0.15 {}
 N 5460 -30 5480 -30 {lab=vdd}
 C {lab_pin.sym} 5480 -30 0 1 {name=l172 sig_type=std_logic lab=vdd}
 N 5460 30 5480 30 {lab=dnb}
@@ -497,6 +526,7 @@ C {lab_pin.sym} 5400 0 0 0 {name=l174 sig_type=std_logic lab=dnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 0 0 0 {name=Mgdp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5720 0 5740 0 {lab=vdd}
 C {lab_pin.sym} 5740 0 0 1 {name=l175 sig_type=std_logic lab=vdd}
+T {parallel pull-up} 5770 -8 0 0 0.15 0.15 {}
 N 5720 -30 5740 -30 {lab=vdd}
 C {lab_pin.sym} 5740 -30 0 1 {name=l176 sig_type=std_logic lab=vdd}
 N 5720 30 5740 30 {lab=dnb}
@@ -510,6 +540,7 @@ T {dn switch needs a high gate} 6030 -8 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5960 110 0 0 {name=Mgin l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5980 110 6000 110 {lab=vss}
 C {lab_pin.sym} 6000 110 0 1 {name=l180 sig_type=std_logic lab=vss}
+T {half the pmos} 6030 102 0 0 0.15 0.15 {}
 N 5980 30 5980 80 {lab=dnp}
 N 5940 0 5940 110 {lab=dnb}
 N 5980 -30 6000 -30 {lab=vdd}
@@ -566,9 +597,11 @@ T {minimum nand, fired = up or dn pulse} 4470 1292 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1410 0 0 {name=Mfn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4420 1410 4440 1410 {lab=vss}
 C {lab_pin.sym} 4440 1410 0 1 {name=l199 sig_type=std_logic lab=vss}
+T {minimum, slip needs no speed} 4470 1402 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1520 0 0 {name=Mfn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4420 1520 4440 1520 {lab=vss}
 C {lab_pin.sym} 4440 1520 0 1 {name=l200 sig_type=std_logic lab=vss}
+T {minimum} 4470 1512 0 0 0.15 0.15 {}
 N 4420 1330 4420 1380 {lab=fired}
 N 4380 1300 4380 1410 {lab=upb}
 N 4420 1440 4420 1490 {lab=fm}
@@ -587,6 +620,7 @@ C {lab_pin.sym} 4360 1520 0 0 {name=l206 sig_type=std_logic lab=dnb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4660 1300 0 0 {name=Mfp2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4680 1300 4700 1300 {lab=vdd}
 C {lab_pin.sym} 4700 1300 0 1 {name=l207 sig_type=std_logic lab=vdd}
+T {minimum} 4730 1292 0 0 0.15 0.15 {}
 N 4680 1270 4700 1270 {lab=vdd}
 C {lab_pin.sym} 4700 1270 0 1 {name=l208 sig_type=std_logic lab=vdd}
 N 4680 1330 4700 1330 {lab=fired}
@@ -600,9 +634,11 @@ T {nor latch, static so slip holds} 4990 1292 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4920 1410 0 0 {name=Msp2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4940 1410 4960 1410 {lab=vdd}
 C {lab_pin.sym} 4960 1410 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {in series with sp1} 4990 1402 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4920 1520 0 0 {name=Msn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4940 1520 4960 1520 {lab=vss}
 C {lab_pin.sym} 4960 1520 0 1 {name=l213 sig_type=std_logic lab=vss}
+T {minimum} 4990 1512 0 0 0.15 0.15 {}
 N 4940 1330 4940 1380 {lab=sa}
 N 4940 1440 4940 1490 {lab=slipb}
 N 4940 1270 4960 1270 {lab=vdd}
@@ -622,6 +658,7 @@ C {lab_pin.sym} 4880 1520 0 0 {name=l220 sig_type=std_logic lab=fired}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5180 1300 0 0 {name=Msn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5200 1300 5220 1300 {lab=vss}
 C {lab_pin.sym} 5220 1300 0 1 {name=l221 sig_type=std_logic lab=vss}
+T {minimum} 5250 1292 0 0 0.15 0.15 {}
 N 5200 1270 5220 1270 {lab=slipb}
 C {lab_pin.sym} 5220 1270 0 1 {name=l222 sig_type=std_logic lab=slipb}
 N 5200 1330 5220 1330 {lab=vss}
@@ -631,9 +668,11 @@ C {lab_pin.sym} 5140 1300 0 0 {name=l224 sig_type=std_logic lab=slip}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5440 1300 0 0 {name=Msp3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5460 1300 5480 1300 {lab=vdd}
 C {lab_pin.sym} 5480 1300 0 1 {name=l225 sig_type=std_logic lab=vdd}
+T {nor, as sp1} 5510 1292 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5440 1410 0 0 {name=Msp4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5460 1410 5480 1410 {lab=vdd}
 C {lab_pin.sym} 5480 1410 0 1 {name=l226 sig_type=std_logic lab=vdd}
+T {in series with sp3} 5510 1402 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5440 1520 0 0 {name=Msn3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5460 1520 5480 1520 {lab=vss}
 C {lab_pin.sym} 5480 1520 0 1 {name=l227 sig_type=std_logic lab=vss}
@@ -657,6 +696,7 @@ C {lab_pin.sym} 5400 1520 0 0 {name=l234 sig_type=std_logic lab=clr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1300 0 0 {name=Msn4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5720 1300 5740 1300 {lab=vss}
 C {lab_pin.sym} 5740 1300 0 1 {name=l235 sig_type=std_logic lab=vss}
+T {minimum} 5770 1292 0 0 0.15 0.15 {}
 N 5720 1270 5740 1270 {lab=slip}
 C {lab_pin.sym} 5740 1270 0 1 {name=l236 sig_type=std_logic lab=slip}
 N 5720 1330 5740 1330 {lab=vss}
