@@ -128,18 +128,18 @@ C {lab_pin.sym} 3580 900 0 0 {name=l_Mpg1g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3620 870 0 1 {name=l_Mpg1s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3620 900 0 1 {name=l_Mpg1b sig_type=std_logic lab=vdd}
 T {40 uA, 30 uA of it in the replica} 3540 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 900 0 0 {name=Mpg2 l=0.13u w=3.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 900 0 0 {name=Mpg2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 930 0 1 {name=l_Mpg2d sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3980 900 0 0 {name=l_Mpg2g sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 4020 870 0 1 {name=l_Mpg2s sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 4020 900 0 1 {name=l_Mpg2b sig_type=std_logic lab=vtr}
-T {one finger of the VCO PMOS} 3940 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 900 0 0 {name=Mpg3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VCO PMOS finger density at 30 uA} 3940 970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 900 0 0 {name=Mpg3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 870 0 1 {name=l_Mpg3d sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 4380 900 0 0 {name=l_Mpg3g sig_type=std_logic lab=ng}
 C {lab_pin.sym} 4420 930 0 1 {name=l_Mpg3s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 900 0 1 {name=l_Mpg3b sig_type=std_logic lab=vss}
-T {near zero TC at 5 uA/sq} 4340 970 0 0 0.2 0.2 {}
+T {2.5 uA/sq, weak inversion: vtr falls when hot, where the tail has least headroom} 4340 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 900 0 0 {name=Mpg4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 930 0 1 {name=l_Mpg4d sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 4780 900 0 0 {name=l_Mpg4g sig_type=std_logic lab=vbp}
@@ -152,12 +152,12 @@ C {lab_pin.sym} 5180 900 0 0 {name=l_Mpg5g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 5220 930 0 1 {name=l_Mpg5s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5220 900 0 1 {name=l_Mpg5b sig_type=std_logic lab=vss}
 T {10 uA} 5140 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5600 900 0 0 {name=Mpg6 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 900 0 0 {name=Mpg6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 870 0 1 {name=l_Mpg6d sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 5580 900 0 0 {name=l_Mpg6g sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 5620 930 0 1 {name=l_Mpg6s sig_type=std_logic lab=ng}
 C {lab_pin.sym} 5620 900 0 1 {name=l_Mpg6b sig_type=std_logic lab=vss}
-T {second V_GS puts vtr near 0.9 V} 5540 970 0 0 0.2 0.2 {}
+T {second V_GS puts vtr at 0.72 to 0.85 V, so Mpg1 keeps 0.29 V at 1.14 V} 5540 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 1200 0 0 {name=Cpg1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 1170 0 0 {name=l_Cpg1a sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 3600 1230 0 0 {name=l_Cpg1b sig_type=std_logic lab=vss}

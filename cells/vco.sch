@@ -7,6 +7,8 @@ E {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=vbn}
+C {ipin.sym} -400 100 0 0 {name=p11 lab=vpg}
+C {ipin.sym} -400 110 0 0 {name=p12 lab=vvar}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=vt}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=b0}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=b1}
@@ -25,31 +27,31 @@ C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=tn}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=tp}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MP1 w=120u l=0.13u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MP1 w=40u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=vtail}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=tn}
+C {lab_pin.sym} 620 0 0 0 {name=l10 lab=gpp}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=tp}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vtail}
-T {wide, small V_SG leaves the tail in saturation at 1.14 V} 680 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP2 w=120u l=0.13u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {gates coupled from the far node and set by vpg, so narrow: less nonlinear tank capacitance} 680 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP2 w=40u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=vtail}
-C {lab_pin.sym} 940 0 0 0 {name=l14 lab=tp}
+C {lab_pin.sym} 940 0 0 0 {name=l14 lab=gpn}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=tn}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vtail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MT w=400u l=0.5u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MT w=800u l=1u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=pbias}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 lab=vtail}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vdd}
-T {2 mA, 40 times the diode, low V_DS,sat} 1320 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MD w=10u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 mA, 40 times the diode, long for output resistance at 0.2 V of V_DS} 1320 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MD w=20u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=pbias}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=pbias}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vdd}
 T {mirror diode at 50 uA} 1640 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MB w=5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=pbias}
+C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=pcas}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 lab=vss}
@@ -73,16 +75,16 @@ C {sg13g2_pr/cap_cmim.sym} 640 240 0 0 {name=CV2 model=cap_cmim w=23.041u l=23.0
 C {lab_pin.sym} 640 210 0 0 {name=l39 lab=tn}
 C {lab_pin.sym} 640 270 0 0 {name=l40 lab=gn}
 C {sg13g2_pr/rppd.sym} 960 240 0 0 {name=RV1 w=0.5u l=9.35u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 960 210 0 0 {name=l41 lab=vtail}
+C {lab_pin.sym} 960 210 0 0 {name=l41 lab=vvar}
 C {lab_pin.sym} 960 270 0 0 {name=l42 lab=gp}
-T {5 kohm, gate bias from vtail, which holds against vdd} 1000 285 0 0 0.15 0.15 {}
+T {5 kohm to vvar, the filtered vss-referenced level} 1000 285 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 240 0 0 {name=RV2 w=0.5u l=9.35u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 210 0 0 {name=l43 lab=vtail}
+C {lab_pin.sym} 1280 210 0 0 {name=l43 lab=vvar}
 C {lab_pin.sym} 1280 270 0 0 {name=l44 lab=gn}
-C {sg13g2_pr/cap_cmim.sym} 1600 240 0 0 {name=CF model=cap_cmim w=5.947u l=5.947u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 240 0 0 {name=CF model=cap_cmim w=9.947u l=9.947u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 210 0 0 {name=l45 lab=tp}
 C {lab_pin.sym} 1600 270 0 0 {name=l46 lab=tn}
-T {centres the range on 8.0 GHz} 1640 285 0 0 0.15 0.15 {}
+T {centres the range on 8.0 GHz, and takes the place of the PMOS pair's former width} 1640 285 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1920 240 0 0 {name=CB0_0P model=cap_cmim w=3.947u l=3.947u m=1 spiceprefix=X}
 C {lab_pin.sym} 1920 210 0 0 {name=l47 lab=tp}
 C {lab_pin.sym} 1920 270 0 0 {name=l48 lab=sp0_0}
@@ -108,12 +110,12 @@ C {lab_pin.sym} 980 450 0 0 {name=l59 lab=bb0}
 C {lab_pin.sym} 940 480 0 0 {name=l60 lab=b0}
 C {lab_pin.sym} 980 510 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 980 480 0 0 {name=l62 lab=vss}
-T {an off bit lifts its switch to vdd} 1000 525 0 0 0.15 0.15 {}
+T {an off bit lifts its switch to vtail, a stiff node that holds against vdd} 1000 525 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 480 0 0 {name=MI0P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 450 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 1300 450 0 0 {name=l63 lab=vtail}
 C {lab_pin.sym} 1260 480 0 0 {name=l64 lab=b0}
 C {lab_pin.sym} 1300 510 0 0 {name=l65 lab=bb0}
-C {lab_pin.sym} 1300 480 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 1300 480 0 0 {name=l66 lab=vtail}
 C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=CB1_0P model=cap_cmim w=3.947u l=3.947u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 450 0 0 {name=l67 lab=tp}
 C {lab_pin.sym} 1600 510 0 0 {name=l68 lab=sp1_0}
@@ -154,10 +156,10 @@ C {lab_pin.sym} 2220 720 0 0 {name=l92 lab=b1}
 C {lab_pin.sym} 2260 750 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 2260 720 0 0 {name=l94 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 960 0 0 {name=MI1P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 20 930 0 0 {name=l95 lab=vtail}
 C {lab_pin.sym} -20 960 0 0 {name=l96 lab=b1}
 C {lab_pin.sym} 20 990 0 0 {name=l97 lab=bb1}
-C {lab_pin.sym} 20 960 0 0 {name=l98 lab=vdd}
+C {lab_pin.sym} 20 960 0 0 {name=l98 lab=vtail}
 C {sg13g2_pr/cap_cmim.sym} 320 960 0 0 {name=CB2_0P model=cap_cmim w=3.947u l=3.947u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 930 0 0 {name=l99 lab=tp}
 C {lab_pin.sym} 320 990 0 0 {name=l100 lab=sp2_0}
@@ -232,10 +234,10 @@ C {lab_pin.sym} 1580 1440 0 0 {name=l148 lab=b2}
 C {lab_pin.sym} 1620 1470 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 1620 1440 0 0 {name=l150 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1440 0 0 {name=MI2P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 1410 0 0 {name=l151 lab=vdd}
+C {lab_pin.sym} 1940 1410 0 0 {name=l151 lab=vtail}
 C {lab_pin.sym} 1900 1440 0 0 {name=l152 lab=b2}
 C {lab_pin.sym} 1940 1470 0 0 {name=l153 lab=bb2}
-C {lab_pin.sym} 1940 1440 0 0 {name=l154 lab=vdd}
+C {lab_pin.sym} 1940 1440 0 0 {name=l154 lab=vtail}
 C {sg13g2_pr/cap_cmim.sym} 2240 1440 0 0 {name=CB3_0P model=cap_cmim w=3.947u l=3.947u m=1 spiceprefix=X}
 C {lab_pin.sym} 2240 1410 0 0 {name=l155 lab=tp}
 C {lab_pin.sym} 2240 1470 0 0 {name=l156 lab=sp3_0}
@@ -378,7 +380,27 @@ C {lab_pin.sym} 2220 2640 0 0 {name=l252 lab=b3}
 C {lab_pin.sym} 2260 2670 0 0 {name=l253 lab=vss}
 C {lab_pin.sym} 2260 2640 0 0 {name=l254 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2880 0 0 {name=MI3P w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2850 0 0 {name=l255 lab=vdd}
+C {lab_pin.sym} 20 2850 0 0 {name=l255 lab=vtail}
 C {lab_pin.sym} -20 2880 0 0 {name=l256 lab=b3}
 C {lab_pin.sym} 20 2910 0 0 {name=l257 lab=bb3}
-C {lab_pin.sym} 20 2880 0 0 {name=l258 lab=vdd}
+C {lab_pin.sym} 20 2880 0 0 {name=l258 lab=vtail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=MBC w=5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 0 {name=l309 lab=pbias}
+C {lab_pin.sym} 3180 0 0 0 {name=l310 lab=vvar}
+C {lab_pin.sym} 3220 30 0 0 {name=l311 lab=pcas}
+C {lab_pin.sym} 3220 0 0 0 {name=l312 lab=vss}
+T {cascode, so the mirror current does not follow vdd} 3240 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2560 0 0 0 {name=CP1 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 2560 -30 0 0 {name=l301 lab=tn}
+C {lab_pin.sym} 2560 30 0 0 {name=l302 lab=gpp}
+C {sg13g2_pr/cap_cmim.sym} 2880 0 0 0 {name=CP2 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {lab_pin.sym} 2880 -30 0 0 {name=l303 lab=tp}
+C {lab_pin.sym} 2880 30 0 0 {name=l304 lab=gpn}
+T {1 pF, about 8 times the PMOS gate} 2600 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2560 240 0 0 {name=RP1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2560 210 0 0 {name=l305 lab=vpg}
+C {lab_pin.sym} 2560 270 0 0 {name=l306 lab=gpp}
+T {10 kohm from vpg, 10 ns with CP} 2600 285 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2880 240 0 0 {name=RP2 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2880 210 0 0 {name=l307 lab=vpg}
+C {lab_pin.sym} 2880 270 0 0 {name=l308 lab=gpn}
