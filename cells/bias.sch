@@ -128,18 +128,18 @@ C {lab_pin.sym} 3580 900 0 0 {name=l_Mpg1g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3620 870 0 1 {name=l_Mpg1s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3620 900 0 1 {name=l_Mpg1b sig_type=std_logic lab=vdd}
 T {40 uA, 30 uA of it in the replica} 3540 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 900 0 0 {name=Mpg2 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 900 0 0 {name=Mpg2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4020 930 0 1 {name=l_Mpg2d sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3980 900 0 0 {name=l_Mpg2g sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 4020 870 0 1 {name=l_Mpg2s sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 4020 900 0 1 {name=l_Mpg2b sig_type=std_logic lab=vtr}
-T {VCO PMOS finger density at 30 uA} 3940 970 0 0 0.2 0.2 {}
+T {0.6 times the VCO finger density, so vtail sits above vtr by the swing it needs} 3940 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 900 0 0 {name=Mpg3 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4420 870 0 1 {name=l_Mpg3d sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 4380 900 0 0 {name=l_Mpg3g sig_type=std_logic lab=ng}
 C {lab_pin.sym} 4420 930 0 1 {name=l_Mpg3s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4420 900 0 1 {name=l_Mpg3b sig_type=std_logic lab=vss}
-T {2.5 uA/sq, weak inversion: vtr falls when hot, where the tail has least headroom} 4340 970 0 0 0.2 0.2 {}
+T {2.5 uA/sq, weak inversion keeps vtr low for the tail's headroom} 4340 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 900 0 0 {name=Mpg4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4820 930 0 1 {name=l_Mpg4d sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 4780 900 0 0 {name=l_Mpg4g sig_type=std_logic lab=vbp}
@@ -163,13 +163,43 @@ C {lab_pin.sym} 3600 1170 0 0 {name=l_Cpg1a sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 3600 1230 0 0 {name=l_Cpg1b sig_type=std_logic lab=vss}
 T {1 pF, dominant pole of the vtr loop} 3540 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4000 1200 0 0 {name=Rvar1 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 4000 1170 0 0 {name=l_Rvar1a sig_type=std_logic lab=vtr}
+C {lab_pin.sym} 4000 1170 0 0 {name=l_Rvar1a sig_type=std_logic lab=vvr}
 C {lab_pin.sym} 4000 1230 0 0 {name=l_Rvar1b sig_type=std_logic lab=vvar}
 T {100 kohm, 0.8 MHz with Cvar1} 3940 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4400 1200 0 0 {name=Cvar1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 4400 1170 0 0 {name=l_Cvar1a sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 4400 1230 0 0 {name=l_Cvar1b sig_type=std_logic lab=vss}
 T {2 pF} 4340 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1500 0 0 {name=Mvr1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 1470 0 1 {name=l_Mvr1d sig_type=std_logic lab=pv}
+C {lab_pin.sym} 3580 1500 0 0 {name=l_Mvr1g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3620 1530 0 1 {name=l_Mvr1s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3620 1500 0 1 {name=l_Mvr1b sig_type=std_logic lab=vss}
+T {10 uA} 3540 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1500 0 0 {name=Mvr2 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4020 1530 0 1 {name=l_Mvr2d sig_type=std_logic lab=pv}
+C {lab_pin.sym} 3980 1500 0 0 {name=l_Mvr2g sig_type=std_logic lab=pv}
+C {lab_pin.sym} 4020 1470 0 1 {name=l_Mvr2s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4020 1500 0 1 {name=l_Mvr2b sig_type=std_logic lab=vdd}
+T {weak inversion, so Mvr3 stays saturated with 0.2 V at 1.14 V} 3940 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1500 0 0 {name=Mvr3 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4420 1530 0 1 {name=l_Mvr3d sig_type=std_logic lab=vvr}
+C {lab_pin.sym} 4380 1500 0 0 {name=l_Mvr3g sig_type=std_logic lab=pv}
+C {lab_pin.sym} 4420 1470 0 1 {name=l_Mvr3s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4420 1500 0 1 {name=l_Mvr3b sig_type=std_logic lab=vdd}
+T {10 uA} 4340 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 1500 0 0 {name=Mvr4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4820 1470 0 1 {name=l_Mvr4d sig_type=std_logic lab=vvr}
+C {lab_pin.sym} 4780 1500 0 0 {name=l_Mvr4g sig_type=std_logic lab=vvr}
+C {lab_pin.sym} 4820 1530 0 1 {name=l_Mvr4s sig_type=std_logic lab=nv}
+C {lab_pin.sym} 4820 1500 0 1 {name=l_Mvr4b sig_type=std_logic lab=vss}
+T {source near mid-window and bulk at vss, as the varactor} 4740 1570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 1500 0 0 {name=Mvr5 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5220 1470 0 1 {name=l_Mvr5d sig_type=std_logic lab=nv}
+C {lab_pin.sym} 5180 1500 0 0 {name=l_Mvr5g sig_type=std_logic lab=nv}
+C {lab_pin.sym} 5220 1530 0 1 {name=l_Mvr5s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5220 1500 0 1 {name=l_Mvr5b sig_type=std_logic lab=vss}
+T {vvr at 0.82 to 0.94 V, the varactor's step near mid-window} 5140 1570 0 0 0.2 0.2 {}
 T {ILFD tap and injection gate levels} 6000 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6000 900 0 0 {name=Mtap1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6020 930 0 1 {name=l_Mtap1d sig_type=std_logic lab=vtap}
