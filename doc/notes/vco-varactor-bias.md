@@ -1,27 +1,81 @@
-# Oscillator varactor bias and bank scaling
+# Oscillator varactor bias, supply pushing and bank scaling
 
 ## Varactor on the tank
 
-The first cut put the sg13_lv_nmos varactor gates straight on tp and tn, with drain and source on vt.
-The tank then sits at about 0.58 V, one NMOS V_GS, and with the bulk on vss the threshold rises with
-vt. The varactor only inverted for vt below about 0.5 V, so the tuning gain was bunched at the bottom
-of the window. In the vco bench at typ (schematic, hand netlist of the first sizing) band 8 moved
-179 MHz from 0.3 V to 0.6 V and 14 MHz from 0.6 V to 0.9 V, and the oscillator nearly stopped at
-0.3 V in the high codes (0.01 to 0.04 V of amplitude) because the half-inverted channel is lossy.
+Each sg13_lv_nmos varactor (rfmode=1) has drain and source on vt and its gate coupled to its tank node
+through 0.8 pF of cap_cmim. The gate is biased from vvar through 5 kohm of rppd. vvar comes from the
+bias cell, where an NMOS stack (Mvr4 on Mvr5, 10 uA) puts vvr at 0.82 to 0.94 V and 100 kohm with 2 pF
+filters it below 1 MHz. The upper device of the stack has its source near mid-window and its bulk on
+vss, as the varactor has, so the C-V step moves with the varactor's own threshold.
 
-We now couple each varactor gate to its tank node through a 0.8 pF cap_cmim and bias the gate from
-vtail through 5 kohm of rppd. vtail is the top of the NMOS and PMOS stack under a current source, so
-it is set by the two V_GS and not by vdd (0.96 V at typ), and it sits where the C-V step lands near
-mid-window. Taking the bias from vdd would have centred it as well, but vdd ripple would then tune the
-oscillator as hard as vt does, against a pushing budget of 20 MHz/V. The coupling cap and the gate
-resistor settle with a time constant of about 5 ns after start-up, so the bench lets each point
-settle for 12 ns before it measures.
+The first cut put the gates straight on tp and tn. The varactor then only inverted for vt below about
+0.5 V: band 8 moved 179 MHz from 0.3 V to 0.6 V and 14 MHz from 0.6 V to 0.9 V at typ, and the high
+codes nearly stopped at 0.3 V (0.01 to 0.04 V of amplitude) because the half-inverted channel is lossy.
+The second cut coupled the gates and biased them from vtail, which moved 0.26 V per volt of supply and
+pushed the oscillator by -323 MHz/V.
 
-## Tail headroom
+The level has to be high. The step sits at vt = vvar - V_th of the varactor with about 0.6 V of body
+bias, so a vvar of 0.72 to 0.85 V (attempt 4 below, vvar equal to vtr) put it below mid-window, and
+K_v at mid-window fell to 91.5 MHz/V at fast and -40 C. A separate stack keeps vvar near the old level
+while vtr, which sets the tail's headroom, stays low. Its PMOS feed (Mvr3) runs in weak inversion so
+that it stays saturated with 0.2 V across it at 1.14 V.
 
-With a 10 um NMOS pair and a 30 um PMOS pair the tank sat at 0.58 V and vtail at 1.115 V, which left
-the tail PMOS in triode at 1.2 V and the core drew 1.15 mA instead of 2 mA. The pair is now
-40 um (NMOS) and 120 um (PMOS), which puts the tank at 0.49 V and vtail at 0.96 V with 2.04 mA at typ.
+## Supply pushing
+
+The first cut's -323 MHz/V was not mainly the varactor. With the varactor gates forced to 0.6 V, where
+the varactor barely tunes (K_v 49 MHz/V), the attempt-2 circuit still pushed -258 MHz/V at typ and 27 C.
+The frequency follows the core current, at about -178 MHz/mA with an ideal tail source and the 120 um
+PMOS pair. The PMOS gate capacitance is coupled across to the other node and switches between on and
+off over the cycle, so its mean value follows the swing. A 60 um pair gave -121 MHz/mA and a 40 um pair
+-84 MHz/mA, both before the range was centred again. The pair is now 40 um, and CF grew from about
+54 fF to 150 fF to take the place of the lost capacitance.
+
+The current follows the supply three ways: MT's output resistance, the mirror's reference (MB, now
+cascoded by MBC from vvar), and the bias core, whose vbn moves 3 mV for 60 mV of supply (50 mV/V).
+The last one also moves every level derived from vbn and vbp, vvar among them. The bias core is shared
+by every block and is not changed here. A cascoded core would remove the largest remaining term.
+
+Pushing at the lock band, from the vco bench (vt at vdd/2 with vdd raised 60 mV on both cells):
+
+| attempt | change | typ -40 / 125 C | slow -40 / 125 C | fast -40 / 125 C |
+|---|---|---|---|---|
+| 1 | first cut, varactor gates from vtail | -323 (27 C) | | |
+| 2 | PMOS gates coupled, varactors and off bank at vvar (run typ1) | -287.9 / -449.0 | | |
+| 3 | 40 um PMOS, MT 800/1 um, cascoded mirror, off bank at vtail (run slow2) | | -108.1 / -324.3 | |
+| 4 | vtr lowered to 0.72 to 0.85 V, vvar equal to vtr (runs typ3, slow3, fast3) | -36.9 / -151.4 | -63.8 / -181.7 | -42.8 / -143.7 |
+| 5 | vvar from its own stack, replica at 0.6 of the finger density (runs typ4, slow4, fast4) | -110.4 / -224.7 | -135.1 / -256.5 | -106.5 / -229.1 |
+
+Figures are MHz/V. Attempt 4 split at typ and 27 C into -28 MHz/V from the vco's own supply and the
+rest from the bias cell's. In operating-point runs of attempt 5's varactor stack, vvar moves 0.10 to 0.28 V per volt of
+supply across the corners (hot is worst), since its 10 uA comes from vbn.
+Attempt 5 trades some of attempt 4's pushing for a usable K_v (see the note on the gain spread).
+
+## Off bank bias
+
+An off bit lifts its switch's drain and source to reverse-bias the junctions. The first cut lifted them
+to vdd, which moves the junction capacitance with the supply (about 50 MHz/V at code 0 by estimate).
+Taking them from vvar, as the earlier unfinished change did, draws the bank's charge (up to 0.64 pC
+when bit 3 turns off) from a node behind 100 kohm, which would hold vvar some 0.25 V low for about
+1 us after every band step of the search. They now come from vtail, which carries the core current and
+moves about 0.11 V per volt of supply.
+
+## Start-up settling of the varactor level
+
+When the oscillator starts, the tank's common mode falls by about 0.12 V (0.61 V at the operating
+point, 0.49 to 0.55 V while running). The coupling caps pass that step to the varactor and PMOS gates,
+whose bias resistors then draw the charge back from vvar and vpg. vvar sags by 40 to 55 mV and
+recovers with the 200 ns of its filter, longer than the bench's 24 ns runs. A 200 ns run at typ and
+-40 C in band 8 (vt = 0.6 V) showed how much that matters:
+
+| time | frequency | vvar | vpg | amplitude |
+|---|---|---|---|---|
+| 9 to 12 ns | 8.0197 GHz | 0.816 V | 0.105 V | 0.716 V |
+| 100 to 103 ns | 8.0257 GHz | 0.822 V | 0.157 V | 0.759 V |
+| 197 to 200 ns | 8.0219 GHz | 0.832 V | 0.161 V | 0.762 V |
+
+The two sags pull the frequency in opposite directions, so the bench's frequencies are within 6 MHz of
+the later ones. The amplitude reads about 6 % low, because vpg, and with it vtail, comes back within
+100 ns. vvar is still 40 mV below its operating point (0.87 V) at 200 ns.
 
 ## Bank scaling
 
