@@ -1,6 +1,6 @@
 * kerfclk top level
 
-.subckt kerfclk vdd vss refin outp outn b3 b2 b1 b0 k2 k1 k0 hen sen pre en clr slip fb tap_h
+.subckt kerfclk vdd vss refin outp outn b3 b2 b1 b0 k2 k1 k0 hen sen pre en wide clr slip fb tap_h
 + tap_o clk62
 
 * bias and reference
@@ -11,7 +11,7 @@ xclkdiv vdd vss ck clk62 tspc_div4
 * sampling loop
 xsspd vdd vss vbn vbp ck ckb tp tn sen vc sspd
 xlpf vss vc vt vmid pre lpf
-xvco vdd vss vbn vt b0 b1 b2 b3 tp tn vco
+xvco vdd vss vbn vpg vvar vt b0 b1 b2 b3 tp tn vco
 xcoil tp tn vss coil_vco
 
 * helper loop
@@ -20,7 +20,7 @@ xhdiv8g vdd vss vbn vcm hp hn h4p h4n cml_div2
 xhdiv4g vdd vss vbn vcm h4p h4n h2p h2n cml_div2
 xfbdiv vdd vss h2p h2n fb tspc_div8
 xtaph vdd vss fb tap_h tspc_div4
-xpfd vdd vss vbn vbp ck fb hen clr slip vc pfd_cp
+xpfd vdd vss vbn vbp ck fb hen wide clr slip vc pfd_cp
 
 * divide-by-two and output
 xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
