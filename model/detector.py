@@ -167,7 +167,7 @@ def capacitor_nodes(netlist, cell):
     return sorted(nodes - set(ports))
 
 
-def settled_reference(corner, folder):
+def settled_reference(corner, folder, common=COMMON):
     """Deck lines that start refbuf's coupling nodes where a long run of the reference path has them.
 
     From its operating point the self-biased input recentres over about 100 ns and moves the clock edges
@@ -186,8 +186,8 @@ vss vss 0 0
 xbias {bias} bias
 xrefbuf vdd vss refin ck ckb refbuf
 xsspd vdd vss vbn vbp ck ckb tp tn sen vc sspd
-vtp tp 0 {COMMON}
-vtn tn 0 {COMMON}
+vtp tp 0 {common}
+vtn tn 0 {common}
 vvc vc 0 {corner.vdd / 2}
 {control(["v(ck)"] + [f"v(xrefbuf.{node})" for node in nodes], SETTLE_STOP, SETTLE_STEP)}"""
     folder = pathlib.Path(folder)
@@ -214,24 +214,28 @@ vvc vc 0 {corner.vdd / 2}
     return "\n".join(lines), period
 
 
-def carrier_line(corner, vt):
+def carrier_line(vt, amplitude, common):
     return (f".model carrier vco_carrier f0={F_CARRIER} vt0={vt} kv=400e6 k2=0 fnom={F_CARRIER} "
-            f"amp={AMPLITUDE[corner.name]} vcm={COMMON} rout=10")
+            f"amp={amplitude} vcm={common} rout=10")
 
 
-def fit(corner, folder=None):
+def fit(corner, folder=None, amplitude=None, common=COMMON):
     """K_pd, offset and null of the detector at both ends of the vc window, at the corner.
 
-    Returns {"low": ..., "high": ...}, each the result of characterise with its vc added, and the
-    reference run's ck period.
+    Returns {"low": ..., "high": ..., "period": ...}, each end the result of characterise with its vc
+    added, and the reference run's ck period. A bench with its own oscillator fit passes the tank's
+    amplitude and common mode; by default the corner's entry in AMPLITUDE is used.
     """
-    if corner.name not in AMPLITUDE:
-        raise BenchError(f"no tank amplitude for corner {corner.name}")
-    folder = pathlib.Path(folder or corner.dir)
-    start, period = settled_reference(corner, folder / "reference")
-    results = {"period": period}
+    if amplitude is None:
+        if corner.name not in AMPLITUDE:
+            raise BenchError(f"no tank amplitude for corner {corner.name}")
+        amplitude = AMPLITUDE[corner.name]
+    folder = pathlib.Path(folder or corner.dir / "sspd")
+    start, period = settled_reference(corner, folder / "reference", common)
+    results = {"period": period, "amplitude": amplitude}
     for name, vc in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE)):
-        result = characterise(corner, folder / f"detector_{name}", carrier_line(corner, vc), vc, start)
+        line = carrier_line(vc, amplitude, common)
+        result = characterise(corner, folder / f"detector_{name}", line, vc, start)
         if not 0 < result["kpd_a_per_rad"] < 1e-3:
             raise BenchError(f"K_pd {result['kpd_a_per_rad']:.4g} A/rad at vc {vc:.3f} V is not a gain")
         result["vc"] = vc
@@ -247,7 +251,7 @@ def main():
               f"{results['period'] * 1e12:.3f} ps at the end; the detector runs start refbuf's coupling nodes from it")
         for name in ("low", "high"):
             result = results[name]
-            print(f"run detector_{name} ({corner.name}, schematic around the carrier at {AMPLITUDE[corner.name]} V): "
+            print(f"run detector_{name} ({corner.name}, schematic around the carrier at {results['amplitude']} V): "
                   f"vc {result['vc']:.3f} V, K_pd {result['kpd_a_per_rad'] * 1e6:.4f} uA/rad, "
                   f"offset {result['offset'] * 1e9:+.1f} nA, swing {result['swing'] * 1e9:.1f} nA, "
                   f"null {result['late_at_null'] * 1e12:+.1f} ps, sspd supply {result['supply_a'] * 1e6:.1f} uA")

@@ -29,9 +29,12 @@ and a differential sine of 0.4 V per side through 100 ohm that walks through the
 ## Remaining offset
 
 Attempt 2 removed the charge dump, but a DC operating point of the same cell in its tracking state
-(tp = tn = 0.6 V, vc = 0.6 V, typ, schematic) still shows -119 nA into vc. The output PMOS carries
-400 nA and the output NMOS 519 nA. Both mirrors run in weak inversion at l = 1u, and the NMOS diode
-sits at 0.27 V while its output sits at vc. We take the 27 % error of the NMOS ratio to be
-drain-induced barrier lowering. The tails also carry only 6.3 uA of their 10 uA because the pair's sources sit at
-0.11 V. This is still open. We plan to run the output mirrors at a longer length with their drain
-voltages matched to vc, and to lower the tail headroom need with a wider, shorter tail device.
+(tp = tn = 0.6 V, vc = 0.6 V, typ, schematic) still showed -119 nA into vc. The output PMOS carried
+400 nA and the output NMOS 519 nA, because the NMOS diode sat at 0.27 V while its output sat at vc, and
+both mirrors ran in weak inversion at l = 1u. The tails also carried only 6.3 uA of their 10 uA
+because the pair's sources sat at 0.11 V.
+
+The mirrors were then rebuilt with short units and wide-swing cascodes on both diodes and outputs,
+which brought the offset to between +10 and -25 nA across the vc window at typ. That work, with its
+figures, is in the note on the detector gain and pump offset. The short across the mirror gates is
+kept.
