@@ -92,5 +92,11 @@ The sampler and its hold caps set the reference spur and were left as they are. 
 bias that follows the held amplitude. The triode tails should go at the same time, for example with a
 PMOS pair whose sources sit near 0.95 V, so that gm follows the filter's 1/R.
 
+The tank common mode moves K_pd as much. With the carrier at 0.6 V instead of 0.5 V (typ, same
+bench) K_pd reads 0.5353 and 0.5362 uA/rad at the window ends, offset +17.1 and -37.9 nA, null -41 ps,
+and the cell draws 36.6 uA. The pump alone accounts for most of it (gated transconductance 1.77 uS
+against 1.38 uS), since the tails' current and resistance follow the sources. A bench that has the
+oscillator's own amplitude and common mode should pass both to the detector's fit.
+
 A random offset is not in these figures. The output units are 0.5u/0.13u and 0.3u/0.13u at about
 0.7 uA, so their threshold mismatch alone may give some tens of nA.
