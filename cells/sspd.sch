@@ -14,7 +14,7 @@ C {iopin.sym} 0 240 0 0 {name=p7 lab=tp}
 C {iopin.sym} 0 280 0 0 {name=p8 lab=tn}
 C {ipin.sym} 0 320 0 0 {name=p9 lab=en}
 C {iopin.sym} 0 360 0 0 {name=p10 lab=vc}
-T {sspd: samplers with antiphase dummies, degenerated pair, short cascoded mirrors gated by a short in the track phase} 0 -200 0 0 0.3 0.3 {}
+T {sspd: samplers with antiphase dummies, degenerated pmos pair, short cascoded mirrors gated by a short in the track phase} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l1 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 380 0 0 0 {name=l2 sig_type=std_logic lab=ck}
@@ -70,53 +70,53 @@ C {lab_pin.sym} 1220 300 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C4 model=cap_cmim w=1.2u l=1.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l39 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 1600 330 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 270 0 1 {name=l41 sig_type=std_logic lab=sdp}
 C {lab_pin.sym} 1980 300 0 0 {name=l42 sig_type=std_logic lab=dp}
-C {lab_pin.sym} 2020 330 0 1 {name=l43 sig_type=std_logic lab=sdp}
-C {lab_pin.sym} 2020 300 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 330 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 300 0 1 {name=l44 sig_type=std_logic lab=sdp}
 T {copies of the pump inputs load the dummy holds} 1940 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l45 sig_type=std_logic lab=sdp}
-C {lab_pin.sym} 2380 300 0 0 {name=l46 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2420 330 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 300 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 270 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=M10 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 300 0 0 {name=l46 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2420 330 0 1 {name=l47 sig_type=std_logic lab=sdp}
+C {lab_pin.sym} 2420 300 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=M11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 1 {name=l49 sig_type=std_logic lab=sdn}
 C {lab_pin.sym} 2780 300 0 0 {name=l50 sig_type=std_logic lab=dn}
-C {lab_pin.sym} 2820 330 0 1 {name=l51 sig_type=std_logic lab=sdn}
-C {lab_pin.sym} 2820 300 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 270 0 1 {name=l53 sig_type=std_logic lab=sdn}
-C {lab_pin.sym} 3180 300 0 0 {name=l54 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 3220 330 0 1 {name=l55 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3220 300 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l57 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2820 330 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 300 0 1 {name=l52 sig_type=std_logic lab=sdn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 300 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 270 0 1 {name=l53 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3180 300 0 0 {name=l54 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3220 330 0 1 {name=l55 sig_type=std_logic lab=sdn}
+C {lab_pin.sym} 3220 300 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l57 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 380 600 0 0 {name=l58 sig_type=std_logic lab=hp}
-C {lab_pin.sym} 420 630 0 1 {name=l59 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 420 600 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {small input gate to keep the tank load low} 340 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l61 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 420 630 0 1 {name=l59 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 420 600 0 1 {name=l60 sig_type=std_logic lab=s1}
+T {pmos pair: its sources sit near 0.95 V, so the tails keep some headroom; body on source} 340 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l61 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 780 600 0 0 {name=l62 sig_type=std_logic lab=hn}
-C {lab_pin.sym} 820 630 0 1 {name=l63 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 820 600 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M15 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l65 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1180 600 0 0 {name=l66 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1220 630 0 1 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {tail, about 6 uA at typ (triode, sources near 50 mV)} 1140 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 1 {name=l69 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1580 600 0 0 {name=l70 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 1620 630 0 1 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 600 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 630 0 1 {name=l63 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 820 600 0 1 {name=l64 sig_type=std_logic lab=s2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M15 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 600 0 0 {name=l66 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1220 630 0 1 {name=l67 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1220 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
+T {tail, about 6 uA} 1140 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 600 0 0 {name=l70 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1620 630 0 1 {name=l71 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1620 600 0 1 {name=l72 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R1 w=1u l=19.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 570 0 0 {name=l73 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 2000 630 0 0 {name=l74 sig_type=std_logic lab=r1}
-T {32 units of 5 kohm as in the loop filter, twice the first cut, so the pair stays linear over the 0.5 V held swing} 1940 670 0 0 0.2 0.2 {}
+T {32 units of 5 kohm as in the loop filter, so the pair stays linear over the held swing} 1940 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=R2 w=1u l=19.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l75 sig_type=std_logic lab=r1}
 C {lab_pin.sym} 2400 630 0 0 {name=l76 sig_type=std_logic lab=r2}
@@ -210,95 +210,95 @@ C {lab_pin.sym} 1200 1830 0 0 {name=l134 sig_type=std_logic lab=r31}
 C {sg13g2_pr/rppd.sym} 1600 1800 0 0 {name=R32 w=1u l=19.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l135 sig_type=std_logic lab=r31}
 C {lab_pin.sym} 1600 1830 0 0 {name=l136 sig_type=std_logic lab=s2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=M17 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1770 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=M17 l=0.13u w=3u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1770 0 1 {name=l137 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1980 1800 0 0 {name=l138 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2020 1830 0 1 {name=l139 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 2020 1800 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {diode, nine 0.5u/0.13u units near moderate inversion: d1 settles in about 0.1 ns} 1940 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1800 0 0 {name=M18 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1770 0 1 {name=l141 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 2380 1800 0 0 {name=l142 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 2420 1830 0 1 {name=l143 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 2420 1800 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2020 1830 0 1 {name=l139 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 1800 0 1 {name=l140 sig_type=std_logic lab=vss}
+T {diode, ten 0.3u/0.13u units near moderate inversion} 1940 1870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=M18 l=0.13u w=3u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1770 0 1 {name=l141 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 2380 1800 0 0 {name=l142 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 2420 1830 0 1 {name=l143 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 2420 1800 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {cascode holds the diode's drain where the outputs' drains sit} 2340 1870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1800 0 0 {name=M19 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1770 0 1 {name=l145 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=M19 l=0.13u w=3u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1770 0 1 {name=l145 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 2780 1800 0 0 {name=l146 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 2820 1830 0 1 {name=l147 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 2820 1800 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1800 0 0 {name=M20 l=0.13u w=4.5u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 1770 0 1 {name=l149 sig_type=std_logic lab=x2}
-C {lab_pin.sym} 3180 1800 0 0 {name=l150 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 3220 1830 0 1 {name=l151 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 3220 1800 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2100 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2070 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2820 1830 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 1800 0 1 {name=l148 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1800 0 0 {name=M20 l=0.13u w=3u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 1770 0 1 {name=l149 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 3180 1800 0 0 {name=l150 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3220 1830 0 1 {name=l151 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 3220 1800 0 1 {name=l152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2070 0 1 {name=l153 sig_type=std_logic lab=xo}
 C {lab_pin.sym} 380 2100 0 0 {name=l154 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 420 2130 0 1 {name=l155 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 420 2100 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {one unit of nine sources I1/9} 340 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2100 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2070 0 1 {name=l157 sig_type=std_logic lab=xo}
-C {lab_pin.sym} 780 2100 0 0 {name=l158 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 820 2130 0 1 {name=l159 sig_type=std_logic lab=op}
-C {lab_pin.sym} 820 2100 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 2130 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2100 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {one unit of ten sinks I1/10} 340 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2070 0 1 {name=l157 sig_type=std_logic lab=on}
+C {lab_pin.sym} 780 2100 0 0 {name=l158 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 820 2130 0 1 {name=l159 sig_type=std_logic lab=xo}
+C {lab_pin.sym} 820 2100 0 1 {name=l160 sig_type=std_logic lab=vss}
 T {output cascode: no DIBL offset across the vc window} 740 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=M23 l=0.13u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2070 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=M23 l=0.13u w=1.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 1 {name=l161 sig_type=std_logic lab=xk}
 C {lab_pin.sym} 1180 2100 0 0 {name=l162 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1220 2130 0 1 {name=l163 sig_type=std_logic lab=xk}
-C {lab_pin.sym} 1220 2100 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {I2/3 into the nmos mirror} 1140 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2100 0 0 {name=M24 l=0.13u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2070 0 1 {name=l165 sig_type=std_logic lab=xk}
-C {lab_pin.sym} 1580 2100 0 0 {name=l166 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1620 2130 0 1 {name=l167 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1620 2100 0 1 {name=l168 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2100 0 0 {name=M25 l=0.13u w=0.9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 2070 0 1 {name=l169 sig_type=std_logic lab=y}
-C {lab_pin.sym} 1980 2100 0 0 {name=l170 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 2020 2130 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2020 2100 0 1 {name=l172 sig_type=std_logic lab=vss}
-T {nmos diode, three 0.3u/0.13u units} 1940 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2100 0 0 {name=M26 l=0.13u w=0.9u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 2070 0 1 {name=l173 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 2380 2100 0 0 {name=l174 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 2420 2130 0 1 {name=l175 sig_type=std_logic lab=y}
-C {lab_pin.sym} 2420 2100 0 1 {name=l176 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 2100 0 0 {name=M27 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 2070 0 1 {name=l177 sig_type=std_logic lab=yo}
-C {lab_pin.sym} 2780 2100 0 0 {name=l178 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 2820 2130 0 1 {name=l179 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2820 2100 0 1 {name=l180 sig_type=std_logic lab=vss}
-T {one unit of three sinks I2/9} 2740 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2100 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 2070 0 1 {name=l181 sig_type=std_logic lab=on}
-C {lab_pin.sym} 3180 2100 0 0 {name=l182 sig_type=std_logic lab=vcn}
-C {lab_pin.sym} 3220 2130 0 1 {name=l183 sig_type=std_logic lab=yo}
-C {lab_pin.sym} 3220 2100 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2130 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2100 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {I2/2 into the pmos mirror} 1140 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=M24 l=0.13u w=1.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2070 0 1 {name=l165 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1580 2100 0 0 {name=l166 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1620 2130 0 1 {name=l167 sig_type=std_logic lab=xk}
+C {lab_pin.sym} 1620 2100 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2100 0 0 {name=M25 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 2100 0 0 {name=l170 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2020 2130 0 1 {name=l171 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2020 2100 0 1 {name=l172 sig_type=std_logic lab=vdd}
+T {pmos diode, five 0.5u/0.13u units} 1940 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 2100 0 0 {name=M26 l=0.13u w=2.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 2070 0 1 {name=l173 sig_type=std_logic lab=y}
+C {lab_pin.sym} 2380 2100 0 0 {name=l174 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 2420 2130 0 1 {name=l175 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2420 2100 0 1 {name=l176 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2100 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 2070 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2780 2100 0 0 {name=l178 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2820 2130 0 1 {name=l179 sig_type=std_logic lab=yo}
+C {lab_pin.sym} 2820 2100 0 1 {name=l180 sig_type=std_logic lab=vdd}
+T {one unit of five sources I2/10} 2740 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 2100 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3220 2070 0 1 {name=l181 sig_type=std_logic lab=yo}
+C {lab_pin.sym} 3180 2100 0 0 {name=l182 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 3220 2130 0 1 {name=l183 sig_type=std_logic lab=op}
+C {lab_pin.sym} 3220 2100 0 1 {name=l184 sig_type=std_logic lab=vdd}
 T {output cascode} 3140 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 2400 0 0 {name=M29 l=0.13u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=M29 l=0.13u w=1.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l185 sig_type=std_logic lab=xkd}
 C {lab_pin.sym} 380 2400 0 0 {name=l186 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 420 2430 0 1 {name=l187 sig_type=std_logic lab=xkd}
-C {lab_pin.sym} 420 2400 0 1 {name=l188 sig_type=std_logic lab=vdd}
-T {dummies give d1 and d2 the same thirteen unit gates} 340 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 2400 0 0 {name=M30 l=0.13u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 2370 0 1 {name=l189 sig_type=std_logic lab=xkd}
-C {lab_pin.sym} 780 2400 0 0 {name=l190 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 820 2430 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 2400 0 1 {name=l192 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2400 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 2370 0 1 {name=l193 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 2430 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2400 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {dummies give d1 and d2 the same sixteen unit gates} 340 2470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2400 0 0 {name=M30 l=0.13u w=1.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 2400 0 0 {name=l190 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 820 2430 0 1 {name=l191 sig_type=std_logic lab=xkd}
+C {lab_pin.sym} 820 2400 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 0 1 {name=l193 sig_type=std_logic lab=xod}
 C {lab_pin.sym} 1180 2400 0 0 {name=l194 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1220 2430 0 1 {name=l195 sig_type=std_logic lab=xod}
-C {lab_pin.sym} 1220 2400 0 1 {name=l196 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2400 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 1 {name=l197 sig_type=std_logic lab=xod}
-C {lab_pin.sym} 1580 2400 0 0 {name=l198 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1620 2430 0 1 {name=l199 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 2400 0 1 {name=l200 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 2430 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2400 0 1 {name=l196 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2370 0 1 {name=l197 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 2400 0 0 {name=l198 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1620 2430 0 1 {name=l199 sig_type=std_logic lab=xod}
+C {lab_pin.sym} 1620 2400 0 1 {name=l200 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=M33 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 2370 0 1 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 2400 0 0 {name=l202 sig_type=std_logic lab=vcp}
