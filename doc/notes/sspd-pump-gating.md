@@ -35,6 +35,7 @@ both mirrors ran in weak inversion at l = 1u. The tails also carried only 6.3 uA
 because the pair's sources sat at 0.11 V.
 
 The mirrors were then rebuilt with short units and wide-swing cascodes on both diodes and outputs,
-which brought the offset to between +10 and -25 nA across the vc window at typ. That work, with its
+and the pair became a PMOS pair, which brought the offset to between +29 and -6 nA across the vc
+window at typ. That work, with its
 figures, is in the note on the detector gain and pump offset. The short across the mirror gates is
 kept.
