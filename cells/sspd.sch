@@ -96,7 +96,7 @@ C {lab_pin.sym} 420 570 0 1 {name=l57 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 380 600 0 0 {name=l58 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 420 630 0 1 {name=l59 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 420 600 0 1 {name=l60 sig_type=std_logic lab=s1}
-T {pmos pair: its sources sit near 0.95 V, so the tails keep some headroom; body on source} 340 670 0 0 0.2 0.2 {}
+T {pmos pair, body on source: its sources sit near 0.97 V, which leaves the tails some headroom} 340 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M14 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l61 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 780 600 0 0 {name=l62 sig_type=std_logic lab=hn}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1220 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l66 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1220 630 0 1 {name=l67 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1220 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {tail, about 6 uA} 1140 670 0 0 0.2 0.2 {}
+T {tail from vbp, the first cut's size} 1140 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M16 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 600 0 0 {name=l70 sig_type=std_logic lab=vbp}
