@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop bench: fits at the corner, the settling run from the top level, and the transistor lock runs."""
 
-import json
 import pathlib
 import sys
 
@@ -53,16 +52,10 @@ def bench(corner):
           f"{null['null']:.4f} cycle, {null['late_at_null'] * 1e12:+.1f} ps from the falling edge of ck "
           "to the tank's falling crossing")
 
-    # the fits that the settling run uses, for a later run of the same deck
-    kept = {key: fit[key] for key in ("band", "vt_mid", "vt_lock", "kv", "amp", "common")}
-    kept["coefficients"] = [float(value) for value in fit["coefficients"]]
-    kept["null"] = {key: float(null[key]) for key in ("null", "edge", "late_at_null", "kpd_a_per_rad", "offset")}
-    (corner.dir / "fit.json").write_text(json.dumps(kept, indent=1) + "\n")
-
     try:
         settled = sampling.settle(corner, fit, null)
         print(f"run settle ({name}): the top level's bias, refbuf, sspd, lpf and pfd_cp with their wire loads "
-              f"around the model oscillator and dividers, stand-in tank; start {settled['start']:+.4f} cycle "
+              f"around the model oscillator and dividers, 2.5 ps steps; start {settled['start']:+.4f} cycle "
               f"from the null, end {settled['final']:+.5f} cycle, ck period {settled['period'] * 1e12:.3f} ps "
               f"over {settled['cycles']} cycles, vt {settled['vt_end']:.4f} V at the end")
         print(f"settled_pct = {settled['worst_pct']:.3f}")

@@ -4,7 +4,7 @@ import numpy as np
 
 import measure
 from spice import BenchError, control, logic_source, ngspice
-from top import capacitor_nodes
+from top import blocks, capacitor_nodes
 
 F_REF = 250e6
 T_REF = 1.0 / F_REF
@@ -23,29 +23,29 @@ def reference(delay):
     return f"vref refsrc 0 pulse(-0.8 0.8 {delay} 100p 100p {width} {T_REF})\nrref refsrc refin 50\n"
 
 
+# the blocks on ck, with the tank and the filter held
+BLOCKS = ("xbias", "xrefbuf", "xclkdiv", "xsspd", "xpfd", "xwires")
+LEVELS = {"en": 1, "sen": 0, "hen": 0, "clr": 0, "wide": 0}
+
+
 def reference_deck(corner, stop):
     nodes = capacitor_nodes(corner.netlist, "refbuf")
     waves = ["v(ck)"] + [f"v(xrefbuf.{node})" for node in nodes]
-    sources = "".join(logic_source(name, name, 0, corner.vdd) for name in ("sen", "hen", "clr", "fb", "wide"))
-    return f"""* kerfclk reference path with its loads
-{corner.includes()}
-vdd vdd 0 {corner.vdd}
-vss vss 0 0
-ven en 0 {corner.vdd}
-{reference(REFERENCE_DELAY)}
-{sources}
-xbias vdd vss en vbn vbp vcm vmid vpg vvar vtap vig bias
-xrefbuf vdd vss refin ck ckb refbuf
-xclkdiv vdd vss ck clk62 tspc_div4
-xsspd vdd vss vbn vbp ck ckb tp tn sen vc sspd
-xpfd vdd vss vbn vbp ck fb hen clr slip vc pfd_cp
-vtp tp 0 {corner.vdd / 2}
-vtn tn 0 {corner.vdd / 2}
-vvc vc 0 {corner.vdd / 2}
-cck ck vss 9.5f
-cckb ckb vss 9.5f
-cclk62 clk62 vss 9.5f
-{control(waves, stop, REFERENCE_STEP)}"""
+    lines, used = blocks(BLOCKS)
+    drives = [logic_source(name, name, level, corner.vdd).strip() for name, level in LEVELS.items() if name in used]
+    return "\n".join([
+        "* kerfclk reference path with its loads",
+        corner.includes(),
+        f"vdd vdd 0 {corner.vdd}",
+        "vss vss 0 0",
+        reference(REFERENCE_DELAY).strip(),
+        *drives,
+        *lines,
+        f"vtp tp 0 {corner.vdd / 2}",
+        f"vtn tn 0 {corner.vdd / 2}",
+        f"vvc vc 0 {corner.vdd / 2}",
+        f"vfb fb 0 0",
+    ]) + control(waves, stop, REFERENCE_STEP)
 
 
 def settle_reference(corner):

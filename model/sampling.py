@@ -36,10 +36,6 @@ SETTLE_WINDOW = 1.0e-6
 START_OFFSET = 0.25
 CYCLES = 10
 
-# Stand-in tank: the carrier from LEAD before to LAG after each sampling edge. The record of its
-# comparison with the full carrier is in the note on the settling run's step.
-STAND_IN = {"lead": 400e-12, "lag": 100e-12, "fade": 150e-12, "fine": MAX_STEP, "coarse": 25e-12}
-
 
 def blocks(held):
     """Instance lines of the top level's transistor blocks, and the nets they use."""
@@ -56,17 +52,15 @@ def blocks(held):
     return lines, used
 
 
-def carrier_model(oscillator, stand_in=None):
+def carrier_model(oscillator):
     c2, c1, _ = oscillator["coefficients"]
     offset = oscillator["vt_lock"] - oscillator["vt_mid"]
     text = (f".model carrier vco_carrier f0={F_TARGET} vt0={oscillator['vt_lock']} kv={2 * c2 * offset + c1} "
             f"k2={c2} fnom={F_TARGET} amp={oscillator['amp']} vcm={oscillator['common']} rout=10")
-    if stand_in:
-        text += " " + " ".join(f"{name}={value:.6g}" for name, value in stand_in.items())
     return text
 
 
-def deck(corner, oscillator, phase0, stop, waves, held=False, stand_in=None):
+def deck(corner, oscillator, phase0, stop, waves, held=False):
     vt = oscillator["vt_lock"]
     lines, used = blocks(held)
     drives = [logic_source(name, name, level, corner.vdd).strip() for name, level in LEVELS.items() if name in used]
@@ -101,11 +95,11 @@ def deck(corner, oscillator, phase0, stop, waves, held=False, stand_in=None):
         *lines,
         loop,
         "nosc vt tp tn excess carrier",
-        carrier_model(oscillator, stand_in),
+        carrier_model(oscillator),
         fb,
         f".ic v(excess)={phase0} {state}",
         reference_start(corner, REFERENCE_DELAY, "xrefbuf"),
-    ]) + control(waves, stop, MAX_STEP if not stand_in else stand_in["coarse"], [CARRIER])
+    ]) + control(waves, stop, MAX_STEP, [CARRIER])
 
 
 def detector(corner, oscillator):
@@ -134,32 +128,27 @@ def detector(corner, oscillator):
             falling = measure.crossings(time, waves["v(tp)"] - waves["v(tn)"], 0.0, -1)
             late = measure.phase_error(falling, samples, 1 / F_TARGET)
             late = late[0] + (late - late[0] + 0.5 / F_TARGET) % (1 / F_TARGET) - 0.5 / F_TARGET
-            return current, float(np.mean(late)), samples
+            return current, float(np.mean(late))
         return run
 
     results = run_all([job(phase) for phase in DETECTOR_PHASES])
-    currents = np.array([current for current, _, _ in results])
+    currents = np.array([current for current, _ in results])
     fit = measure.detector_null(DETECTOR_PHASES, currents, falling=True)
 
     # each phase's crossing, moved to the null
     period = 1 / F_TARGET
-    lates = np.array([late for _, late, _ in results]) - (fit["null"] - DETECTOR_PHASES) * period
+    lates = np.array([late for _, late in results]) - (fit["null"] - DETECTOR_PHASES) * period
     lates = lates[0] + (lates - lates[0] + period / 2) % period - period / 2
     late_at_null = (float(np.mean(lates)) + period / 2) % period - period / 2
-
-    # sampling edges of every run lie on one grid
-    samples = np.concatenate([run[2] for run in results])
-    edge = float(samples[0] + np.mean((samples - samples[0] + T_REF / 2) % T_REF - T_REF / 2))
-    return dict(fit, late_at_null=late_at_null, currents=currents, edge=edge % T_REF)
+    return dict(fit, late_at_null=late_at_null, currents=currents)
 
 
-def settle(corner, oscillator, null, name="settle", stand_in=True):
+def settle(corner, oscillator, null, name="settle"):
     """Pump enabled at SEN_ON with the oscillator a quarter cycle late of the null, then SETTLE_WINDOW."""
     folder = corner.dir / name
     stop = SEN_ON + SETTLE_WINDOW
-    tank = dict(STAND_IN, tedge=null["edge"], tref=T_REF) if stand_in else None
     start = null["null"] + START_OFFSET
-    ngspice(folder, name, deck(corner, oscillator, start, stop, ["v(excess)", "v(vt)", "v(ck)"], stand_in=tank))
+    ngspice(folder, name, deck(corner, oscillator, start, stop, ["v(excess)", "v(vt)", "v(ck)"]))
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     samples = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, -1)

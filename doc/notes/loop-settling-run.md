@@ -1,0 +1,46 @@
+# Settling run: step size and length
+
+## Failure
+
+The settling run now comes from the top level, with pfd_cp (disabled) and the wire loads in it, and
+is judged from the detector's null instead of its own final mean. At typ it missed the 5 % row: the
+loop overshoots the null by about 0.04 cycle and then creeps back with a time constant near 0.8 us,
+so the worst error over the last ten cycles is still a large share of the quarter-cycle start.
+
+We also tried to pay for the longer run with a stand-in tank, a carrier that is present only near
+each sampling edge so that the step can grow to 25 ps in between. A comparison against the full
+carrier at 2.5 ps at typ showed that the stand-in moves the settled phase, so it is not used.
+
+## Cause
+
+The slow mode is the filter's zero (R C1 = 20 kohm x 21 pF, 420 ns) sitting close to the crossover
+while K_pd was 0.163 uA/rad, less than half of the plan's 0.375 uA/rad. The lower the crossover, the
+larger and slower the tail that the zero leaves.
+
+The stand-in fails because the sampler's held value depends on the whole tracking phase (2 ns with
+ck high), not only on the last few hundred ps before the edge. The complementary switches and the
+hold capacitors see the full tank swing while tracking, and what they carry into the hold changes
+when the swing is missing for most of that phase.
+
+## Runs
+
+All at typ, schematic, loop bench decks of commit 2fdd06e (first-cut sspd and pfd_cp, K_pd
+0.163 uA/rad, pump offset -62 nA); phases are cycles of the 8 GHz carrier from the detector's null.
+
+| run | what | end of run | worst of last ten | CPU |
+|---|---|---|---|---|
+| 1 | stand-in (carrier from 400 ps before to 100 ps after each edge, 150 ps fades, 25 ps steps between), 0.6 us | -0.0273 | 11.1 % | 365 s |
+| 2 | as 1, 1.0 us | -0.0221 | 8.9 % | 549 s |
+| 3 | full carrier, 2.5 ps steps, 1.0 us | -0.0344 | 13.8 % | 1893 s |
+| 4 | stand-in with 1.0 ns lead, 0.4 us, against run 3 | 0.007 apart at 0.4 us, 0.016 at most | | 410 s |
+| 5 | stand-in with 400 ps lead at 2.5 ps steps throughout, 0.4 us, against run 3 | 0.014 apart at 0.4 us, 0.027 at most | | 885 s |
+
+Run 5 keeps the envelope and removes the long steps, and it differs from the full carrier as much
+as run 2 does, so the envelope and not the step moves the result. A lead long enough to cover the
+tracking phase would save under a third of the run.
+
+## Fix
+
+The settling run uses the full carrier at 2.5 ps. The sspd repair raised K_pd to the plan's value
+(see the note on the detector gain), which moves the crossover away from the zero. The run's length
+and its figure at each corner are in the README, from the sign-off run.
