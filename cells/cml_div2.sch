@@ -58,18 +58,18 @@ C {lab_pin.sym} 900 -30 2 0 {name=l7 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 900 30 2 0 {name=l8 sig_type=std_logic lab=gn}
 T {20 kohm gate bias from vcm} 860 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTM
-l=1u
-w=160u
+l=0.5u
+w=384u
 ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 -30 2 0 {name=l9 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1220 30 2 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {tail 1.6 mA, vbn mirror at l=1u} 1160 60 0 0 0.15 0.15 {}
+T {tail, 96x the local diode: 1.55 mA at typ} 1160 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MCM1
 l=0.13u
 w=32u
@@ -173,18 +173,18 @@ C {lab_pin.sym} 900 230 2 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 290 2 0 {name=l40 sig_type=std_logic lab=mn}
 T {load} 860 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MTS
-l=1u
-w=160u
+l=0.5u
+w=384u
 ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1220 230 2 0 {name=l41 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 1180 260 0 0 {name=l42 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1180 260 0 0 {name=l42 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1220 290 2 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 260 2 0 {name=l44 sig_type=std_logic lab=vss}
-T {tail 1.6 mA, vbn mirror at l=1u} 1160 320 0 0 0.15 0.15 {}
+T {tail, as the master's} 1160 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MCS1
 l=0.13u
 w=32u
@@ -287,3 +287,65 @@ m=1
 C {lab_pin.sym} 900 490 2 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 550 2 0 {name=l72 sig_type=std_logic lab=qn}
 T {load} 860 580 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MB1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 750 2 0 {name=lMB1d sig_type=std_logic lab=pd}
+C {lab_pin.sym} -20 780 0 0 {name=lMB1g sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 810 2 0 {name=lMB1s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 780 2 0 {name=lMB1b sig_type=std_logic lab=vss}
+T {10 uA from vbn, a quarter of the reference diode} -40 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 780 0 0 {name=MB2
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 750 2 0 {name=lMB2d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 780 0 0 {name=lMB2g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 320 810 2 0 {name=lMB2s sig_type=std_logic lab=pd}
+C {lab_pin.sym} 320 780 2 0 {name=lMB2b sig_type=std_logic lab=vdd}
+T {pmos diode} 260 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MB3
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 750 2 0 {name=lMB3d sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 780 0 0 {name=lMB3g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 620 810 2 0 {name=lMB3s sig_type=std_logic lab=nd}
+C {lab_pin.sym} 620 780 2 0 {name=lMB3b sig_type=std_logic lab=vdd}
+T {copy into the local diode} 560 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=MB4
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 750 2 0 {name=lMB4d sig_type=std_logic lab=nd}
+C {lab_pin.sym} 880 780 0 0 {name=lMB4g sig_type=std_logic lab=nd}
+C {lab_pin.sym} 920 810 2 0 {name=lMB4s sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 780 2 0 {name=lMB4b sig_type=std_logic lab=vss}
+T {local diode, 4x the reference's W/L so the tails need about 0.1 V} 860 840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=CB
+model=cap_cmim
+w=10e-6
+l=10e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1200 750 2 0 {name=lCBp sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1200 810 2 0 {name=lCBn sig_type=std_logic lab=vss}
+T {quiets nd against the tails' drain swing} 1160 840 0 0 0.15 0.15 {}
