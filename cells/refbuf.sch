@@ -14,67 +14,47 @@ C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R1 w=20u l=3.58u model=rppd body=vss spic
 C {lab_pin.sym} 400 -30 0 0 {name=l2 sig_type=std_logic lab=refin}
 C {lab_pin.sym} 400 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 T {50 ohm termination} 340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=25.7u l=25.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C1 model=cap_cmim w=12.8u l=12.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l6 sig_type=std_logic lab=refin}
 C {lab_pin.sym} 800 30 0 0 {name=l7 sig_type=std_logic lab=g1}
-T {1 pF coupling} 740 70 0 0 0.2 0.2 {}
+T {0.25 pF coupling, 9 ns self-bias time constant} 740 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l10 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1200 30 0 0 {name=l11 sig_type=std_logic lab=g1}
-T {40 kohm self-bias, droop about 30 mV over a half period} 1140 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40 kohm self-bias, droop about 120 mV over a half period} 1140 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=0.13u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input inverter, strong pull-down: trips early on the edge and drives a1 in about 45 ps} 1540 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 1 {name=l14 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1580 0 0 0 {name=l15 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 1620 30 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M2 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=M2 l=0.13u w=14u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l19 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1980 0 0 0 {name=l20 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 2020 -30 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 0 0 1 {name=l22 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l24 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2380 0 0 0 {name=l25 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 2420 30 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 0 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {inverting branch} 2340 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M4 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M4 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 1 {name=l30 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 2780 0 0 0 {name=l31 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 2820 -30 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2820 0 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -30 0 1 {name=l35 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 3180 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 30 0 1 {name=l37 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 3220 0 0 1 {name=l38 sig_type=std_logic lab=vss}
 T {pass gate matches the inverter delay} 3140 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M6 l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=M6 l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 330 0 1 {name=l41 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 380 300 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 270 0 1 {name=l43 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 420 300 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l46 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 780 300 0 0 {name=l47 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 820 330 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 820 300 0 1 {name=l49 sig_type=std_logic lab=vss}
-T {weak cross-coupled pair aligns x1 and y1} 740 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=M8 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 1 {name=l52 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 1180 300 0 0 {name=l53 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1220 270 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 300 0 1 {name=l55 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l57 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1580 300 0 0 {name=l58 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 1620 330 0 1 {name=l59 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 300 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=M10 l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 330 0 1 {name=l62 sig_type=std_logic lab=x1}
-C {lab_pin.sym} 1980 300 0 0 {name=l63 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 2020 270 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 300 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l67 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 2380 300 0 0 {name=l68 sig_type=std_logic lab=x1}
