@@ -20,4 +20,7 @@ gate was widened to 3u/7.5u so that its delay matches the inverter it runs besid
 
 All figures are schematic (transistors) at typ from the refbuf testbench (0.8 V peak to peak at the
 pin from a 50 ohm source with 100 ps edges, cap_cmim stand-ins for the sspd, tspc_div4, pfd_cp and
-wire loads). Attempt 3 is the cell in the tree. Slow and fast have not been run yet.
+wire loads). Attempt 3 was the first cut. The pushing fix (see the note on supply pushing) removed the weak pair
+on the split nodes, made the first stage 14u/14u and the pass gate 4u/10u. The refbuf testbench now
+runs with the real loads, and ck falls 2.74 ps after ckb rises at typ, 2.84 ps at slow and 2.37 ps
+at fast. The first cut read 6.9 ps at typ in the same testbench.

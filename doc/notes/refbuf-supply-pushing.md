@@ -14,8 +14,8 @@ through the pass gate, the whole ckb side. It took about 100 ps from its input's
 and the x1 and y1 cross-coupled pair slowed the second stage further.
 
 The self-biased input adds a term of the opposite sign only where its bias cannot follow the
-supply. Since the bias settles in the loop's favour within the self-bias time constant, that term
-is present at 20 MHz only in part.
+supply. It is absent from the static figure and present in part at 20 MHz, which is why the
+20 MHz figure is the smaller one.
 
 ## Fix
 
@@ -24,15 +24,20 @@ drives a1 in about 45 ps. The x1 and y1 cross-coupled pair is gone, and the pass
 sized so that ck and ckb stay within 3 ps. The coupling cap went from 1 pF to 0.25 pF, which cuts
 the self-bias time constant from about 35 ns to about 9 ns (see the start-up section below).
 
-The delay fell from about 240 ps to 89 ps, and the static pushing from -238 ps/V to about
--135 ps/V. This is still over the 100 ps/V budget. Sizing alone stopped gaining at about 90 ps,
+The delay fell from about 240 ps to 89 ps at typ, and the static pushing from -238 ps/V to
+-135 ps/V. This is still over the 100 ps/V budget at every corner. Sizing alone stopped gaining at about 90 ps,
 since each wider stage loads the one before it.
 
-| corner | delay_ps | pushing, static | pushing, 20 MHz | settle_ns | mA | run |
-|---|---|---|---|---|---|---|
-| typ | see the report table | | | | | /work/runs/div/rtyp1 |
-| slow | | | | | | /work/runs/div/rslow1 |
-| fast | | | | | | /work/runs/div/rfast1 |
+| corner | delay | pushing, static | pushing, 20 MHz | time constant | ck to ckb | current | run |
+|---|---|---|---|---|---|---|---|
+| slow | 121.0 ps | -173.8 ps/V | -122.3 ps/V | 12.2 ns | -2.84 ps | 0.106 mA | /work/runs/div/rslow1 |
+| typ | 89.2 ps | -134.9 ps/V | -95.2 ps/V | 9.8 ns | -2.74 ps | 0.123 mA | /work/runs/div/rtyp1 |
+| fast | 65.0 ps | -109.0 ps/V | -77.4 ps/V | 7.8 ns | -2.37 ps | 0.169 mA | /work/runs/div/rfast1 |
+
+These come from the refbuf testbench (100 ns runs from the operating point at the supply and 30 mV
+either side, and a 160 ns run with 20 mV peak of 20 MHz ripple fitted over its last 100 ns). The
+bench prints the worse of the two pushing figures as pushing_ps_v. At 20 MHz, the frequency that the
+supply sideband budget uses, typ and fast are under 100 ps/V and slow is not.
 
 ## Start-up settling
 
@@ -50,7 +55,7 @@ Unless noted, figures are from the refbuf testbench's deck (refbuf with sspd, ts
 the wire loads, 0.8 V peak to peak at the pin, 100 ps edges) at typ, 60 ns runs with a 10 ps step,
 in /work/runs/div/rscr. The static figure compares the settled delay at 1.17 V and 1.23 V.
 
-| attempt | delay | pushing, static | ck to ckb | time constant |
+| attempt | change | delay | pushing, static | time constant |
 |---|---|---|---|---|
 | 1 | 1u/2u first stage, cross-coupled pair on the split nodes (first testbench) | 321 ps | -337 ps/V | not run |
 | 2 | first cut: 2u/5u first stage, pair on ck and ckb, 1 pF | 240 ps (240 ns run, 5 ps step) | -238 ps/V, -121 ps/V at 20 MHz (first testbench) | 35 ns |
@@ -65,6 +70,8 @@ in /work/runs/div/rscr. The static figure compares the settled delay at 1.17 V a
 | 11 | as 9, drivers 8u/20u, second stage 6u/14u | 96 to 101 ps | -137 to -141 ps/V | 9.3 ns |
 | 12 | as 9, nMOS and pMOS gate caps on x1 and y1 (more charge at higher supply) | 118 to 141 ps | -168 to -199 ps/V | 9.2 ns |
 | 13 | as 9, pass gate 4u/10u (kept) | 89 ps | -135 ps/V, skew -2.8 ps | 9.2 ns |
+| 14 | as 13, 93 kohm from the input gate to vss, so its bias follows the supply less | 117 ps | -142 ps/V | 7.9 ns |
+| 15 | as 14 with 60 kohm, first stage 20u/10u | 115 ps | -134 ps/V | 7.0 ns |
 
 ## Next steps
 
