@@ -21,7 +21,7 @@ T {0.25 pF coupling, 9 ns self-bias time constant} 740 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R2 w=0.5u l=77u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l10 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1200 30 0 0 {name=l11 sig_type=std_logic lab=g1}
-T {40 kohm self-bias, droop about 120 mV over a half period} 1140 70 0 0 0.2 0.2 {}
+T {40 kohm self-bias, droop about 0.1 V over a half period} 1140 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 l=0.13u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {input inverter, strong pull-down: trips early on the edge and drives a1 in about 45 ps} 1540 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 -30 0 1 {name=l14 sig_type=std_logic lab=a1}

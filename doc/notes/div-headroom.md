@@ -19,3 +19,6 @@ swing over Vov stays near two. The tail came down to 1.6 mA per latch to keep th
 Note that the tail still runs at the edge of saturation at slow (125 C, 1.14 V), where each
 instance draws 2.7 mA instead of 3.3 mA. A bias cell that sets vcm to vdd - 0.4 V instead of the
 bench's fixed 0.8 V will take another 60 mV from the tail at slow.
+
+The margin note for slow describes the later fix. The tails now copy a local low-voltage diode and
+need about 0.1 V, so the tail node at slow sits at 0.08 to 0.15 V with the full latch current.

@@ -45,7 +45,7 @@ The coupling node recentres through the 40 kohm feedback resistor, so ck walks t
 delay with the time constant of that resistor and the coupling cap. The first cut, started from its
 operating point, began 80 ps early and settled with a 35 ns time constant at typ. With 0.25 pF it
 begins about 24 ps early and settles with about 9 ns. The smaller cap raises the droop of the
-coupling node over a half period from about 30 mV to 120 mV. The droop repeats every cycle and so
+coupling node over a half period from about 30 mV to about 0.1 V. The droop repeats every cycle and so
 adds no jitter, and the kT/C noise of the node (0.13 mV rms) is small against the 7 mV/ps slope of
 the edge.
 
