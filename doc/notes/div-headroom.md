@@ -21,4 +21,5 @@ instance draws 2.7 mA instead of 3.3 mA. A bias cell that sets vcm to vdd - 0.4 
 bench's fixed 0.8 V will take another 60 mV from the tail at slow.
 
 The margin note for slow describes the later fix. The tails now copy a local low-voltage diode and
-need about 0.1 V, so the tail node at slow sits at 0.08 to 0.15 V with the full latch current.
+need about 0.1 V. In the balanced operating point the first stage's tail node sits at 0.097 V at slow
+and 0.125 V at typ.
