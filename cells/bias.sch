@@ -158,18 +158,18 @@ C {lab_pin.sym} 5580 900 0 0 {name=l_Mpg6g sig_type=std_logic lab=vtr}
 C {lab_pin.sym} 5620 930 0 1 {name=l_Mpg6s sig_type=std_logic lab=ng}
 C {lab_pin.sym} 5620 900 0 1 {name=l_Mpg6b sig_type=std_logic lab=vss}
 T {second V_GS puts vtr at 0.72 to 0.85 V, so Mpg1 keeps 0.29 V at 1.14 V} 5540 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 1200 0 0 {name=Cpg1 model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3600 1200 0 0 {name=Cpg1 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 1170 0 0 {name=l_Cpg1a sig_type=std_logic lab=vpg}
 C {lab_pin.sym} 3600 1230 0 0 {name=l_Cpg1b sig_type=std_logic lab=vss}
-T {1 pF, dominant pole of the vtr loop} 3540 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4000 1200 0 0 {name=Rvar1 w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 pF, dominant pole of the vtr loop, holds vpg while the swing builds} 3540 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4000 1200 0 0 {name=Rvar1 w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4000 1170 0 0 {name=l_Rvar1a sig_type=std_logic lab=vvr}
 C {lab_pin.sym} 4000 1230 0 0 {name=l_Rvar1b sig_type=std_logic lab=vvar}
-T {100 kohm, 0.8 MHz with Cvar1} 3940 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 4400 1200 0 0 {name=Cvar1 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+T {10 kohm, so the varactors draw vvar down less while the swing builds} 3940 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4400 1200 0 0 {name=Cvar1 model=cap_cmim w=114u l=114u m=1 spiceprefix=X}
 C {lab_pin.sym} 4400 1170 0 0 {name=l_Cvar1a sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 4400 1230 0 0 {name=l_Cvar1b sig_type=std_logic lab=vss}
-T {2 pF} 4340 1270 0 0 0.2 0.2 {}
+T {20 pF, 0.8 MHz with Rvar1} 4340 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1500 0 0 {name=Mvr1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 1470 0 1 {name=l_Mvr1d sig_type=std_logic lab=pv}
 C {lab_pin.sym} 3580 1500 0 0 {name=l_Mvr1g sig_type=std_logic lab=vbn}

@@ -9,8 +9,8 @@ from top import blocks, capacitor_nodes
 F_REF = 250e6
 T_REF = 1.0 / F_REF
 
-# refbuf's input coupling and its self-bias settle over about 100 ns
-REFERENCE_STOP = 320e-9
+# refbuf's input coupling and its self-bias settle with a time constant of about 10 ns (12 ns at slow)
+REFERENCE_STOP = 160e-9
 REFERENCE_DELAY = 1e-9
 REFERENCE_STEP = 10e-12
 PERIOD_TOLERANCE = 0.1e-12

@@ -18,7 +18,7 @@ ROLE = {
     "bias": "transistors", "refbuf": "transistors", "tspc_div4": "transistors", "sspd": "transistors",
     "lpf": "transistors", "pfd_cp": "transistors", "wires": "transistors",
     "vco": "model", "coil_vco": "model",
-    "cml_div2": "divider", "tspc_div8": "divider", "tspc_div32": "divider",
+    "cml_div2": "divider", "cml_div2_8g": "divider", "tspc_div8": "divider", "tspc_div32": "divider",
     "vco_buf": "left out", "ilfd": "left out", "coil_ilfd": "left out", "cml_buf": "left out",
     "sg13_lv_nmos": "left out",
 }
@@ -27,9 +27,10 @@ ROLE = {
 LEVELS = {"en": 1, "pre": 0, "hen": 0, "clr": 0, "wide": 0}
 OUTPUTS = {"slip", "tap_h", "tap_o", "clk62", "outp", "outn", "fb"}
 
-DETECTOR_STOP = 24e-9
-DETECTOR_START = 8e-9
+DETECTOR_STOP = 18e-9
+DETECTOR_START = 6e-9
 DETECTOR_PHASES = np.arange(4) / 4
+T_CARRIER = 1 / F_TARGET
 
 SEN_ON = 12e-9
 SETTLE_WINDOW = 1.0e-6
@@ -60,7 +61,7 @@ def carrier_model(oscillator):
     return text
 
 
-def deck(corner, oscillator, phase0, stop, waves, held=False):
+def deck(corner, oscillator, phase0, stop, waves, held=False, vc=None):
     vt = oscillator["vt_lock"]
     lines, used = blocks(held)
     drives = [logic_source(name, name, level, corner.vdd).strip() for name, level in LEVELS.items() if name in used]
@@ -74,7 +75,7 @@ def deck(corner, oscillator, phase0, stop, waves, held=False):
         raise BenchError(f"the sampling runs drive no level onto {', '.join(sorted(undriven))}")
 
     if held:
-        loop = f"vvc vc 0 {vt}\nvvt vt 0 {vt}"
+        loop = f"vvc vc 0 {vt if vc is None else vc}\nvvt vt 0 {vt}"
         state = ""
     else:
         filter_nodes = " ".join(f"v(xlpf.{node})={vt}" for node in top.capacitor_nodes(corner.netlist, "lpf"))
@@ -102,45 +103,65 @@ def deck(corner, oscillator, phase0, stop, waves, held=False):
     ]) + control(waves, stop, MAX_STEP, [CARRIER])
 
 
-def detector(corner, oscillator):
-    """Pump current against the oscillator's phase at four phases, with vc held at the lock point.
+def cycles(time, current, ck, tank, threshold):
+    """Mean pump current and the oscillator's lead for every whole reference cycle after DETECTOR_START.
 
-    The null is where the current falls through zero as the oscillator moves ahead. The falling edges
-    of ck give the sampling instants, and where the tank's falling crossing sits against them there.
+    A cycle runs from one falling edge of ck (the hold starts) to the next. The lead is in cycles of
+    the carrier at the edge, so a tank falling crossing before the edge counts positive.
+    """
+    edges = measure.crossings(time, ck, threshold, -1)
+    edges = edges[edges > DETECTOR_START]
+    if len(edges) < 2:
+        raise BenchError(f"{len(edges)} falling edge(s) of ck after {DETECTOR_START * 1e9:.1f} ns, at least 2 are needed")
+    periods = np.diff(edges)
+    if np.any(np.abs(periods - T_REF) > 0.01 * T_REF):
+        raise BenchError(f"ck periods {np.round(periods * 1e12, 1).tolist()} ps: an edge is missing or moving")
+    falling = measure.crossings(time, tank, 0.0, -1)
+    late = measure.phase_error(falling, edges[:-1], T_CARRIER)
+
+    # charge over each cycle, by the trapezoid rule on the solver's own points
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    at_edges = np.interp(edges, time, charge)
+    return -late / T_CARRIER, np.diff(at_edges) / np.diff(edges)
+
+
+def detector(corner, oscillator, vc=None, name="detector"):
+    """Pump current against the oscillator's phase at four phases, with vc held (at the lock point by default).
+
+    Every whole cycle counts in the fit with its own measured phase, so a clock edge that still moves
+    does not smear the result. null is the oscillator's excess phase (the .ic of v(excess)) where the
+    current falls through zero as the oscillator moves ahead, and late_at_null the time from the falling
+    edge of ck to the tank's falling crossing there.
     """
     if not CARRIER.is_file():
         raise BenchError(f"{CARRIER} is missing: run make models")
-    folder = corner.dir / "detector"
+    folder = corner.dir / name
 
     def job(phase):
         def run():
             target = folder / f"phase{phase:.2f}"
             ngspice(target, "detector", deck(corner, oscillator, phase, DETECTOR_STOP,
-                                             ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True))
+                                             ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True, vc=vc))
             waves = measure.read_wrdata(target / "waves.txt")
-            time = waves["time"]
+            tank = waves["v(tp)"] - waves["v(tn)"]
 
             # what the pump drives into vc enters the holding source at its + terminal
-            window = time >= DETECTOR_START
-            current = float(np.trapezoid(waves["i(vvc)"][window], time[window]) / (time[window][-1] - time[window][0]))
-            samples = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, -1)
-            samples = samples[samples > DETECTOR_START]
-            falling = measure.crossings(time, waves["v(tp)"] - waves["v(tn)"], 0.0, -1)
-            late = measure.phase_error(falling, samples, 1 / F_TARGET)
-            late = late[0] + (late - late[0] + 0.5 / F_TARGET) % (1 / F_TARGET) - 0.5 / F_TARGET
-            return current, float(np.mean(late))
+            leads, currents = cycles(waves["time"], waves["i(vvc)"], waves["v(ck)"], tank, corner.vdd / 2)
+            return leads, currents, leads - phase
         return run
 
     results = run_all([job(phase) for phase in DETECTOR_PHASES])
-    currents = np.array([current for current, _ in results])
-    fit = measure.detector_null(DETECTOR_PHASES, currents, falling=True)
+    leads = np.concatenate([run[0] for run in results])
+    currents = np.concatenate([run[1] for run in results])
+    fit = measure.detector_null(leads, currents, falling=True)
 
-    # each phase's crossing, moved to the null
-    period = 1 / F_TARGET
-    lates = np.array([late for _, late in results]) - (fit["null"] - DETECTOR_PHASES) * period
-    lates = lates[0] + (lates - lates[0] + period / 2) % period - period / 2
-    late_at_null = (float(np.mean(lates)) + period / 2) % period - period / 2
-    return dict(fit, late_at_null=late_at_null, currents=currents)
+    # lead = excess phase + a constant that the clock edges set, taken as a circular mean
+    shifts = np.concatenate([run[2] for run in results])
+    shift = float(np.angle(np.mean(np.exp(2j * np.pi * shifts))) / (2 * np.pi))
+    late = -fit["null"] * T_CARRIER
+    return dict(fit, null=(fit["null"] - shift) % 1.0,
+                late_at_null=float((late + T_CARRIER / 2) % T_CARRIER - T_CARRIER / 2),
+                currents=np.array([np.mean(run[1]) for run in results]))
 
 
 def settle(corner, oscillator, null, name="settle"):

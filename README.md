@@ -94,6 +94,7 @@ which is the state of the project today.
 | sen | in | sampling pump enable |
 | pre | in | ties vc and vt to vmid |
 | en | in | bias enable |
+| wide | in | widens the helper's dead zone from T_ref/4 to 3 T_ref/8 once acquisition is done |
 | clr | in | clears slip |
 | slip | out | set by any helper pump pulse |
 | fb | out | 250 MHz helper feedback |
@@ -103,30 +104,37 @@ which is the state of the project today.
 ## The loop bench
 
 The whole loop on transistors would take far longer than 30 minutes a corner at 50 steps a cycle, so
-the loop bench (`model/run.py --loop`) uses the two-run form. Each run is named in the bench's output.
+the loop bench (`benches/loop.py`) uses the two-run form. Its decks are built from the top level in
+`spice/kerfclk.sp`, so a block that changes its ports needs no change in the bench. The fits and runs
+live in `model/` (`reference.py`, `oscillator.py`, `ilfd.py`, `sampling.py`, `lock.py`), and each run
+is named in the bench's output.
 
-1. `reference` runs refbuf with its loads for 320 ns and checks that the ck period over the last ten
-   cycles is the source's within 0.1 ps. Every later run holds refbuf's coupling node at the level
-   that this run has at the same phase of the source, and lets it go before the first edge, because
-   refbuf started from its operating point walks ck by about 100 ps over the first 100 ns.
+1. `reference` runs the blocks on ck for 160 ns and checks that the ck period over the last ten cycles
+   is the source's within 0.1 ps. Every later run holds refbuf's coupling node at the level that this
+   run has at the same phase of the source, and lets it go before the first edge, because refbuf
+   started from its operating point walks ck by about 100 ps over the first 100 ns.
 2. `fit-vco` finds the band nearest 8.0 GHz and fits f(vt) from transient runs of the oscillator with
-   its neighbours, at the corner.
-3. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz, and keeps the middle of the codes that
-   divide by exactly two.
-4. `detector` measures the pump current against the oscillator's phase, with bias, refbuf and sspd as
-   transistors around a Verilog-A oscillator (`model/vco_carrier.va`) fitted in step 2.
-5. `settle` closes the loop with bias, refbuf, sspd and lpf as transistors around that oscillator,
-   starts a quarter cycle from lock and gives `settled_pct`, the error left over the last ten cycles
-   of the settling window as a share of the start, both taken from the run's final lock point.
+   everything that loads its tank, at the corner.
+3. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz through its buffer from a Verilog-A
+   oscillator (`model/vco_carrier.va`) fitted in step 2, and presets the code that divides by exactly
+   two with its free-running frequency nearest 4.0 GHz.
+4. `detector` measures the pump current at four phases of that oscillator with vc held at the lock
+   point, at the 2.5 ps step, and fits the null, K_pd and the offset.
+5. `settle` is the top level with the oscillator, its coil and the dividers behavioural: bias, refbuf,
+   sspd, lpf and pfd_cp (disabled) run as transistors with their wire loads. It starts a quarter cycle
+   from the detector's null, runs 1 us, and gives `settled_pct`, the worst error over the last ten
+   reference cycles as a share of the start, both measured from that null. A run that ends a whole
+   cycle away has slipped and gives no figure. Away from the sampling edges the oscillator's carrier
+   is faded out so that the step can grow to 25 ps (`doc/notes/loop-settling-run.md`).
 6. `trim` runs the whole top level with the sampling pump off and trims vt until the oscillator is
    within 0.5 MHz of 8.0 GHz.
 7. `lock_late` and `lock_early` start the whole top level from the trimmed state with the reference
-   delayed so that the oscillator is 4 ps late or early, and run ten reference cycles with the pump on.
-   Each checks that the ck period over its window is the source's within 0.1 ps, then gives
-   `harmonic`, `division` and `power_mw`. Half the difference of their phase errors is the
-   phase-step response with any residual frequency error cancelled. `correction` is +1 when that
-   response has moved toward zero by more than a tenth of its start over the ten cycles, so a loop that
-   does not respond reads -1.
+   delayed so that the oscillator is 4 ps late or early of the null, and run ten reference cycles with
+   the pump on. Each checks that the ck period over its window is the source's within 0.1 ps, then
+   gives `harmonic`, `division` and `power_mw`, with the power of every instance. Half the difference
+   of their phase errors is the phase-step response with any residual frequency error cancelled.
+   `correction` is +1 when that response's first step moves toward zero, its last value is under 0.9
+   of the start and no value exceeds 1.2 of it.
 
 The helper loop stays disabled in the lock runs, because its dividers start in an arbitrary state and
 the runs are too short for it to acquire.

@@ -77,6 +77,20 @@ The two sags pull the frequency in opposite directions, so the bench's frequenci
 the later ones. The amplitude reads about 6 % low, because vpg, and with it vtail, comes back within
 100 ns. vvar is still 40 mV below its operating point (0.87 V) at 200 ns.
 
+In the loop bench that drift lands inside the trim and lock runs, which last 12 to 50 ns. A 300 ns run
+of the loop's oscillator deck (band 9, vt = 0.6 V, typ, schematic) moved 7 MHz between 36 and 296 ns,
+about 1 MHz in a ten-cycle window, most of the 1.25 MHz that the harmonic row allows. The filter
+kept its 0.8 MHz pole with a tenth of the resistance and ten times the capacitance (Rvar1 10 kohm,
+Cvar1 20 pF), and Cpg1 went from 1 to 10 pF. The same run then stayed within 0.7 MHz from 20 ns on:
+
+| time | 100 kohm, 2 pF, 1 pF | 10 kohm, 20 pF, 10 pF |
+|---|---|---|
+| 36 ns | 8.01144 GHz, vvar 0.828 V, vpg 0.120 V | 7.99334 GHz, vvar 0.865 V, vpg 0.129 V |
+| 100 ns | 8.01053 GHz, vvar 0.833 V, vpg 0.140 V | 7.99286 GHz, vvar 0.866 V, vpg 0.136 V |
+| 296 ns | 8.00435 GHz, vvar 0.848 V, vpg 0.143 V | 7.99360 GHz, vvar 0.868 V, vpg 0.142 V |
+
+The two capacitors take about 20,000 um2 of MIM.
+
 ## Bank scaling
 
 Bits sized as one switch of 2^k times the width with 2^k fingers did not scale. The kit computes the
