@@ -41,6 +41,11 @@ tracking phase would save under a third of the run.
 
 ## Fix
 
-The settling run uses the full carrier at 2.5 ps. The sspd repair raised K_pd to the plan's value
-(see the note on the detector gain), which moves the crossover away from the zero. The run's length
-and its figure at each corner are in the README, from the sign-off run.
+The settling run uses the full carrier at 2.5 ps. The sspd repair raised K_pd to near the plan's
+value (see the note on the detector gain), which moves the crossover away from the zero. With it the
+same 1 us run at typ (K_pd 0.356 uA/rad, offset +13.6 nA, lean pfd_cp) settled within 0.026 cycle of
+the null after 30 cycles and gave 1.43 % over its last ten cycles, 1223 CPU-s. The worst of the ten
+cycles before cycle 100, 125, 150 and 200 was 0.64, 0.10, 0.51 and 1.07 %: a residual creep of about
+0.003 cycle (0.4 ps) over the run sets the figure once the loop has settled. The run is now 0.6 us
+(150 cycles), which leaves twice the typical settling time for the slow corner's lower K_pd. The
+figure at each corner is in the README, from the sign-off run.
