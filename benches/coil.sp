@@ -9,8 +9,8 @@ rbiasn tn cm 1g
 itp 0 tp dc 0 ac 1
 itn 0 tn dc 0 ac 1 180
 
-* ILFD coil, single-ended from the gate node, which sits at vss
-xcoililfd g 0 coil_ilfd
+* ILFD coil, one side from its gate node with the tap grounded, as the tap's decoupling holds it
+xcoililfd g gfar 0 0 coil_ilfd
 ig 0 g dc 0 ac 1
 
 .control

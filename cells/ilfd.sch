@@ -8,6 +8,7 @@ T {ilfd: differential Colpitts divide-by-two} -400 -120 0 0 0.3 0.3 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 80 0 0 {name=p3 lab=inj}
+C {ipin.sym} -400 100 0 0 {name=p11 lab=vig}
 C {ipin.sym} -400 120 0 0 {name=p4 lab=k0}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=k1}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=k2}
@@ -15,13 +16,13 @@ C {iopin.sym} -400 240 0 0 {name=p7 lab=gp}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=gn}
 C {opin.sym} -400 320 0 0 {name=p9 lab=dp}
 C {opin.sym} -400 360 0 0 {name=p10 lab=dn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=9u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=dp}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=gp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {9u, full V_SG sets the current of the side} 40 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 w=9u l=0.13u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {12u, gate at vtap, 1.1 to 1.6 mA a side; wider devices in saturation do not start} 40 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l5 lab=dn}
 C {lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}
 C {lab_pin.sym} 340 -30 0 0 {name=l7 lab=vdd}
@@ -51,13 +52,13 @@ T {10 kohm to its own drain, so the pair cannot latch at DC} 40 305 0 0 0.15 0.1
 C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R2 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l23 lab=dn}
 C {lab_pin.sym} 320 290 0 0 {name=l24 lab=xn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M5 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M5 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l25 lab=dp}
 C {lab_pin.sym} 620 260 0 1 {name=l26 lab=ig}
 C {lab_pin.sym} 660 290 0 0 {name=l27 lab=gp}
 C {lab_pin.sym} 660 260 0 0 {name=l28 lab=vss}
-T {16u, injection switch from drain to gate, off at DC} 680 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M6 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32u, injection switch from drain to gate, off at DC; 16u locks 1.5 % either side} 680 305 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M6 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l29 lab=dn}
 C {lab_pin.sym} 940 260 0 1 {name=l30 lab=ig}
 C {lab_pin.sym} 980 290 0 0 {name=l31 lab=gn}
@@ -164,10 +165,7 @@ C {sg13g2_pr/cap_cmim.sym} 960 1300 0 0 {name=C9 model=cap_cmim w=14.088u l=14.0
 C {lab_pin.sym} 960 1270 0 0 {name=l101 lab=inj}
 C {lab_pin.sym} 960 1330 0 0 {name=l102 lab=ig}
 T {300 fF, passes the injection and blocks the 0.7 V buffer level} 1000 1345 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=R9 w=0.5u l=64.539u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 1270 0 0 {name=l103 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=R9 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 1270 0 0 {name=l103 lab=vig}
 C {lab_pin.sym} 1280 1330 0 0 {name=l104 lab=ig}
-T {33 kohm over 20 kohm holds ig at 0.45 V, so the switch conducts only on the injection peaks} 1320 1345 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 1300 0 0 {name=R10 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1270 0 0 {name=l105 lab=ig}
-C {lab_pin.sym} 1600 1330 0 0 {name=l106 lab=vss}
+T {5 kohm from the bias cell's vig, 1.5 ns with C9, so the switch sits just below conduction above the tap} 1320 1345 0 0 0.15 0.15 {}
