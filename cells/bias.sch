@@ -176,13 +176,13 @@ C {lab_pin.sym} 6020 930 0 1 {name=l_Mtap1d sig_type=std_logic lab=vtap}
 C {lab_pin.sym} 5980 900 0 0 {name=l_Mtap1g sig_type=std_logic lab=vtap}
 C {lab_pin.sym} 6020 870 0 1 {name=l_Mtap1s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6020 900 0 1 {name=l_Mtap1b sig_type=std_logic lab=vdd}
-T {1/34 of an ILFD core pMOS, which runs near triode, so the ratio is set by simulation} 5940 970 0 0 0.2 0.2 {}
+T {0.35u diode, at the rail: it cannot carry Mtap2's 140 uA} 5940 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6400 900 0 0 {name=Mtap2 l=1u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6420 870 0 1 {name=l_Mtap2d sig_type=std_logic lab=vtap}
 C {lab_pin.sym} 6380 900 0 0 {name=l_Mtap2g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 6420 930 0 1 {name=l_Mtap2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6420 900 0 1 {name=l_Mtap2b sig_type=std_logic lab=vss}
-T {140 uA from vbn, 2.3 mA in the core at slow} 6340 970 0 0 0.2 0.2 {}
+T {140 uA from vbn, in triode; holds the tap near vss against the switches' leakage} 6340 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6800 900 0 0 {name=Mig1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6820 930 0 1 {name=l_Mig1d sig_type=std_logic lab=vtc}
 C {lab_pin.sym} 6780 900 0 0 {name=l_Mig1g sig_type=std_logic lab=vtc}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 7220 870 0 1 {name=l_Mig2d sig_type=std_logic lab=vtc}
 C {lab_pin.sym} 7180 900 0 0 {name=l_Mig2g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 7220 930 0 1 {name=l_Mig2s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7220 900 0 1 {name=l_Mig2b sig_type=std_logic lab=vss}
-T {145 uA, 5 uA of it from Mig3} 7140 970 0 0 0.2 0.2 {}
+T {145 uA, 5 uA of it from Mig3, vtc at the rail like vtap} 7140 970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7600 900 0 0 {name=Mig3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7620 870 0 1 {name=l_Mig3d sig_type=std_logic lab=vig}
 C {lab_pin.sym} 7580 900 0 0 {name=l_Mig3g sig_type=std_logic lab=vig}

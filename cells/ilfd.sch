@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l1 lab=dp}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=gp}
 C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {12u, gate at vtap, 1.1 to 1.6 mA a side; wider devices in saturation do not start} 40 45 0 0 0.15 0.15 {}
+T {12u, gate at vtap near vss, 1.1 to 2.1 mA a side; wider devices at lower V_SG do not start} 40 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l5 lab=dn}
 C {lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}

@@ -8,15 +8,22 @@ so the differential tank is unchanged. The tap sits at vtap from the bias cell, 
 voltage of both core pMOS at a replica level instead of vss. A 2 pF cap_cmim (Ctap) holds vtap at the
 8 GHz common mode that the injection puts on the coil.
 
-| net | source | typ, V |
+| net | source | in the ILFD bench, V (typ, slow, fast) |
 |---|---|---|
-| vtap | pMOS diode Mtap1 (0.35u/0.13u) at 140 uA from vbn | 0.13 |
-| vig | nMOS diode Mig3 (8u/0.13u) at 5 uA, stacked on a copy of vtap (Mig1, Mig2) | vtap + 0.36 |
+| vtap | pMOS diode Mtap1 (0.35u/0.13u) against a 140 uA sink (Mtap2) from vbn | 0.154, 0.112, 0.216 |
+| vig | nMOS diode Mig3 (8u/0.13u) at 5 uA, stacked on a copy of vtap (Mig1, Mig2) | 0.436, 0.415, 0.448 |
 | ig | vig through R9 (5 kohm), inj coupled in through C9 (300 fF) | |
 
 The injection switches (M5, M6) have their sources on the coil nodes, so their gate-source bias is
-vig - vtap, which is an nMOS V_GS at the same current density and the same body bias as Mig3. It
-follows the nMOS threshold at every corner and temperature and no longer depends on vdd.
+vig - vtap, an nMOS V_GS at the same body bias as Mig3, and it no longer depends on vdd. In the
+bench it is 0.28 V at typ, 0.30 V at slow and 0.23 V at fast, below conduction at every corner.
+
+Note that the replica does not set the core current in the cell as drawn. Mtap1 cannot carry the
+140 uA of Mtap2 even at full V_SG, so Mtap2 falls into triode and vtap sits at 0.05 V in the bias
+cell alone. In the ILFD the switches' subthreshold current into the coil lifts the tap to 0.11 to
+0.22 V. The core pMOS therefore still runs at nearly full V_SG, with 2.13 mA at slow, 3.04 mA at typ
+and 4.25 mA at fast (the first cut had 2.1 and 4.9 mA). The same holds for the copy vtc, so vig sits
+one V_GS above a level near vss, not above the real tap.
 
 ## Failure
 
@@ -53,12 +60,19 @@ monitor divider) at typ unless marked, schematic, trap with a 2.5 ps step.
 | 12 | attempt 10 with the pMOS at 12u | slow 2.28 mA, 0.17 V free-running; typ 3.2 mA, 0.33 V; fast 4.55 mA, 0.40 V |
 | 13 | a follower replica (pMOS replica drain held one nMOS V_GS above vtap, 38 uA) | vtap settles at 0.41 V and the core at 1.2 mA, no oscillation; the narrow replica does not stand for 3 um fingers |
 
+| 14 | attempt 12 at slow, Mig3 16u (vig lower) | code 2 locks at 8.0 GHz only, 0.17 V |
+| 15 | attempt 12 at slow, replica sink 200 uA | 2.27 mA, code 2 locks at 8.0 GHz only |
+| 16 | attempt 12 at slow, 16u switches | no lock from 7.76 to 8.16 GHz at code 2 |
+| 17 | pMOS 15u at slow | 2.77 mA, 0.23 V free-running, code 2 locks at 8.0 GHz only (7.92 GHz drifts 2.05 ps) |
+| 18 | attempt 17 with Mig3 4u (vig higher) | code 2 locks 7.92 to 8.0 GHz at slow |
+| 19 | attempt 17 with Mig3 2u | core dies at slow |
+
 Attempt 12 is the cell as drawn. Its figures at the corners are in the ILFD lock range note.
 
 ## Open
 
-The core current still spreads from 2.3 mA at slow to 4.5 mA at fast, since the replica is in
-saturation and the core near triode. A replica that copies the core's V_SD and finger width, with a
+R4 is not fixed. The core current still spreads from 2.1 mA at slow to 4.25 mA at fast, since the
+replica has run into the rail and the core only oscillates near triode at high V_SG. A replica that copies the core's V_SD and finger width, with a
 loop that holds its current at the reference, is the way to a current that holds over corners. It
 needs a replica of about a third of a side (one 3 um finger) or a low-current regulation loop, and it
 was not finished here.

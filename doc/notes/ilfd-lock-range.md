@@ -71,9 +71,9 @@ above, are given as the last locked and first unlocked frequency.
 | slow | 2 | 2.10 | 2.57 | none | none | core stops under injection from 7.84 to 8.16 GHz |
 | fast | 3 | 5.01 | 4.60 | below 7.84 | above 8.16 | at least -2.0 %, +2.0 % |
 
-## Open
+## First cut, open points
 
-The cell fails at slow. Free-running, the core there swings only 0.06 V a drain on 2.1 mA, and once
+The first cut failed at slow. Free-running, the core there swings only 0.06 V a drain on 2.1 mA, and once
 the injection is applied the switch loads the tank on every peak and the oscillation dies (0.002 V at
 every frequency tried from 7.84 to 8.16 GHz with code 2). With ig at 0.40 V (attempt 14) the core
 survives at slow but is weak (0.03 V) and only pulled to a ratio of 2.0002 at 8.0 GHz. The core needs
@@ -86,3 +86,49 @@ At typ the centred code locks 2.5 % below and 1.5 % above 8.0 GHz, short of 2 % 
 overlap at typ. The 2.75 % target has not been reached at any corner. The fast edges lie beyond the
 points run (7.84 and 8.16 GHz) and were not searched further. Nothing here was run at slow cold or
 fast hot, and the larger coil with less fixed capacitance has not been tried.
+
+## Core biased from the bias cell
+
+The core's gates now sit at vtap through the centre-tapped coil and the switch gates at vig, as the
+ILFD core bias note describes. The switches are 32u (ng=8) and the core pMOS 12u. The lock range is
+now measured by the ILFD bench. It drives vco_buf from a differential tank stand-in of 0.75 V peak at
+typ (0.62 V at slow, 0.80 V at fast) and 0.495 V common mode through 50 ohm, with the top level's wire
+loads and dummy gates, cml_buf into the ADC load, and the monitor cml_div2 and tspc_div32 on the
+drains. The injection steps in frequency with a continuous phase. The first step lasts 16 ns, every
+later one 6 ns, and a step counts as locked when the output's phase against half the injection moves
+by less than 2 ps over its last 3 ns with at least 0.1 V differential peak. Trim counts dp and dn
+directly, not tap_o, since tap_o would need a window of several hundred ns for each code. It walks
+each code whose free-running frequency is within 3 % of 4.0 GHz out from 8.0 GHz in 1 % steps, keeps
+the code whose locked midpoint is nearest 8.0 GHz, and then walks that code out in 0.25 % steps.
+
+| attempt | change | typ | slow |
+|---|---|---|---|
+| 19 | 16u switch, vig from the bias cell, code 4 | locks 7.92 to 8.08 GHz (1 % steps) | |
+| 20 | 24u switch | locks 7.76 to 7.92 GHz from a start at 8.0 GHz | |
+| 21 | 32u switch | code 3 locks 7.84 to 8.16 GHz | core dies (9u pMOS) |
+| 22 | 48u switch | code 3 locks 7.68 to 8.0 GHz, range moves down | |
+| 23 | 32u switch with Mig3 4u (vig higher) | code 3 locks 7.84 to 8.16 GHz, smaller swing | |
+| 24 | 32u switch, 12u pMOS (the cell as drawn) | see below | code 2 locks at 8.0 GHz only |
+
+Results of the ILFD bench for the cell as drawn (schematic):
+
+| corner | code | below, % | above, % | drain swing, V | drain common mode, V | ILFD mA | run |
+|---|---|---|---|---|---|---|---|
+| typ | 3 | 2.00 | 3.25 | 0.152 | 0.521 | 3.04 | typ1 |
+| slow | 2 | 1.00 | 0.25 | 0.069 | 0.523 | 2.13 | slow1 |
+| fast | 6 | 4.75 | 4.00 | 0.199 | 0.517 | 4.25 | fast1 |
+
+The trim runs reach 4 % either side, so an upper edge printed as 8.32 GHz in a trim line is that
+limit, not the edge. At fast the trim found codes 3 to 6 locked at 8.0 GHz and code 6 centred. At typ
+code 3 locks from 7.84 to 8.24 GHz in the trim and 2.00 % below, 3.25 % above in the fine run, so the
+lower edge meets the limit with no margin. The bench takes about 7 CPU-minutes at typ, 6 at slow and
+8 at fast.
+
+## Open
+
+The slow rows are missed by a wide margin, and the attempts at slow are in the ILFD core bias note
+(14 to 19). At slow the injection reaches ig with 0.19 V of peak against 0.24 to 0.28 V at typ, and
+the core swings 0.17 V differential free-running against 0.33 V at typ. Raising the core current
+(attempts 15 and 17) raises the swing but not the lock range, and a higher switch bias stops the core.
+The lock range at slow needs more injection per unit of tank current, which means either a larger
+injection amplitude from vco_buf or a core that oscillates with less current at 125 C.
