@@ -154,6 +154,8 @@ def step_result(waves, start, stop):
     """Lock, output frequency and differential peak over the window [stop - WINDOW, stop] of one step."""
     time = waves["time"]
     output = waves["v(dp)"] - waves["v(dn)"]
+    if stop > time[-1] or stop - WINDOW < time[0]:
+        raise measure.MeasureError(f"window ending at {stop:.4g} s lies outside the trace")
     inside = (time >= stop - WINDOW) & (time <= stop)
     swing = 0.5 * (output[inside].max() - output[inside].min())
     if swing < SWING_MIN:

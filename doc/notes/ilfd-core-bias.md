@@ -66,6 +66,8 @@ monitor divider) at typ unless marked, schematic, trap with a 2.5 ps step.
 | 17 | pMOS 15u at slow | 2.77 mA, 0.23 V free-running, code 2 locks at 8.0 GHz only (7.92 GHz drifts 2.05 ps) |
 | 18 | attempt 17 with Mig3 4u (vig higher) | code 2 locks 7.92 to 8.0 GHz at slow |
 | 19 | attempt 17 with Mig3 2u | core dies at slow |
+| 20 | attempt 12 with a 1u replica (Mtap1, Mig1), so it carries its 140 uA | typ: vtap 0.20 V, 2.6 mA, 0.21 V free-running, core dies under injection at code 3 |
+| 21 | attempt 20 with Mig3 24u (vig lower) | typ: no lock at code 3 from 7.76 to 8.0 GHz; slow: 1.93 mA, core dies |
 
 Attempt 12 is the cell as drawn. Its figures at the corners are in the ILFD lock range note.
 
