@@ -21,7 +21,7 @@ def waves(output_frequency, amplitude=0.15, drift_hz=0.0, seed=1):
     # irregular steps as ngspice takes them
     rng = np.random.default_rng(seed)
     time = np.concatenate(([0.0], np.cumsum(rng.uniform(1e-12, 2.5e-12, int(STOP / 1e-12)))))
-    time = time[time <= STOP]
+    time = time[time <= STOP + 0.1e-9]
     phase = F_INJECTED * time
     output = amplitude * np.sin(2 * np.pi * (output_frequency + drift_hz) * time + 0.3)
     return {"time": time, "v(dp)": 0.52 + output / 2, "v(dn)": 0.52 - output / 2, "v(phase)": phase}
