@@ -11,17 +11,16 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
-from spice import (CPU_SECONDS, BenchError, Corner, SimulationError, control, kicks,  # noqa: E402
-                   logic_source, ngspice)
+from spice import CPU_SECONDS, BenchError, Corner, SimulationError, control, kicks, ngspice  # noqa: E402
 
 F_TARGET = 8.0e9
 CODES = range(8)
 PORTS = ["vdd", "vss", "inj", "vig", "k0", "k1", "k2", "gp", "gn", "dp", "dn"]
 
-# tank stand-in: differential peak at each corner and common mode, from the vco bench
+# tank stand-in: the oscillator's differential peak at each corner, and its common mode
 TANK_AMPLITUDE = {"typ": 0.75, "slow": 0.62, "fast": 0.80}
 TANK_CM = 0.495
-# a tank at resonance looks like a few hundred ohms differential, far below the buffer's coupled input
+# source resistance of the stand-in, well below the buffer's coupled input at 8 GHz
 TANK_RESISTANCE = 50.0
 
 # the ADC clock input, 100 fF of cap_cmim per side
@@ -154,8 +153,10 @@ def step_result(waves, start, stop):
     """Lock, output frequency and differential peak over the window [stop - WINDOW, stop] of one step."""
     time = waves["time"]
     output = waves["v(dp)"] - waves["v(dn)"]
-    if stop > time[-1] or stop - WINDOW < time[0]:
+    # the last step ends on the run's stop time, which ngspice may reach a rounding error short
+    if stop > time[-1] + 1e-13 or stop - WINDOW < time[0]:
         raise measure.MeasureError(f"window ending at {stop:.4g} s lies outside the trace")
+    stop = min(stop, time[-1])
     inside = (time >= stop - WINDOW) & (time <= stop)
     swing = 0.5 * (output[inside].max() - output[inside].min())
     if swing < SWING_MIN:
