@@ -112,11 +112,11 @@ the code whose locked midpoint is nearest 8.0 GHz, and then walks that code out 
 
 Results of the ILFD bench for the cell as drawn (schematic):
 
-| corner | code | below, % | above, % | drain swing, V | drain common mode, V | ILFD mA | run |
-|---|---|---|---|---|---|---|---|
-| typ | 3 | 2.00 | 3.25 | 0.152 | 0.521 | 3.04 | typ1 |
-| slow | 2 | 1.00 | 0.25 | 0.069 | 0.523 | 2.13 | slow1 |
-| fast | 6 | 4.75 | 4.00 | 0.199 | 0.517 | 4.25 | fast1 |
+| corner | code | below, % | above, % | drain swing, V | drain common mode, V | ILFD mA |
+|---|---|---|---|---|---|---|
+| typ | 3 | 2.00 | 3.25 | 0.152 | 0.521 | 3.04 |
+| slow | 2 | 1.00 | 0.25 | 0.069 | 0.523 | 2.13 |
+| fast | 6 | 4.75 | 4.00 | 0.199 | 0.517 | 4.25 |
 
 The trim runs reach 4 % either side, so an upper edge printed as 8.32 GHz in a trim line is that
 limit, not the edge. At fast the trim found codes 3 to 6 locked at 8.0 GHz and code 6 centred. At typ
