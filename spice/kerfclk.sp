@@ -16,7 +16,7 @@ xcoil tp tn vss coil_vco
 
 * helper loop
 xhelpbuf vdd vss vbn vcm tp tn hp hn vco_buf
-xhdiv8g vdd vss vbn vcm hp hn h4p h4n cml_div2
+xhdiv8g vdd vss vbn vcm hp hn h4p h4n cml_div2_8g
 xhdiv4g vdd vss vbn vcm h4p h4n h2p h2n cml_div2
 xfbdiv vdd vss h2p h2n fb tspc_div8
 xtaph vdd vss fb tap_h tspc_div4
@@ -27,9 +27,8 @@ xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
 * dummy gates on the buffer's other output, sized as the ILFD's two injection devices
 xinjdum1 vss injd vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 xinjdum2 vss injd vss vss sg13_lv_nmos w=16u l=0.13u ng=4
-xilfd vdd vss inj k0 k1 k2 gp gn dp dn ilfd
-xcoilp gp vss coil_ilfd
-xcoiln gn vss coil_ilfd
+xilfd vdd vss inj vig k0 k1 k2 gp gn dp dn ilfd
+xcoili gp gn vtap vss coil_ilfd
 xoutbuf vdd vss vbn vcm dp dn outp outn cml_buf
 
 * monitor
