@@ -149,3 +149,122 @@ pending names a test or run that is not built yet, and its case stands in ``sign
        every later deck at the settled level for the source's phase, and checks the ck period over
        each lock window against the source's within 0.1 ps before it counts.
      - loop bench (lock_typ rows, and the reference run's and each lock run's period check) at typ.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was read as netlists, notes and waveforms, with short single-cell runs
+at the corners and the logs of a clean-clone sign-off run (R1 to R13). A reading of the plan as
+changed by those repairs added C1 to C5. Figures in this table come from the block benches and the
+loop bench on schematics; the sign-off run that holds each row is named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The oscillator does not start at ss, 1.14 V, -40 C: the NMOS V_GS and PMOS V_SG sit in series
+       under the PMOS tail (vtail 1.118 V, 0.37 mA instead of 2 mA).
+     - PMOS gates coupled to the opposite tank nodes and biased from vpg, a replica level from the bias
+       cell; 40 um PMOS pair and a longer, cascoded tail.
+     - vco bench (vco_low_end, vco_high_end, vco_band_overlap) at both temperature ends of every corner,
+       where vt starts at 0.3 V; every band starts.
+   * - R2
+     - Varactor gates biased from vtail: -323 MHz/V of supply pushing at typ.
+     - Varactor gates at vvar, a vss-referenced level filtered at 0.8 MHz (10 kohm, 20 pF). Pushing is
+       still -107 to -257 MHz/V, because the core current follows the bias cell's vbn, which moves
+       50 mV per volt of supply.
+     - pushing_mhz_v printed by the vco bench. Pending: vco-pushing, and supply_dbc in the model bench.
+   * - R3
+     - K_v runs 391 to 731 MHz/V over the corners.
+     - vvar from its own stack. K_v at the lock band is now 318 to 719 MHz/V, and the upper half of the
+       window tunes 122 to 219 MHz/V at -40 C.
+     - kv_mhz_v printed by the vco bench. Pending: vco-kv-spread, and the loopgain rows.
+   * - R4
+     - Nothing sets the ILFD's pMOS current: 2.1 mA at slow, 4.9 mA at fast; at slow the core dies
+       under injection.
+     - One centre-tapped coil with its tap at vtap from the bias cell, and the injection gate biased
+       from vig. The tap replica cannot carry its current yet, so vtap sits near vss and the core
+       still runs at 2.1 to 4.3 mA.
+     - ilfd bench (ilfd_lock_below, ilfd_lock_above) at every corner. Pending: ilfd-core-bias, and
+       the slow corner's lock rows.
+   * - R5
+     - K_pd 0.138 uA/rad against 0.375, offset -93 nA: the pump mirrors settle in 1.5 to 3 ns
+       against a 2 ns hold.
+     - Short cascoded mirrors with equal gate loads, a PMOS pair with PMOS tails and a 32-unit rppd
+       string. K_pd 0.377 / 0.380 uA/rad at typ, 0.301 / 0.303 at slow, 0.464 / 0.472 at fast.
+     - detector bench (kpd_ua_rad_low, kpd_ua_rad_high, offset_na_low, offset_na_high) at every corner.
+       Pending: sspd-gain at fast.
+   * - R6
+     - The dead-zone delay follows the process and the zone has no hysteresis.
+     - The zone is a MIM node discharged by a vbn mirror, and `wide` switches part of the mirror off
+       for 3 T_ref/8. pfd_cp has its own 74 devices (the first cut had 202) and holds its flip-flops
+       in reset while en is low.
+     - pfd bench (zone_ns, zone_wide_ns, pump_ua, idle_ua, leak_na) at every corner. Pending: the
+       logic bench case with fb drifting across the narrow edge, and pfd-zone-temperature.
+   * - R7
+     - cml_div2 fails 9 GHz at slow; refbuf's delay moves 238 ps/V with the supply.
+     - cml_div2 tails from a local low-voltage mirror, and cml_div2_8g with a weaker hold pair for the
+       8 GHz stage: 10 GHz at slow. refbuf's coupling cap cut to 0.25 pF and its inverters resized:
+       -109 to -174 ps/V static, and its input settles in 10 ns instead of 35 ns.
+     - divider bench (f_max_ghz, f_min_ghz) and refbuf bench (delay_ps, pushing_ps_v, settle_ns) at
+       every corner. Pending: refbuf-pushing.
+   * - R8
+     - settled_pct is taken against the settling run's own final mean, so a slip reads near 0 %.
+     - The worst error over the last ten cycles measured from the detector's null; a slip fails.
+     - loop bench (lock_settled) at every corner; measurement tests in tests/test_measure_loop.py.
+   * - R9
+     - The settling run is wired by hand and leaves pfd_cp and the wire loads out.
+     - The settling deck is built from spice/kerfclk.sp, with only the oscillator, its coil and the
+       dividers behavioural, and every other cell of the top level given a role.
+     - loop bench (lock_settled); tests/test_top.py for the top level's reading.
+   * - R10
+     - correction compares only the first and last samples.
+     - The first step must oppose the error, the end must be under 0.9 of the start, and no sample may
+       exceed 1.2 of it.
+     - loop bench (lock_correction); tests/test_measure_loop.py.
+   * - R11
+     - The loop bench's measurements have no tests, and CI's cost is set by oversubscription, reltol
+       1e-4 and serial whole-top runs.
+     - Known-answer tests for every loop measurement, reltol 1e-3 at the 2.5 ps step, one ngspice run
+       at a time in every bench, and a CPU line for each step of the loop bench.
+     - tests/ (pytest in CI); the README's CPU table from the clean-clone run.
+   * - R12
+     - No cell has a wire.
+     - vco, sspd and pfd_cp are drawn with wires, PMOS above NMOS and signal left to right, with
+       labels on ports and a few named nets. The redrawn vco and sspd netlists equal the earlier
+       ones device by device.
+     - Pending: schematics-wired (the ILFD and the cells not redesigned yet).
+   * - R13
+     - The lock runs start refbuf unsettled, so ck walks about 100 ps in 40 ns.
+     - The reference path runs alone until it settles, every later deck starts refbuf's coupling node
+       at the settled level for the source's phase, and each lock window's ck period is checked against
+       the source's within 0.1 ps.
+     - loop bench (lock_harmonic, lock_division) at every corner.
+   * - C1
+     - With gp and gn at vtap, a vss-referenced vig leaves the injection switch far from its bias.
+     - vig is stacked on a copy of vtap in the bias cell; the switch sits at 0.23 to 0.30 V above the
+       tap, below conduction at every corner.
+     - ilfd bench at every corner. Pending: ilfd-core-bias.
+   * - C2
+     - A fixed vpg would cap the swing and spread K_pd.
+     - vpg from a PMOS replica so that vtail holds: 0.86 to 0.93 V over the corners and temperatures.
+     - vtail_v and amplitude_v printed by the vco bench.
+   * - C3
+     - The settling run would not fit the CI budget.
+     - pfd_cp of its own devices, held in reset while disabled. A stand-in tank with long steps between
+       the sampling edges moved the settled phase in its comparison with the full carrier, so the run
+       uses the full carrier for 0.6 us.
+     - The loop bench's CPU line; doc/notes/loop-settling-run.md.
+   * - C4
+     - The first cut drew 31.5 mW at typ, leaving 4.5 mW for the repairs.
+     - The loop bench prints the power of every instance in the lock run.
+     - loop bench (power) at typ.
+   * - C5
+     - Short pump mirrors add a DIBL offset across the vc window.
+     - Cascoded mirror outputs; the offset is printed at both ends of the window.
+     - detector bench at every corner.

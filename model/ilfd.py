@@ -16,9 +16,13 @@ CELLS = ("ilfd", "coil_ilfd")
 ADC_LOAD = ("xadcp outp vss cap_cmim w=8.1u l=8.1u", "xadcn outn vss cap_cmim w=8.1u l=8.1u")
 
 FREE_STOP = 12e-9
-LOCK_STOP = 24e-9
+LOCK_STOP = 32e-9
 LOCK_WINDOW = 8e-9
 SPAN = 0.015
+
+# The core's tap settles over about 10 ns after injection starts, so a code counts as dividing by two
+# once the last 8 ns are within half the loop's division row of it.
+RATIO_TOLERANCE = 2.5e-4
 
 
 def blocks():
@@ -80,7 +84,7 @@ def choose(corner, oscillator):
                          + " ".join(f"{frequency / 1e9:.4f}" for frequency in free))
     injected = dict(zip(candidates, run_all([lock_job(code) for code in candidates])))
     ratios = {code: ratio for code, (ratio, _) in injected.items()}
-    locked = [code for code in candidates if abs(ratios[code] - 2) < 1e-4]
+    locked = [code for code in candidates if abs(ratios[code] - 2) < RATIO_TOLERANCE]
     if not locked:
         raise BenchError("no ILFD code divides 8.0 GHz by two: "
                          + ", ".join(f"code {code} {ratios[code]:.5f}" for code in candidates))
