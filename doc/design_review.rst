@@ -258,7 +258,7 @@ loop bench on schematics; the sign-off run that holds each row is named in the R
      - The settling run would not fit the CI budget.
      - pfd_cp of its own devices, held in reset while disabled. A stand-in tank with long steps between
        the sampling edges moved the settled phase in its comparison with the full carrier, so the run
-       uses the full carrier for 0.6 us.
+       uses the full carrier for 0.45 us.
      - The loop bench's CPU line; doc/notes/loop-settling-run.md.
    * - C4
      - The first cut drew 31.5 mW at typ, leaving 4.5 mW for the repairs.

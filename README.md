@@ -122,7 +122,7 @@ is named in the bench's output.
    point, at the 2.5 ps step, and fits the null, K_pd and the offset.
 5. `settle` is the top level with the oscillator, its coil and the dividers behavioural: bias, refbuf,
    sspd, lpf and pfd_cp (disabled) run as transistors with their wire loads. It starts a quarter cycle
-   from the detector's null, runs 0.6 us, and gives `settled_pct`, the worst error over the last ten
+   from the detector's null, runs 0.45 us, and gives `settled_pct`, the worst error over the last ten
    reference cycles as a share of the start, both measured from that null. A run that ends a whole
    cycle away has slipped and gives no figure. It runs the full carrier at the 2.5 ps step, since a
    stand-in tank with longer steps between the sampling edges moved the settled phase

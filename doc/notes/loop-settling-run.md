@@ -46,6 +46,10 @@ value (see the note on the detector gain), which moves the crossover away from t
 same 1 us run at typ (K_pd 0.356 uA/rad, offset +13.6 nA, lean pfd_cp) settled within 0.026 cycle of
 the null after 30 cycles and gave 1.43 % over its last ten cycles, 1223 CPU-s. The worst of the ten
 cycles before cycle 100, 125, 150 and 200 was 0.64, 0.10, 0.51 and 1.07 %: a residual creep of about
-0.003 cycle (0.4 ps) over the run sets the figure once the loop has settled. The run is now 0.6 us
-(150 cycles), which leaves twice the typical settling time for the slow corner's lower K_pd. The
-figure at each corner is in the README, from the sign-off run.
+0.003 cycle (0.4 ps) over the run sets the figure once the loop has settled.
+
+Runs of 0.6 us with all repaired blocks (typ5, slow5 and fast4, schematic) gave the worst of the ten
+cycles before cycle 60, 80, 100, 112 and 149 as 2.87, 2.34, 1.81, 1.56 and 0.95 % at typ, 2.60, 2.23,
+1.53, 1.41 and 0.90 % at slow, and 1.30, 2.14, 2.82, 3.15 and 3.90 % at fast, where the lock point
+creeps away from the null by about 0.01 cycle. The run is now 0.45 us (112 cycles), which saves about
+200 CPU-s a corner. The figure at each corner is in the README, from the sign-off run.
