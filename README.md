@@ -23,7 +23,7 @@ reference.
 Every block is one xschem schematic under `cells/`, drawn on the kit's devices. The levels above are
 hand-written SPICE in `spice/`: the top level `kerfclk.sp`, the coil pi models `coil.sp` (Q = 10 at
 8 GHz and at 4 GHz) and the estimated wire loads `wires.sp`. The behavioural model and the loop bench
-are in `model/`, and the other benches in `benches/`.
+are in `model/`, and the benches in `benches/`.
 
 ## Results
 
@@ -31,38 +31,57 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
-Figures of the clean-clone sign-off run given under CPU time, at the corners (typ: tt, 1.2 V, 27 C;
-slow: ss, 1.14 V, 125 C, with the oscillator also at -40 C; fast: ff, 1.26 V, -40 C, with the
-oscillator also at 125 C).
+The rows below come from the clean-clone sign-off run given under CPU time, at the corners (typ: tt,
+1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C; the oscillator's rows also at the
+other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, and the late /
+early lock runs for the loop bench.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
-| coil_q_vco | at most 10.05 | 9.991 | 9.991 | 9.991 | coil deck, schematic (pi model) |
-| coil_q_ilfd | at most 10.05 | 9.991 | 9.991 | 9.991 | coil deck, schematic (pi model) |
-| vco_low_end (GHz) | at most 7.8 | 7.388 / 7.377 | pending: no start at -40 C / 7.239 | 7.509 / 7.490 | vco bench at -40 C / 125 C, schematic |
-| vco_high_end (GHz) | at least 8.2 | 8.653 / 8.632 | pending: no start at -40 C / 8.635 | 8.641 / 8.630 | vco bench at -40 C / 125 C, schematic |
-| vco_band_overlap (codes) | at least 1.0 | 2.93 / 2.94 | pending: no start at -40 C / 2.93 | 2.95 / 3.23 | vco bench at -40 C / 125 C, schematic |
-| lock_typ_settled (%) | at most 5 | 0.274 | | | loop bench, settle run: bias, refbuf, sspd and lpf as schematic around the model oscillator |
-| lock_typ_harmonic | 31.995 to 32.005 | 32.00061 / 31.99946 | | | loop bench, lock_late / lock_early runs, schematic |
-| lock_typ_division | 1.9995 to 2.0005 | 1.99964 / 1.99964 | | | loop bench, lock_late / lock_early runs, schematic |
-| lock_typ_correction | at least 1 | 1 | | | loop bench, lock runs' half-difference response, schematic |
-| power (mW) | at most 36 | 31.546 | | | loop bench, lock_late run, schematic |
-| lock_settled (%) | at most 5 | 0.274 | pending: no ILFD code divides by two | 0.259 | as lock_typ_settled |
-| lock_harmonic | 31.995 to 32.005 | as typ | pending: no ILFD code divides by two | 31.99607 / 31.99638 | as lock_typ_harmonic |
-| lock_division | 1.9995 to 2.0005 | as typ | pending: no ILFD code divides by two | 1.99999 / 1.99999 | as lock_typ_division |
-| lock_correction | at least 1 | as typ | pending: no ILFD code divides by two | pending: -1 | as lock_typ_correction |
+| coil_q_vco | at most 10.05 | 9.991 | 9.991 | 9.991 | coil deck, pi model |
+| coil_q_ilfd | at most 10.05 | 9.991 | 9.991 | 9.991 | coil deck, pi model |
+| vco_low_end (GHz) | at most 7.8 | 7.367 / 7.338 | 7.143 / 7.128 | 7.598 / 7.548 | vco bench, schematic |
+| vco_high_end (GHz) | at least 8.2 | 8.663 / 8.662 | 8.499 / 8.493 | 8.821 / 8.821 | vco bench, schematic |
+| vco_band_overlap (codes) | at least 1.0 | 3.33 / 3.92 | 3.20 / 3.52 | 3.56 / 4.54 | vco bench, schematic |
+| ilfd_lock_below (%) | at least 2.0 | 2.25 | pending: 1.00 | 4.75 | ilfd bench, schematic |
+| ilfd_lock_above (%) | at least 2.0 | 3.25 | pending: 0.25 | 4.00 | ilfd bench, schematic |
+| lock_settled (%) | at most 5 | 1.544 | 1.387 | 3.196 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
+| lock_harmonic | 31.995 to 32.005 | pending: 31.99696 / 31.99159 | pending: 31.99741 / 31.99142 | pending: 31.99699 / 31.99223 | loop bench, lock runs, schematic |
+| lock_division | 1.9995 to 2.0005 | 1.99992 / 1.99991 | 1.99995 / 1.99991 | 1.99988 / 1.99988 | loop bench, lock runs, schematic |
+| lock_correction | at least 1 | 1 | 1 | 1 | loop bench, lock runs' half-difference response, schematic |
+| power (mW) | at most 36 | 32.148 | | | loop bench, lock_late run, schematic |
 
-Every other row (ILFD lock range, bandwidth, peaking, cold start, jitter, supply sideband, reference
-spur, model agreement, the logic's bench and flow) is pending, because its bench or its part is not
-built yet. At slow no ILFD code divides the model oscillator's 8.0 GHz by two (code 2 gives 1.99857
-and code 3 1.11960), so the loop bench stops there, and the oscillator does not start at -40 C. At
-fast the lock runs count the right harmonic, but their half-difference response grows from 3.98 to
-4.18 ps over the ten cycles, so correction reads -1 (see `doc/notes/loop-fast-correction.md`).
+The typical-corner rows lock_typ_settled, lock_typ_division, lock_typ_correction and lock_typ_harmonic
+read as the typ column. Both lock runs drift together by several ps over their ten cycles, so the
+early run's harmonic misses at every corner while the half-difference response corrects cleanly
+(`doc/notes/loop-lock-drift.md`). The ILFD's lock range at slow is short because its core still runs
+near full V_SG (`doc/notes/ilfd-core-bias.md`). Every other row (bandwidth, peaking, cold start,
+jitter, supply sideband, reference spur, model agreement, the logic's bench and flow) is pending,
+because its bench or its part is not built yet.
 
-Block figures from the loop bench at typ (schematic): band 8 is nearest 8.0 GHz, K_v is 569 MHz/V and
-the tank swings 0.75 V differential at the lock point, the detector gain is 0.128 uA/rad against the
-plan's 0.375 uA/rad with a pump offset of -95 nA, and ILFD code 3 divides 8.0 GHz by two. In the lock
-runs the half-difference response falls from 3.93 to 3.21 ps over the ten cycles.
+Block figures at the lock band, from the same run (schematic): K_v is 486 / 627 MHz/V at typ,
+610 / 748 at slow and 399 / 560 at fast, supply pushing is -124 to -269 MHz/V, vtail holds 0.87 to
+0.93 V and the tank swings 0.64 to 0.78 V differential. The loop's own fits found band 9 at typ, 6 at
+slow and 12 at fast, preset ILFD codes 3, 2 and 5, and K_pd of 0.512, 0.357 and 0.490 uA/rad around
+the fitted oscillator.
+
+The block benches that no row reads (detector, pfd, divider, refbuf) do not run in CI. Their figures
+come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand on this
+revision (schematic):
+
+| bench | figure | typ | slow | fast |
+|---|---|---|---|---|
+| pfd | dead zone, narrow / wide (ns) | 0.99 to 1.03 / 1.49 to 1.53 | 0.99 to 1.02 / 1.41 to 1.47 | 0.90 to 0.93 / 1.39 to 1.43 |
+| pfd | pump (uA), idle with en low (uA) | 40.5, 0.040 | 42.7, 0.048 | 40.3, 0.049 |
+| divider | cml_div2_8g divides up to (GHz) | 12 (top of sweep) | 10 | 12 (top of sweep) |
+| refbuf | delay (ps), pushing static / 20 MHz (ps/V) | 89, -135 / -95 | 121, -173 / -122 | 65, -109 / -77 |
+| refbuf | input settling time constant (ns) | 9.8 | 12.2 | 7.8 |
+| detector | K_pd at vc 0.3 V / vdd - 0.3 V (uA/rad) | 0.515 / 0.517 | 0.391 / 0.394 | 0.479 / 0.487 |
+| detector | pump offset at the same ends (nA) | +29.7 / -6.0 | +31.8 / -4.3 | +47.6 / -5.2 |
+
+The detector bench builds its decks from the top level's blocks, so ck carries pfd_cp, tspc_div4 and
+the wire loads. With them K_pd reads about 37 % above the figure of the sspd's own deck at typ, so it
+exceeds 1.2 of the plan's 0.375 uA/rad at typ and fast (`signoff/pending`, sspd-gain).
 
 ## Using it
 
@@ -73,7 +92,8 @@ Two commands do all the set-up, from the project's root:
 | `make loop` | netlists the cells, compiles the Verilog-A and runs the loop bench at the typical corner |
 | `make test` | the same build, then the measurement and model tests (pytest) |
 
-`make signoff` runs every bench at every corner, as CI does (about 25 minutes on 8 cores).
+`make signoff` runs every bench at every corner, as CI does (about 35 minutes on 8 cores). `make crossings`
+runs each block's shortest bench beyond the three corners and writes `doc/crossings.md`; CI does not run it.
 
 The project needs these tools on the path: ngspice, xschem, OpenVAF, Python 3 with numpy and pytest,
 the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges the
@@ -148,15 +168,17 @@ run by hand. Every ngspice log ends with the run's CPU time.
 
 ## CPU time
 
-A clean clone's `.ci/run` of this revision, with a copy of the shared lock beside it as in CI, took
-23 min 17 s on 8 cores and 67.3 CPU-minutes (user plus system, `/usr/bin/time -v`). The sign-off run
-inside it ends SIGNOFF OPEN with the seven typical-corner rows met. CPU times move by about 10 % from
-run to run with the machine's load, and the figures do not move.
+A clean clone's `.ci/run`, with a copy of the shared lock beside it as in CI, took WALL on 8 cores
+and CPU CPU-minutes (user plus system, `/usr/bin/time -v`). The sign-off run inside it ends VERDICT.
+CPU times move by about 10 % from run to run with the machine's load, and the figures do not move.
 
-| bench | CPU a run | figures from that run |
+| bench | CPU a run | what runs |
 |---|---|---|
-| coil | under 2 seconds, signoff's own start-up included | coil deck at typ, run by hand with `signoff sim` |
-| vco | 3.8 to 4.0 minutes, 3.0 where it stops at slow and -40 C | 17 decks of the oscillator alone at each corner and temperature end |
-| loop | 20.1 minutes at typ and at fast | at typ: reference 1.7, fits 2.6, detector 0.6, settle 1.5, trim 6.5, lock 7.3 minutes |
+| coil | under 2 seconds | coil deck |
+| vco | 3.2 to 3.4 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
+| ilfd | 5.3 minutes at slow, 8.0 at typ, 10.1 at fast | free-running runs, the trim staircases and the fine edge staircases |
+| loop | 25.8 to 26.9 minutes | at typ: reference 0.6, vco fit 2.6, ilfd fit 1.3, detector 1.5, settle 9.0, trim 4.2, lock 6.7 minutes |
+| fault vco-band-weights | as the vco bench, once for each corner and temperature end | the vco bench on the patched oscillator |
 
-At slow the loop bench stops after its fits, because no ILFD code divides by two.
+The detector, pfd, divider and refbuf benches take about 1.5, 1, 2 and 3.3 CPU-minutes a corner when
+run by hand.

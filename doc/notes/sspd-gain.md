@@ -114,3 +114,12 @@ devices keep only 0.10 to 0.15 V of drain voltage at typ and fast, so the NMOS o
 least margin at vc = 0.3 V, which is the likely cause; it was not traced further. It moves the null by about 0.1 rad.
 A random offset is not in these figures. The output units are 0.3u/0.13u and 0.5u/0.13u at about
 0.6 uA, so their threshold mismatch alone may give some tens of nA.
+
+## In the top level's loads
+
+The detector bench now builds its decks from the top level's blocks, so ck also drives pfd_cp,
+tspc_div4 and the wire loads of spice/wires.sp. With those loads the same cell reads K_pd 0.515 /
+0.517 uA/rad at typ, 0.391 / 0.394 at slow and 0.479 / 0.487 at fast at vc = 0.3 V / vdd - 0.3 V,
+offsets +29.7 / -6.0, +31.8 / -4.3 and +47.6 / -5.2 nA (detector bench by hand, schematic). The
+corner spread is unchanged, and typ now sits 37 % higher, so the mirror ratio wants setting again in
+these decks. Not done yet.
