@@ -168,8 +168,8 @@ run by hand. Every ngspice log ends with the run's CPU time.
 
 ## CPU time
 
-A clean clone's `.ci/run`, with a copy of the shared lock beside it as in CI, took WALL on 8 cores
-and CPU CPU-minutes (user plus system, `/usr/bin/time -v`). The sign-off run inside it ends VERDICT.
+A clean clone's `.ci/run`, with a copy of the shared lock beside it as in CI, took 35 min 8 s on 8 cores
+and 145.8 CPU-minutes (user plus system, `/usr/bin/time -v`). The sign-off run inside it (commit 77b4d1c) ends SIGNOFF OPEN, with the fault caught and 12 of 35 spec items passed.
 CPU times move by about 10 % from run to run with the machine's load, and the figures do not move.
 
 | bench | CPU a run | what runs |
