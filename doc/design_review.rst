@@ -196,7 +196,9 @@ loop bench on schematics; the sign-off run that holds each row is named in the R
      - K_pd 0.138 uA/rad against 0.375, offset -93 nA: the pump mirrors settle in 1.5 to 3 ns
        against a 2 ns hold.
      - Short cascoded mirrors with equal gate loads, a PMOS pair with PMOS tails and a 32-unit rppd
-       string. K_pd 0.377 / 0.380 uA/rad at typ, 0.301 / 0.303 at slow, 0.464 / 0.472 at fast.
+       string. In the sspd's own deck K_pd was 0.377 / 0.380 uA/rad at typ; in the top level's
+       loads (detector bench by hand) it is 0.515 / 0.517 at typ, 0.391 / 0.394 at slow and 0.479 /
+       0.487 at fast, so the mirror ratio needs setting again.
      - detector bench (kpd_ua_rad_low, kpd_ua_rad_high, offset_na_low, offset_na_high) at every corner.
        Pending: sspd-gain at fast.
    * - R6
