@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
 """Detector bench: K_pd and the pump's offset at both ends of the vc window, from the top level's blocks."""
 
-import pathlib
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-
-import measure  # noqa: E402
-import reference  # noqa: E402
-import sampling  # noqa: E402
-from spice import CPU_SECONDS, BenchError, Corner, SimulationError  # noqa: E402
+import measure
+import reference
+import sampling
+from spice import CPU_SECONDS, BenchError, Corner, SimulationError
 
 # tank amplitude and common mode by corner, from the vco bench at the lock band
 AMPLITUDE = {"typ": 0.75, "slow": 0.62, "fast": 0.80}

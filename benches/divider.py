@@ -6,10 +6,9 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
-from spice import MAX_STEP, BenchError, Corner, SimulationError, control, kicks, logic_source, ngspice  # noqa: E402
+from spice import BenchError, Corner, SimulationError, control, kicks, logic_source, ngspice  # noqa: E402
 
 # input frequencies (GHz), searched outwards from the nominal one
 NOMINAL = 8.0

@@ -8,7 +8,6 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
 
 import measure  # noqa: E402
 from spice import CPU_SECONDS, BenchError, Corner, SimulationError, control, kicks, ngspice  # noqa: E402

@@ -4,18 +4,13 @@
 import pathlib
 import sys
 
-import numpy as np
-
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-
-import ilfd  # noqa: E402
-import lock  # noqa: E402
-import measure  # noqa: E402
-import oscillator  # noqa: E402
-import reference  # noqa: E402
-import sampling  # noqa: E402
-from spice import CPU_SECONDS, BenchError, Corner, SimulationError, run_all  # noqa: E402
+import ilfd_preset
+import lock
+import measure
+import oscillator
+import reference
+import sampling
+from spice import CPU_SECONDS, BenchError, Corner, SimulationError, run_all
 
 STEP_PS = 4.0
 
@@ -40,7 +35,7 @@ def bench(corner):
           f"vt for 8.0 GHz {fit['vt_lock']:.4f} V, K_v {fit['kv'] / 1e6:.1f} MHz/V, "
           f"tank amplitude {fit['amp']:.3f} V, tank common mode {fit['common']:.3f} V")
 
-    ilfd_code, free, ratios, warm_ilfd = ilfd.choose(corner, fit)
+    ilfd_code, free, ratios, warm_ilfd = ilfd_preset.choose(corner, fit)
     setup = {"band": fit["band"], "ilfd_code": ilfd_code, "warm_vco": fit["warm"], "warm_ilfd": warm_ilfd}
     print(f"run fit-ilfd ({name}, schematic, injected from the model oscillator): free-running GHz by code "
           + " ".join(f"{frequency / 1e9:.4f}" for frequency in free) + ", division at 8.0 GHz "

@@ -7,7 +7,6 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
 
 from measure import charge, crossings, dead_zone_edge, pump_slope, quiet_level, read_wrdata  # noqa: E402
 from spice import BenchError, Corner, control, ngspice  # noqa: E402

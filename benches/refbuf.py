@@ -1,17 +1,13 @@
 #!/usr/bin/env python3
 """Reference buffer bench: delay, supply pushing and start-up settling of refbuf with its real loads."""
 
-import pathlib
 import re
 import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-
-import measure  # noqa: E402
-from spice import BenchError, Corner, SimulationError, control, logic_source, ngspice  # noqa: E402
+import measure
+from spice import BenchError, Corner, SimulationError, control, logic_source, ngspice
 
 T_REF = 4e-9
 FIRST_EDGE = 1e-9

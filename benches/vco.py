@@ -6,11 +6,8 @@ import sys
 
 import numpy as np
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-
-import measure  # noqa: E402
-from spice import Corner, BenchError, SimulationError, control, kicks, logic_source, ngspice  # noqa: E402
+import measure
+from spice import Corner, BenchError, SimulationError, control, kicks, logic_source, ngspice
 
 CODES = range(16)
 TARGET = 8.0e9

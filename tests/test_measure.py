@@ -1,4 +1,4 @@
-"""Known-answer tests for model/measure.py."""
+"""Known-answer tests for benches/measure.py."""
 
 import sys
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import (MeasureError, average_power, crossings, cycles_between,  # noqa: E402
                      frequency, phase_error, ratio, read_wrdata)

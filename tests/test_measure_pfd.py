@@ -1,4 +1,4 @@
-"""Known-answer tests for the helper detector's measurements in model/measure.py."""
+"""Known-answer tests for the helper detector's measurements in benches/measure.py."""
 
 import sys
 from pathlib import Path
@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from measure import MeasureError, charge, dead_zone_edge, pump_slope, quiet_level  # noqa: E402
 

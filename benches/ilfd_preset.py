@@ -1,7 +1,5 @@
 """ILFD preset for the loop: free-running frequencies pick the candidates, injection at 8.0 GHz decides."""
 
-import numpy as np
-
 import measure
 import top
 from sampling import CARRIER, carrier_model

@@ -44,7 +44,7 @@ def reference_deck(corner, stop):
         f"vtp tp 0 {corner.vdd / 2}",
         f"vtn tn 0 {corner.vdd / 2}",
         f"vvc vc 0 {corner.vdd / 2}",
-        f"vfb fb 0 0",
+        "vfb fb 0 0",
     ]) + control(waves, stop, REFERENCE_STEP)
 
 

@@ -22,8 +22,9 @@ reference.
 
 Every block is one xschem schematic under `cells/`, drawn on the kit's devices. The levels above are
 hand-written SPICE in `spice/`: the top level `kerfclk.sp`, the coil pi models `coil.sp` (Q = 10 at
-8 GHz and at 4 GHz) and the estimated wire loads `wires.sp`. The behavioural model and the loop bench
-are in `model/`, and the benches in `benches/`.
+8 GHz and at 4 GHz) and the estimated wire loads `wires.sp`. The benches are in `benches/`, with the
+ngspice runner, the deck builder and the measurements they share beside them. `model/` holds the
+Verilog-A of the behavioural model.
 
 ## Results
 
@@ -126,7 +127,7 @@ which is the state of the project today.
 The whole loop on transistors would take far longer than 30 minutes a corner at 50 steps a cycle, so
 the loop bench (`benches/loop.py`) uses the two-run form. Its decks are built from the top level in
 `spice/kerfclk.sp`, so a block that changes its ports needs no change in the bench. The fits and runs
-live in `model/` (`reference.py`, `oscillator.py`, `ilfd.py`, `sampling.py`, `lock.py`), and each run
+live beside it (`reference.py`, `oscillator.py`, `ilfd_preset.py`, `sampling.py`, `lock.py`), and each run
 is named in the bench's output.
 
 1. `reference` runs the blocks on ck for 160 ns and checks that the ck period over the last ten cycles
