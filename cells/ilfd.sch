@@ -4,168 +4,208 @@ K {}
 V {}
 S {}
 E {}
-T {ilfd: differential Colpitts divide-by-two} -400 -120 0 0 0.3 0.3 {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=inj}
-C {ipin.sym} -400 100 0 0 {name=p11 lab=vig}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=k0}
-C {ipin.sym} -400 160 0 0 {name=p5 lab=k1}
-C {ipin.sym} -400 200 0 0 {name=p6 lab=k2}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=gp}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=gn}
-C {opin.sym} -400 320 0 0 {name=p9 lab=dp}
-C {opin.sym} -400 360 0 0 {name=p10 lab=dn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=dp}
-C {lab_pin.sym} -20 0 0 1 {name=l2 lab=gp}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-T {12u, gate at vtap near vss, 1.1 to 2.1 mA a side; wider devices at lower V_SG do not start} 40 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 30 0 0 {name=l5 lab=dn}
-C {lab_pin.sym} 300 0 0 1 {name=l6 lab=gn}
-C {lab_pin.sym} 340 -30 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=dp}
-C {lab_pin.sym} 620 0 0 1 {name=l10 lab=xp}
-C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {96u, cross-coupled only through C1 and C2} 680 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=dn}
-C {lab_pin.sym} 940 0 0 1 {name=l14 lab=xn}
-C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1280 0 0 0 {name=C1 model=cap_cmim w=19.947u l=19.947u m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 0 {name=l17 lab=gn}
-C {lab_pin.sym} 1280 30 0 0 {name=l18 lab=xp}
-T {600 fF, several times the pair gate} 1320 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C2 model=cap_cmim w=19.947u l=19.947u m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 0 {name=l19 lab=gp}
-C {lab_pin.sym} 1600 30 0 0 {name=l20 lab=xn}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 230 0 0 {name=l21 lab=dp}
-C {lab_pin.sym} 0 290 0 0 {name=l22 lab=xp}
-T {10 kohm to its own drain, so the pair cannot latch at DC} 40 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R2 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 230 0 0 {name=l23 lab=dn}
-C {lab_pin.sym} 320 290 0 0 {name=l24 lab=xn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 260 0 0 {name=M5 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 230 0 0 {name=l25 lab=dp}
-C {lab_pin.sym} 620 260 0 1 {name=l26 lab=ig}
-C {lab_pin.sym} 660 290 0 0 {name=l27 lab=gp}
-C {lab_pin.sym} 660 260 0 0 {name=l28 lab=vss}
-T {32u, injection switch from drain to gate, off at DC; 16u locks 1.5 % either side} 680 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=M6 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 0 {name=l29 lab=dn}
-C {lab_pin.sym} 940 260 0 1 {name=l30 lab=ig}
-C {lab_pin.sym} 980 290 0 0 {name=l31 lab=gn}
-C {lab_pin.sym} 980 260 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M7 w=90u l=0.5u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+C {iopin.sym} 100 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 100 1500 0 1 {name=p2 lab=vss}
+C {ipin.sym} 200 1450 0 0 {name=p3 lab=inj}
+C {ipin.sym} 200 1290 0 0 {name=p4 lab=vig}
+C {ipin.sym} 200 1340 0 0 {name=p5 lab=k0}
+C {ipin.sym} 200 1370 0 0 {name=p6 lab=k1}
+C {ipin.sym} 200 1400 0 0 {name=p7 lab=k2}
+C {iopin.sym} 1000 250 0 1 {name=p8 lab=gp}
+C {iopin.sym} 3800 250 0 0 {name=p9 lab=gn}
+C {opin.sym} 4400 540 0 0 {name=p10 lab=dp}
+C {opin.sym} 4400 500 0 0 {name=p11 lab=dn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M1 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 330 0 1 {name=M7 w=90u l=0.5u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {lab_pin.sym} 1300 230 0 0 {name=l33 lab=gp}
-C {lab_pin.sym} 1260 260 0 1 {name=l34 lab=dp}
-C {lab_pin.sym} 1300 290 0 0 {name=l35 lab=gp}
-C {lab_pin.sym} 1300 260 0 0 {name=l36 lab=vss}
-T {gate-drain varactor of the Colpitts divider} 1320 305 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M8 w=90u l=0.5u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=M5 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 700 0 1 {name=M3 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1500 630 0 0 {name=R1 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1620 820 0 0 {name=C1 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
+T {12u, gate at vtap near vss, 1.1 to 2.1 mA a side; wider devices at lower V_SG do not start} 1480 120 0 0 0.15 0.15 {}
+T {gate-drain varactor of the Colpitts divider} 1120 380 0 0 0.15 0.15 {}
+T {32u, injection switch from drain to gate, off at DC; 16u locks 1.5 % either side} 1120 400 0 0 0.15 0.15 {}
+T {96u, cross-coupled only through C1 and C2} 1480 780 0 0 0.15 0.15 {}
+T {10 kohm to its own drain, so the pair cannot latch at DC} 1520 620 0 0 0.15 0.15 {}
+T {600 fF, several times the pair gate} 1640 900 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 200 0 1 {name=M2 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 330 0 0 {name=M8 w=90u l=0.5u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {lab_pin.sym} 1620 230 0 0 {name=l37 lab=gn}
-C {lab_pin.sym} 1580 260 0 1 {name=l38 lab=dn}
-C {lab_pin.sym} 1620 290 0 0 {name=l39 lab=gn}
-C {lab_pin.sym} 1620 260 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C3 model=cap_cmim w=3.109u l=3.109u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 490 0 0 {name=l41 lab=gp}
-C {lab_pin.sym} 0 550 0 0 {name=l42 lab=bp0}
-T {15 fF unit, about 1.5 % a code} 40 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 320 520 0 0 {name=C4 model=cap_cmim w=3.109u l=3.109u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 490 0 0 {name=l43 lab=gn}
-C {lab_pin.sym} 320 550 0 0 {name=l44 lab=bn0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M9 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 490 0 0 {name=l45 lab=bp0}
-C {lab_pin.sym} 620 520 0 1 {name=l46 lab=k0}
-C {lab_pin.sym} 660 550 0 0 {name=l47 lab=bn0}
-C {lab_pin.sym} 660 520 0 0 {name=l48 lab=vss}
-T {switch, scaled with its caps} 680 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=M10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 550 0 0 {name=l49 lab=kb0}
-C {lab_pin.sym} 940 520 0 1 {name=l50 lab=k0}
-C {lab_pin.sym} 980 490 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 980 520 0 0 {name=l52 lab=vdd}
-T {inverter biasing the switch nodes} 1000 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 520 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 490 0 0 {name=l53 lab=kb0}
-C {lab_pin.sym} 1260 520 0 1 {name=l54 lab=k0}
-C {lab_pin.sym} 1300 550 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} 1300 520 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=R3 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 490 0 0 {name=l57 lab=kb0}
-C {lab_pin.sym} 1600 550 0 0 {name=l58 lab=bp0}
-T {holds an open switch at vdd} 1640 565 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 780 0 0 {name=R4 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 750 0 0 {name=l59 lab=kb0}
-C {lab_pin.sym} 0 810 0 0 {name=l60 lab=bn0}
-C {sg13g2_pr/cap_cmim.sym} 320 780 0 0 {name=C5 model=cap_cmim w=4.419u l=4.419u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 750 0 0 {name=l61 lab=gp}
-C {lab_pin.sym} 320 810 0 0 {name=l62 lab=bp1}
-C {sg13g2_pr/cap_cmim.sym} 640 780 0 0 {name=C6 model=cap_cmim w=4.419u l=4.419u m=1 spiceprefix=X}
-C {lab_pin.sym} 640 750 0 0 {name=l63 lab=gn}
-C {lab_pin.sym} 640 810 0 0 {name=l64 lab=bn1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=M12 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 750 0 0 {name=l65 lab=bp1}
-C {lab_pin.sym} 940 780 0 1 {name=l66 lab=k1}
-C {lab_pin.sym} 980 810 0 0 {name=l67 lab=bn1}
-C {lab_pin.sym} 980 780 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 780 0 0 {name=M13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 810 0 0 {name=l69 lab=kb1}
-C {lab_pin.sym} 1260 780 0 1 {name=l70 lab=k1}
-C {lab_pin.sym} 1300 750 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1300 780 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M14 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 750 0 0 {name=l73 lab=kb1}
-C {lab_pin.sym} 1580 780 0 1 {name=l74 lab=k1}
-C {lab_pin.sym} 1620 810 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 1620 780 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 1040 0 0 {name=R5 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 1010 0 0 {name=l77 lab=kb1}
-C {lab_pin.sym} 0 1070 0 0 {name=l78 lab=bp1}
-C {sg13g2_pr/rppd.sym} 320 1040 0 0 {name=R6 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 1010 0 0 {name=l79 lab=kb1}
-C {lab_pin.sym} 320 1070 0 0 {name=l80 lab=bn1}
-C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=C7 model=cap_cmim w=6.271u l=6.271u m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 0 {name=l81 lab=gp}
-C {lab_pin.sym} 640 1070 0 0 {name=l82 lab=bp2}
-C {sg13g2_pr/cap_cmim.sym} 960 1040 0 0 {name=C8 model=cap_cmim w=6.271u l=6.271u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1010 0 0 {name=l83 lab=gn}
-C {lab_pin.sym} 960 1070 0 0 {name=l84 lab=bn2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1040 0 0 {name=M15 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1010 0 0 {name=l85 lab=bp2}
-C {lab_pin.sym} 1260 1040 0 1 {name=l86 lab=k2}
-C {lab_pin.sym} 1300 1070 0 0 {name=l87 lab=bn2}
-C {lab_pin.sym} 1300 1040 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1040 0 0 {name=M16 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1070 0 0 {name=l89 lab=kb2}
-C {lab_pin.sym} 1580 1040 0 1 {name=l90 lab=k2}
-C {lab_pin.sym} 1620 1010 0 0 {name=l91 lab=vdd}
-C {lab_pin.sym} 1620 1040 0 0 {name=l92 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M17 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 0 {name=l93 lab=kb2}
-C {lab_pin.sym} -20 1300 0 1 {name=l94 lab=k2}
-C {lab_pin.sym} 20 1330 0 0 {name=l95 lab=vss}
-C {lab_pin.sym} 20 1300 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 1300 0 0 {name=R7 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 320 1270 0 0 {name=l97 lab=kb2}
-C {lab_pin.sym} 320 1330 0 0 {name=l98 lab=bp2}
-C {sg13g2_pr/rppd.sym} 640 1300 0 0 {name=R8 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 1270 0 0 {name=l99 lab=kb2}
-C {lab_pin.sym} 640 1330 0 0 {name=l100 lab=bn2}
-C {sg13g2_pr/cap_cmim.sym} 960 1300 0 0 {name=C9 model=cap_cmim w=14.088u l=14.088u m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1270 0 0 {name=l101 lab=inj}
-C {lab_pin.sym} 960 1330 0 0 {name=l102 lab=ig}
-T {300 fF, passes the injection and blocks the 0.7 V buffer level} 1000 1345 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1280 1300 0 0 {name=R9 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 1270 0 0 {name=l103 lab=vig}
-C {lab_pin.sym} 1280 1330 0 0 {name=l104 lab=ig}
-T {5 kohm from the bias cell's vig, 1.5 ns with C9, so the switch sits just below conduction above the tap} 1320 1345 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 480 0 1 {name=M6 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 700 0 0 {name=M4 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3300 630 0 1 {name=R2 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 3180 820 0 1 {name=C2 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 500 1450 3 0 {name=C9 w=14.088u l=14.088u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/rppd.sym} 500 1290 3 0 {name=R9 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 800 1450 0 0 {name=l1 sig_type=std_logic lab=ig}
+T {300 fF, passes the injection and blocks the 0.7 V buffer level} 400 1480 0 0 0.15 0.15 {}
+T {5 kohm from the bias cell's vig, 1.5 ns with C9, so the switch sits just below conduction above the tap} 400 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1940 900 0 0 {name=C3 w=3.109u l=3.109u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 2060 900 0 0 {name=C4 w=3.109u l=3.109u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1100 0 0 {name=M9 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1880 1000 0 0 {name=R3 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2140 1000 0 0 {name=R4 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {15 fF unit, about 1.5 % a code} 1960 880 0 0 0.15 0.15 {}
+T {switch, scaled with its caps} 1960 1150 0 0 0.15 0.15 {}
+T {inverter biasing the switch nodes} 1830 250 0 0 0.15 0.15 {}
+T {holds an open switch at vdd} 1890 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 200 0 0 {name=M13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 400 0 0 {name=M14 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2380 900 0 0 {name=C5 w=4.419u l=4.419u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 2500 900 0 0 {name=C6 w=4.419u l=4.419u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 1100 0 0 {name=M12 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2320 1000 0 0 {name=R5 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2580 1000 0 0 {name=R6 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 200 0 0 {name=M16 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 400 0 0 {name=M17 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2820 900 0 0 {name=C7 w=6.271u l=6.271u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 2940 900 0 0 {name=C8 w=6.271u l=6.271u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1100 0 0 {name=M15 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 2760 1000 0 0 {name=R7 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3020 1000 0 0 {name=R8 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {ilfd: differential Colpitts divide-by-two} 100 -120 0 0 0.3 0.3 {}
+N 100 0 3920 0 {}
+N 100 1500 3920 1500 {}
+N 1420 170 1420 0 {}
+N 1420 200 1460 200 {}
+N 1460 200 1460 0 {}
+N 1420 230 1420 670 {}
+N 1380 200 1100 200 {}
+N 1320 330 1420 330 {}
+N 1280 300 1100 300 {}
+N 1280 360 1100 360 {}
+N 1280 330 1240 330 {}
+N 1240 330 1240 1500 {}
+N 1320 450 1420 450 {}
+N 1280 480 1060 480 {}
+N 1060 480 1060 1450 {}
+N 1320 510 1100 510 {}
+N 1320 480 1360 480 {}
+N 1360 480 1360 1500 {}
+N 1420 730 1420 1500 {}
+N 1420 700 1380 700 {}
+N 1380 700 1380 1500 {}
+N 1420 560 1500 560 {}
+N 1500 560 1500 600 {}
+N 1460 700 1540 700 {}
+N 1540 700 1540 850 {}
+N 1540 850 1620 850 {}
+N 1500 660 1500 700 {}
+N 1000 250 1100 250 {}
+N 3380 170 3380 0 {}
+N 3380 200 3340 200 {}
+N 3340 200 3340 0 {}
+N 3380 230 3380 670 {}
+N 3420 200 3700 200 {}
+N 3480 330 3380 330 {}
+N 3520 300 3700 300 {}
+N 3520 360 3700 360 {}
+N 3520 330 3560 330 {}
+N 3560 330 3560 1500 {}
+N 3480 450 3380 450 {}
+N 3520 480 3740 480 {}
+N 3740 480 3740 1450 {}
+N 3480 510 3700 510 {}
+N 3480 480 3440 480 {}
+N 3440 480 3440 1500 {}
+N 3380 730 3380 1500 {}
+N 3380 700 3420 700 {}
+N 3420 700 3420 1500 {}
+N 3380 560 3300 560 {}
+N 3300 560 3300 600 {}
+N 3340 700 3260 700 {}
+N 3260 700 3260 850 {}
+N 3260 850 3180 850 {}
+N 3300 660 3300 700 {}
+N 3800 250 3700 250 {}
+N 1100 200 1100 580 {}
+N 1100 580 3180 580 {}
+N 3180 580 3180 790 {}
+N 3700 200 3700 760 {}
+N 3700 760 1620 760 {}
+N 1620 760 1620 790 {}
+N 1420 540 4400 540 {}
+N 3380 500 4400 500 {}
+N 1060 1450 3740 1450 {}
+N 200 1450 470 1450 {}
+N 530 1450 1060 1450 {}
+N 200 1290 470 1290 {}
+N 530 1290 600 1290 {}
+N 600 1290 600 1450 {}
+N 1820 170 1820 0 {}
+N 1820 200 1860 200 {}
+N 1860 200 1860 0 {}
+N 1820 430 1820 1500 {}
+N 1820 400 1860 400 {}
+N 1860 400 1860 1500 {}
+N 1820 230 1820 370 {}
+N 1820 300 2140 300 {}
+N 1780 200 1780 400 {}
+N 1780 400 1780 1100 {}
+N 1780 1100 1780 1340 {}
+N 200 1340 1780 1340 {}
+N 1940 580 1940 870 {}
+N 2060 760 2060 870 {}
+N 1940 930 1940 1070 {}
+N 1940 1130 1940 1180 {}
+N 1940 1180 2060 1180 {}
+N 2060 1180 2060 930 {}
+N 1940 1100 1980 1100 {}
+N 1980 1100 1980 1500 {}
+N 1780 1100 1900 1100 {}
+N 1880 300 1880 970 {}
+N 2140 300 2140 970 {}
+N 1880 1030 1940 1030 {}
+N 2140 1030 2060 1030 {}
+N 2260 170 2260 0 {}
+N 2260 200 2300 200 {}
+N 2300 200 2300 0 {}
+N 2260 430 2260 1500 {}
+N 2260 400 2300 400 {}
+N 2300 400 2300 1500 {}
+N 2260 230 2260 370 {}
+N 2260 300 2580 300 {}
+N 2220 200 2220 400 {}
+N 2220 400 2220 1100 {}
+N 2220 1100 2220 1370 {}
+N 200 1370 2220 1370 {}
+N 2380 580 2380 870 {}
+N 2500 760 2500 870 {}
+N 2380 930 2380 1070 {}
+N 2380 1130 2380 1180 {}
+N 2380 1180 2500 1180 {}
+N 2500 1180 2500 930 {}
+N 2380 1100 2420 1100 {}
+N 2420 1100 2420 1500 {}
+N 2220 1100 2340 1100 {}
+N 2320 300 2320 970 {}
+N 2580 300 2580 970 {}
+N 2320 1030 2380 1030 {}
+N 2580 1030 2500 1030 {}
+N 2700 170 2700 0 {}
+N 2700 200 2740 200 {}
+N 2740 200 2740 0 {}
+N 2700 430 2700 1500 {}
+N 2700 400 2740 400 {}
+N 2740 400 2740 1500 {}
+N 2700 230 2700 370 {}
+N 2700 300 3020 300 {}
+N 2660 200 2660 400 {}
+N 2660 400 2660 1100 {}
+N 2660 1100 2660 1400 {}
+N 200 1400 2660 1400 {}
+N 2820 580 2820 870 {}
+N 2940 760 2940 870 {}
+N 2820 930 2820 1070 {}
+N 2820 1130 2820 1180 {}
+N 2820 1180 2940 1180 {}
+N 2940 1180 2940 930 {}
+N 2820 1100 2860 1100 {}
+N 2860 1100 2860 1500 {}
+N 2660 1100 2780 1100 {}
+N 2760 300 2760 970 {}
+N 3020 300 3020 970 {}
+N 2760 1030 2820 1030 {}
+N 3020 1030 2940 1030 {}
