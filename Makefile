@@ -36,8 +36,9 @@ signoff: setup all
 	signoff run $(CONFIG)
 
 # each block's shortest bench beyond the signed-off corners, into doc/crossings.md; not run by CI
+# (BENCHES="detector ilfd" runs those again and keeps the rest)
 crossings: setup all
-	python3 benches/crossings.py
+	python3 benches/crossings.py $(BENCHES)
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ import concurrent.futures
 import datetime
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -24,6 +25,21 @@ CROSSINGS = [
     ("ff devices with wcs passives, 1.26 V, -40 C", ["--corner", "fast_wcs"]),
 ]
 
+HEAD = ["# Corner crossings", "",
+        "Each block's shortest bench, run once beyond the three signed-off corners by `make crossings`",
+        "(`benches/crossings.py`, which wrote this file). Every line that a run printed is kept, failures",
+        "too. Source: schematic. Each section names the revision and the day of its runs; `make crossings",
+        "BENCHES=...` runs some benches again and keeps the other sections as they were.", ""]
+
+
+def revision():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "spice", "benches"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if commit.returncode != 0:
+        return "an unknown revision"
+    return commit.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
 
 def run(bench, index, arguments):
     out = OUT / f"{bench}_{index}"
@@ -34,26 +50,53 @@ def run(bench, index, arguments):
     return result.returncode, lines, " ".join(command[:4] + arguments)
 
 
-def main():
+def old_sections():
+    """The sections of the last doc by bench, so a partial run keeps the rest."""
+    if not DOC.exists():
+        return {}
+    sections = {}
+    for part in re.split(r"^(?=## )", DOC.read_text(), flags=re.MULTILINE)[1:]:
+        match = re.match(r"## \S+ \((\w+) bench\)", part)
+        if match:
+            sections[match.group(1)] = part.rstrip("\n").splitlines()
+    return sections
+
+
+def main(names):
+    known = [bench for _, bench in BENCHES]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        print(f"no bench named {', '.join(unknown)}; the benches are {', '.join(known)}")
+        return 2
+    chosen = names or known
     jobs = max(1, int(os.environ.get("KERFCLK_JOBS", "4")))
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
-        futures = {(block, bench, index): pool.submit(run, bench, index, arguments)
-                   for block, bench in BENCHES for index, (_, arguments) in enumerate(CROSSINGS)}
-    text = ["# Corner crossings", "",
-            "Each block's shortest bench, run once beyond the three signed-off corners by `make crossings`",
-            "(`benches/crossings.py`, which wrote this file). Every line that a run printed is kept, failures",
-            f"too. Source: schematic. Written {datetime.date.today().isoformat()}.", ""]
+        futures = {(bench, index): pool.submit(run, bench, index, arguments)
+                   for _, bench in BENCHES if bench in chosen for index, (_, arguments) in enumerate(CROSSINGS)}
+    sections = old_sections()
+    stamp = f"Run on {revision()}, {datetime.date.today().isoformat()}."
     failed = 0
     for block, bench in BENCHES:
-        text += [f"## {block} ({bench} bench)", ""]
+        if bench not in chosen:
+            continue
+        text = [f"## {block} ({bench} bench)", "", stamp, ""]
         for index, (label, _) in enumerate(CROSSINGS):
-            code, lines, command = futures[(block, bench, index)].result()
+            code, lines, command = futures[(bench, index)].result()
             failed += code != 0
             text += [f"{label}, `{command}`, exit {code}:", "", "```", *lines, "```", ""]
-    DOC.write_text("\n".join(text))
+        sections[bench] = text
+    missing = [bench for bench in known if bench not in sections]
+    body = list(HEAD)
+    for _, bench in BENCHES:
+        body += sections.get(bench, [])
+        if body[-1] != "":
+            body.append("")
+    if missing:
+        body += ["Not run yet: " + ", ".join(missing) + ".", ""]
+    DOC.write_text("\n".join(body))
     print(f"{DOC.relative_to(ROOT)} written; {failed} runs exited non-zero")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

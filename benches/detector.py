@@ -8,7 +8,7 @@ import reference
 import sampling
 from spice import CPU_SECONDS, BenchError, Corner, SimulationError
 
-# tank amplitude and common mode by corner, from the vco bench at the lock band
+# tank amplitude and common mode by process corner, from the vco bench at the lock band
 AMPLITUDE = {"typ": 0.75, "slow": 0.62, "fast": 0.80}
 COMMON = 0.5
 WINDOW_EDGE = 0.3
@@ -17,15 +17,13 @@ WINDOW_EDGE = 0.3
 def main():
     try:
         corner = Corner()
-        if corner.name not in AMPLITUDE:
-            raise BenchError(f"no tank amplitude for corner {corner.name}")
         corner.reference_state, period = reference.settle_reference(corner)
         print(f"run reference ({corner.name}, schematic): the blocks on ck for {reference.REFERENCE_STOP * 1e9:.0f} ns, "
               f"ck period {period * 1e12:.3f} ps at the end; the detector runs start refbuf's coupling nodes from it")
 
         # the carrier holds 8.0 GHz whatever vt is, and vc is held at each end of the window
         carrier = {"coefficients": [0.0, 0.0, sampling.F_TARGET], "vt_lock": corner.vdd / 2, "vt_mid": corner.vdd / 2,
-                   "amp": AMPLITUDE[corner.name], "common": COMMON}
+                   "amp": AMPLITUDE[corner.family], "common": COMMON}
         results = {}
         for end, vc in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE)):
             result = sampling.detector(corner, carrier, vc, f"detector_{end}")

@@ -65,6 +65,17 @@ def run_all(jobs):
         return list(pool.map(lambda job: job(), jobs))
 
 
+FAMILIES = {"tt": "typ", "ss": "slow", "ff": "fast"}
+
+
+def process_family(header):
+    """typ, slow or fast from the MOS corner a header loads, so a crossed corner finds its stand-in figures."""
+    match = re.search(r"cornerMOSlv\.lib\s+mos_(\w+)", header)
+    if not match or match.group(1) not in FAMILIES:
+        raise BenchError("the corner's header loads no MOS corner of tt, ss or ff")
+    return FAMILIES[match.group(1)]
+
+
 class Corner:
     def __init__(self):
         names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
@@ -79,6 +90,7 @@ class Corner:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
+        self.family = process_family(self.header.read_text())
         self.dir.mkdir(parents=True, exist_ok=True)
         self.reference_state = {}
 

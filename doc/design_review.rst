@@ -270,3 +270,111 @@ loop bench on schematics; the sign-off run that holds each row is named in the R
      - Short pump mirrors add a DIBL offset across the vc window.
      - Cascoded mirror outputs; the offset is printed at both ends of the window.
      - detector bench at every corner.
+
+Review of the corners work
+--------------------------
+
+The repaired cells, the benches and a clean-clone sign-off run of the corners work were read with short
+single-cell runs at one corner each (R14 to R26). A reading of the plan as changed by those findings
+added D1 to D5. Rows marked pending name a repair or a run that is not in the design yet, and each
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - With 30 mV of 20 MHz ripple the oscillator pushes -102 MHz/V at slow 125 C and -132 MHz/V at
+       typ 125 C, about -36 dBc at 4.0 GHz from the oscillator alone. The tail has 0.2 V across it, so
+       vtail follows vdd at 0.49 V/V.
+     - A tail that stays a current source at slow, band bits from a filtered vss-referenced level,
+       and at most 20 MHz/V at 20 MHz (D4).
+     - Pending: pushing_20m_mhz_v from a 20 MHz ripple run in the vco bench (vco-pushing).
+   * - R15
+     - Every bias level follows the supply: vvar moves 0.33 V/V at slow, vbn and vdd - vbp 0.15 to
+       0.18 V/V.
+     - A cascoded constant-gm core and vvar mirror, each level under 0.03 V/V.
+     - Pending: a bias run printing each level's movement per volt, static and at 20 MHz (bias-supply).
+   * - R16
+     - K_pd times K_v at mid-window is 191 to 324 uA MHz/(V rad) against 150, so a linear estimate
+       gives 5.7 to 9.4 MHz of bandwidth.
+     - K_pd back to 0.375 uA/rad in the top level's loads, and K_v within 15 % across the window from
+       varactor groups whose steps are spread across it (D1).
+     - Pending: vco-kv-spread and sspd-gain, then the loopgain rows.
+   * - R17
+     - The 37 % rise of K_pd was put on ck's loads, but the detector bench gives 0.5150 uA/rad with
+       pfd_cp and tspc_div4 on ck and 0.5196 without.
+     - Find which figure is right and correct the note, the README and the pending reason.
+     - Pending: sspd-gain.
+   * - R18
+     - The dead zone is C dV / I with I from the constant-gm core, so it follows mobility: about 1.9 ns
+       at ss -40 C, where the helper never pulls, and 0.34 to 0.42 ns at ff 1.14 V 125 C.
+     - A zone taken from something that follows T_ref, within 15 % of T_ref/4 and 3 T_ref/8.
+     - Pending: pfd-zone-temperature.
+   * - R19
+     - Nothing sets the ILFD's current: the tap replica carries 44 to 99 uA of its 140 uA, vtap sits at
+       0.043 to 0.070 V, and the injection switches rectify 31 uA each into the tap.
+     - The cross-coupled nMOS pair sets the current from a vbn mirror, a slow loop on the coil's tap
+       holds the drains' common mode, and the injection gates' bias rides on the tap inside the cell.
+     - Pending: ilfd-core-bias.
+   * - R20
+     - At slow the ILFD is short of excess gain: 0.114 V differential at the drains, loaded Q about
+       2.7, injection ratio about 0.23, and off frequency the core collapses.
+     - R19's current, then less tank loading and more injection swing.
+     - Pending: ilfd_lock_below and ilfd_lock_above at slow.
+   * - R21
+     - The ILFD bench counts 8.02 GHz locked at slow while it slips about 670 ppm, counts 7.92 GHz
+       unlocked 3 ns after a step, and prints the end of its staircase as an edge.
+     - At least 20 ns at each frequency, at most 0.5 ps of drift per window over two windows, a steady
+       swing, and each edge bracketed by a locked and a failed step.
+     - Pending: ilfd-lock-decision.
+   * - R22
+     - At slow cml_buf gives 0.092 V differential peak at the ADC clock input, and nothing measures it.
+     - The output swing printed at every corner and bound by a row of the project's own.
+     - Pending: ilfd-output-swing.
+   * - R23
+     - With the pump off the lock deck's oscillator drifts 8.7 ps over the window, because each restart
+       rebuilds the tank's swing from rest and kicks vpg and vtail.
+     - Every whole-top run starts settled, and a pump-off run gates the lock runs at 1 ps of drift.
+     - Pending: lock_harmonic and lock_typ_harmonic at every corner.
+   * - R24
+     - At fast the settling run's ten-cycle mean still moves away from the null at its end, and
+       settled_pct climbs with the run's length.
+     - The run ends when the mean of its last ten cycles has stopped moving, or fails.
+     - Pending: loop-settle-end.
+   * - R25
+     - The loop rows pass with the loop open, and no fault shows a loop row failing.
+     - Known-answer tests of the lock-run arithmetic at 31, 32 and 33 times the reference and with a
+       divide-by-three, and a miswired-sen fault caught by lock_correction.
+     - Pending: fault-circuit-loop and the lock-run tests.
+   * - R26
+     - refbuf pushes -122 ps/V at 20 MHz at slow against 100 ps/V, since its self-bias pole sits at 13
+       to 20 MHz.
+     - The input gate biased from a vss-referenced replica.
+     - Pending: refbuf-pushing.
+   * - D1
+     - Varactor groups with vt on source and drain put every step below about 0.8 V.
+     - The upper groups take vt on their gates and their levels on source and drain.
+     - Pending: vco-kv-spread.
+   * - D2
+     - The ILFD's pMOS cannot carry the slow corner's mirror current at a low tap.
+     - pMOS 2 to 2.5 times wider, the tap at 0.3 V or more, tap and current printed at every corner.
+     - Pending: ilfd-core-bias.
+   * - D3
+     - A tap decoupled to vss lets the ILFD follow 20 MHz ripple.
+     - The tap decoupled to vdd, and the ILFD's pushing at 20 MHz measured.
+     - Pending: ilfd-core-bias.
+   * - D4
+     - 40 MHz/V of oscillator pushing fails the sideband row with the other blocks at their
+       sub-budgets (-38.9 dBc).
+     - 20 MHz/V is the oscillator's ceiling.
+     - Pending: vco-pushing.
+   * - D5
+     - A 20 ns dwell at every step of every code costs several hundred CPU-minutes a corner.
+     - Each code once at 8.0 GHz for the trim, only the trimmed code's edges by bisection from warm
+       states in CI, every code's edges from a make target.
+     - Pending: ilfd-lock-decision.

@@ -68,3 +68,17 @@ def test_runner_fails_on_an_ngspice_error(tmp_path):
     deck = "* broken\nv1 a 0 1\nr1 a b 1k\nxmissing b 0 nosuchcell\n.control\nop\nquit\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError, match="ngspice failed"):
         spice.ngspice(tmp_path, "broken", deck)
+
+
+def test_process_family_follows_the_mos_corner():
+    header = "* slow_bcs\n.lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_bcs\n"
+    assert spice.process_family(header) == "slow"
+    assert spice.process_family(header.replace("mos_ss", "mos_ff")) == "fast"
+    assert spice.process_family(header.replace("mos_ss", "mos_tt")) == "typ"
+
+
+def test_process_family_fails_without_a_known_mos_corner():
+    with pytest.raises(spice.BenchError):
+        spice.process_family("* nokit\n.lib /kit/cornerRES.lib res_bcs\n")
+    with pytest.raises(spice.BenchError):
+        spice.process_family(".lib /kit/cornerMOSlv.lib mos_sf\n")
