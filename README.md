@@ -84,6 +84,23 @@ The detector bench builds its decks from the top level's blocks, so ck carries p
 the wire loads. With them K_pd reads about 37 % above the figure of the sspd's own deck at typ, so it
 exceeds 1.2 of the plan's 0.375 uA/rad at typ and fast (`signoff/pending`, sspd-gain).
 
+### Crossings
+
+`make crossings` ran each block's shortest bench once beyond the three corners: ss devices at 1.14 V and
+-40 C, ff devices at 1.14 V and 125 C, and the passives' corner against the transistors' (ss with bcs
+passives at 125 C, ff with wcs passives at -40 C). `doc/crossings.md` keeps every line those runs printed,
+with the revision of each section (schematic). The coils, the oscillator and refbuf work at all four. The
+oscillator meets its three rows at each, with supply pushing of -73 to -419 MHz/V. Three blocks fail
+somewhere, and each stands in `signoff/pending`:
+
+| block | crossing | what happens | pending |
+|---|---|---|---|
+| ilfd | ss, -40 C / ff, 1.14 V, 125 C | divides by two only 1.25 % / 1.00 % below 8.0 GHz | crossing-ilfd |
+| cml_div2 | ss with bcs passives | the 4 GHz stage does not divide | crossing-divider |
+| pfd_cp | all four | the dead zone leaves the bench's offset sweep | pfd-zone-temperature |
+
+The detector's K_pd spans 0.255 to 0.671 uA/rad over the crossings (sspd-gain).
+
 ## Using it
 
 Two commands do all the set-up, from the project's root:
