@@ -10,7 +10,8 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 import measure  # noqa: E402
-from spice import CPU_SECONDS, BenchError, Corner, SimulationError, control, kicks, ngspice  # noqa: E402
+import top  # noqa: E402
+from spice import CPU_SECONDS, BenchError, Corner, SimulationError, control, kicks, ngspice, run_all  # noqa: E402
 
 F_TARGET = 8.0e9
 CODES = range(8)
@@ -25,28 +26,38 @@ TANK_RESISTANCE = 50.0
 # the ADC clock input, 100 fF of cap_cmim per side
 ADC_SIDE_UM = 8.112
 
-# staircase timing: the core starts and locks in the first step, every step is settled before its window
-FIRST_STEP = 16e-9
-DWELL = 6e-9
+# lock decision
+# A step counts only after DWELL at its frequency, from two windows at its end. A divider held at
+# exactly two drifts by nothing once settled, and 0.5 ps in 3 ns is 167 ppm, inside the 250 ppm of the
+# loop's division row.
+DWELL = 20e-9
 WINDOW = 3e-9
-
-# lock criteria
-# A divider held at exactly two drifts by nothing once settled. One step outside the edge the
-# phase slips at least (step x 4 GHz) x window, 0.25 % x 4 GHz x 3 ns = 7.5 ps, so 2 ps separates the two.
-DRIFT_LIMIT = 2e-12
+DRIFT_LIMIT = 0.5e-12
 # below 0.1 V differential peak cml_buf and the monitor divider no longer switch cleanly
 SWING_MIN = 0.1
+# A core dying under injection loses several % of its swing a window, so a step whose swing falls
+# further than this from the first window to the second is not locked.
+SWING_FALL = 0.03
 
-# trim: codes whose free-running frequency lies this near 4.0 GHz are tried, each stepped out from
-# 8.0 GHz in both directions, since a code whose lock range is centred near 8.0 GHz must lock there
-TRIM_SPAN = 0.03
-TRIM_STEP = 0.01
-TRIM_REACH = 0.04
+# trim: the core starts from rest under the first code
+START = 8e-9
+# warm state: node means over the end of a locked step
+WARM_SPAN = 2e-9
+WARM_CELLS = ("bias", "vco_buf", "ilfd", "cml_buf", "cml_div2")
+FIXED_NETS = {"0", "vdd", "vss", "vddilfd", "en", "k0", "k1", "k2"}
+
+# edge trials: from a warm state locked at the centre, a ramp to the trial frequency
+LEAD = 4e-9
+RAMP = 2e-9
+RAMP_STEPS = 8
+# probes double from the first until one fails, then bisection to the resolution
+FIRST_PROBE = 0.02
+REACH = 0.08
+RESOLUTION = 0.0025
+
 # free-running runs, code by code in one transient
 FREE_DWELL = 8e-9
 FREE_WINDOW = 3e-9
-# fine edges of the chosen code, walked out from 8.0 GHz to one coarse step past the coarse edge
-EDGE_STEP = 0.0025
 
 
 def cell_ports(netlist, cell):
@@ -139,91 +150,251 @@ xtapo vdd vss mp mn tap_o tspc_div32
 {control(waves, stop)}"""
 
 
-def simulate(corner, name, segments, codes, amplitude):
+def warm_nodes(corner, text):
+    """Top nets and inner nodes of the bench's blocks, the nodes a warm state sets."""
+    nodes = set()
+    for statement in top.statements(text):
+        words = statement.split()
+        if not words[0].lower().startswith("x"):
+            continue
+        instance = top.split_device(words)
+        if instance.cell not in WARM_CELLS:
+            continue
+        nodes.update(net.lower() for net in instance.nets)
+        nodes.update(f"{instance.name}.{node}".lower() for node in top.inner_nodes(corner.netlist, instance.cell))
+    return sorted(nodes - FIXED_NETS)
+
+
+def read_means(log, count):
+    """Values of the .meas lines warm0 .. warm{count - 1} from an ngspice log."""
+    found = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*warm(\d+)\s*=\s*(\S+)", line)
+        if match:
+            try:
+                found[int(match.group(1))] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"{log}: unreadable measurement {line.strip()!r}") from None
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise BenchError(f"{log}: {len(missing)} of {count} node means missing, the first warm{missing[0]}")
+    return [found[index] for index in range(count)]
+
+
+def simulate(corner, name, segments, codes, amplitude, state=None, averages=()):
+    """One deck, started from a warm state if given; returns its waves and the mean of each (node, start, stop)."""
+    text = deck(corner, name, segments, codes, amplitude)
+    extra = [f".ic v({node})={value:.6f}" for node, value in (state or {}).items()]
+    extra += [f".meas tran warm{index} avg v({node}) from={start:.6e} to={stop:.6e}"
+              for index, (node, start, stop) in enumerate(averages)]
+    if extra:
+        if text.count("\n.options ") != 1:
+            raise BenchError("the deck has no single .options line to place the initial state before")
+        text = text.replace("\n.options ", "\n" + "\n".join(extra) + "\n.options ", 1)
     folder = corner.dir / name
     try:
-        ngspice(folder, "ilfd", deck(corner, name, segments, codes, amplitude))
+        ngspice(folder, "ilfd", text)
     except SimulationError as error:
         raise BenchError(str(error)) from None
-    return measure.read_wrdata(folder / "waves.txt")
+    waves = measure.read_wrdata(folder / "waves.txt")
+    return waves, read_means(folder / "ilfd.log", len(averages)) if averages else []
+
+
+def window(waves, start, stop):
+    """Phase drift against half the injection, differential peak and output frequency over [start, stop]."""
+    time = waves["time"]
+    output = waves["v(dp)"] - waves["v(dn)"]
+    inside = (time >= start) & (time <= stop)
+    swing = 0.5 * float(output[inside].max() - output[inside].min())
+    rising = measure.crossings(time, output, 0.0, +1)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 4:
+        return {"swing": swing, "frequency": 0.0, "drift": float("inf")}
+
+    # each output edge against two injection cycles per output cycle
+    injected = np.interp(rising, time, waves["v(phase)"])
+    if not injected[-1] > injected[0]:
+        return {"swing": swing, "frequency": 0.0, "drift": float("inf")}
+    residual = injected - 2 * np.arange(len(rising))
+    period = (rising[-1] - rising[0]) / (injected[-1] - injected[0])
+    return {"swing": swing, "frequency": (len(rising) - 1) / (rising[-1] - rising[0]),
+            "drift": float(np.ptp(residual)) * period}
 
 
 def step_result(waves, start, stop):
-    """Lock, output frequency and differential peak over the window [stop - WINDOW, stop] of one step."""
+    """Lock decision for one frequency held over [start, stop], from two windows at its end."""
+    missing = [name for name in ("time", "v(dp)", "v(dn)", "v(phase)") if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"the waves lack {', '.join(missing)}")
     time = waves["time"]
-    output = waves["v(dp)"] - waves["v(dn)"]
+    if stop - start < DWELL - 1e-13:
+        raise measure.MeasureError(f"a step of {(stop - start) * 1e9:.2f} ns is shorter than the {DWELL * 1e9:.0f} ns dwell")
     # the last step ends on the run's stop time, which ngspice may reach a rounding error short
-    if stop > time[-1] + 1e-13 or stop - WINDOW < time[0]:
-        raise measure.MeasureError(f"window ending at {stop:.4g} s lies outside the trace")
+    if stop > time[-1] + 1e-13 or start < time[0]:
+        raise measure.MeasureError(f"step [{start:.4g}, {stop:.4g}] s lies outside the trace")
     stop = min(stop, time[-1])
-    inside = (time >= stop - WINDOW) & (time <= stop)
-    swing = 0.5 * (output[inside].max() - output[inside].min())
-    if swing < SWING_MIN:
-        return {"lock": False, "swing": swing, "frequency": 0.0, "drift": float("inf")}
-    rising = measure.crossings(time, output, 0.0, +1)
-    rising = rising[(rising >= stop - WINDOW) & (rising <= stop)]
-    if len(rising) < 4:
-        return {"lock": False, "swing": swing, "frequency": 0.0, "drift": float("inf")}
-    phase = np.interp(rising, time, waves["v(phase)"])
-    cycles = len(rising) - 1
-    injected = phase[-1] - phase[0]
-    period = (rising[-1] - rising[0]) / injected if injected > 0 else float("inf")
-    drift = abs(injected - 2 * cycles) * period
-    return {"lock": drift < DRIFT_LIMIT, "swing": swing, "frequency": cycles / (rising[-1] - rising[0]),
-            "drift": drift}
+
+    first = window(waves, stop - 2 * WINDOW, stop - WINDOW)
+    last = window(waves, stop - WINDOW, stop)
+    drift = max(first["drift"], last["drift"])
+    change = last["swing"] / first["swing"] - 1 if first["swing"] > 0 else -1.0
+    reasons = []
+    if drift > DRIFT_LIMIT:
+        reasons.append(f"drifts {drift * 1e12:.2f} ps in a window")
+    if min(first["swing"], last["swing"]) < SWING_MIN:
+        reasons.append(f"swing {min(first['swing'], last['swing']):.3f} V")
+    if change < -SWING_FALL:
+        reasons.append(f"swing falls {-change:.1%} a window")
+    return {"lock": not reasons, "drift": drift, "swing": last["swing"], "swing_change": change,
+            "frequency": last["frequency"], "reason": "; ".join(reasons) or "locked"}
 
 
-def staircase(corner, name, code, frequencies, amplitude):
-    """One transient stepping the injection through the frequencies; the result of every step."""
-    durations = [FIRST_STEP] + [DWELL] * (len(frequencies) - 1)
-    segments = list(zip(frequencies, durations))
-    waves = simulate(corner, name, segments, [(code, sum(durations))], amplitude)
-    results, stop = [], 0.0
-    for frequency, duration in segments:
-        stop += duration
-        result = step_result(waves, stop - duration, stop)
-        result["injected"] = frequency
-        results.append(result)
-    return results, waves
+def trim_code(locked):
+    """The logic's rule: the codes that lock at 8.0 GHz form a run, and the trim takes its midpoint.
+
+    An even run has two middle codes, and the lower one is taken.
+    """
+    codes = sorted(code for code, lock in locked.items() if lock)
+    if not codes:
+        raise BenchError("no code divides 8.0 GHz by two")
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise BenchError(f"the codes that divide 8.0 GHz by two ({' '.join(map(str, codes))}) do not form a run")
+    return (codes[0] + codes[-1]) // 2
 
 
-def free_running(corner, amplitude):
+def trim_run(corner, amplitude):
+    """Every code in turn at 8.0 GHz in one transient; each code's result and warm state."""
+    schedule = [(code, DWELL + (START if index == 0 else 0.0)) for index, code in enumerate(CODES)]
+    stop = sum(duration for _, duration in schedule)
+    nodes = warm_nodes(corner, deck(corner, "trim", [(F_TARGET, stop)], schedule, amplitude))
+    ends = np.cumsum([duration for _, duration in schedule])
+    averages = [(node, end - WARM_SPAN, end) for end in ends for node in nodes]
+    waves, means = simulate(corner, "trim", [(F_TARGET, stop)], schedule, amplitude, averages=averages)
+
+    results, states = {}, {}
+    for index, (code, end) in enumerate(zip(CODES, ends)):
+        results[code] = step_result(waves, end - DWELL, end)
+        results[code]["end"] = end
+        states[code] = dict(zip(nodes, means[index * len(nodes):(index + 1) * len(nodes)]))
+    return results, states, waves
+
+
+def centre_run(corner, name, code, centre, amplitude):
+    """One code from rest at its own centre frequency; the result and the warm state it ends in."""
+    stop = START + DWELL
+    nodes = warm_nodes(corner, deck(corner, name, [(centre, stop)], [(code, stop)], amplitude))
+    waves, means = simulate(corner, name, [(centre, stop)], [(code, stop)], amplitude,
+                            averages=[(node, stop - WARM_SPAN, stop) for node in nodes])
+    return step_result(waves, stop - DWELL, stop), dict(zip(nodes, means))
+
+
+def trial(corner, name, code, state, centre, frequency, amplitude):
+    """From a warm state locked at centre, a ramp to frequency and the dwell there."""
+    ramp = [(centre + (frequency - centre) * (step + 1) / RAMP_STEPS, RAMP / RAMP_STEPS) for step in range(RAMP_STEPS)]
+    segments = [(centre, LEAD)] + ramp + [(frequency, DWELL)]
+    stop = sum(duration for _, duration in segments)
+    waves, _ = simulate(corner, name, segments, [(code, stop)], amplitude, state=state)
+    result = step_result(waves, stop - DWELL, stop)
+    result["injected"] = frequency
+    return result
+
+
+def search(probe, side):
+    """One edge by bisection from the locked centre: probe(fraction) locks or not, fraction of the centre.
+
+    The probes double from FIRST_PROBE until one fails, then halve the bracket to RESOLUTION. Returns
+    the last locked and first failed fraction, so every edge lies between a locked and a failed step.
+    """
+    locked, failed, fraction = 0.0, None, FIRST_PROBE
+    while failed is None:
+        if probe(fraction)["lock"]:
+            locked = fraction
+            if fraction >= REACH:
+                raise BenchError(f"still locked {100 * fraction:.2f} % {side} the centre, the end of the sweep, "
+                                 f"so the edge lies further out")
+            fraction = min(2 * fraction, REACH)
+        else:
+            failed = fraction
+    while failed - locked > RESOLUTION * (1 + 1e-6):
+        fraction = (locked + failed) / 2
+        if probe(fraction)["lock"]:
+            locked = fraction
+        else:
+            failed = fraction
+    return locked, failed
+
+
+def edges(corner, label, code, state, centre, amplitude):
+    """Both edges of one code about centre, the two sides side by side; (low, high) each as (locked, failed)."""
+    def side(sign, name):
+        def probe(fraction):
+            frequency = centre * (1 + sign * fraction)
+            result = trial(corner, f"{label}{name}{100 * fraction:.2f}", code, state, centre, frequency, amplitude)
+            print(f"code {code} at {frequency / 1e9:.4f} GHz ({-sign * 100 * fraction:+.2f} %): {result['reason']}, "
+                  f"drift {result['drift'] * 1e12:.2f} ps, swing {result['swing']:.3f} V")
+            return result
+        return lambda: search(probe, name)
+    below, above = run_all([side(-1, "below"), side(+1, "above")])
+    return [centre * (1 - fraction) for fraction in below], [centre * (1 + fraction) for fraction in above]
+
+
+def free_running(corner):
     """Every code's free-running frequency, the tank stand-in held at its common mode."""
     schedule = [(code, FREE_DWELL) for code in CODES]
-    waves = simulate(corner, "free", [(0.0, FREE_DWELL * len(schedule))], schedule, 0.0)
-    frequencies = []
+    waves, _ = simulate(corner, "free", [(0.0, FREE_DWELL * len(schedule))], schedule, 0.0)
+    time = waves["time"]
+    output = waves["v(dp)"] - waves["v(dn)"]
+    frequencies = {}
     for index, code in enumerate(CODES):
         stop = FREE_DWELL * (index + 1)
-        time = waves["time"]
-        output = waves["v(dp)"] - waves["v(dn)"]
         inside = (time >= stop - FREE_WINDOW) & (time <= stop)
         if 0.5 * (output[inside].max() - output[inside].min()) < SWING_MIN:
-            raise BenchError(f"code {code} does not oscillate free-running")
-        frequencies.append(measure.frequency(time, output, stop - FREE_WINDOW, stop))
+            frequencies[code] = None
+        else:
+            frequencies[code] = measure.frequency(time, output, stop - FREE_WINDOW, stop)
     return frequencies
 
 
-def edges(results, centre):
-    """Last locked frequency on either side of the centre, walking out from it, or None where the centre fails."""
-    below = [result for result in results if result["injected"] <= centre]
-    above = [result for result in results if result["injected"] >= centre]
-    def last(side):
-        locked = None
-        for result in side:
+def every_code(corner, amplitude, trimmed, states):
+    """Each code's edges about 8.0 GHz where it locks there, else about twice its free-running frequency."""
+    free = free_running(corner)
+    failures = 0
+    for code in CODES:
+        if free[code] is None:
+            print(f"code {code}: does not oscillate free-running")
+        else:
+            print(f"code {code}: free-running {free[code] / 1e9:.4f} GHz")
+        if trimmed[code]["lock"]:
+            centre, state = F_TARGET, states[code]
+        elif free[code] is None:
+            failures += 1
+            continue
+        else:
+            centre = round(2 * free[code] / 10e6) * 10e6
+            result, state = centre_run(corner, f"centre{code}", code, centre, amplitude)
             if not result["lock"]:
-                break
-            locked = result["injected"]
-        return locked
-    return last(sorted(below, key=lambda r: -r["injected"])), last(sorted(above, key=lambda r: r["injected"]))
-
-
-def outward(centre, step, reach):
-    count = int(round(reach / step))
-    return [centre * (1 - step * index) for index in range(count + 1)], \
-           [centre * (1 + step * index) for index in range(count + 1)]
+                print(f"code {code}: fails at its centre {centre / 1e9:.4f} GHz: {result['reason']}")
+                failures += 1
+                continue
+        try:
+            low, high = edges(corner, f"code{code}", code, state, centre, amplitude)
+        except BenchError as error:
+            print(f"code {code}: {error}")
+            failures += 1
+            continue
+        print(f"code {code}: centre {centre / 1e9:.4f} GHz, locked {low[0] / 1e9:.4f} to {high[0] / 1e9:.4f} GHz, "
+              f"failed at {low[1] / 1e9:.4f} and {high[1] / 1e9:.4f} GHz"
+              + (f", {100 * (1 - low[0] / F_TARGET):.2f} % below and {100 * (high[0] / F_TARGET - 1):.2f} % above 8.0 GHz"
+                 if centre == F_TARGET else ""))
+    print(f"cpu_s {sum(CPU_SECONDS.values()):.0f} over {len(CPU_SECONDS)} runs")
+    if failures:
+        raise BenchError(f"{failures} of {len(CODES)} codes gave no edges")
 
 
 def main():
+    every = sys.argv[1:] == ["--every-code"]
+    if sys.argv[1:] and not every:
+        raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}")
     corner = Corner()
     ports = cell_ports(corner.netlist, "ilfd")
     if ports != PORTS:
@@ -232,61 +403,35 @@ def main():
         raise BenchError(f"no tank amplitude for corner {corner.name}")
     amplitude = TANK_AMPLITUDE[corner.name]
 
-    # free-running frequencies place each code's staircases
-    free = free_running(corner, amplitude)
-    for code in CODES:
-        print(f"code {code}: free-running {free[code] / 1e9:.4f} GHz")
+    # trim: every code once at 8.0 GHz
+    trimmed, states, waves = trim_run(corner, amplitude)
+    for code, result in trimmed.items():
+        print(f"code {code} at 8.0 GHz: {result['reason']}, drift {result['drift'] * 1e12:.2f} ps, "
+              f"swing {result['swing']:.3f} V ({result['swing_change']:+.1%} a window), "
+              f"output {result['frequency'] / 1e9:.4f} GHz")
+    if every:
+        every_code(corner, amplitude, trimmed, states)
+        return
+    code = trim_code({code: result["lock"] for code, result in trimmed.items()})
 
-    # trim by the logic's rule: both edges of each code, the midpoint nearest 8.0 GHz wins
-    trim = {}
-    for code in CODES:
-        if abs(2 * free[code] / F_TARGET - 1) > TRIM_SPAN:
-            continue
-        down, up = outward(F_TARGET, TRIM_STEP, TRIM_REACH)
-        results = []
-        for direction, frequencies in (("down", down), ("up", up)):
-            steps, _ = staircase(corner, f"trim{code}{direction}", code, frequencies, amplitude)
-            results += steps
-        low, high = edges(results, F_TARGET)
-        if low is None or high is None:
-            print(f"code {code}: no lock at 8.0 GHz")
-            continue
-        trim[code] = (low, high)
-        print(f"code {code}: locks {low / 1e9:.4f} to {high / 1e9:.4f} GHz in {TRIM_STEP:.0%} steps, "
-              f"midpoint {(low + high) / 2e9:.4f} GHz")
-    if not trim:
-        raise BenchError("no code divides 8.0 GHz by two")
-    code = min(trim, key=lambda candidate: abs(sum(trim[candidate]) / 2 - F_TARGET))
-
-    # chosen code: fine staircases out from 8.0 GHz at the corner
-    reach_low = 1 - trim[code][0] / F_TARGET + TRIM_STEP
-    reach_high = trim[code][1] / F_TARGET - 1 + TRIM_STEP
-    down = outward(F_TARGET, EDGE_STEP, reach_low)[0]
-    up = outward(F_TARGET, EDGE_STEP, reach_high)[1]
-    fine_down, waves = staircase(corner, "edgedown", code, down, amplitude)
-    fine_up, _ = staircase(corner, "edgeup", code, up, amplitude)
-    low, high = edges(fine_down + fine_up, F_TARGET)
-    if low is None or high is None:
-        raise BenchError(f"code {code} does not divide 8.0 GHz by two in its fine run")
-    for side, last in (("below", down[-1]), ("above", up[-1])):
-        if last in (low, high):
-            print(f"note: still locked at the end of the {side} staircase, {last / 1e9:.4f} GHz")
-    centre = fine_down[0]
-    below_pct = 100 * (1 - low / F_TARGET)
-    above_pct = 100 * (high / F_TARGET - 1)
+    # edges of the trimmed code, each trial from its warm state at 8.0 GHz
+    low, high = edges(corner, "", code, states[code], F_TARGET, amplitude)
+    below_pct = 100 * (1 - low[0] / F_TARGET)
+    above_pct = 100 * (high[0] / F_TARGET - 1)
 
     # swing, common mode and currents at 8.0 GHz, locked
     time = waves["time"]
-    window = (time >= FIRST_STEP - WINDOW) & (time <= FIRST_STEP)
-    drain = 0.5 * (waves["v(dp)"][window].max() - waves["v(dp)"][window].min())
-    common = float(np.mean(0.5 * (waves["v(dp)"][window] + waves["v(dn)"][window])))
-    ilfd_current = -float(np.mean(waves["i(vddilfd)"][window]))
-    current = -float(np.mean(waves["i(vdd)"][window]))
-    tap = float(np.mean(waves["v(vtap)"][window]))
+    end = trimmed[code]["end"]
+    inside = (time >= end - WINDOW) & (time <= end)
+    drain = 0.5 * (waves["v(dp)"][inside].max() - waves["v(dp)"][inside].min())
+    common = float(np.mean(0.5 * (waves["v(dp)"][inside] + waves["v(dn)"][inside])))
+    ilfd_current = -float(np.mean(waves["i(vddilfd)"][inside]))
+    current = -float(np.mean(waves["i(vdd)"][inside]))
+    tap = float(np.mean(waves["v(vtap)"][inside]))
 
-    print(f"ilfd {corner.name}: code {code}, 8.0 GHz drift {centre['drift'] * 1e12:.2f} ps, "
-          f"edges {low / 1e9:.4f} and {high / 1e9:.4f} GHz")
-    print(f"cpu_s {sum(CPU_SECONDS.values()):.0f} over {len(CPU_SECONDS)} runs")
+    cpu = sum(CPU_SECONDS.values())
+    print(f"ilfd {corner.name}: code {code}, locked {low[0] / 1e9:.4f} to {high[0] / 1e9:.4f} GHz, "
+          f"failed at {low[1] / 1e9:.4f} and {high[1] / 1e9:.4f} GHz; {cpu / 60:.1f} CPU-minutes over {len(CPU_SECONDS)} runs")
     print(f"code = {code}")
     print(f"below_pct = {below_pct:.2f}")
     print(f"above_pct = {above_pct:.2f}")
@@ -295,6 +440,7 @@ def main():
     print(f"tap_v = {tap:.3f}")
     print(f"ilfd_ma = {ilfd_current * 1e3:.2f}")
     print(f"other_blocks_ma = {current * 1e3:.2f}")
+    print(f"cpu_s = {cpu:.0f}")
 
 
 if __name__ == "__main__":
