@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PRESENT := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CONFIG := signoff/kerfclk.toml
 
-.PHONY: all setup cells models test loop signoff crossings clean
+.PHONY: all setup cells models test loop signoff crossings ilfd-edges clean
 all: cells models
 
 cells: $(patsubst %,build/cells/%.spice,$(PRESENT))
@@ -38,6 +38,10 @@ signoff: setup all
 # each block's shortest bench beyond the signed-off corners, into doc/crossings.md; not run by CI
 crossings: setup all
 	python3 benches/crossings.py
+
+# every ILFD code's lock edges at each corner, into doc/ilfd-edges.md; not run by CI
+ilfd-edges: setup all
+	python3 benches/ilfd_edges.py
 
 clean:
 	rm -rf build

@@ -40,20 +40,20 @@ SWING_MIN = 0.1
 SWING_FALL = 0.03
 
 # trim: the core starts from rest under the first code
-START = 8e-9
+START = 4e-9
 # warm state: node means over the end of a locked step
 WARM_SPAN = 2e-9
 WARM_CELLS = ("bias", "vco_buf", "ilfd", "cml_buf", "cml_div2")
 FIXED_NETS = {"0", "vdd", "vss", "vddilfd", "en", "k0", "k1", "k2"}
 
 # edge trials: from a warm state locked at the centre, a ramp to the trial frequency
-LEAD = 4e-9
-RAMP = 2e-9
+LEAD = 2e-9
+RAMP = 1e-9
 RAMP_STEPS = 8
 # probes double from the first until one fails, then bisection to the resolution
 FIRST_PROBE = 0.02
 REACH = 0.08
-RESOLUTION = 0.0025
+RESOLUTION = 0.005
 
 # free-running runs, code by code in one transient
 FREE_DWELL = 8e-9
@@ -330,7 +330,7 @@ def edges(corner, label, code, state, centre, amplitude):
         def probe(fraction):
             frequency = centre * (1 + sign * fraction)
             result = trial(corner, f"{label}{name}{100 * fraction:.2f}", code, state, centre, frequency, amplitude)
-            print(f"code {code} at {frequency / 1e9:.4f} GHz ({-sign * 100 * fraction:+.2f} %): {result['reason']}, "
+            print(f"code {code} at {frequency / 1e9:.4f} GHz ({sign * 100 * fraction:+.2f} %): {result['reason']}, "
                   f"drift {result['drift'] * 1e12:.2f} ps, swing {result['swing']:.3f} V")
             return result
         return lambda: search(probe, name)

@@ -177,15 +177,16 @@ def search_with_edge(edge):
 
 def test_search_brackets_the_edge():
     (locked, failed), tried = search_with_edge(0.028)
-    assert (locked, failed) == pytest.approx((0.0275, 0.03))
-    assert tried == pytest.approx([0.02, 0.04, 0.03, 0.025, 0.0275])
+    assert (locked, failed) == pytest.approx((0.025, 0.03))
+    assert tried == pytest.approx([0.02, 0.04, 0.03, 0.025])
 
 
 def test_search_near_the_centre():
     (locked, failed), _ = search_with_edge(0.001)
-    assert (locked, failed) == pytest.approx((0.0, 0.0025))
-    (locked, failed), _ = search_with_edge(0.06)
-    assert (locked, failed) == pytest.approx((0.06, 0.0625))
+    assert (locked, failed) == pytest.approx((0.0, 0.005))
+    (locked, failed), tried = search_with_edge(0.06)
+    assert (locked, failed) == pytest.approx((0.06, 0.065))
+    assert tried == pytest.approx([0.02, 0.04, 0.08, 0.06, 0.07, 0.065])
 
 
 def test_sweep_that_never_fails_is_an_error():
