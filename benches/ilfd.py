@@ -41,6 +41,9 @@ SWING_FALL = 0.03
 
 # trim: the core starts from rest under the first code
 START = 4e-9
+# Each code enters from its neighbour's lock with a phase step to absorb, and near its edge the phase
+# settles with a time constant of about 5 ns, so the trim holds each code longer than DWELL.
+TRIM_DWELL = 24e-9
 # warm state: node means over the end of a locked step
 WARM_SPAN = 2e-9
 WARM_CELLS = ("bias", "vco_buf", "ilfd", "cml_buf", "cml_div2")
@@ -264,7 +267,7 @@ def trim_code(locked):
 
 def trim_run(corner, amplitude):
     """Every code in turn at 8.0 GHz in one transient; each code's result and warm state."""
-    schedule = [(code, DWELL + (START if index == 0 else 0.0)) for index, code in enumerate(CODES)]
+    schedule = [(code, TRIM_DWELL + (START if index == 0 else 0.0)) for index, code in enumerate(CODES)]
     stop = sum(duration for _, duration in schedule)
     nodes = warm_nodes(corner, deck(corner, "trim", [(F_TARGET, stop)], schedule, amplitude))
     ends = np.cumsum([duration for _, duration in schedule])
@@ -272,8 +275,8 @@ def trim_run(corner, amplitude):
     waves, means = simulate(corner, "trim", [(F_TARGET, stop)], schedule, amplitude, averages=averages)
 
     results, states = {}, {}
-    for index, (code, end) in enumerate(zip(CODES, ends)):
-        results[code] = step_result(waves, end - DWELL, end)
+    for index, ((code, duration), end) in enumerate(zip(schedule, ends)):
+        results[code] = step_result(waves, end - duration, end)
         results[code]["end"] = end
         states[code] = dict(zip(nodes, means[index * len(nodes):(index + 1) * len(nodes)]))
     return results, states, waves
