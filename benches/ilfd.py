@@ -43,7 +43,7 @@ SWING_FALL = 0.03
 START = 4e-9
 # Each code enters from its neighbour's lock with a phase step to absorb, and near its edge the phase
 # settles with a time constant of about 5 ns, so the trim holds each code longer than DWELL.
-TRIM_DWELL = 24e-9
+TRIM_DWELL = 22e-9
 # warm state: node means over the end of a locked step
 WARM_SPAN = 2e-9
 WARM_CELLS = ("bias", "vco_buf", "ilfd", "cml_buf", "cml_div2")
@@ -53,7 +53,7 @@ FIXED_NETS = {"0", "vdd", "vss", "vddilfd", "en", "k0", "k1", "k2"}
 LEAD = 2e-9
 RAMP = 1e-9
 RAMP_STEPS = 8
-# probes double from the first until one fails, then bisection to the resolution
+# probes step out by the first until one fails, then bisection to the resolution
 FIRST_PROBE = 0.02
 REACH = 0.08
 RESOLUTION = 0.005
@@ -305,7 +305,7 @@ def trial(corner, name, code, state, centre, frequency, amplitude):
 def search(probe, side):
     """One edge by bisection from the locked centre: probe(fraction) locks or not, fraction of the centre.
 
-    The probes double from FIRST_PROBE until one fails, then halve the bracket to RESOLUTION. Returns
+    The probes step out by FIRST_PROBE until one fails, then halve the bracket to RESOLUTION. Returns
     the last locked and first failed fraction, so every edge lies between a locked and a failed step.
     """
     locked, failed, fraction = 0.0, None, FIRST_PROBE
@@ -315,7 +315,7 @@ def search(probe, side):
             if fraction >= REACH:
                 raise BenchError(f"still locked {100 * fraction:.2f} % {side} the centre, the end of the sweep, "
                                  f"so the edge lies further out")
-            fraction = min(2 * fraction, REACH)
+            fraction = min(fraction + FIRST_PROBE, REACH)
         else:
             failed = fraction
     while failed - locked > RESOLUTION * (1 + 1e-6):

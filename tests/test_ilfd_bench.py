@@ -186,7 +186,7 @@ def test_search_near_the_centre():
     assert (locked, failed) == pytest.approx((0.0, 0.005))
     (locked, failed), tried = search_with_edge(0.06)
     assert (locked, failed) == pytest.approx((0.06, 0.065))
-    assert tried == pytest.approx([0.02, 0.04, 0.08, 0.06, 0.07, 0.065])
+    assert tried == pytest.approx([0.02, 0.04, 0.06, 0.08, 0.07, 0.065])
 
 
 def test_sweep_that_never_fails_is_an_error():
