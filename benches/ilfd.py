@@ -450,5 +450,6 @@ if __name__ == "__main__":
     try:
         main()
     except (BenchError, measure.MeasureError) as error:
+        print(f"ilfd bench: {sum(CPU_SECONDS.values()) / 60:.1f} CPU-minutes over {len(CPU_SECONDS)} runs")
         print(f"ilfd bench failed: {error}", file=sys.stderr)
         sys.exit(1)

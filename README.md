@@ -44,8 +44,8 @@ early lock runs for the loop bench.
 | vco_low_end (GHz) | at most 7.8 | 7.367 / 7.338 | 7.143 / 7.128 | 7.598 / 7.548 | vco bench, schematic |
 | vco_high_end (GHz) | at least 8.2 | 8.663 / 8.662 | 8.499 / 8.493 | 8.821 / 8.821 | vco bench, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 3.33 / 3.92 | 3.20 / 3.52 | 3.56 / 4.54 | vco bench, schematic |
-| ilfd_lock_below (%) | at least 2.0 | 2.25 | pending: 1.00 | 4.75 | ilfd bench, schematic |
-| ilfd_lock_above (%) | at least 2.0 | 3.25 | pending: 0.25 | 4.00 | ilfd bench, schematic |
+| ilfd_lock_below (%) | at least 2.0 | 2.00 | pending: no code locks at 8.0 GHz | 3.00 | ilfd bench run by hand, schematic |
+| ilfd_lock_above (%) | at least 2.0 | 3.00 | pending: no code locks at 8.0 GHz | 5.50 | ilfd bench run by hand, schematic |
 | lock_settled (%) | at most 5 | 1.544 | 1.387 | 3.196 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
 | lock_harmonic | 31.995 to 32.005 | pending: 31.99696 / 31.99159 | pending: 31.99741 / 31.99142 | pending: 31.99699 / 31.99223 | loop bench, lock runs, schematic |
 | lock_division | 1.9995 to 2.0005 | 1.99992 / 1.99991 | 1.99995 / 1.99991 | 1.99988 / 1.99988 | loop bench, lock runs, schematic |
@@ -55,8 +55,10 @@ early lock runs for the loop bench.
 The typical-corner rows lock_typ_settled, lock_typ_division, lock_typ_correction and lock_typ_harmonic
 read as the typ column. Both lock runs drift together by several ps over their ten cycles, so the
 early run's harmonic misses at every corner while the half-difference response corrects cleanly
-(`doc/notes/loop-lock-drift.md`). The ILFD's lock range at slow is short because its core still runs
-near full V_SG (`doc/notes/ilfd-core-bias.md`). Every other row (bandwidth, peaking, cold start,
+(`doc/notes/loop-lock-drift.md`). The two ILFD rows come from the ILFD bench run by hand after its
+lock decision changed (see The ILFD bench below). At slow no code locks at 8.0 GHz under that decision,
+because the weak core's phase wobbles by about 1.2 ps at 8.0 GHz (`doc/notes/ilfd-bench-lock-decision.md`,
+`doc/notes/ilfd-core-bias.md`). Every other row (bandwidth, peaking, cold start,
 jitter, supply sideband, reference spur, model agreement, the logic's bench and flow) is pending,
 because its bench or its part is not built yet.
 
@@ -94,7 +96,8 @@ Two commands do all the set-up, from the project's root:
 | `make test` | the same build, then the measurement and model tests (pytest) |
 
 `make signoff` runs every bench at every corner, as CI does (about 35 minutes on 8 cores). `make crossings`
-runs each block's shortest bench beyond the three corners and writes `doc/crossings.md`; CI does not run it.
+runs each block's shortest bench beyond the three corners and writes `doc/crossings.md`, and
+`make ilfd-edges` writes every ILFD code's lock edges to `doc/ilfd-edges.md`. CI runs neither.
 
 The project needs these tools on the path: ngspice, xschem, OpenVAF, Python 3 with numpy and pytest,
 the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges the
@@ -167,6 +170,42 @@ so the tank sees the same numerical frequency shift in the fits, the trim and th
 runs benches and corners side by side on one core each. `KERFCLK_JOBS` raises that for a single bench
 run by hand. Every ngspice log ends with the run's CPU time.
 
+## The ILFD bench
+
+The ILFD bench (`benches/ilfd.py`) drives the injection vco_buf from a stand-in for the oscillator's
+tank, a sine of the corner's amplitude with a continuous phase behind 50 ohm, and loads the ILFD as the
+top level does: its wires, the dummy gates, cml_buf into the ADC input and the monitor divider. It
+prints the trimmed code, `below_pct` and `above_pct` for the rows, the drain swing and its own CPU time.
+
+A step counts as locked only after at least 20 ns at its frequency. Over each of the last two 3 ns
+windows the output's phase against half the injection must move by at most 0.5 ps, which is 167 ppm
+against the 250 ppm of lock_division. The differential peak must stay above 0.1 V in both windows and
+must not fall by more than 3 % from the first to the second, because a core that dies under injection
+can still clear a fixed threshold while it collapses.
+
+1. `trim` runs every code in turn at 8.0 GHz in one transient: 4 ns of start-up, then 22 ns for each
+   code. As the logic assumes, the codes that lock must form a run, and the trim takes its midpoint
+   (the lower code of an even run). Each code's node voltages, averaged over the end of its step,
+   are kept as that code's warm state.
+2. `below` and `above` find the trimmed code's edges by bisection. Every trial starts from the code's
+   warm state, runs 2 ns at 8.0 GHz, ramps to the trial frequency over 1 ns and holds it for 20 ns.
+   The probes step out by 2 % up to 8 % until one fails, then halve the bracket down to 0.5 %.
+   `below_pct` and `above_pct` are the last locked probes, so every edge lies between a locked trial
+   and a failed one. A side that still locks at 8 % stops the bench with an error that gives that
+   figure.
+
+`make ilfd-edges` runs the bench with `--every-code` at typ, slow and fast and writes every code's
+edges to `doc/ilfd-edges.md`, failures included. A code that locks at 8.0 GHz is searched about
+8.0 GHz, and any other code about twice its free-running frequency. CI does not run it.
+
+CPU time of the ilfd bench by corner, from `signoff sim signoff/kerfclk.toml ilfd --corner C -j 1`
+runs by hand on this revision (schematic):
+
+| bench | typ | slow | fast | what runs |
+|---|---|---|---|---|
+| ilfd | TYPCPU | SLOWCPU | FASTCPU | the trim run (180 ns) and about nine edge trials of 23 ns |
+| ilfd_edges (`make ilfd-edges`) | EDGECPU | not run | not run | the free-running run, the trim run and each code's edge trials |
+
 ## CPU time
 
 A clean clone's `.ci/run`, with a copy of the shared lock beside it as in CI, took 35 min 8 s on 8 cores
@@ -177,7 +216,7 @@ CPU times move by about 10 % from run to run with the machine's load, and the fi
 |---|---|---|
 | coil | under 2 seconds | coil deck |
 | vco | 3.2 to 3.4 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
-| ilfd | 5.3 minutes at slow, 8.0 at typ, 10.1 at fast | free-running runs, the trim staircases and the fine edge staircases |
+| ilfd | 8.8 minutes at typ, SLOWMIN at slow, 9.8 at fast (runs by hand, see The ILFD bench) | the trim run and the edge trials |
 | loop | 25.8 to 26.9 minutes | at typ: reference 0.6, vco fit 2.6, ilfd fit 1.3, detector 1.5, settle 9.0, trim 4.2, lock 6.7 minutes |
 | fault vco-band-weights | as the vco bench, once for each corner and temperature end | the vco bench on the patched oscillator |
 

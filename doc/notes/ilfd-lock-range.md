@@ -118,6 +118,9 @@ Results of the ILFD bench for the cell as drawn (schematic):
 | slow | 2 | 1.00 | 0.25 | 0.069 | 0.523 | 2.13 |
 | fast | 6 | 4.75 | 4.00 | 0.199 | 0.517 | 4.25 |
 
+These figures come from the staircase decision that the bench used then. The ILFD bench lock
+decision note describes the decision that replaced it, with the figures it reads for the same cell.
+
 The trim runs reach 4 % either side, so an upper edge printed as 8.32 GHz in a trim line is that
 limit, not the edge. At fast the trim found codes 3 to 6 locked at 8.0 GHz and code 6 centred. At typ
 code 3 locks from 7.84 to 8.24 GHz in the trim and 2.00 % below, 3.25 % above in the fine run, so the
