@@ -20,7 +20,10 @@ def run(corner):
     command = ["signoff", "sim", CONFIG, "ilfd_edges", "--corner", corner, "-j", "1", "--out", str(out)]
     # one ngspice a corner, the corners side by side
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, KERFCLK_JOBS="1"))
-    lines = [line for line in (result.stdout + result.stderr).splitlines()
+    # signoff prints figures only, and the bench's own lines are in its command log
+    log = out / "spec" / "ilfd_edges" / corner / "command.log"
+    printed = log.read_text(errors="replace") if log.is_file() else f"{log} is missing\n"
+    lines = [line for line in (printed + result.stdout + result.stderr).splitlines()
              if line.strip() and not line.startswith("Not a sign-off")]
     return result.returncode, lines, " ".join(command[:7])
 

@@ -199,11 +199,11 @@ edges to `doc/ilfd-edges.md`, failures included. A code that locks at 8.0 GHz is
 8.0 GHz, and any other code about twice its free-running frequency. CI does not run it.
 
 CPU time of the ilfd bench by corner, from `signoff sim signoff/kerfclk.toml ilfd --corner C -j 1`
-runs by hand on this revision (schematic):
+runs by hand at commit 3b9fd6c (schematic):
 
-| bench | typ | slow | fast | what runs |
+| bench | typ, CPU-minutes | slow | fast | what runs |
 |---|---|---|---|---|
-| ilfd | TYPCPU | SLOWCPU | FASTCPU | the trim run (180 ns) and about nine edge trials of 23 ns |
+| ilfd | 8.8 | 4.5 | 9.8 | the trim run (180 ns), then 8 edge trials of 23 ns at typ and 9 at fast; at slow no code locks at 8.0 GHz and the bench stops after the trim |
 | ilfd_edges (`make ilfd-edges`) | EDGECPU | not run | not run | the free-running run, the trim run and each code's edge trials |
 
 ## CPU time
@@ -216,7 +216,7 @@ CPU times move by about 10 % from run to run with the machine's load, and the fi
 |---|---|---|
 | coil | under 2 seconds | coil deck |
 | vco | 3.2 to 3.4 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
-| ilfd | 8.8 minutes at typ, SLOWMIN at slow, 9.8 at fast (runs by hand, see The ILFD bench) | the trim run and the edge trials |
+| ilfd | 8.8 minutes at typ, 4.5 at slow, 9.8 at fast (runs by hand, see The ILFD bench) | the trim run and the edge trials |
 | loop | 25.8 to 26.9 minutes | at typ: reference 0.6, vco fit 2.6, ilfd fit 1.3, detector 1.5, settle 9.0, trim 4.2, lock 6.7 minutes |
 | fault vco-band-weights | as the vco bench, once for each corner and temperature end | the vco bench on the patched oscillator |
 

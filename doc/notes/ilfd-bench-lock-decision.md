@@ -44,7 +44,7 @@ loaded to about 8 on 8 cores.
 | 1 | 20 ns dwell and the rules above; trim 8 ns + 20 ns a code; trials 4 ns lead, 2 ns ramp; probes doubling from 2 %, bisection to 0.25 % | codes 2 to 4 lock, code 3: 2.00 % below, 3.00 % above (7.82 GHz slips 0.65 ps/ns, 8.26 GHz 1.52 ps a window), 10.7 CPU-min | no code locks at 8.0 GHz (code 2 moves 1.70 ps a window), 3.7 CPU-min | |
 | 2 | trim 4 ns + 20 ns a code, 2 ns lead, 1 ns ramp, bisection to 0.5 % | code 4 moves 0.59 ps in the first window while settling, so codes 2 and 3 lock, the trim takes 2, and it fails 1 % below (stopped) | | codes 3 to 7 lock, code 5: 3.00 % below, 5.50 % above, 10.5 CPU-min |
 | 3 | trim 24 ns a code | codes 2 to 4 lock (stopped after the trim) | | |
-| 4 | trim 22 ns a code, probes stepping out by 2 % | RESULT4TYP | RESULT4SLOW | RESULT4FAST |
+| 4 | trim 22 ns a code, probes stepping out by 2 % | codes 2 to 4 lock, code 3: 2.00 % below (7.80 GHz moves 47.6 ps a window), 3.00 % above (8.28 GHz 57.9 ps), 8.8 CPU-min | no code locks at 8.0 GHz (code 2 moves 1.58 ps a window at 0.115 V, code 1 3.51 ps, the others swing under 0.06 V), 4.5 CPU-min | codes 3 to 7 lock, code 5: 3.00 % below (7.72 GHz 0.66 ps), 5.50 % above (8.48 GHz 7.45 ps with the swing falling 15.6 %), 9.8 CPU-min |
 
 Attempt 2 showed that a code entered from its neighbour's lock can still be settling after 20 ns,
 and that one such code moves the trim by a whole code. The logic will hold each code for 64 clk62
@@ -57,6 +57,7 @@ edges read up to one bisection step inside the asymptotic lock range.
 At slow no code locks at 8.0 GHz under these rules. A fixed run of code 2 at 8.0 GHz from rest
 (48 ns) holds its phase within 4.4 to 5.9 ps from 15 ns to the end, with no slip, but the phase
 wobbles by about 1.2 ps peak to peak with a period near 4.5 ns while the differential peak stays at
-0.114 V. The rule reads the wobble as drift. A wobble of that size is deterministic jitter on the ADC
+0.114 V. The rule reads the wobble as drift. `make ilfd-edges` found the same for every code at slow: each
+fails at twice its free-running frequency, moving 0.86 to 1.45 ps in a window (`doc/ilfd-edges.md`). A wobble of that size is deterministic jitter on the ADC
 clock, so we do not widen the rule for it. It belongs to the weak core at slow (design review R20),
 and the rows stay pending at slow until the core is repaired.
