@@ -25,7 +25,7 @@ def run(corner):
     printed = log.read_text(errors="replace") if log.is_file() else f"{log} is missing\n"
     lines = [line for line in (printed + result.stdout + result.stderr).splitlines()
              if line.strip() and not line.startswith("Not a sign-off")]
-    return result.returncode, lines, " ".join(command[:7])
+    return result.returncode, lines, " ".join(command[:8])
 
 
 def main():

@@ -197,14 +197,17 @@ can still clear a fixed threshold while it collapses.
 `make ilfd-edges` runs the bench with `--every-code` at typ, slow and fast and writes every code's
 edges to `doc/ilfd-edges.md`, failures included. A code that locks at 8.0 GHz is searched about
 8.0 GHz, and any other code about twice its free-running frequency. CI does not run it.
+`doc/ilfd-edges.md` has not been written yet, because the first run was stopped at fast for time. Its
+typ and slow results are in `doc/notes/ilfd-bench-lock-decision.md`.
 
 CPU time of the ilfd bench by corner, from `signoff sim signoff/kerfclk.toml ilfd --corner C -j 1`
-runs by hand at commit 3b9fd6c (schematic):
+runs by hand at commit 3b9fd6c, and of the ilfd_edges bench from a run of `make ilfd-edges` at
+commit 338bd28 (schematic):
 
 | bench | typ, CPU-minutes | slow | fast | what runs |
 |---|---|---|---|---|
 | ilfd | 8.8 | 4.5 | 9.8 | the trim run (180 ns), then 8 edge trials of 23 ns at typ and 9 at fast; at slow no code locks at 8.0 GHz and the bench stops after the trim |
-| ilfd_edges (`make ilfd-edges`) | EDGECPU | not run | not run | the free-running run, the trim run and each code's edge trials |
+| ilfd_edges (`make ilfd-edges`) | 60.6 | 14.5 | not finished | the free-running run, the trim run, and each code's centre run and edge trials; at slow every code fails at its centre |
 
 ## CPU time
 

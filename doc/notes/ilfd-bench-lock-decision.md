@@ -61,3 +61,27 @@ wobbles by about 1.2 ps peak to peak with a period near 4.5 ns while the differe
 fails at twice its free-running frequency, moving 0.86 to 1.45 ps in a window (`doc/ilfd-edges.md`). A wobble of that size is deterministic jitter on the ADC
 clock, so we do not widen the rule for it. It belongs to the weak core at slow (design review R20),
 and the rows stay pending at slow until the core is repaired.
+
+## Every code
+
+`make ilfd-edges` was run by hand at commit 338bd28. typ and slow ran to the end, and fast was
+stopped after code 2 for lack of time, so `doc/ilfd-edges.md` has not been written yet (the script
+that ran also lacked the bench's own lines, fixed since). The figures below come from the bench's
+command logs (schematic). A code that locks at 8.0 GHz in the trim is searched about 8.0 GHz, and
+any other code about twice its free-running frequency rounded to 10 MHz.
+
+| code | free-running, GHz (typ) | locked, GHz (typ) | failed at, GHz (typ) | locked, GHz (fast) |
+|---|---|---|---|---|
+| 0 | 4.2024 | 8.1900 to 8.6100 | 8.1480, 8.6520 | 8.2798 to 9.1469 |
+| 1 | 4.1196 | 8.0752 to 8.4872 | 8.0340, 8.5284 | 8.1965 to 8.9992 |
+| 2 | 4.0523 | 7.9600 to 8.3200 | 7.9200, 8.3600 | 8.0704 to 8.8192 |
+| 3 | 3.9970 | 7.8400 to 8.2400 | 7.8000, 8.2800 | not run |
+| 4 | 3.9207 | 7.7200 to 8.0800 | 7.6800, 8.1200 | not run |
+| 5 | 3.8713 | 7.6239 to 7.9722 | 7.5852, 8.0109 | not run |
+| 6 | 3.8139 | 7.5156 to 7.8207 | 7.4774, 7.8589 | not run |
+| 7 | 3.7679 | 7.4269 to 7.7285 | 7.3892, 7.7662 | not run |
+
+At typ every code locks over 3.8 % to 5.0 % of its centre and each range overlaps its neighbours',
+so 8.0 GHz lies inside codes 2 to 4 as in the trim. Code 3 reads 2.00 % below and 3.00 % above,
+equal to the bench's own search. At slow no code locks even at its own centre (above). The run took
+60.6 CPU-minutes at typ and 14.5 at slow.
