@@ -331,7 +331,9 @@ stands in ``signoff/pending``.
        unlocked 3 ns after a step, and prints the end of its staircase as an edge.
      - At least 20 ns at each frequency, at most 0.5 ps of drift per window over two windows, a steady
        swing, and each edge bracketed by a locked and a failed step.
-     - Pending: ilfd-lock-decision.
+     - ilfd bench (ilfd_lock_below, ilfd_lock_above) at every corner; the decision's known-answer
+       tests in tests/test_ilfd_bench.py (slow beat, pulling near the edge, collapsing swing, a sweep
+       that never fails).
    * - R22
      - At slow cml_buf gives 0.092 V differential peak at the ADC clock input, and nothing measures it.
      - The output swing printed at every corner and bound by a row of the project's own.
@@ -377,4 +379,4 @@ stands in ``signoff/pending``.
      - A 20 ns dwell at every step of every code costs several hundred CPU-minutes a corner.
      - Each code once at 8.0 GHz for the trim, only the trimmed code's edges by bisection from warm
        states in CI, every code's edges from a make target.
-     - Pending: ilfd-lock-decision.
+     - The ilfd bench's CPU line in the README; ``make ilfd-edges`` for every code.
