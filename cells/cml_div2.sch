@@ -150,7 +150,7 @@ C {lab_pin.sym} 320 260 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {regeneration pair} 260 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 260 0 0 {name=RLM1
 w=2e-6
-l=2.4e-6
+l=3.0e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -159,10 +159,10 @@ m=1
 }
 C {lab_pin.sym} 600 230 2 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 290 2 0 {name=l38 sig_type=std_logic lab=mp}
-T {load, sets the swing} 560 320 0 0 0.15 0.15 {}
+T {load, long enough that the hold pair keeps gm R above one with bcs passives} 560 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 260 0 0 {name=RLM2
 w=2e-6
-l=2.4e-6
+l=3.0e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -265,7 +265,7 @@ C {lab_pin.sym} 320 520 2 0 {name=l68 sig_type=std_logic lab=vss}
 T {regeneration pair} 260 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RLS1
 w=2e-6
-l=2.4e-6
+l=3.0e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -274,10 +274,10 @@ m=1
 }
 C {lab_pin.sym} 600 490 2 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 550 2 0 {name=l70 sig_type=std_logic lab=qp}
-T {load, sets the swing} 560 580 0 0 0.15 0.15 {}
+T {load, long enough that the hold pair keeps gm R above one with bcs passives} 560 580 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 520 0 0 {name=RLS2
 w=2e-6
-l=2.4e-6
+l=3.0e-6
 model=rppd
 body=vss
 spiceprefix=X

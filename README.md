@@ -74,7 +74,7 @@ revision (schematic):
 |---|---|---|---|---|
 | pfd | dead zone, narrow / wide (ns) | 0.99 to 1.03 / 1.49 to 1.53 | 0.99 to 1.02 / 1.41 to 1.47 | 0.90 to 0.93 / 1.39 to 1.43 |
 | pfd | pump (uA), idle with en low (uA) | 40.5, 0.040 | 42.7, 0.048 | 40.3, 0.049 |
-| divider | cml_div2_8g divides up to (GHz) | 12 (top of sweep) | 10 | 12 (top of sweep) |
+| divider | the helper pair divides up to (GHz) | 12 (top of sweep) | 11 | 12 (top of sweep) |
 | refbuf | delay (ps), pushing static / 20 MHz (ps/V) | 89, -135 / -95 | 121, -173 / -122 | 65, -109 / -77 |
 | refbuf | input settling time constant (ns) | 9.8 | 12.2 | 7.8 |
 | detector | K_pd at vc 0.3 V / vdd - 0.3 V (uA/rad) | 0.515 / 0.517 | 0.391 / 0.394 | 0.479 / 0.487 |
@@ -83,6 +83,10 @@ revision (schematic):
 The detector bench builds its decks from the top level's blocks, so ck carries pfd_cp, tspc_div4 and
 the wire loads. With them K_pd reads about 37 % above the figure of the sspd's own deck at typ, so it
 exceeds 1.2 of the plan's 0.375 uA/rad at typ and fast (`signoff/pending`, sspd-gain).
+
+The divider bench also divides 3 to 10 GHz with ss devices and bcs passives and 3 to 12 GHz with ff
+devices and wcs passives, after cml_div2's loads were lengthened for the first of these crossings
+(see the divider note "cml_div2 with bcs passives at ss").
 
 ## Using it
 

@@ -65,3 +65,6 @@ The figures in brackets are division ratios. These runs are in /work/runs/div/sc
 
 The monitor instance is driven by the ILFD's drains, not by vco_buf. The bench covers its frequency
 through the second helper stage, whose input swing at 4 GHz is smaller than the ILFD's.
+
+The loads of the 4 GHz cell were later lengthened to 3.0 um, because its hold pair lost its loop gain
+with bcs passives (see the note "cml_div2 with bcs passives at ss").
