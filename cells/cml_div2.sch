@@ -4,348 +4,249 @@ K {}
 V {}
 S {}
 E {}
-T {cml_div2: master-slave CML divide-by-two} -200 -320 0 0 0.4 0.4 {}
-C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -200 -160 0 0 {name=p2 lab=vss}
-C {ipin.sym} -200 -120 0 0 {name=p3 lab=vbn}
-C {ipin.sym} -200 -80 0 0 {name=p4 lab=vcm}
-C {ipin.sym} -200 -40 0 0 {name=p5 lab=cp}
-C {ipin.sym} -200 0 0 0 {name=p6 lab=cn}
-C {opin.sym} -200 40 0 0 {name=p7 lab=qp}
-C {opin.sym} -200 80 0 0 {name=p8 lab=qn}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Ccp
-model=cap_cmim
-w=20e-6
-l=20e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 0 -30 2 0 {name=l1 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 0 30 2 0 {name=l2 sig_type=std_logic lab=gp}
-T {clock coupling, about 5x the two gates} -40 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Ccn
-model=cap_cmim
-w=20e-6
-l=20e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 300 -30 2 0 {name=l3 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 300 30 2 0 {name=l4 sig_type=std_logic lab=gn}
-T {clock coupling} 260 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rbp
-w=0.5e-6
-l=38e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 600 -30 2 0 {name=l5 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 600 30 2 0 {name=l6 sig_type=std_logic lab=gp}
-T {20 kohm gate bias from vcm} 560 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=Rbn
-w=0.5e-6
-l=38e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 900 -30 2 0 {name=l7 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 900 30 2 0 {name=l8 sig_type=std_logic lab=gn}
-T {20 kohm gate bias from vcm} 860 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTM
-l=0.5u
-w=384u
-ng=16
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 -30 2 0 {name=l9 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1220 30 2 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 0 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {tail, 96x the local diode: 1.55 mA at typ} 1160 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MCM1
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 -30 2 0 {name=l13 sig_type=std_logic lab=sam}
-C {lab_pin.sym} 1480 0 0 0 {name=l14 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1520 30 2 0 {name=l15 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 1520 0 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {clock pair, wide for headroom} 1460 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MCM2
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 -30 2 0 {name=l17 sig_type=std_logic lab=shm}
-C {lab_pin.sym} 1780 0 0 0 {name=l18 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1820 30 2 0 {name=l19 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 1820 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {clock pair} 1760 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=MSM1
-l=0.13u
-w=40u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 -30 2 0 {name=l21 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 2120 30 2 0 {name=l23 sig_type=std_logic lab=sam}
-C {lab_pin.sym} 2120 0 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {sense pair} 2060 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MSM2
-l=0.13u
-w=40u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 -30 2 0 {name=l25 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=qp}
-C {lab_pin.sym} 2420 30 2 0 {name=l27 sig_type=std_logic lab=sam}
-C {lab_pin.sym} 2420 0 2 0 {name=l28 sig_type=std_logic lab=vss}
-T {sense pair} 2360 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MHM1
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 230 2 0 {name=l29 sig_type=std_logic lab=mp}
-C {lab_pin.sym} -20 260 0 0 {name=l30 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 20 290 2 0 {name=l31 sig_type=std_logic lab=shm}
-C {lab_pin.sym} 20 260 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {regeneration pair} -40 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 260 0 0 {name=MHM2
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 230 2 0 {name=l33 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 280 260 0 0 {name=l34 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 320 290 2 0 {name=l35 sig_type=std_logic lab=shm}
-C {lab_pin.sym} 320 260 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {regeneration pair} 260 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 260 0 0 {name=RLM1
-w=2e-6
-l=3.0e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 600 230 2 0 {name=l37 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 290 2 0 {name=l38 sig_type=std_logic lab=mp}
-T {load, long enough that the hold pair keeps gm R above one with bcs passives} 560 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 260 0 0 {name=RLM2
-w=2e-6
-l=3.0e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 900 230 2 0 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 900 290 2 0 {name=l40 sig_type=std_logic lab=mn}
-T {load} 860 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MTS
-l=0.5u
-w=384u
-ng=16
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 230 2 0 {name=l41 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 1180 260 0 0 {name=l42 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1220 290 2 0 {name=l43 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 260 2 0 {name=l44 sig_type=std_logic lab=vss}
-T {tail, as the master's} 1160 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 260 0 0 {name=MCS1
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1520 230 2 0 {name=l45 sig_type=std_logic lab=sas}
-C {lab_pin.sym} 1480 260 0 0 {name=l46 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1520 290 2 0 {name=l47 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 1520 260 2 0 {name=l48 sig_type=std_logic lab=vss}
-T {clock pair, wide for headroom} 1460 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 260 0 0 {name=MCS2
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 230 2 0 {name=l49 sig_type=std_logic lab=shs}
-C {lab_pin.sym} 1780 260 0 0 {name=l50 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1820 290 2 0 {name=l51 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 1820 260 2 0 {name=l52 sig_type=std_logic lab=vss}
-T {clock pair} 1760 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=MSS1
-l=0.13u
-w=40u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 230 2 0 {name=l53 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 2080 260 0 0 {name=l54 sig_type=std_logic lab=mp}
-C {lab_pin.sym} 2120 290 2 0 {name=l55 sig_type=std_logic lab=sas}
-C {lab_pin.sym} 2120 260 2 0 {name=l56 sig_type=std_logic lab=vss}
-T {sense pair} 2060 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=MSS2
-l=0.13u
-w=40u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 230 2 0 {name=l57 sig_type=std_logic lab=qp}
-C {lab_pin.sym} 2380 260 0 0 {name=l58 sig_type=std_logic lab=mn}
-C {lab_pin.sym} 2420 290 2 0 {name=l59 sig_type=std_logic lab=sas}
-C {lab_pin.sym} 2420 260 2 0 {name=l60 sig_type=std_logic lab=vss}
-T {sense pair} 2360 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MHS1
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 490 2 0 {name=l61 sig_type=std_logic lab=qp}
-C {lab_pin.sym} -20 520 0 0 {name=l62 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 20 550 2 0 {name=l63 sig_type=std_logic lab=shs}
-C {lab_pin.sym} 20 520 2 0 {name=l64 sig_type=std_logic lab=vss}
-T {regeneration pair} -40 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MHS2
-l=0.13u
-w=32u
-ng=8
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 490 2 0 {name=l65 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 280 520 0 0 {name=l66 sig_type=std_logic lab=qp}
-C {lab_pin.sym} 320 550 2 0 {name=l67 sig_type=std_logic lab=shs}
-C {lab_pin.sym} 320 520 2 0 {name=l68 sig_type=std_logic lab=vss}
-T {regeneration pair} 260 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 520 0 0 {name=RLS1
-w=2e-6
-l=3.0e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 600 490 2 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 550 2 0 {name=l70 sig_type=std_logic lab=qp}
-T {load, long enough that the hold pair keeps gm R above one with bcs passives} 560 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 520 0 0 {name=RLS2
-w=2e-6
-l=3.0e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-C {lab_pin.sym} 900 490 2 0 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 900 550 2 0 {name=l72 sig_type=std_logic lab=qn}
-T {load} 860 580 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MB1
-l=1u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 750 2 0 {name=lMB1d sig_type=std_logic lab=pd}
-C {lab_pin.sym} -20 780 0 0 {name=lMB1g sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 810 2 0 {name=lMB1s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 780 2 0 {name=lMB1b sig_type=std_logic lab=vss}
-T {10 uA from vbn, a quarter of the reference diode} -40 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 780 0 0 {name=MB2
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 750 2 0 {name=lMB2d sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 280 780 0 0 {name=lMB2g sig_type=std_logic lab=pd}
-C {lab_pin.sym} 320 810 2 0 {name=lMB2s sig_type=std_logic lab=pd}
-C {lab_pin.sym} 320 780 2 0 {name=lMB2b sig_type=std_logic lab=vdd}
-T {pmos diode} 260 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MB3
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 750 2 0 {name=lMB3d sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 580 780 0 0 {name=lMB3g sig_type=std_logic lab=pd}
-C {lab_pin.sym} 620 810 2 0 {name=lMB3s sig_type=std_logic lab=nd}
-C {lab_pin.sym} 620 780 2 0 {name=lMB3b sig_type=std_logic lab=vdd}
-T {copy into the local diode} 560 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 780 0 0 {name=MB4
-l=0.5u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 920 750 2 0 {name=lMB4d sig_type=std_logic lab=nd}
-C {lab_pin.sym} 880 780 0 0 {name=lMB4g sig_type=std_logic lab=nd}
-C {lab_pin.sym} 920 810 2 0 {name=lMB4s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 920 780 2 0 {name=lMB4b sig_type=std_logic lab=vss}
-T {local diode, 4x the reference's W/L so the tails need about 0.1 V} 860 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 780 0 0 {name=CB
-model=cap_cmim
-w=10e-6
-l=10e-6
-m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 750 2 0 {name=lCBp sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1200 810 2 0 {name=lCBn sig_type=std_logic lab=vss}
-T {quiets nd against the tails' drain swing} 1160 840 0 0 0.15 0.15 {}
+T {cml_div2: master-slave CML divide-by-two} 100 -160 0 0 0.4 0.4 {}
+C {iopin.sym} 100 0 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 100 1000 0 1 {name=p2 lab=vss}
+C {ipin.sym} 100 860 0 0 {name=p3 lab=vbn}
+C {ipin.sym} 600 450 0 0 {name=p4 lab=vcm}
+C {ipin.sym} 600 580 0 0 {name=p5 lab=cp}
+C {ipin.sym} 600 720 0 0 {name=p6 lab=cn}
+C {opin.sym} 2700 310 0 0 {name=p7 lab=qp}
+C {opin.sym} 2700 350 0 0 {name=p8 lab=qn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MB2 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=MB3 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 860 0 0 {name=MB1 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 860 0 0 {name=MB4 w=4u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 900 0 0 {name=CB model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 580 3 0 {name=Ccp model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 720 3 0 {name=Ccn model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 940 510 0 0 {name=Rbp w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 980 770 2 0 {name=Rbn w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_wire.sym} 1100 230 0 0 {name=l1 sig_type=std_logic lab=mp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 420 0 0 {name=MSM2 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 420 0 0 {name=MSM1 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 420 0 0 {name=MHM1 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 420 0 0 {name=MHM2 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 650 0 0 {name=MCM1 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 650 0 0 {name=MCM2 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 880 0 0 {name=MTM w=384u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1100 130 0 0 {name=RLM1 w=2e-6 l=3.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 130 0 0 {name=RLM2 w=2e-6 l=3.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 420 0 0 {name=MSS2 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 420 0 0 {name=MSS1 w=40u l=0.13u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 420 0 0 {name=MHS1 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 420 0 0 {name=MHS2 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 650 0 0 {name=MCS1 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 650 0 0 {name=MCS2 w=32u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 880 0 0 {name=MTS w=384u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1900 130 0 0 {name=RLS1 w=2e-6 l=3.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2060 130 0 0 {name=RLS2 w=2e-6 l=3.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 uA from vbn, a quarter of the reference diode} 60 900 0 0 0.15 0.15 {}
+T {pmos mirror into the local diode} 240 120 0 0 0.15 0.15 {}
+T {local diode, 4x the reference's W/L so the tails need about 0.1 V} 300 920 0 0 0.15 0.15 {}
+T {quiets nd against the tails' drain swing} 540 880 0 0 0.15 0.15 {}
+T {clock coupling, about 5x the two gates} 700 610 0 0 0.15 0.15 {}
+T {20 kohm gate bias from vcm} 860 400 0 0 0.15 0.15 {}
+T {sense pair} 1250 400 0 0 0.15 0.15 {}
+T {regeneration pair} 1570 400 0 0 0.15 0.15 {}
+T {clock pair, wide for headroom} 1410 630 0 0 0.15 0.15 {}
+T {tail, 96x the local diode: 1.55 mA at typ} 1570 860 0 0 0.15 0.15 {}
+T {loads 3.0 um long, so the hold pair keeps gm R above one with bcs passives} 1120 100 0 0 0.15 0.15 {}
+T {sense pair} 2050 400 0 0 0.15 0.15 {}
+T {regeneration pair} 2370 400 0 0 0.15 0.15 {}
+T {clock pair} 2210 630 0 0 0.15 0.15 {}
+T {tail, as the master's} 2370 860 0 0 0.15 0.15 {}
+N 100 0 220 0 {}
+N 100 860 180 860 {}
+N 100 1000 220 1000 {}
+N 160 200 160 260 {}
+N 160 260 220 260 {}
+N 180 200 160 200 {}
+N 220 0 240 0 {}
+N 220 170 220 0 {}
+N 220 200 240 200 {}
+N 220 230 220 260 {}
+N 220 260 220 830 {}
+N 220 260 360 260 {}
+N 220 860 240 860 {}
+N 220 890 220 1000 {}
+N 220 1000 240 1000 {}
+N 240 0 420 0 {}
+N 240 200 240 0 {}
+N 240 860 240 1000 {}
+N 240 1000 420 1000 {}
+N 360 200 360 260 {}
+N 360 790 420 790 {}
+N 360 860 360 790 {}
+N 360 960 560 960 {}
+N 380 200 360 200 {}
+N 380 860 360 860 {}
+N 420 0 440 0 {}
+N 420 170 420 0 {}
+N 420 200 440 200 {}
+N 420 230 420 790 {}
+N 420 790 420 830 {}
+N 420 790 520 790 {}
+N 420 860 440 860 {}
+N 420 890 420 1000 {}
+N 420 1000 440 1000 {}
+N 440 0 1100 0 {}
+N 440 200 440 0 {}
+N 440 860 440 1000 {}
+N 440 1000 520 1000 {}
+N 520 790 520 870 {}
+N 520 790 560 790 {}
+N 520 930 520 1000 {}
+N 520 1000 1240 1000 {}
+N 560 790 560 960 {}
+N 560 960 1480 960 {}
+N 600 450 940 450 {}
+N 600 580 770 580 {}
+N 600 720 770 720 {}
+N 830 580 840 580 {}
+N 830 720 840 720 {}
+N 840 580 940 580 {}
+N 840 720 980 720 {}
+N 940 450 940 480 {}
+N 940 450 1020 450 {}
+N 940 540 940 580 {}
+N 940 580 1320 580 {}
+N 980 720 1640 720 {}
+N 980 740 980 720 {}
+N 1020 450 1020 800 {}
+N 1020 800 980 800 {}
+N 1100 0 1260 0 {}
+N 1100 100 1100 0 {}
+N 1100 160 1100 230 {}
+N 1100 230 1220 230 {}
+N 1160 310 1900 310 {}
+N 1160 420 1160 310 {}
+N 1180 420 1160 420 {}
+N 1220 230 1540 230 {}
+N 1220 390 1220 230 {}
+N 1220 420 1240 420 {}
+N 1220 450 1220 500 {}
+N 1220 500 1380 500 {}
+N 1240 420 1240 1000 {}
+N 1240 1000 1400 1000 {}
+N 1260 0 1900 0 {}
+N 1260 100 1260 0 {}
+N 1260 160 1260 270 {}
+N 1260 270 1380 270 {}
+N 1320 350 2060 350 {}
+N 1320 420 1320 350 {}
+N 1320 580 2440 580 {}
+N 1320 650 1320 580 {}
+N 1340 420 1320 420 {}
+N 1340 650 1320 650 {}
+N 1380 270 1480 270 {}
+N 1380 390 1380 270 {}
+N 1380 420 1400 420 {}
+N 1380 450 1380 500 {}
+N 1380 620 1380 500 {}
+N 1380 650 1400 650 {}
+N 1380 680 1380 760 {}
+N 1380 760 1540 760 {}
+N 1400 420 1400 650 {}
+N 1400 650 1400 1000 {}
+N 1400 1000 1540 1000 {}
+N 1480 270 1700 270 {}
+N 1480 420 1480 270 {}
+N 1480 880 1480 960 {}
+N 1480 960 2280 960 {}
+N 1500 420 1480 420 {}
+N 1500 880 1480 880 {}
+N 1540 230 1640 230 {}
+N 1540 390 1540 230 {}
+N 1540 420 1560 420 {}
+N 1540 450 1540 540 {}
+N 1540 540 1700 540 {}
+N 1540 760 1700 760 {}
+N 1540 850 1540 760 {}
+N 1540 880 1560 880 {}
+N 1540 910 1540 1000 {}
+N 1540 1000 1560 1000 {}
+N 1560 420 1560 880 {}
+N 1560 880 1560 1000 {}
+N 1560 1000 1720 1000 {}
+N 1640 230 2120 230 {}
+N 1640 420 1640 230 {}
+N 1640 650 1640 720 {}
+N 1640 720 2120 720 {}
+N 1660 420 1640 420 {}
+N 1660 650 1640 650 {}
+N 1700 270 1960 270 {}
+N 1700 390 1700 270 {}
+N 1700 420 1720 420 {}
+N 1700 450 1700 540 {}
+N 1700 620 1700 540 {}
+N 1700 650 1720 650 {}
+N 1700 680 1700 760 {}
+N 1720 420 1720 650 {}
+N 1720 650 1720 1000 {}
+N 1720 1000 2040 1000 {}
+N 1900 0 2060 0 {}
+N 1900 100 1900 0 {}
+N 1900 160 1900 310 {}
+N 1900 310 2020 310 {}
+N 1960 420 1960 270 {}
+N 1980 420 1960 420 {}
+N 2020 310 2340 310 {}
+N 2020 390 2020 310 {}
+N 2020 420 2040 420 {}
+N 2020 450 2020 500 {}
+N 2020 500 2180 500 {}
+N 2040 420 2040 1000 {}
+N 2040 1000 2200 1000 {}
+N 2060 0 2700 0 {}
+N 2060 100 2060 0 {}
+N 2060 160 2060 350 {}
+N 2060 350 2180 350 {}
+N 2120 420 2120 230 {}
+N 2120 650 2120 720 {}
+N 2140 420 2120 420 {}
+N 2140 650 2120 650 {}
+N 2180 350 2280 350 {}
+N 2180 390 2180 350 {}
+N 2180 420 2200 420 {}
+N 2180 450 2180 500 {}
+N 2180 620 2180 500 {}
+N 2180 650 2200 650 {}
+N 2180 680 2180 760 {}
+N 2180 760 2340 760 {}
+N 2200 420 2200 650 {}
+N 2200 650 2200 1000 {}
+N 2200 1000 2340 1000 {}
+N 2280 350 2500 350 {}
+N 2280 420 2280 350 {}
+N 2280 880 2280 960 {}
+N 2300 420 2280 420 {}
+N 2300 880 2280 880 {}
+N 2340 310 2440 310 {}
+N 2340 390 2340 310 {}
+N 2340 420 2360 420 {}
+N 2340 450 2340 540 {}
+N 2340 540 2500 540 {}
+N 2340 760 2500 760 {}
+N 2340 850 2340 760 {}
+N 2340 880 2360 880 {}
+N 2340 910 2340 1000 {}
+N 2340 1000 2360 1000 {}
+N 2360 420 2360 880 {}
+N 2360 880 2360 1000 {}
+N 2360 1000 2520 1000 {}
+N 2440 310 2700 310 {}
+N 2440 420 2440 310 {}
+N 2440 650 2440 580 {}
+N 2460 420 2440 420 {}
+N 2460 650 2440 650 {}
+N 2500 350 2700 350 {}
+N 2500 390 2500 350 {}
+N 2500 420 2520 420 {}
+N 2500 450 2500 540 {}
+N 2500 620 2500 540 {}
+N 2500 650 2520 650 {}
+N 2500 680 2500 760 {}
+N 2520 420 2520 650 {}
+N 2520 650 2520 1000 {}
+N 2520 1000 2700 1000 {}
