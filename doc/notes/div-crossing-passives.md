@@ -13,12 +13,13 @@ The bcs passives take the load resistance from 380 ohm (slow, wcs passives) to 3
 node sits at 0.11 V, below the tail device's saturation voltage of about 0.2 V, so the latch current
 hangs on vcm and the clock pair and does not follow the constant-gm bias. The tail current rose by 9.5 %
 (1.25 to 1.37 mA a latch) where the load fell by 17 %, and gm_h R_eff of the first cut fell from 1.10
-to 0.99. The balanced state is then
-stable. The bench's 10 aC kick decays, and the stage never starts.
+to 0.99. The balanced state is then stable. The bench's 10 aC kick decays, and the stage never starts.
 
 The failure is one of start-up, not of division. Given a 10 fC kick at slow_bcs, the first cut divides
-with 0.36 V of master swing. Its input is not short either, because the 8 GHz stage delivers 0.239 V
+with 0.36 V of master swing. The input is not short either, because the 8 GHz stage delivers 0.239 V
 (0.255 V at slow) and the clock gates get 0.20 V differential peak (0.22 V at slow).
+
+## Fix
 
 The fix makes the four loads of cml_div2 3.0 um long instead of 2.4 um (w = 2 um), so gm_h R_eff is
 1.17 at slow_bcs. A longer load answers a load that falls with the passives' corner directly, and it
@@ -41,22 +42,21 @@ left as it is.
 
 The divider bench runs the schematic (vco_buf from the tank stand-in, cml_div2_8g, cml_div2,
 tspc_div8 and tspc_div4 with the top level's wire loads) over 3 to 12 GHz. "mA" is the supply current
-of each cell at 8 GHz. Runs ending in 2 used the labelled drawing with the new loads, and runs ending
-in 3 the wired one. At typ, slow_bcs and both temperature crossings the two drawings gave identical
-tables.
+of each cell at 8 GHz. The runs below are of the wired drawing. The labelled drawing with the same
+loads gave identical tables at every corner and crossing (the runs ending in 2).
 
 | corner | f_max_ghz | f_min_ghz | cml_div2_8g mA | cml_div2 mA | run |
 |---|---|---|---|---|---|
 | typ | 12.0 (top of the sweep) | 3.0 | 3.673 | 3.107 | /work/runs/div2/typ3 |
-| slow | 11.0 | 3.0 | 2.922 | 2.642 | /work/runs/div2/slow2 |
-| fast | 12.0 (top of the sweep) | 3.0 | 4.359 | 3.641 | /work/runs/div2/fast2 |
+| slow | 11.0 | 3.0 | 2.922 | 2.642 | /work/runs/div2/slow3 |
+| fast | 12.0 (top of the sweep) | 3.0 | 4.359 | 3.641 | /work/runs/div2/fast3 |
 | slow_bcs (ss, bcs passives, 1.14 V, 125 C) | 10.0 | 3.0 | 3.188 | 2.882 | /work/runs/div2/slow_bcs3 |
-| fast_wcs (ff, wcs passives, 1.26 V, -40 C) | 12.0 (top of the sweep) | 3.0 | 3.694 | 3.062 | /work/runs/div2/fast_wcs2 |
+| fast_wcs (ff, wcs passives, 1.26 V, -40 C) | 12.0 (top of the sweep) | 3.0 | 3.694 | 3.062 | /work/runs/div2/fast_wcs3 |
 | ss, 1.14 V, -40 C | 10.5 | 3.0 | 2.394 | 2.019 | /work/runs/div2/slow_cold3 |
 | ff, 1.14 V, 125 C | 12.0 (top of the sweep) | 6.0 | 4.538 | 4.006 | /work/runs/div2/fast_hot3 |
 
-Where the sweep ends below 12 GHz, the 8 GHz stage fails first. At slow it divides 11 GHz with only 0.061 V
-of swing, so the last GHz there is thin. With the first cut, f_max was 10.0 GHz at slow (the note on
+Where the sweep ends below 12 GHz, the 8 GHz stage fails first. At slow it divides 11 GHz with only
+0.061 V of swing, so the last GHz there is thin. With the first cut, f_max was 10.0 GHz at slow (the note on
 cml_div2 margin at slow) and 11.0 GHz at fast_wcs (/work/runs/div2/fast_wcs0). cml_div2_8g is unchanged,
 so its upper limit moves by about a GHz with the input of cml_div2, which is its load.
 
@@ -95,7 +95,7 @@ in /work/runs/div2).
 | loads 3.0 um | 1.17 | 1.29 | 1.46 | 1.61 | 1.68 |
 
 The monitor divider is driven by the ILFD's drains. The ILFD bench at typ with the new cell gives
-2.0 % below and 3.5 % above (/work/runs/div2/ilfd_typ), and in its free-running run tap_o toggles at
-61.8 MHz against 4.017 GHz on the drains, about 1/64 over three periods. That bench has no tank
+2.0 % below and 3.5 % above (/work/runs/div2/ilfd_typ, labelled drawing), and in its free-running
+run tap_o toggles at 61.8 MHz against 4.017 GHz on the drains, about 1/64 over three periods. That bench has no tank
 amplitude for slow_bcs, so the monitor at that crossing is covered only through the second helper
 stage of the divider bench, whose input is the smaller of the two.
