@@ -76,7 +76,7 @@ revision (schematic):
 |---|---|---|---|---|
 | pfd | dead zone, narrow / wide (ns) | 0.99 to 1.03 / 1.49 to 1.53 | 0.99 to 1.02 / 1.41 to 1.47 | 0.90 to 0.93 / 1.39 to 1.43 |
 | pfd | pump (uA), idle with en low (uA) | 40.5, 0.040 | 42.7, 0.048 | 40.3, 0.049 |
-| divider | cml_div2_8g divides up to (GHz) | 12 (top of sweep) | 10 | 12 (top of sweep) |
+| divider | the helper pair divides up to (GHz) | 12 (top of sweep) | 11 | 12 (top of sweep) |
 | refbuf | delay (ps), pushing static / 20 MHz (ps/V) | 89, -135 / -95 | 121, -173 / -122 | 65, -109 / -77 |
 | refbuf | input settling time constant (ns) | 9.8 | 12.2 | 7.8 |
 | detector | K_pd at vc 0.3 V / vdd - 0.3 V (uA/rad) | 0.515 / 0.517 | 0.391 / 0.394 | 0.479 / 0.487 |
@@ -93,13 +93,16 @@ exceeds 1.2 of the plan's 0.375 uA/rad at typ and fast (`signoff/pending`, sspd-
 passives at 125 C, ff with wcs passives at -40 C). `doc/crossings.md` keeps every line those runs printed,
 with the revision of each section (schematic). The coils, the oscillator and refbuf work at all four. The
 oscillator meets its three rows at each, with supply pushing of -73 to -419 MHz/V. Three blocks fail
-somewhere, and each stands in `signoff/pending`:
+somewhere:
 
-| block | crossing | what happens | pending |
+| block | crossing | what happened | now |
 |---|---|---|---|
-| ilfd | ss, -40 C / ff, 1.14 V, 125 C | divides by two only 1.25 % / 1.00 % below 8.0 GHz | crossing-ilfd |
-| cml_div2 | ss with bcs passives | the 4 GHz stage does not divide | crossing-divider |
-| pfd_cp | all four | the dead zone leaves the bench's offset sweep | pfd-zone-temperature |
+| ilfd | ss, -40 C / ff, 1.14 V, 125 C | divides by two only 1.25 % / 1.00 % below 8.0 GHz | pending (crossing-ilfd) |
+| cml_div2 | ss with bcs passives | the 4 GHz stage did not start | mended: longer loads raise the hold pair's gain from 0.99 to 1.17; divides 3 to 10 GHz there |
+| pfd_cp | all four | the dead zone leaves the bench's offset sweep | pending (pfd-zone-temperature) |
+
+After the divider's repair, cml_div2_8g still divides nothing below 6 GHz at ff devices, 1.14 V and
+125 C. That lies below the oscillator's band, and the first cut did the same.
 
 The detector's K_pd spans 0.255 to 0.671 uA/rad over the crossings (sspd-gain).
 
