@@ -17,7 +17,7 @@ F_TARGET = 8.0e9
 CODES = range(8)
 PORTS = ["vdd", "vss", "inj", "vig", "k0", "k1", "k2", "gp", "gn", "dp", "dn"]
 
-# tank stand-in: the oscillator's differential peak at each corner, and its common mode
+# tank stand-in: the oscillator's differential peak by process corner, and its common mode
 TANK_AMPLITUDE = {"typ": 0.75, "slow": 0.62, "fast": 0.80}
 TANK_CM = 0.495
 # source resistance of the stand-in, well below the buffer's coupled input at 8 GHz
@@ -402,9 +402,7 @@ def main():
     ports = cell_ports(corner.netlist, "ilfd")
     if ports != PORTS:
         raise BenchError(f"ilfd ports {ports} differ from {PORTS}")
-    if corner.name not in TANK_AMPLITUDE:
-        raise BenchError(f"no tank amplitude for corner {corner.name}")
-    amplitude = TANK_AMPLITUDE[corner.name]
+    amplitude = TANK_AMPLITUDE[corner.family]
 
     # trim: every code once at 8.0 GHz
     trimmed, states, waves = trim_run(corner, amplitude)
