@@ -44,7 +44,9 @@ def revision():
 def run(bench, index, arguments):
     out = OUT / f"{bench}_{index}"
     command = ["signoff", "sim", CONFIG, bench, *arguments, "-j", "1", "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # one ngspice run at a time inside each bench, since the crossings already run side by side
+    environment = dict(os.environ, KERFCLK_JOBS="1")
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=environment)
     lines = [line for line in (result.stdout + result.stderr).splitlines()
              if line.strip() and not line.startswith("Not a sign-off")]
     return result.returncode, lines, " ".join(command[:4] + arguments)
