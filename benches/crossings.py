@@ -71,12 +71,12 @@ def main(names):
         print(f"no bench named {', '.join(unknown)}; the benches are {', '.join(known)}")
         return 2
     chosen = names or known
+    stamp = f"Run on {revision()}, {datetime.date.today().isoformat()}."
     jobs = max(1, int(os.environ.get("KERFCLK_JOBS", "4")))
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
         futures = {(bench, index): pool.submit(run, bench, index, arguments)
                    for _, bench in BENCHES if bench in chosen for index, (_, arguments) in enumerate(CROSSINGS)}
     sections = old_sections()
-    stamp = f"Run on {revision()}, {datetime.date.today().isoformat()}."
     failed = 0
     for block, bench in BENCHES:
         if bench not in chosen:
