@@ -3,12 +3,14 @@
 import numpy as np
 
 import measure
+import pfd
 import top
 from reference import PERIOD_TOLERANCE, REFERENCE_DELAY, T_REF, reference, reference_start
 from spice import BenchError, control, kicks, logic_source, ngspice
 
 F_TARGET = 8.0e9
-TRIM_HZ = 0.5e6
+TRIM_HZ = 0.1e6
+DRIFT_LIMIT = 1e-12
 OUTPUTS = {"outp", "outn", "slip", "fb", "tap_h", "tap_o", "clk62"}
 ADC_LOAD = ("xadcp outp vss cap_cmim w=8.1u l=8.1u", "xadcn outn vss cap_cmim w=8.1u l=8.1u")
 
@@ -19,6 +21,8 @@ SLOW_RIPPLE = 5e-3
 SEN_ON = 4e-9
 CYCLES = 10
 CLAMP_END = 3e-9
+HELPER = "xpfd"
+HELPER_CYCLES = 4
 WAVES = ["v(tp)", "v(tn)", "v(ck)", "v(outp)", "v(outn)", "i(vdd)", "v(vt)"]
 
 # Blocks on the carrier whose nodes start at their mean, whatever they swing. Their coupled gates and
@@ -41,6 +45,20 @@ def supplies():
         else:
             lines.append(top.line(instance))
     return lines, meters
+
+
+def tail_gate(corner):
+    """The oscillator's tail mirror gate, the gate of the one device whose drain is vtail."""
+    _, body = top.subcircuit(corner.netlist, "vco")
+    gates = [top.split_device(words).nets[1] for words in body
+             if not words[0].startswith(".") and top.split_device(words).nets[0] == "vtail"]
+    if len(gates) != 1:
+        raise BenchError(f"the vco has {len(gates)} devices with their drain on vtail, one is expected")
+    return f"xvco.{gates[0]}"
+
+
+def bias_nodes(corner):
+    return ["vpg", "vvar", tail_gate(corner)]
 
 
 def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0):
@@ -68,24 +86,29 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0):
         *body,
         *ADC_LOAD,
         kicks([("tp", 50e-15), ("gp", 50e-15), ("h4p", 10e-18), ("h2p", 10e-18), ("mp", 10e-18)]).strip(),
-        clamp(corner, vt),
+        clamp(corner, vt, setup.get("held", {})),
         f".ic v(vc)={vt} v(vt)={vt} {filter_nodes}",
         initial_state(setup),
         reference_start(corner, delay, "xrefbuf"),
     ]) + control(waves, stop, start=start)
 
 
-def clamp(corner, vt):
-    """Holds the filter at vt while the oscillator starts, then lets go.
+def clamp(corner, vt, held):
+    """Holds the filter at vt, and the oscillator's slow bias nodes at their warm levels, while the tank starts.
 
     Every run starts the tank from rest, and as its swing builds up the varactors take charge from vt.
-    Without the hold vt jumps by about 15 mV and relaxes back through R for tens of ns.
+    Without the hold vt jumps by about 15 mV and relaxes back through R for tens of ns. The build-up
+    also kicks vpg (about 10 pF), vvar and the tail mirror's gate, which then creep back over the whole
+    window and drag the oscillator by several ps, so they are held at the levels of the warm run.
     """
     nodes = ["vc", "vt"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
     lines = [f"vclamp clamp_level 0 {vt}",
              f"vclamp_gate clamp_gate 0 pwl(0 1 {CLAMP_END} 1 {CLAMP_END + 100e-12} 0)",
              ".model clamp_switch sw vt=0.5 vh=0 ron=100 roff=1e13"]
     lines += [f"sclamp{index} {node} clamp_level clamp_gate 0 clamp_switch" for index, node in enumerate(nodes)]
+    for index, (node, level) in enumerate(held.items()):
+        lines += [f"vbiashold{index} biashold{index} 0 {level:.6f}",
+                  f"sbiashold{index} {node} biashold{index} clamp_gate 0 clamp_switch"]
     return "\n".join(lines)
 
 
@@ -106,6 +129,7 @@ def settled_run(folder, corner, setup, vt, stop):
     time = waves["time"]
     frequency = measure.frequency(time, waves["tp"] - waves["tn"], time[0], time[-1])
     waves["vt_mean"] = float(np.mean(waves["vt"]))
+    levels = {node: float(np.mean(waves[node])) for node in bias_nodes(corner)}
 
     # the top level's own nets and inner nodes; the filter's start from the trim voltage instead
     _, found = top.instances()
@@ -115,26 +139,23 @@ def settled_run(folder, corner, setup, vt, stop):
     state = {name: float(np.mean(values)) for name, values in waves.items()
              if (name in nets or name.startswith(inner)) and name not in held and not name.startswith("xlpf.")
              and (np.ptp(values) < SLOW_RIPPLE or name.startswith(CARRIER_BLOCKS) or name in CARRIER_NETS)}
-    return frequency, state, waves
+    return frequency, {"state": state, "held": levels}, waves
 
 
 def trim(corner, setup, vt, kv):
     """Trim vt with the pump off until the oscillator is within TRIM_HZ of 8.0 GHz.
 
-    A first run is long enough for the oscillator's bias to settle. Every trim run and both lock runs
-    then start from its slow nodes with only vt changed, so they differ from each other in vt alone.
+    A first run is long enough for the oscillator's bias to settle. Every trim run and the lock runs
+    then start from its slow nodes with only vt changed, with the bias nodes held at its levels while
+    the tank starts, so they differ from each other in vt alone.
     """
-    frequency, setup["state"], waves = settled_run(corner.dir / "trim" / "warm", corner, setup, vt, WARM_STOP)
+    frequency, warm, waves = settled_run(corner.dir / "trim" / "warm", corner, setup, vt, WARM_STOP)
+    setup.update(warm)
     held = vt
     history = [(waves["vt_mean"], frequency)]
-    for attempt in range(5):
-        slope = kv
-        if len(history) > 2 and abs(history[-1][0] - history[-2][0]) > 1e-3:
-            secant = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
-            slope = min(max(secant, kv / 3), kv * 3)
-
+    for attempt in range(6):
         # vt settles a few mV from where it was held, so the step applies to the held level
-        held -= (frequency - F_TARGET) / slope
+        held += measure.trim_step([(volts, hertz - F_TARGET) for volts, hertz in history], kv)
         frequency, _, waves = settled_run(corner.dir / "trim" / f"step{attempt}", corner, setup, held, TRIM_STOP)
         history.append((waves["vt_mean"], frequency))
         if abs(frequency - F_TARGET) <= TRIM_HZ:
@@ -150,29 +171,46 @@ def centre(waves, corner, late_at_null):
     return measure.lock_delay(falling, samples, 1 / F_TARGET, late_at_null, REFERENCE_DELAY)
 
 
-def lock_run(corner, name, setup, vt, delay):
+def lock_run(corner, name, setup, vt, delay, pump=True):
+    """Ten reference cycles of the whole top level from the trimmed state, with the sampling pump
+    enabled at SEN_ON, or left off for the run that checks the state's own drift."""
     folder = corner.dir / name
     stop = SEN_ON + (CYCLES + 1.5) * T_REF
     meters = supplies()[1]
-    ngspice(folder, "loop", deck(corner, setup, vt, delay, SEN_ON, stop, WAVES + list(meters.values())))
+    ngspice(folder, "loop", deck(corner, setup, vt, delay, SEN_ON if pump else None, stop,
+                                 WAVES + list(meters.values())))
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
-    tank = waves["v(tp)"] - waves["v(tn)"]
-    samples = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, -1)
-    samples = samples[samples > SEN_ON + 100e-12][:CYCLES + 1]
-    if len(samples) < CYCLES + 1:
-        raise BenchError(f"{name}: only {len(samples)} sampling instants after the pump was enabled")
-    period = measure.ck_period(samples, CYCLES)
-    if abs(period - T_REF) > PERIOD_TOLERANCE:
-        raise BenchError(f"{name}: ck period {period * 1e12:.3f} ps over the window, not within "
+    window = measure.lock_window(time, waves["v(tp)"] - waves["v(tn)"], waves["v(outp)"] - waves["v(outn)"],
+                                 waves["v(ck)"], corner.vdd / 2, SEN_ON + 100e-12, CYCLES, 1 / F_TARGET)
+    if abs(window["period"] - T_REF) > PERIOD_TOLERANCE:
+        raise BenchError(f"{name}: ck period {window['period'] * 1e12:.3f} ps over the window, not within "
                          f"{PERIOD_TOLERANCE * 1e12} ps of the source's, so the reference path did not start settled")
-    falling = measure.crossings(time, tank, 0.0, -1)
-    errors = measure.phase_error(falling, samples, 1 / F_TARGET)
-    output = waves["v(outp)"] - waves["v(outn)"]
-    tank_cycles = measure.cycles_between(time, tank, samples[0], samples[-1])
-    output_cycles = measure.cycles_between(time, output, samples[0], samples[-1])
-    return {"samples": samples, "errors_ps": errors * 1e12, "period": period,
-            "harmonic": tank_cycles / CYCLES, "division": tank_cycles / output_cycles,
-            "power_w": measure.average_power(time, waves["i(vdd)"], corner.vdd, samples[0], samples[-1]),
-            "blocks_w": {name: measure.average_power(time, -waves[meter], corner.vdd, samples[0], samples[-1])
-                         for name, meter in meters.items()}}
+    first, last = window["samples"][0], window["samples"][-1]
+    return dict(window, errors_ps=window["errors"] * 1e12,
+                power_w=measure.average_power(time, waves["i(vdd)"], corner.vdd, first, last),
+                blocks_w={name: measure.average_power(time, -waves[meter], corner.vdd, first, last)
+                          for name, meter in meters.items()})
+
+
+def helper_power(corner):
+    """pfd_cp's supply power as it runs in lock: enabled, zone wide, and fb in phase with ck.
+
+    The lock runs keep hen low, because the dividers start in an arbitrary phase and ten cycles are
+    too short for the helper to pull them in, so this short run of its own gives the cell's share.
+    """
+    folder = corner.dir / "helper"
+    cycles = [pfd.Cycle(0, "lock", en=1, wide=1) for _ in range(HELPER_CYCLES + 2)]
+    ngspice(folder, "pfd", pfd.deck(corner, cycles))
+    waves = measure.read_wrdata(folder / "waves.txt")
+    time = waves["time"]
+    rising = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, +1)
+    if len(rising) < HELPER_CYCLES + 2:
+        raise BenchError(f"helper run: {len(rising)} rising edges of ck for {HELPER_CYCLES + 2} cycles")
+
+    # whole cycles centred on the edges, after two to settle
+    first = rising[2] - pfd.PERIOD / 2
+    last = first + HELPER_CYCLES * pfd.PERIOD
+    if last > time[-1]:
+        raise BenchError(f"helper run ends at {time[-1] * 1e9:.2f} ns, before its last cycle")
+    return measure.average_power(time, waves["i(vcell)"], corner.vdd, first, last)

@@ -198,6 +198,10 @@ class SlipError(MeasureError):
     pass
 
 
+class NoNullError(MeasureError):
+    pass
+
+
 def _series(name, values, minimum):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1:
@@ -226,7 +230,7 @@ def detector_null(phases, currents, falling=True):
         raise MeasureError(f"phases {phases.tolist()} cycles do not fix a sinusoid (too few distinct ones)")
     swing = float(np.hypot(sine, cosine))
     if abs(offset) >= swing:
-        raise MeasureError(f"pump offset {offset:.4g} A is not below its swing {swing:.4g} A, so there is no null")
+        raise NoNullError(f"pump offset {offset:.4g} A is not below its swing {swing:.4g} A, so there is no null")
 
     # I = offset + swing sin(x) with x = 2 pi p + angle, falling where cos(x) < 0
     angle = np.arctan2(cosine, sine)
@@ -385,3 +389,60 @@ def pump_slope(offsets, charges, edge, margin):
         raise MeasureError(f"fewer than three offsets beyond {edge + margin:.4g}")
     slope, _ = np.polyfit(size[use], np.abs(charges[use]), 1)
     return float(slope)
+
+
+# loop bench: whole-top runs
+
+def lock_window(time, tank, output, ck, threshold, start, cycles, period):
+    """Phase errors, harmonic and division over the first cycles after start.
+
+    The window runs from the first falling edge of ck after start to the one cycles later. Errors are
+    the tank's falling crossings against those edges, positive when the tank is late, in seconds. The
+    harmonic counts the tank's falling crossings over the window per reference cycle, and the division
+    the tank's cycles per cycle of output over the same window.
+    """
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1):
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
+    samples = crossings(time, ck, threshold, -1)
+    samples = samples[samples > start][:cycles + 1]
+    if len(samples) < cycles + 1:
+        raise MeasureError(f"only {len(samples)} falling edges of ck after {start:.6g} s, {cycles + 1} are needed")
+    falling = crossings(time, tank, 0.0, -1)
+    errors = phase_error(falling, samples, period)
+    tank_cycles = cycles_between(time, tank, samples[0], samples[-1])
+    output_cycles = cycles_between(time, output, samples[0], samples[-1])
+    return {"samples": samples, "errors": errors, "period": ck_period(samples, cycles),
+            "harmonic": tank_cycles / cycles, "division": tank_cycles / output_cycles,
+            "drift": float(np.max(np.abs(errors - errors[0])))}
+
+
+def trim_step(history, kv):
+    """Change of vt that brings the last trim run to the target, from (vt, frequency error) pairs.
+
+    The slope is the secant of the last two runs once they lie more than 1 mV apart, kept within a
+    factor of three of the fitted K_v, and the fitted K_v otherwise.
+    """
+    if not kv > 0:
+        raise MeasureError(f"K_v must be positive, not {kv!r}")
+    if not history:
+        raise MeasureError("the trim has no run to step from")
+    slope = kv
+    if len(history) >= 2 and abs(history[-1][0] - history[-2][0]) > 1e-3:
+        secant = (history[-1][1] - history[-2][1]) / (history[-1][0] - history[-2][0])
+        slope = min(max(secant, kv / 3), kv * 3)
+    return -history[-1][1] / slope
+
+
+def still(phases, null, cycles=10, span=20):
+    """How far the mean error of the last cycles moved over the last span cycles, in cycles of the carrier.
+
+    phases is the excess phase at each sampling instant, as settling() takes it.
+    """
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1 and isinstance(span, (int, np.integer))
+            and span >= 1):
+        raise MeasureError(f"cycles and span must be positive whole numbers, not {cycles!r} and {span!r}")
+    phases = _series("phases", phases, cycles + span)
+    errors = phases - null
+    now = float(np.mean(errors[-cycles:]))
+    before = float(np.mean(errors[-cycles - span:-span]))
+    return now - before

@@ -5,7 +5,7 @@ import numpy as np
 import measure
 import top
 from reference import PERIOD_TOLERANCE, REFERENCE_DELAY, T_REF, reference, reference_start
-from spice import MAX_STEP, ROOT, BenchError, control, logic_source, ngspice, run_all
+from spice import MAX_STEP, ROOT, BenchError, control, logic_source, ngspice, ngspice_until, run_all
 
 F_TARGET = 8.0e9
 DIVISION = 32
@@ -33,9 +33,17 @@ DETECTOR_PHASES = np.arange(4) / 4
 T_CARRIER = 1 / F_TARGET
 
 SEN_ON = 12e-9
-SETTLE_WINDOW = 0.45e-6
 START_OFFSET = 0.25
 CYCLES = 10
+
+# The settling run pauses every STILL_EVERY cycles from SETTLE_FIRST on, and ends once the mean of the
+# last ten cycles has moved less than STILL of the start over the last STILL_SPAN cycles. A run that
+# has not by SETTLE_LIMIT cycles gives no figure.
+SETTLE_FIRST = 60
+SETTLE_LIMIT = 200
+STILL_EVERY = 10
+STILL_SPAN = 20
+STILL = 0.004
 
 
 def blocks(held):
@@ -62,6 +70,10 @@ def carrier_model(oscillator):
 
 
 def deck(corner, oscillator, phase0, stop, waves, held=False, vc=None):
+    return body(corner, oscillator, phase0, held, vc) + control(waves, stop, MAX_STEP, [CARRIER])
+
+
+def body(corner, oscillator, phase0, held=False, vc=None):
     vt = oscillator["vt_lock"]
     lines, used = blocks(held)
     drives = [logic_source(name, name, level, corner.vdd).strip() for name, level in LEVELS.items() if name in used]
@@ -100,7 +112,7 @@ def deck(corner, oscillator, phase0, stop, waves, held=False, vc=None):
         fb,
         f".ic v(excess)={phase0} {state}",
         reference_start(corner, REFERENCE_DELAY, "xrefbuf"),
-    ]) + control(waves, stop, MAX_STEP, [CARRIER])
+    ])
 
 
 def cycles(time, current, ck, tank, threshold):
@@ -165,20 +177,33 @@ def detector(corner, oscillator, vc=None, name="detector"):
 
 
 def settle(corner, oscillator, null, name="settle"):
-    """Pump enabled at SEN_ON with the oscillator a quarter cycle late of the null, then SETTLE_WINDOW."""
+    """Pump enabled at SEN_ON with the oscillator a quarter cycle late of the null, until the loop has settled."""
     folder = corner.dir / name
-    stop = SEN_ON + SETTLE_WINDOW
     start = null["null"] + START_OFFSET
-    ngspice(folder, name, deck(corner, oscillator, start, stop, ["v(excess)", "v(vt)", "v(ck)"]))
-    waves = measure.read_wrdata(folder / "waves.txt")
-    time = waves["time"]
-    samples = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, -1)
-    samples = samples[samples > SEN_ON + 100e-12]
+
+    def phases(folder):
+        waves = measure.read_wrdata(folder / "waves.txt")
+        time = waves["time"]
+        samples = measure.crossings(time, waves["v(ck)"], corner.vdd / 2, -1)
+        samples = samples[samples > SEN_ON + 100e-12]
+        return waves, samples, np.interp(samples, time, waves["v(excess)"])
+
+    def settled(folder):
+        _, _, found = phases(folder)
+        moved = measure.still(found, null["null"], CYCLES, STILL_SPAN)
+        return abs(moved) < STILL * START_OFFSET
+
+    # each pause falls half a cycle after a sampling edge, so the edge is in the waves written there
+    checks = [SEN_ON + (count + 0.5) * T_REF for count in range(SETTLE_FIRST, SETTLE_LIMIT + 1, STILL_EVERY)]
+    ended = ngspice_until(folder, name, body(corner, oscillator, start), ["v(excess)", "v(vt)", "v(ck)"],
+                          checks[-1], checks[:-1], settled, MAX_STEP, [CARRIER])
+    waves, samples, found = phases(folder)
     count = len(samples) - 1
     period = measure.ck_period(samples, count)
     if abs(period - T_REF) > PERIOD_TOLERANCE:
         raise BenchError(f"{name}: ck period {period * 1e12:.3f} ps over the run, not within "
                          f"{PERIOD_TOLERANCE * 1e12} ps of the source's")
-    phases = np.interp(samples, time, waves["v(excess)"])
-    figures = measure.settling(phases, null["null"], CYCLES)
-    return dict(figures, period=period, cycles=count, phases=phases, vt_end=float(waves["v(vt)"][-1]))
+    figures = measure.settling(found, null["null"], CYCLES)
+    moved = measure.still(found, null["null"], CYCLES, STILL_SPAN)
+    return dict(figures, period=period, cycles=count, phases=found, vt_end=float(waves["v(vt)"][-1]),
+                moved=moved, stopped=abs(moved) < STILL * START_OFFSET, ended=ended)

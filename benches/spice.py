@@ -60,6 +60,70 @@ def ngspice(folder, name, text):
     return folder
 
 
+def ngspice_until(folder, name, text, waves, stop, checks, done, step=MAX_STEP, osdi=()):
+    """Runs the deck text's transient to stop through ngspice's pipe mode, pausing at each time in checks.
+
+    At every pause the waves so far go to waves.txt and done(folder) decides: True ends the run there.
+    Returns the time at which the run ended. The deck carries its options but no .control block.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text + "\n" + options() + "\n.end\n")
+    log = folder / f"{name}.log"
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    ended = stop
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-p"], cwd=folder, env=env, stdin=subprocess.PIPE,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+        def send(*commands):
+            for command in commands:
+                process.stdin.write(command + "\n")
+            process.stdin.flush()
+
+        def wait_for(marker):
+            for line in process.stdout:
+                handle.write(line)
+                if line.strip() == marker:
+                    return True
+            return False
+
+        try:
+            send(*(f"osdi {path}" for path in osdi), f"source {deck.name}", "set wr_singlescale",
+                 "set wr_vecnames", "set numdgt=12")
+            pending = sorted(t for t in checks if 0 < t < stop)
+            command = f"tran {step} {stop} 0 {step}"
+            for index, pause in enumerate(pending):
+                send("delete all", f"stop when time > {pause}", command, f"wrdata waves.txt {' '.join(waves)}",
+                     f"echo pause-{index}-written")
+                command = "resume"
+                if not wait_for(f"pause-{index}-written"):
+                    break
+                if done(folder):
+                    ended = pause
+                    break
+            else:
+                send("delete all", command, f"wrdata waves.txt {' '.join(waves)}", "echo run-written")
+                wait_for("run-written")
+            send("rusage all", "quit")
+        except BrokenPipeError:
+            pass
+        for line in process.stdout:
+            handle.write(line)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(log, "a") as handle:
+        handle.write(f"\nCPU time of this run (s): {cpu:.1f}\n")
+    CPU_SECONDS[str(deck)] = cpu
+    faults = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAULT.search(line)]
+    if code or faults:
+        raise SimulationError(f"ngspice failed on {deck} (exit {code}): {'; '.join(faults[:3])}")
+    return ended
+
+
 def run_all(jobs):
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         return list(pool.map(lambda job: job(), jobs))
@@ -92,15 +156,18 @@ class Corner:
         return "\n".join(lines)
 
 
+def options(interpolate=False, reltol=RELTOL):
+    # The first operating point needs more Newton steps and a 10 Gohm shunt on every node, because the
+    # CML latches leave it singular otherwise.
+    return f".options method=trap reltol={reltol} itl1=1000 gminsteps=50 rshunt=1e10" + (" interp" if interpolate else "")
+
+
 def control(waves, stop, step=MAX_STEP, osdi=(), interpolate=False, reltol=RELTOL, start=0.0):
     names = " ".join(waves)
     loads = "\n".join(f"pre_osdi {path}" for path in osdi)
-    # The first operating point needs more Newton steps and a 10 Gohm shunt on every node, because the
-    # CML latches leave it singular otherwise.
-    options = f".options method=trap reltol={reltol} itl1=1000 gminsteps=50 rshunt=1e10" + (" interp" if interpolate else "")
     output = step if not interpolate else 20e-12
     return f"""
-{options}
+{options(interpolate, reltol)}
 .control
 {loads}
 set wr_singlescale

@@ -136,30 +136,51 @@ is named in the bench's output.
    started from its operating point walks ck by about 100 ps over the first 100 ns.
 2. `fit-vco` finds the band nearest 8.0 GHz and fits f(vt) from transient runs of the oscillator with
    everything that loads its tank, at the corner.
-3. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz through its buffer from a Verilog-A
+3. `detector` measures the pump current at four phases of that oscillator with vc held at the lock
+   point, at the 2.5 ps step, and fits the null, K_pd and the offset. A pump that shows no null, or
+   a K_pd under a tenth of the plan's 0.375 uA/rad, cannot close the loop, so the bench prints
+   `correction = -1` and stops here without the later figures. A miswired sen ends the bench after
+   about a fifth of its CPU time this way.
+4. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz through its buffer from a Verilog-A
    oscillator (`model/vco_carrier.va`) fitted in step 2, and presets the code that divides by exactly
    two with its free-running frequency nearest 4.0 GHz.
-4. `detector` measures the pump current at four phases of that oscillator with vc held at the lock
-   point, at the 2.5 ps step, and fits the null, K_pd and the offset.
 5. `settle` is the top level with the oscillator, its coil and the dividers behavioural: bias, refbuf,
    sspd, lpf and pfd_cp (disabled) run as transistors with their wire loads. It starts a quarter cycle
-   from the detector's null, runs 0.45 us, and gives `settled_pct`, the worst error over the last ten
-   reference cycles as a share of the start, both measured from that null. A run that ends a whole
-   cycle away has slipped and gives no figure. It runs the full carrier at the 2.5 ps step, since a
-   stand-in tank with longer steps between the sampling edges moved the settled phase
-   (`doc/notes/loop-settling-run.md`).
-6. `trim` runs the whole top level with the sampling pump off and trims vt until the oscillator is
-   within 0.5 MHz of 8.0 GHz.
-7. `lock_late` and `lock_early` start the whole top level from the trimmed state with the reference
-   delayed so that the oscillator is 4 ps late or early of the null, and run ten reference cycles with
-   the pump on. Each checks that the ck period over its window is the source's within 0.1 ps, then
-   gives `harmonic`, `division` and `power_mw`, with the power of every instance. Half the difference
-   of their phase errors is the phase-step response with any residual frequency error cancelled.
-   `correction` is +1 when that response's first step moves toward zero, its last value is under 0.9
-   of the start and no value exceeds 1.2 of it.
+   from the detector's null and runs until the mean error of the last ten reference cycles has moved
+   by less than 0.4 % of the start over the last 20 cycles. ngspice pauses every ten cycles from cycle
+   60 on so that the bench can check this, and a run that has not settled by cycle 200 gives no
+   figure. `settled_pct` is the worst error over the last ten cycles as a share of the start, both
+   measured from the null. A run that ends a whole cycle away has slipped and gives no figure. It runs
+   the full carrier at the 2.5 ps step, since a stand-in tank with longer steps between the sampling
+   edges moved the settled phase (`doc/notes/loop-settling-run.md`).
+6. `trim` runs the whole top level with the sampling pump off, first for 24 ns from the fits' states
+   and then for 12 ns from the state at the end of that warm run, and trims vt until the oscillator is
+   within 0.1 MHz of 8.0 GHz. Every run after the warm one holds vpg, vvar and the tail mirror's gate
+   at their warm levels, as it holds the filter at vt, while the tank's swing builds over the first
+   3 ns, because the build-up kicks these nodes and they would drag the oscillator for the rest of
+   the run (`doc/notes/loop-lock-drift.md`).
+7. `lock_off` starts from the trimmed state with the reference placed so that the tank's falling
+   crossing sits on the detector's null, and runs the lock runs' ten cycles with the pump still off.
+   Its phase must move less than 1 ps over the window, or the bench prints the drift and gives no
+   lock figures, since the lock runs would then measure the state's drift and not the loop.
+8. `lock_late` and `lock_early` start the same way with the reference moved so that the oscillator is
+   4 ps late or early of the null, and run ten reference cycles with the pump on. Each checks that the
+   ck period over its window is the source's within 0.1 ps, then gives `harmonic` and `division`.
+   Half the difference of their phase errors is the phase-step response with any residual frequency
+   error cancelled. `correction` is +1 when that response's first step moves toward zero, its last
+   value is under 0.9 of the start and no value exceeds 1.2 of it.
+9. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
+   the dead zone) for six reference cycles. `power_mw` is lock_late's supply power with pfd_cp's share
+   replaced by this run's, and the bench prints both parts.
 
 The helper loop stays disabled in the lock runs, because its dividers start in an arbitrary state and
-the runs are too short for it to acquire.
+the runs are too short for it to acquire. In lock the helper stays enabled with `wide` high, which is
+why its power comes from the separate run.
+
+The arithmetic of the lock runs (window, harmonic, division, errors, power window, centre, trim step
+and the settling run's stop rule) lives in `benches/measure.py` and has known-answer tests on
+synthetic waveforms in `tests/test_lock_runs.py`, at 31, 32 and 33 times the reference and with a
+divide-by-three.
 
 Every deck runs trap at reltol 1e-3 with a 2.5 ps maximum step, which keeps the step pinned at 2.5 ps
 so the tank sees the same numerical frequency shift in the fits, the trim and the lock runs
