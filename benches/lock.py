@@ -6,8 +6,9 @@ import measure
 import pfd
 import top
 from reference import PERIOD_TOLERANCE, REFERENCE_DELAY, T_REF, reference, reference_start
-from spice import BenchError, control, kicks, logic_source, ngspice
+from spice import ROOT, BenchError, control, kicks, logic_source, ngspice
 
+COILS = ROOT / "spice" / "coil.sp"
 F_TARGET = 8.0e9
 TRIM_HZ = 0.1e6
 DRIFT_LIMIT = 1e-12
@@ -27,7 +28,7 @@ WAVES = ["v(tp)", "v(tn)", "v(ck)", "v(outp)", "v(outn)", "i(vdd)", "v(vt)"]
 
 # Blocks on the carrier whose nodes start at their mean, whatever they swing. Their coupled gates and
 # varactors rectify the swing, and starting them at the bias without it drags vt for several ns.
-# The coils' nodes are left to the operating point, since a coil shorts any two means that differ.
+# Every node of a coil starts at the mean of all of them, since a coil shorts any two that differ.
 CARRIER_BLOCKS = ("xvco.", "xhelpbuf.", "xinjbuf.", "xilfd.", "xoutbuf.")
 CARRIER_NETS = {"dp", "dn", "inj", "injd", "hp", "hn"}
 
@@ -139,7 +140,32 @@ def settled_run(folder, corner, setup, vt, stop):
     state = {name: float(np.mean(values)) for name, values in waves.items()
              if (name in nets or name.startswith(inner)) and name not in held and not name.startswith("xlpf.")
              and (np.ptp(values) < SLOW_RIPPLE or name.startswith(CARRIER_BLOCKS) or name in CARRIER_NETS)}
+    state.update(coil_levels(waves, found))
     return frequency, {"state": state, "held": levels}, waves
+
+
+def coil_levels(waves, found):
+    """Every node of each coil at their common mean, the tank's common mode with its swing.
+
+    Left to the operating point, the tank starts at its common mode without swing, and the coupling
+    capacitors to the oscillator's gates and varactors then carry the difference for tens of ns.
+    """
+    levels = {}
+    for instance in found:
+        if not instance.cell.startswith("coil"):
+            continue
+        ports, body = top.subcircuit(COILS, instance.cell)
+        series = [top.split_device(words).nets for words in body if words[0].lower().startswith(("l", "r"))]
+        inner = {net for nets in series if "vss" not in nets for net in nets} - set(ports)
+        outer = {port for nets in series if "vss" not in nets for port in nets if port in ports}
+        nodes = [net for port, net in zip(ports, instance.nets) if port in outer]
+        nodes += [f"{instance.name}.{net}" for net in sorted(inner)]
+        missing = [node for node in nodes if node not in waves]
+        if missing:
+            raise BenchError(f"the warm run saved no {', '.join(missing)}")
+        common = float(np.mean([np.mean(waves[node]) for node in nodes]))
+        levels.update({node: common for node in nodes})
+    return levels
 
 
 def trim(corner, setup, vt, kv):
