@@ -89,12 +89,11 @@ def bench(corner):
           + f", harmonic {still['harmonic']:.5f}, division {still['division']:.5f}, ck period "
           f"{still['period'] * 1e12:.3f} ps")
     print(f"run lock_off ({name}): the phase moves {still['drift'] * 1e12:.3f} ps over the window")
-    if still["drift"] >= lock.DRIFT_LIMIT:
+    counted = still["drift"] < lock.DRIFT_LIMIT
+    if not counted:
         print(f"run lock ({name}): the state drifts {still['drift'] * 1e12:.3f} ps with the pump off, not under "
-              f"{lock.DRIFT_LIMIT * 1e12:.0f} ps, so the lock runs would not measure the loop; harmonic, "
-              "division, correction and power_mw are not given")
-        print_cpu(corner)
-        return 0
+              f"{lock.DRIFT_LIMIT * 1e12:.0f} ps, so the lock runs would measure the state and not the loop; their "
+              "harmonic, division and correction are printed but not given")
 
     late, early = run_all([
         lambda: lock.lock_run(corner, "lock_late", setup, vt, centre - STEP_PS * 1e-12),
@@ -102,15 +101,18 @@ def bench(corner):
     response = (late["errors_ps"] - early["errors_ps"]) / 2
     print(f"run lock ({name}, schematic, helper off): ten reference cycles from +{STEP_PS} ps and "
           f"-{STEP_PS} ps starts; half-difference response in ps: " + " ".join(f"{value:.3f}" for value in response))
+    verdict = measure.correction(response)
     for label, run in (("late", late), ("early", early)):
         print(f"run lock_{label} ({name}, schematic): start error {run['errors_ps'][0]:+.3f} ps, "
-              f"ck period {run['period'] * 1e12:.3f} ps over the window")
-        print(f"harmonic = {run['harmonic']:.5f}")
-        print(f"division = {run['division']:.5f}")
-    verdict = measure.correction(response)
+              f"ck period {run['period'] * 1e12:.3f} ps over the window, harmonic {run['harmonic']:.5f}, "
+              f"division {run['division']:.5f}")
     print(f"run lock ({name}): correction from the half-difference response: "
           + ("first step opposes, ends under 0.9, stays within 1.2" if verdict["passed"] else verdict["reason"]))
-    print(f"correction = {1 if verdict['passed'] else -1}")
+    if counted:
+        for run in (late, early):
+            print(f"harmonic = {run['harmonic']:.5f}")
+            print(f"division = {run['division']:.5f}")
+        print(f"correction = {1 if verdict['passed'] else -1}")
 
     helper = lock.helper_power(corner)
     idle = late["blocks_w"][lock.HELPER]

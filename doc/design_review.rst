@@ -270,3 +270,37 @@ loop bench on schematics; the sign-off run that holds each row is named in the R
      - Short pump mirrors add a DIBL offset across the vc window.
      - Cascoded mirror outputs; the offset is printed at both ends of the window.
      - detector bench at every corner.
+
+Review of the corners work
+--------------------------
+
+Three findings of the review of the corners work concern the loop bench alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R23
+     - With the pump off, the typ lock deck drifts 8.7 ps over the window, because every restart
+       rebuilds the tank's swing from rest and the oscillator's slow bias nodes creep back.
+     - Every coil node starts at the tank's common mode, vpg, vvar and the tail mirror's gate are held
+       while the swing builds, the trim ends within 0.1 MHz, and a pump-off run from the lock runs'
+       state must move less than 1 ps over the window before the lock runs count.
+     - loop bench (lock_off run, lock_harmonic). Pending: the drift is still several ps
+       (doc/notes/loop-lock-drift.md).
+   * - R24
+     - At fast the settling run ends while its ten-cycle mean still moves away from the null, so
+       settled_pct grows with the run's length.
+     - The run pauses every ten cycles from cycle 60 and ends once the ten-cycle mean has moved less
+       than 0.4 % of the start over 20 cycles; a run that has not by cycle 200 gives no figure.
+     - loop bench (lock_settled); tests/test_lock_runs.py for the stop rule and the pausing runner.
+   * - R25
+     - The loop rows pass with the loop open, and no fault shows a loop row failing.
+     - Known-answer tests of the lock-run arithmetic at 31, 32 and 33 times the reference and with a
+       divide-by-three; the fault fault-circuit-loop takes the sampler's enable from hen, and the bench
+       stops after the detector run once the pump shows no gain.
+     - tests/test_lock_runs.py; the fault fault-circuit-loop (lock_correction).

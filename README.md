@@ -53,9 +53,20 @@ early lock runs for the loop bench.
 | power (mW) | at most 36 | 32.148 | | | loop bench, lock_late run, schematic |
 
 The typical-corner rows lock_typ_settled, lock_typ_division, lock_typ_correction and lock_typ_harmonic
-read as the typ column. Both lock runs drift together by several ps over their ten cycles, so the
-early run's harmonic misses at every corner while the half-difference response corrects cleanly
-(`doc/notes/loop-lock-drift.md`). The ILFD's lock range at slow is short because its core still runs
+read as the typ column. The loop rows above come from the loop bench before the pump-off gate and the
+settling run's stop rule. Since then the loop bench was run by hand at typ and fast (runs typ1 and
+fast1, schematic; slow was not run):
+
+| figure | typ | fast | run |
+|---|---|---|---|
+| settled_pct (%) | 1.391, stopped at cycle 120 | 3.951, stopped at cycle 150 | settle |
+| pump-off drift over the window (ps) | 8.850 | 12.235 | lock_off |
+| pump-off harmonic, division | 31.99290, 1.99990 | 31.99020, 1.99990 | lock_off |
+| power_mw | POWER_TYP | | lock_late and helper |
+
+The pump-off runs drift by more than 1 ps, so the bench gives no harmonic, division or correction at
+either corner (`doc/notes/loop-lock-drift.md`). LOCK_READINGS At fast the settling run stops while its mean still
+creeps away from the null toward about 5 % of the start (`doc/notes/loop-settle-offset-fast.md`). The ILFD's lock range at slow is short because its core still runs
 near full V_SG (`doc/notes/ilfd-core-bias.md`). Every other row (bandwidth, peaking, cold start,
 jitter, supply sideband, reference spur, model agreement, the logic's bench and flow) is pending,
 because its bench or its part is not built yet.
@@ -155,14 +166,15 @@ is named in the bench's output.
    edges moved the settled phase (`doc/notes/loop-settling-run.md`).
 6. `trim` runs the whole top level with the sampling pump off, first for 24 ns from the fits' states
    and then for 12 ns from the state at the end of that warm run, and trims vt until the oscillator is
-   within 0.1 MHz of 8.0 GHz. Every run after the warm one holds vpg, vvar and the tail mirror's gate
-   at their warm levels, as it holds the filter at vt, while the tank's swing builds over the first
-   3 ns, because the build-up kicks these nodes and they would drag the oscillator for the rest of
-   the run (`doc/notes/loop-lock-drift.md`).
+   within 0.1 MHz of 8.0 GHz. Every run after the warm one starts every coil node at the tank's common
+   mode with its swing, and holds vpg, vvar and the tail mirror's gate at their warm levels, as it holds
+   the filter at vt, while the tank's swing builds over the first 3 ns. The build-up from rest still
+   disturbs the oscillator's slow bias nodes (`doc/notes/loop-lock-drift.md`).
 7. `lock_off` starts from the trimmed state with the reference placed so that the tank's falling
    crossing sits on the detector's null, and runs the lock runs' ten cycles with the pump still off.
-   Its phase must move less than 1 ps over the window, or the bench prints the drift and gives no
-   lock figures, since the lock runs would then measure the state's drift and not the loop.
+   Its phase must move less than 1 ps over the window. Otherwise the bench prints the drift and the
+   lock runs' readings but gives no `harmonic`, `division` or `correction`, since the lock runs would
+   then measure the state's drift and not the loop.
 8. `lock_late` and `lock_early` start the same way with the reference moved so that the oscillator is
    4 ps late or early of the null, and run ten reference cycles with the pump on. Each checks that the
    ck period over its window is the source's within 0.1 ps, then gives `harmonic` and `division`.
@@ -199,8 +211,29 @@ CPU times move by about 10 % from run to run with the machine's load, and the fi
 | coil | under 2 seconds | coil deck |
 | vco | 3.2 to 3.4 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
 | ilfd | 5.3 minutes at slow, 8.0 at typ, 10.1 at fast | free-running runs, the trim staircases and the fine edge staircases |
-| loop | 25.8 to 26.9 minutes | at typ: reference 0.6, vco fit 2.6, ilfd fit 1.3, detector 1.5, settle 9.0, trim 4.2, lock 6.7 minutes |
+| loop | 25.8 to 26.9 minutes before the pump-off gate and the stop rule; about 31 minutes now (see below) | at typ: reference 0.6, vco fit 2.6, ilfd fit 1.3, detector 1.5, settle 9.0, trim 4.2, lock 6.7 minutes |
 | fault vco-band-weights | as the vco bench, once for each corner and temperature end | the vco bench on the patched oscillator |
+| fault fault-circuit-loop | about 4 minutes a corner | the loop bench to its detector run on the miswired top level |
 
 The detector, pfd, divider and refbuf benches take about 1.5, 1, 2 and 3.3 CPU-minutes a corner when
 run by hand.
+
+The loop bench's runs by hand at typ and fast (typ1, fast1) were made on a machine loaded about 11
+times over its 8 cores, where every step took about 2.25 times its CPU time in the table above (the
+oscillator fit 351 s against 156 s). Measured, in CPU-seconds:
+
+| step | typ | fast |
+|---|---|---|
+| reference | 74 | 71 |
+| fit-vco | 351 | 342 |
+| detector | 219 | 201 |
+| fit-ilfd | 184 | 222 |
+| settle | 1498 (120 cycles) | 1700 (150 cycles) |
+| trim (warm run and three steps) | 704 | 725 |
+| lock_off | 409 | 421 |
+| lock_late and lock_early | LOCK_CPU | |
+
+Scaled by 2.25, a corner takes about 31 CPU-minutes at typ and 33 at fast, over the loop bench's share
+of about 27. The settling run's longer end (120 to 150 cycles against 112) and the pump-off run make
+up the difference. The fault fault-circuit-loop stops after the detector run: 9.4 CPU-minutes at typ
+on the same loaded machine, about 4 on an idle one, so about 12 for its three corners.

@@ -13,21 +13,57 @@ common part of the two error sequences moves by 4 to 7 ps over the ten cycles, a
 | typ3 | typ | 31.99694 / 31.99181 | | repaired sspd (K_pd 0.356 uA/rad), first-cut ILFD: division 2.00089 |
 | fast4 | fast | 31.99700 / 31.99224 | -18.14 / -11.43 ps | repaired blocks; trim ended at 8.000160 GHz |
 
-All from the loop bench on schematics; the sign-off run's figures are in the README.
+All from the loop bench on schematics.
 
-## What is known
+## Cause
 
-- The trim measures the oscillator over the last 4 ns of a 12 ns run with the pump off, and the lock
-  runs start from the same state. In fast4 the lock runs read 8.0066 GHz over 1 to 4 ns, before the
-  pump is enabled, against the trim's 8.00016 GHz, and the filter's clamp leaves vt 2 mV below its level.
-- The vvar filter's slow recovery after start-up moved the oscillator by about 1 MHz over a ten-cycle
-  window before the bias repair (see the note on the varactor bias); the fast4 run already has the
-  repair.
-- The detector's null is measured around the Verilog-A oscillator with vc held; the whole top level
-  may lock a few ps away from it, which a common pump current in both runs would also show.
+The lock runs measure the state they start from as much as the loop. Each run restarts the whole top
+level from the warm run's means, so the tank builds its swing up from rest again. The build-up kicks
+the oscillator's slow nodes, and they creep back over the whole window. With the pump off, the typ
+lock deck ran at 8.0017 GHz over 5 to 9 ns and 7.9965 GHz at 45 to 49 ns (8.7 ps over the window,
+harmonic 31.993 on its own), while vpg (about 10 pF) rose from 0.1164 to 0.1233 V and vtail from 0.898
+to 0.913 V. The null itself is right: a loop fitted to the half-difference response and driven by the
+pump-off drift predicts 7.5 ps of the observed 7.8 ps.
+
+## What the bench does now
+
+The bench now measures that drift before it counts a lock run. A pump-off run (`lock_off`) starts from
+the same state with the same reference placement and runs the same window. If its phase moves by 1 ps
+or more over the ten cycles, the bench prints the drift and gives no harmonic, division, correction or
+power, since the lock runs would read the state and not the loop. The trim now ends within 0.1 MHz
+instead of 0.5 MHz.
+
+## Attempts
+
+All at typ on schematics, from the loop bench's fits of the same commit (band 9, vt for 8.0 GHz
+0.5978 V, ILFD code 3), trim ending at vt 0.5931 V held, 7.99999 GHz over 8 to 12 ns. Frequencies are
+over 2 ns windows of pump-off runs.
+
+| attempt | start of each run | frequency, early / late in the run | drift |
+|---|---|---|---|
+| 1 | warm means, vpg, vvar and the tail mirror's gate held at their warm levels for 3 ns | 8.0018 GHz at 4 to 8 ns, 7.9961 GHz at 44 to 48 ns | 10.6 ps over the window, harmonic 31.9915 |
+| 2 | as 1, and every coil node at the tank's common mode with its swing | 8.0049 GHz at 2 to 4 ns, 7.9979 GHz at 18 to 20 ns | 8.850 ps over the window in the loop bench's own lock_off run (typ1), harmonic 31.99290 |
+| 3 | as 2, and each oscillator node moved by what it missed of its warm level just after the build-up (varactor gates 7 to 9 mV) | 8.0005 GHz at 4 to 6 ns, 7.9974 GHz at 18 to 20 ns | |
+| 4 | every node and coil current at one instant of the warm run, with uic | 8.137 GHz and 1.03 V of tank amplitude in the first ns, 8.054 GHz at 8 to 9 ns | |
+| 5 | ngspice's own snapshot (snsave at 20.05 ns of the warm run, snload and resume) | ngspice stops with a segmentation fault on resume | |
+
+In attempt 1 the holds made no difference to the drift. In attempt 2 the varactor gates (net5 and
+net6 of the vco, 5 kohm onto about 1.5 pF) start 8 mV under their warm level once the swing has built
+and relax back with about 8 ns, which alone accounts for most of the fall. Attempt 3 removes that part,
+but the tank's amplitude (0.682 to 0.695 V), vtail (0.899 to 0.906 V) and vpg (0.1150 to 0.1173 V)
+keep rising over the first 20 ns. The warm run itself is not settled either: its amplitude rose from
+0.680 to 0.687 V over its last 4 ns. In attempt 4, .ic cannot reach the transistors' inner nodes (the
+kit's PSP devices name them with upper-case suffixes, which the netlist parser folds to lower case),
+so they start at 0 V and the oscillator leaves its state at once.
+
+The loop bench now runs attempt 2. In run typ1 its lock_off errors were -29.09, -29.57, -29.65,
+-28.94, -28.35, -27.17, -26.20, -24.70, -23.45, -21.70 and -20.24 ps: flat for two cycles, then the
+tank falls later and later as its frequency sinks, much as the old restart did. The drift gate
+therefore holds back the lock figures at typ.
 
 ## Next
 
-Measure the frequency over the lock window with the pump off (a third run from the same state) to
-split the drift of the state from the loop's own action, and take the null from the whole top level
-if the two disagree. Not done yet.
+The slow mode is the oscillator's own bias: vpg sits on 10 pF behind a weak replica, so it settles over
+hundreds of ns. A warm run long enough for it to settle, then a restart whose build-up does not disturb
+it (attempt 3 with holds kept until vpg's replica has caught up), is the cheapest way to test. A faster
+vpg in the bias cell would also shorten the settling run and the chip's own start-up.

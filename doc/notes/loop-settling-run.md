@@ -51,5 +51,26 @@ cycles before cycle 100, 125, 150 and 200 was 0.64, 0.10, 0.51 and 1.07 %: a res
 Runs of 0.6 us with all repaired blocks (typ5, slow5 and fast4, schematic) gave the worst of the ten
 cycles before cycle 60, 80, 100, 112 and 149 as 2.87, 2.34, 1.81, 1.56 and 0.95 % at typ, 2.60, 2.23,
 1.53, 1.41 and 0.90 % at slow, and 1.30, 2.14, 2.82, 3.15 and 3.90 % at fast, where the lock point
-creeps away from the null by about 0.01 cycle. The run is now 0.45 us (112 cycles), which saves about
-200 CPU-s a corner. The figure at each corner is in the README, from the sign-off run.
+creeps away from the null by about 0.01 cycle. The run was then cut to 0.45 us (112 cycles) to save about 200
+CPU-s a corner, and at fast it read 3.20 % there while its ten-cycle mean still moved away from the
+null (+0.0031 cycle at cycle 60, +0.0077 at cycle 112).
+
+## Stop rule
+
+The run no longer has a fixed length. ngspice runs in pipe mode and pauses every ten reference cycles
+from cycle 60 on, the bench reads the phases so far, and the run ends once the mean error of the last
+ten cycles has moved by less than 0.4 % of the start (0.001 cycle, 0.125 ps) over the last 20 cycles.
+A run that has not stopped moving by cycle 200 gives no figure. The limit is a count of cycles, so a
+loaded machine changes the CPU time and not the result.
+
+| corner | stopped at cycle | ten-cycle mean at the end | moved over the last 20 cycles | settled_pct | CPU |
+|---|---|---|---|---|---|
+| typ | 120 | -0.00328 | +0.00097 | 1.391 % | 1498 s |
+| fast | 150 | +0.00970 | +0.00093 | 3.951 % | 1700 s |
+
+Figures from the loop bench on schematics (runs typ1 and fast1 of this change), slow not run. The CPU
+times were taken on a machine loaded about 11 times over its 8 cores, where the oscillator fit took
+2.25 times its time in the README's table, so the runs would take about 11 and 12.6 CPU-minutes on
+an idle machine. At typ the mean creeps toward the null, so the figure only falls with a longer run.
+At fast it still creeps away from the null when the run stops (see the note on the settled offset at
+fast).
