@@ -99,8 +99,8 @@ def clamp(corner, vt, held):
 
     Every run starts the tank from rest, and as its swing builds up the varactors take charge from vt.
     Without the hold vt jumps by about 15 mV and relaxes back through R for tens of ns. The build-up
-    also kicks vpg (about 10 pF), vvar and the tail mirror's gate, which then creep back over the whole
-    window and drag the oscillator by several ps, so they are held at the levels of the warm run.
+    also kicks vpg (about 10 pF), vvar and the tail mirror's gate, so they are held at the warm run's
+    levels too. The oscillator still drifts afterwards, which the pump-off run measures.
     """
     nodes = ["vc", "vt"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
     lines = [f"vclamp clamp_level 0 {vt}",

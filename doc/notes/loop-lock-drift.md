@@ -59,7 +59,9 @@ so they start at 0 V and the oscillator leaves its state at once.
 The loop bench now runs attempt 2. In run typ1 its lock_off errors were -29.09, -29.57, -29.65,
 -28.94, -28.35, -27.17, -26.20, -24.70, -23.45, -21.70 and -20.24 ps: flat for two cycles, then the
 tank falls later and later as its frequency sinks, much as the old restart did. The drift gate
-therefore holds back the lock figures at typ.
+therefore holds back the lock figures at typ. The lock runs themselves read harmonic 31.99676 (late)
+and 31.99140 (early), so the drift still costs the early run its row, while the half-difference
+response (3.873 falling to 0.530 ps) corrects. At fast the pump-off run moved 12.235 ps (run fast1).
 
 ## Next
 
