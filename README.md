@@ -62,7 +62,7 @@ fast1, schematic; slow was not run):
 | settled_pct (%) | 1.391, stopped at cycle 120 | 3.951, stopped at cycle 150 | settle |
 | pump-off drift over the window (ps) | 8.850 | 12.235 | lock_off |
 | pump-off harmonic, division | 31.99290, 1.99990 | 31.99020, 1.99990 | lock_off |
-| power_mw | 32.180 (32.145 with pfd_cp idle, plus 0.035 for pfd_cp enabled in lock) | | lock_late and helper |
+| power_mw | 32.180 (32.145 with pfd_cp idle, plus 0.035 for pfd_cp enabled in lock) | 42.049 (row at typ only) | lock_late and helper |
 
 typ1 and fast1 stopped after lock_off, as the bench then did. Their lock runs and the helper run were
 made afterwards on the same run folders by the current bench, which reused every other run there.
@@ -70,7 +70,8 @@ made afterwards on the same run folders by the current bench, which reused every
 The pump-off runs drift by more than 1 ps, so the bench gives no harmonic, division or correction at
 either corner (`doc/notes/loop-lock-drift.md`). The lock runs at typ still read harmonic 31.99676 /
 31.99140 and division 1.99991 / 1.99990 (late / early), and their half-difference response falls from
-3.873 to 0.530 ps, which would pass correction; these are printed and not given. At fast the settling run stops while its mean still
+3.873 to 0.530 ps, which would pass correction; these are printed and not given. At fast they read
+31.99537 / 31.99091 and 1.99990 / 1.99990, with a response from 3.847 to 1.059 ps. At fast the settling run stops while its mean still
 creeps away from the null toward about 5 % of the start, because the detector's four-phase fit puts
 the null about 0.014 cycle early there (`doc/notes/loop-settle-offset-fast.md`). The ILFD's lock range at slow is short because its core still runs
 near full V_SG (`doc/notes/ilfd-core-bias.md`). Every other row (bandwidth, peaking, cold start,
@@ -237,8 +238,8 @@ oscillator fit 351 s against 156 s). Measured, in CPU-seconds:
 | settle | 1498 (120 cycles) | 1700 (150 cycles) |
 | trim (warm run and three steps) | 704 | 725 |
 | lock_off | 409 | 421 |
-| lock_late and lock_early | 779 | FAST_LOCK_CPU |
-| helper | 7 | |
+| lock_late and lock_early | 779 | 881 |
+| helper | 7 | 7 |
 
 Scaled by 2.25, a corner takes about 31 CPU-minutes at typ and 33 at fast, over the loop bench's share
 of about 27. The settling run's longer end (120 to 150 cycles against 112) and the pump-off run make

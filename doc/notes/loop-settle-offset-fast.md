@@ -9,7 +9,7 @@ schematic) the run stopped at cycle 150 with the mean at +0.00970 cycle and sett
 
 | cycle | 70 | 90 | 110 | 130 | 150 |
 |---|---|---|---|---|---|
-| ten-cycle mean (cycle of the carrier) | +0.00385 | +0.00595 | +0.00751 | +0.00872 | +0.00965 |
+| ten-cycle mean (cycle of the carrier) | +0.00390 | +0.00600 | +0.00756 | +0.00877 | +0.00970 |
 
 ## Cause
 
