@@ -339,20 +339,26 @@ stands in ``signoff/pending``.
      - The output swing printed at every corner and bound by a row of the project's own.
      - Pending: ilfd-output-swing.
    * - R23
-     - With the pump off the lock deck's oscillator drifts 8.7 ps over the window, because each restart
-       rebuilds the tank's swing from rest and kicks vpg and vtail.
-     - Every whole-top run starts settled, and a pump-off run gates the lock runs at 1 ps of drift.
-     - Pending: lock_harmonic and lock_typ_harmonic at every corner.
+     - With the pump off, the typ lock deck drifts 8.7 ps over the window, because every restart
+       rebuilds the tank's swing from rest and the oscillator's slow bias nodes creep back.
+     - Every coil node starts at the tank's common mode, vpg, vvar and the tail mirror's gate are held
+       while the swing builds, the trim ends within 0.1 MHz, and a pump-off run from the lock runs'
+       state prints its drift over the window. The drift is still several ps, so the gate that holds
+       the lock runs back above 1 ps waits for a start that meets it.
+     - loop bench (lock_off run). Pending: lock_harmonic and lock_typ_harmonic
+       (doc/notes/loop-lock-drift.md).
    * - R24
-     - At fast the settling run's ten-cycle mean still moves away from the null at its end, and
-       settled_pct climbs with the run's length.
-     - The run ends when the mean of its last ten cycles has stopped moving, or fails.
-     - Pending: loop-settle-end.
+     - At fast the settling run ends while its ten-cycle mean still moves away from the null, so
+       settled_pct grows with the run's length.
+     - The run pauses every ten cycles from cycle 60 and ends once the ten-cycle mean has moved less
+       than 0.4 % of the start over 20 cycles; a run that has not by cycle 200 gives no figure.
+     - loop bench (lock_settled); tests/test_lock_runs.py for the stop rule and the pausing runner.
    * - R25
      - The loop rows pass with the loop open, and no fault shows a loop row failing.
      - Known-answer tests of the lock-run arithmetic at 31, 32 and 33 times the reference and with a
-       divide-by-three, and a miswired-sen fault caught by lock_correction.
-     - Pending: fault-circuit-loop and the lock-run tests.
+       divide-by-three; the fault fault-circuit-loop takes the sampler's enable from hen, and the bench
+       stops after the detector run once the pump shows no gain.
+     - tests/test_lock_runs.py; the fault fault-circuit-loop (lock_correction).
    * - R26
      - refbuf pushes -122 ps/V at 20 MHz at slow against 100 ps/V, since its self-bias pole sits at 13
        to 20 MHz.

@@ -159,30 +159,52 @@ is named in the bench's output.
    started from its operating point walks ck by about 100 ps over the first 100 ns.
 2. `fit-vco` finds the band nearest 8.0 GHz and fits f(vt) from transient runs of the oscillator with
    everything that loads its tank, at the corner.
-3. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz through its buffer from a Verilog-A
+3. `detector` measures the pump current at four phases of that oscillator with vc held at the lock
+   point, at the 2.5 ps step, and fits the null, K_pd and the offset. A pump that shows no null, or
+   a K_pd under a tenth of the plan's 0.375 uA/rad, cannot close the loop, so the bench prints
+   `correction = -1` and stops here without the later figures. A miswired sen ends the bench after
+   about a fifth of its CPU time this way.
+4. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz through its buffer from a Verilog-A
    oscillator (`model/vco_carrier.va`) fitted in step 2, and presets the code that divides by exactly
    two with its free-running frequency nearest 4.0 GHz.
-4. `detector` measures the pump current at four phases of that oscillator with vc held at the lock
-   point, at the 2.5 ps step, and fits the null, K_pd and the offset.
 5. `settle` is the top level with the oscillator, its coil and the dividers behavioural: bias, refbuf,
    sspd, lpf and pfd_cp (disabled) run as transistors with their wire loads. It starts a quarter cycle
-   from the detector's null, runs 0.45 us, and gives `settled_pct`, the worst error over the last ten
-   reference cycles as a share of the start, both measured from that null. A run that ends a whole
-   cycle away has slipped and gives no figure. It runs the full carrier at the 2.5 ps step, since a
-   stand-in tank with longer steps between the sampling edges moved the settled phase
-   (`doc/notes/loop-settling-run.md`).
-6. `trim` runs the whole top level with the sampling pump off and trims vt until the oscillator is
-   within 0.5 MHz of 8.0 GHz.
-7. `lock_late` and `lock_early` start the whole top level from the trimmed state with the reference
-   delayed so that the oscillator is 4 ps late or early of the null, and run ten reference cycles with
-   the pump on. Each checks that the ck period over its window is the source's within 0.1 ps, then
-   gives `harmonic`, `division` and `power_mw`, with the power of every instance. Half the difference
-   of their phase errors is the phase-step response with any residual frequency error cancelled.
-   `correction` is +1 when that response's first step moves toward zero, its last value is under 0.9
-   of the start and no value exceeds 1.2 of it.
+   from the detector's null and runs until the mean error of the last ten reference cycles has moved
+   by less than 0.4 % of the start over the last 20 cycles. ngspice pauses every ten cycles from cycle
+   60 on so that the bench can check this, and a run that has not settled by cycle 200 gives no
+   figure. `settled_pct` is the worst error over the last ten cycles as a share of the start, both
+   measured from the null. A run that ends a whole cycle away has slipped and gives no figure. It runs
+   the full carrier at the 2.5 ps step, since a stand-in tank with longer steps between the sampling
+   edges moved the settled phase (`doc/notes/loop-settling-run.md`).
+6. `trim` runs the whole top level with the sampling pump off, first for 24 ns from the fits' states
+   and then for 12 ns from the state at the end of that warm run, and trims vt until the oscillator is
+   within 0.1 MHz of 8.0 GHz. Every run after the warm one starts every coil node at the tank's common
+   mode with its swing, and holds vpg, vvar and the tail mirror's gate at their warm levels, as it holds
+   the filter at vt, while the tank's swing builds over the first 3 ns. The build-up from rest still
+   disturbs the oscillator's slow bias nodes (`doc/notes/loop-lock-drift.md`).
+7. `lock_off` starts from the trimmed state with the reference placed so that the tank's falling
+   crossing sits on the detector's null, and runs the lock runs' ten cycles with the pump still off.
+   The bench prints how far its phase moves over the window. That drift is the lock runs' own, and
+   it costs the early run its harmonic. The aim is under 1 ps, and the bench will hold the lock
+   runs back above that once a start meets it; until then the drift gates nothing.
+8. `lock_late` and `lock_early` start the same way with the reference moved so that the oscillator is
+   4 ps late or early of the null, and run ten reference cycles with the pump on. Each checks that the
+   ck period over its window is the source's within 0.1 ps, then gives `harmonic` and `division`.
+   Half the difference of their phase errors is the phase-step response with any residual frequency
+   error cancelled. `correction` is +1 when that response's first step moves toward zero, its last
+   value is under 0.9 of the start and no value exceeds 1.2 of it.
+9. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
+   the dead zone) for six reference cycles. `power_mw` is lock_late's supply power with pfd_cp's share
+   replaced by this run's, and the bench prints both parts.
 
 The helper loop stays disabled in the lock runs, because its dividers start in an arbitrary state and
-the runs are too short for it to acquire.
+the runs are too short for it to acquire. In lock the helper stays enabled with `wide` high, which is
+why its power comes from the separate run.
+
+The arithmetic of the lock runs (window, harmonic, division, errors, power window, centre, trim step
+and the settling run's stop rule) lives in `benches/measure.py` and has known-answer tests on
+synthetic waveforms in `tests/test_lock_runs.py`, at 31, 32 and 33 times the reference and with a
+divide-by-three.
 
 Every deck runs trap at reltol 1e-3 with a 2.5 ps maximum step, which keeps the step pinned at 2.5 ps
 so the tank sees the same numerical frequency shift in the fits, the trim and the lock runs
@@ -240,8 +262,30 @@ CPU times move by about 10 % from run to run with the machine's load, and the fi
 | coil | under 2 seconds | coil deck |
 | vco | 3.2 to 3.4 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
 | ilfd | 8.8 minutes at typ, 4.5 at slow, 9.8 at fast (runs by hand, see The ILFD bench) | the trim run and the edge trials |
-| loop | 25.8 to 26.9 minutes | at typ: reference 0.6, vco fit 2.6, ilfd fit 1.3, detector 1.5, settle 9.0, trim 4.2, lock 6.7 minutes |
+| loop | 25.8 to 26.9 minutes before the pump-off gate and the stop rule; about 31 minutes now (see below) | at typ: reference 0.6, vco fit 2.6, ilfd fit 1.3, detector 1.5, settle 9.0, trim 4.2, lock 6.7 minutes |
 | fault vco-band-weights | as the vco bench, once for each corner and temperature end | the vco bench on the patched oscillator |
+| fault fault-circuit-loop | about 4 minutes a corner | the loop bench to its detector run on the miswired top level |
 
 The detector, pfd, divider and refbuf benches take about 1.5, 1, 2 and 3.3 CPU-minutes a corner when
 run by hand.
+
+The loop bench's runs by hand at typ and fast (typ1, fast1) were made on a machine loaded about 11
+times over its 8 cores, where every step took about 2.25 times its CPU time in the table above (the
+oscillator fit 351 s against 156 s). Measured, in CPU-seconds:
+
+| step | typ | fast |
+|---|---|---|
+| reference | 74 | 71 |
+| fit-vco | 351 | 342 |
+| detector | 219 | 201 |
+| fit-ilfd | 184 | 222 |
+| settle | 1498 (120 cycles) | 1700 (150 cycles) |
+| trim (warm run and three steps) | 704 | 725 |
+| lock_off | 409 | 421 |
+| lock_late and lock_early | 779 | 881 |
+| helper | 7 | 7 |
+
+Scaled by 2.25, a corner takes about 31 CPU-minutes at typ and 33 at fast, over the loop bench's share
+of about 27. The settling run's longer end (120 to 150 cycles against 112) and the pump-off run make
+up the difference. The fault fault-circuit-loop stops after the detector run: 9.4 CPU-minutes at typ
+on the same loaded machine, about 4 on an idle one, so about 12 for its three corners.
