@@ -36,6 +36,18 @@ def spiceinit(folder):
         target.write_text(kit.read_text() + "\nset num_threads=1\n")
 
 
+def finish(deck, log, status, usage):
+    """Logs a run's CPU time and fails on its exit code or any ngspice error in its log."""
+    code = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(log, "a") as handle:
+        handle.write(f"\nCPU time of this run (s): {cpu:.1f}\n")
+    CPU_SECONDS[str(deck)] = cpu
+    faults = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAULT.search(line)]
+    if code or faults:
+        raise SimulationError(f"ngspice failed on {deck} (exit {code}): {'; '.join(faults[:3])}")
+
+
 def ngspice(folder, name, text):
     """Runs the deck text as NAME.sp in folder, logs its CPU time and fails on any ngspice error."""
     folder = pathlib.Path(folder)
@@ -49,14 +61,7 @@ def ngspice(folder, name, text):
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
                                    stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    with open(log, "a") as handle:
-        handle.write(f"\nCPU time of this run (s): {cpu:.1f}\n")
-    CPU_SECONDS[str(deck)] = cpu
-    faults = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAULT.search(line)]
-    if code or faults:
-        raise SimulationError(f"ngspice failed on {deck} (exit {code}): {'; '.join(faults[:3])}")
+    finish(deck, log, status, usage)
     return folder
 
 
@@ -113,14 +118,7 @@ def ngspice_until(folder, name, text, waves, stop, checks, done, step=MAX_STEP, 
         for line in process.stdout:
             handle.write(line)
         _, status, usage = os.wait4(process.pid, 0)
-    code = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    with open(log, "a") as handle:
-        handle.write(f"\nCPU time of this run (s): {cpu:.1f}\n")
-    CPU_SECONDS[str(deck)] = cpu
-    faults = [line.strip() for line in log.read_text(errors="replace").splitlines() if FAULT.search(line)]
-    if code or faults:
-        raise SimulationError(f"ngspice failed on {deck} (exit {code}): {'; '.join(faults[:3])}")
+    finish(deck, log, status, usage)
     return ended
 
 
