@@ -177,30 +177,30 @@ pfd fast_wcs: the command of bench pfd exited with 1: pfd bench failed: fewer th
 
 ## cml_div2 (divider bench)
 
-Run on da5b59a, 2026-12-23.
+Run on f3b86ee, 2026-12-23.
 
 ss devices, 1.14 V, -40 C, `signoff sim benches/crossings.toml divider --corner slow --at temp=-40`, exit 0:
 
 ```
-divider slow temp=-40.0: f_max_ghz=12, f_min_ghz=3, current_ma=2.393
+divider slow temp=-40.0: f_max_ghz=10.5, f_min_ghz=3, current_ma=2.394
 ```
 
 ff devices, 1.14 V, 125 C, `signoff sim benches/crossings.toml divider --corner fast --at temp=125 --at vdd=1.14`, exit 0:
 
 ```
-divider fast temp=125.0 vdd=1.14: f_max_ghz=12, f_min_ghz=6, current_ma=4.535
+divider fast temp=125.0 vdd=1.14: f_max_ghz=12, f_min_ghz=6, current_ma=4.538
 ```
 
-ss devices with bcs passives, 1.14 V, 125 C, `signoff sim benches/crossings.toml divider --corner slow_bcs`, exit 1:
+ss devices with bcs passives, 1.14 V, 125 C, `signoff sim benches/crossings.toml divider --corner slow_bcs`, exit 0:
 
 ```
-divider slow_bcs: the command of bench divider exited with 1: divider bench failed: no division by two at 8.0 GHz; see build/crossings/divider_2/spec/divider/slow_bcs/command.log
+divider slow_bcs: f_max_ghz=10, f_min_ghz=3, current_ma=3.188
 ```
 
 ff devices with wcs passives, 1.26 V, -40 C, `signoff sim benches/crossings.toml divider --corner fast_wcs`, exit 0:
 
 ```
-divider fast_wcs: f_max_ghz=11, f_min_ghz=3, current_ma=3.693
+divider fast_wcs: f_max_ghz=12, f_min_ghz=3, current_ma=3.694
 ```
 
 ## refbuf (refbuf bench)
