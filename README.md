@@ -97,7 +97,7 @@ somewhere:
 
 | block | crossing | what happened | now |
 |---|---|---|---|
-| ilfd | ss, -40 C / ff, 1.14 V, 125 C | divides by two only 1.25 % / 1.00 % below 8.0 GHz | pending (crossing-ilfd) |
+| ilfd | ss, -40 C / ff, 1.14 V, 125 C / ss with bcs passives | divides by two only 1.0 % / 0.5 % below 8.0 GHz; with bcs passives no code divides 8.0 GHz by two | pending (crossing-ilfd) |
 | cml_div2 | ss with bcs passives | the 4 GHz stage did not start | mended: longer loads raise the hold pair's gain from 0.99 to 1.17; divides 3 to 10 GHz there |
 | pfd_cp | all four | the dead zone leaves the bench's offset sweep | pending (pfd-zone-temperature) |
 

@@ -85,43 +85,43 @@ row vco_band_overlap, met on the schematic: 2.7 codes (at least 1) at fast_wcs t
 
 ## ilfd (ilfd bench)
 
-Run on da5b59a, 2026-12-23.
+Run on efaa79c, 2026-12-23.
 
 ss devices, 1.14 V, -40 C, `signoff sim benches/crossings.toml ilfd --corner slow --at temp=-40`, exit 1:
 
 ```
-ilfd slow temp=-40.0: code=1, below_pct=1.25, above_pct=2.75, drain_swing_v=0.115, drain_cm_v=0.591, tap_v=0.106, ilfd_ma=2.21, other_blocks_ma=6.9
-row ilfd_lock_below, missed on the schematic: 1.25 % (at least 2) at slow temp=-40.0
-row ilfd_lock_above, met on the schematic: 2.75 % (at least 2) at slow temp=-40.0
+ilfd slow temp=-40.0: code=1, below_pct=1, above_pct=2.5, drain_swing_v=0.113, drain_cm_v=0.595, tap_v=0.11, ilfd_ma=2.17, other_blocks_ma=6.87, cpu_s=738
+row ilfd_lock_below, missed on the schematic: 1 % (at least 2) at slow temp=-40.0
+row ilfd_lock_above, met on the schematic: 2.5 % (at least 2) at slow temp=-40.0
 ```
 
 ff devices, 1.14 V, 125 C, `signoff sim benches/crossings.toml ilfd --corner fast --at temp=125 --at vdd=1.14`, exit 1:
 
 ```
-ilfd fast temp=125.0 vdd=1.14: code=3, below_pct=1, above_pct=2, drain_swing_v=0.138, drain_cm_v=0.448, tap_v=0.145, ilfd_ma=3.55, other_blocks_ma=12.81
-row ilfd_lock_below, missed on the schematic: 1 % (at least 2) at fast temp=125.0 vdd=1.14
+ilfd fast temp=125.0 vdd=1.14: code=3, below_pct=0.5, above_pct=2, drain_swing_v=0.14, drain_cm_v=0.45, tap_v=0.144, ilfd_ma=3.56, other_blocks_ma=12.7, cpu_s=698
+row ilfd_lock_below, missed on the schematic: 0.5 % (at least 2) at fast temp=125.0 vdd=1.14
 row ilfd_lock_above, met on the schematic: 2 % (at least 2) at fast temp=125.0 vdd=1.14
 ```
 
 ss devices with bcs passives, 1.14 V, 125 C, `signoff sim benches/crossings.toml ilfd --corner slow_bcs`, exit 1:
 
 ```
-ilfd slow_bcs: the command of bench ilfd exited with 1: ilfd bench failed: no tank amplitude for corner slow_bcs; see build/crossings/ilfd_2/spec/ilfd/slow_bcs/command.log
-row ilfd_lock_below, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench ilfd exited with 1: ilfd bench failed: no tank amplitude for corner slow_bcs; see build/crossings/ilfd_2/spec/ilfd/slow_bcs/command.log
-row ilfd_lock_above, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench ilfd exited with 1: ilfd bench failed: no tank amplitude for corner slow_bcs; see build/crossings/ilfd_2/spec/ilfd/slow_bcs/command.log
+ilfd slow_bcs: the command of bench ilfd exited with 1: ilfd bench failed: no code divides 8.0 GHz by two; see build/crossings/ilfd_2/spec/ilfd/slow_bcs/command.log
+row ilfd_lock_below, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench ilfd exited with 1: ilfd bench failed: no code divides 8.0 GHz by two; see build/crossings/ilfd_2/spec/ilfd/slow_bcs/command.log
+row ilfd_lock_above, not measured: 1 of 1 runs gave no value: at slow_bcs, the command of bench ilfd exited with 1: ilfd bench failed: no code divides 8.0 GHz by two; see build/crossings/ilfd_2/spec/ilfd/slow_bcs/command.log
 ```
 
-ff devices with wcs passives, 1.26 V, -40 C, `signoff sim benches/crossings.toml ilfd --corner fast_wcs`, exit 1:
+ff devices with wcs passives, 1.26 V, -40 C, `signoff sim benches/crossings.toml ilfd --corner fast_wcs`, exit 0:
 
 ```
-ilfd fast_wcs: the command of bench ilfd exited with 1: ilfd bench failed: no tank amplitude for corner fast_wcs; see build/crossings/ilfd_3/spec/ilfd/fast_wcs/command.log
-row ilfd_lock_below, not measured: 1 of 1 runs gave no value: at fast_wcs, the command of bench ilfd exited with 1: ilfd bench failed: no tank amplitude for corner fast_wcs; see build/crossings/ilfd_3/spec/ilfd/fast_wcs/command.log
-row ilfd_lock_above, not measured: 1 of 1 runs gave no value: at fast_wcs, the command of bench ilfd exited with 1: ilfd bench failed: no tank amplitude for corner fast_wcs; see build/crossings/ilfd_3/spec/ilfd/fast_wcs/command.log
+ilfd fast_wcs: code=5, below_pct=3.5, above_pct=4.5, drain_swing_v=0.183, drain_cm_v=0.519, tap_v=0.241, ilfd_ma=3.96, other_blocks_ma=11.46, cpu_s=751
+row ilfd_lock_below, met on the schematic: 3.5 % (at least 2) at fast_wcs
+row ilfd_lock_above, met on the schematic: 4.5 % (at least 2) at fast_wcs
 ```
 
 ## sspd (detector bench)
 
-Run on f03f6d9 with uncommitted changes, 2026-12-23.
+Run on 540bebd, 2026-12-23.
 
 ss devices, 1.14 V, -40 C, `signoff sim benches/crossings.toml detector --corner slow --at temp=-40`, exit 0:
 
@@ -177,7 +177,7 @@ pfd fast_wcs: the command of bench pfd exited with 1: pfd bench failed: fewer th
 
 ## cml_div2 (divider bench)
 
-Run on f3b86ee, 2026-12-23.
+Run on a80ec07, 2026-12-23.
 
 ss devices, 1.14 V, -40 C, `signoff sim benches/crossings.toml divider --corner slow --at temp=-40`, exit 0:
 
