@@ -237,10 +237,10 @@ loop bench on schematics; the sign-off run that holds each row is named in the R
      - tests/ (pytest in CI); the README's CPU table from the clean-clone run.
    * - R12
      - No cell has a wire.
-     - vco, sspd and pfd_cp are drawn with wires, PMOS above NMOS and signal left to right, with
-       labels on ports and a few named nets. The redrawn vco and sspd netlists equal the earlier
-       ones device by device.
-     - Pending: schematics-wired (the ILFD and the cells not redesigned yet).
+     - vco, sspd, pfd_cp, ilfd and cml_div2 are drawn with wires, PMOS above NMOS and signal left to
+       right, with labels on ports and a few named nets. The redrawn vco, sspd and ilfd netlists equal
+       the earlier ones device by device.
+     - The schematics in cells/. Pending: schematics-wired (the cells not redesigned yet).
    * - R13
      - The lock runs start refbuf unsettled, so ck walks about 100 ps in 40 ns.
      - The reference path runs alone until it settles, every later deck starts refbuf's coupling node
