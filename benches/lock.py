@@ -11,7 +11,6 @@ from spice import ROOT, BenchError, control, kicks, logic_source, ngspice
 COILS = ROOT / "spice" / "coil.sp"
 F_TARGET = 8.0e9
 TRIM_HZ = 0.1e6
-DRIFT_LIMIT = 1e-12
 OUTPUTS = {"outp", "outn", "slip", "fb", "tap_h", "tap_o", "clk62"}
 ADC_LOAD = ("xadcp outp vss cap_cmim w=8.1u l=8.1u", "xadcn outn vss cap_cmim w=8.1u l=8.1u")
 
@@ -100,7 +99,7 @@ def clamp(corner, vt, held):
     Every run starts the tank from rest, and as its swing builds up the varactors take charge from vt.
     Without the hold vt jumps by about 15 mV and relaxes back through R for tens of ns. The build-up
     also kicks vpg (about 10 pF), vvar and the tail mirror's gate, so they are held at the warm run's
-    levels too. The oscillator still drifts afterwards, which the pump-off run measures.
+    levels too. The oscillator still drifts afterwards (doc/notes/loop-lock-drift.md).
     """
     nodes = ["vc", "vt"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
     lines = [f"vclamp clamp_level 0 {vt}",
@@ -197,13 +196,13 @@ def centre(waves, corner, late_at_null):
     return measure.lock_delay(falling, samples, 1 / F_TARGET, late_at_null, REFERENCE_DELAY)
 
 
-def lock_run(corner, name, setup, vt, delay, pump=True):
+def lock_run(corner, name, setup, vt, delay):
     """Ten reference cycles of the whole top level from the trimmed state, with the sampling pump
-    enabled at SEN_ON, or left off for the run that checks the state's own drift."""
+    enabled at SEN_ON."""
     folder = corner.dir / name
     stop = SEN_ON + (CYCLES + 1.5) * T_REF
     meters = supplies()[1]
-    ngspice(folder, "loop", deck(corner, setup, vt, delay, SEN_ON if pump else None, stop,
+    ngspice(folder, "loop", deck(corner, setup, vt, delay, SEN_ON, stop,
                                  WAVES + list(meters.values())))
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]

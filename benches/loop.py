@@ -83,16 +83,6 @@ def bench(corner):
           + f" held for the first {lock.CLAMP_END * 1e9:.0f} ns")
     centre = lock.centre(trimmed, corner, null["late_at_null"])
 
-    still = lock.lock_run(corner, "lock_off", setup, vt, centre, pump=False)
-    print(f"run lock_off ({name}, schematic, sampler pump off, from the lock runs' state): errors in ps "
-          + " ".join(f"{value:.3f}" for value in still["errors_ps"])
-          + f", harmonic {still['harmonic']:.5f}, division {still['division']:.5f}, ck period "
-          f"{still['period'] * 1e12:.3f} ps")
-    # The drift is printed and gates nothing yet: the lock runs still start with the oscillator's slow bias
-    # moving, and the 1 ps gate comes with a start that meets it.
-    print(f"run lock_off ({name}): the phase moves {still['drift'] * 1e12:.3f} ps over the window "
-          f"(the lock runs' own start drifts as much; the aim is under {lock.DRIFT_LIMIT * 1e12:.0f} ps)")
-
     late, early = run_all([
         lambda: lock.lock_run(corner, "lock_late", setup, vt, centre - STEP_PS * 1e-12),
         lambda: lock.lock_run(corner, "lock_early", setup, vt, centre + STEP_PS * 1e-12)])

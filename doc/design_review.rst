@@ -342,11 +342,10 @@ stands in ``signoff/pending``.
      - With the pump off, the typ lock deck drifts 8.7 ps over the window, because every restart
        rebuilds the tank's swing from rest and the oscillator's slow bias nodes creep back.
      - Every coil node starts at the tank's common mode, vpg, vvar and the tail mirror's gate are held
-       while the swing builds, the trim ends within 0.1 MHz, and a pump-off run from the lock runs'
-       state prints its drift over the window. The drift is still several ps, so the gate that holds
-       the lock runs back above 1 ps waits for a start that meets it.
-     - loop bench (lock_off run). Pending: lock_harmonic and lock_typ_harmonic
-       (doc/notes/loop-lock-drift.md).
+       while the swing builds, and the trim ends within 0.1 MHz. A pump-off run from the lock runs'
+       state still moves 5.7 to 12.2 ps over the window, so the run and its 1 ps gate wait for a start
+       that meets it.
+     - Pending: lock_harmonic and lock_typ_harmonic (doc/notes/loop-lock-drift.md).
    * - R24
      - At fast the settling run ends while its ten-cycle mean still moves away from the null, so
        settled_pct grows with the run's length.

@@ -32,10 +32,11 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
-The rows below come from the clean-clone sign-off run given under CPU time, at the corners (typ: tt,
-1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C; the oscillator's rows also at the
-other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, and the late /
-early lock runs for the loop bench.
+The rows below come from the clean-clone sign-off run of commit 7c03252 given under CPU time, at the
+corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C; the oscillator's rows
+also at the other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, and the
+late / early lock runs for the loop bench. That run still had the pump-off run (`lock_off`) in the loop
+bench, which has since left it.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -44,29 +45,31 @@ early lock runs for the loop bench.
 | vco_low_end (GHz) | at most 7.8 | 7.367 / 7.338 | 7.143 / 7.128 | 7.598 / 7.548 | vco bench, schematic |
 | vco_high_end (GHz) | at least 8.2 | 8.663 / 8.662 | 8.499 / 8.493 | 8.821 / 8.821 | vco bench, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 3.33 / 3.92 | 3.20 / 3.52 | 3.56 / 4.54 | vco bench, schematic |
-| ilfd_lock_below (%) | at least 2.0 | 2.00 | pending: no code locks at 8.0 GHz | 3.00 | ilfd bench run by hand, schematic |
-| ilfd_lock_above (%) | at least 2.0 | 3.00 | pending: no code locks at 8.0 GHz | 5.50 | ilfd bench run by hand, schematic |
-| lock_settled (%) | at most 5 | 1.544 | 1.387 | 3.196 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
-| lock_harmonic | 31.995 to 32.005 | pending: 31.99696 / 31.99159 | pending: 31.99741 / 31.99142 | pending: 31.99699 / 31.99223 | loop bench, lock runs, schematic |
-| lock_division | 1.9995 to 2.0005 | 1.99992 / 1.99991 | 1.99995 / 1.99991 | 1.99988 / 1.99988 | loop bench, lock runs, schematic |
+| ilfd_lock_below (%) | at least 2.0 | pending: 1.50 | pending: no code locks at 8.0 GHz | 3.00 | ilfd bench, schematic |
+| ilfd_lock_above (%) | at least 2.0 | 3.00 | pending: no code locks at 8.0 GHz | 5.50 | ilfd bench, schematic |
+| lock_settled (%) | at most 5 | 1.391 | 2.140 | 3.951 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
+| lock_harmonic | 31.995 to 32.005 | pending: 31.99677 / 31.99141 | pending: 31.99895 / 31.99291 | pending: 31.99535 / 31.99089 | loop bench, lock runs, schematic |
+| lock_division | 1.9995 to 2.0005 | 1.99991 / 1.99990 | pending: 2.00092 / 2.00075 | 1.99990 / 1.99990 | loop bench, lock runs, schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | loop bench, lock runs' half-difference response, schematic |
-| power (mW) | at most 36 | 32.148 | | | loop bench, lock_late run, schematic |
+| power (mW) | at most 36 | 32.199 | (24.058) | (42.047) | loop bench, lock_late run with pfd_cp's own run in lock, schematic |
 
 The typical-corner rows lock_typ_settled, lock_typ_division, lock_typ_correction and lock_typ_harmonic
-read as the typ column. Both lock runs drift together by several ps over their ten cycles, so the
-early run's harmonic misses at every corner while the half-difference response corrects cleanly
-(`doc/notes/loop-lock-drift.md`). The two ILFD rows come from the ILFD bench run by hand after its
-lock decision changed (see The ILFD bench below). At slow no code locks at 8.0 GHz under that decision,
-because the weak core's phase wobbles by about 1.2 ps at 8.0 GHz (`doc/notes/ilfd-bench-lock-decision.md`,
-`doc/notes/ilfd-core-bias.md`). Every other row (bandwidth, peaking, cold start,
-jitter, supply sideband, reference spur, model agreement, the logic's bench and flow) is pending,
-because its bench or its part is not built yet.
+read as the typ column. Both lock runs drift together by several ps over their ten cycles, because
+the oscillator's slow bias still moves after the tank's restart, so the early run's harmonic misses at
+every corner while the half-difference response corrects cleanly (`doc/notes/loop-lock-drift.md`).
+The ILFD bench decides lock strictly now (20 ns at each frequency, at most 0.5 ps of drift a window),
+and under that decision the ILFD misses at slow, where no code holds 8.0 GHz, and at typ, where the
+trimmed code drifts 0.53 ps a window at 2 % below. At slow the loop's ILFD slips too (division
+2.00092). The attempts on the ILFD's core are in `doc/notes/ilfd-core-bias.md`,
+`doc/notes/ilfd-tap-loop-attempts.md` and `doc/notes/ilfd-current-source-attempts.md`. Every other
+row (bandwidth, peaking, cold start, jitter, supply sideband, reference spur, model agreement, the
+logic's bench and flow) is pending, because its bench or its part is not built yet.
 
 Block figures at the lock band, from the same run (schematic): K_v is 486 / 627 MHz/V at typ,
 610 / 748 at slow and 399 / 560 at fast, supply pushing is -124 to -269 MHz/V, vtail holds 0.87 to
 0.93 V and the tank swings 0.64 to 0.78 V differential. The loop's own fits found band 9 at typ, 6 at
-slow and 12 at fast, preset ILFD codes 3, 2 and 5, and K_pd of 0.512, 0.357 and 0.490 uA/rad around
-the fitted oscillator.
+slow and 12 at fast, preset ILFD codes 3, 2 and 5, and K_pd of 0.512, 0.357 and 0.490 uA/rad around the fitted
+oscillator.
 
 The block benches that no row reads (detector, pfd, divider, refbuf) do not run in CI. Their figures
 come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand on this
@@ -115,7 +118,7 @@ Two commands do all the set-up, from the project's root:
 | `make loop` | netlists the cells, compiles the Verilog-A and runs the loop bench at the typical corner |
 | `make test` | the same build, then the measurement and model tests (pytest) |
 
-`make signoff` runs every bench at every corner, as CI does (about 35 minutes on 8 cores). `make crossings`
+`make signoff` runs every bench at every corner, as CI does (35 to 90 minutes on 8 cores, see CPU time). `make crossings`
 runs each block's shortest bench beyond the three corners and writes `doc/crossings.md`, and
 `make ilfd-edges` writes every ILFD code's lock edges to `doc/ilfd-edges.md`. CI runs neither.
 
@@ -182,18 +185,13 @@ is named in the bench's output.
    mode with its swing, and holds vpg, vvar and the tail mirror's gate at their warm levels, as it holds
    the filter at vt, while the tank's swing builds over the first 3 ns. The build-up from rest still
    disturbs the oscillator's slow bias nodes (`doc/notes/loop-lock-drift.md`).
-7. `lock_off` starts from the trimmed state with the reference placed so that the tank's falling
-   crossing sits on the detector's null, and runs the lock runs' ten cycles with the pump still off.
-   The bench prints how far its phase moves over the window. That drift is the lock runs' own, and
-   it costs the early run its harmonic. The aim is under 1 ps, and the bench will hold the lock
-   runs back above that once a start meets it; until then the drift gates nothing.
-8. `lock_late` and `lock_early` start the same way with the reference moved so that the oscillator is
+7. `lock_late` and `lock_early` start the same way with the reference moved so that the oscillator is
    4 ps late or early of the null, and run ten reference cycles with the pump on. Each checks that the
    ck period over its window is the source's within 0.1 ps, then gives `harmonic` and `division`.
    Half the difference of their phase errors is the phase-step response with any residual frequency
    error cancelled. `correction` is +1 when that response's first step moves toward zero, its last
    value is under 0.9 of the start and no value exceeds 1.2 of it.
-9. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
+8. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
    the dead zone) for six reference cycles. `power_mw` is lock_late's supply power with pfd_cp's share
    replaced by this run's, and the bench prints both parts.
 
@@ -253,39 +251,26 @@ commit 338bd28 (schematic):
 
 ## CPU time
 
-A clean clone's `.ci/run`, with a copy of the shared lock beside it as in CI, took 35 min 8 s on 8 cores
-and 145.8 CPU-minutes (user plus system, `/usr/bin/time -v`). The sign-off run inside it (commit 77b4d1c) ends SIGNOFF OPEN, with the fault caught and 12 of 35 spec items passed.
-CPU times move by about 10 % from run to run with the machine's load, and the figures do not move.
+A clean clone's `.ci/run` of commit 7c03252, with a copy of the shared lock beside it as in CI, took
+1 h 31 min 53 s on 8 cores and 336.5 CPU-minutes (user plus system, `/usr/bin/time -v`), far over the
+45 minutes and 200 CPU-minutes that CI must keep to (`signoff/pending`, ci-budget). Two design runs of
+2 ngspice processes each shared the machine for its first 35 minutes. Its sign-off run ended SIGNOFF
+FAIL with 11 of 35 spec items passed and both faults caught. Its one failing item that was not on
+the pending list, lock_division at slow, stands there since.
 
-| bench | CPU a run | what runs |
+Every ngspice step of that run took about 2.3 times the CPU time that the same step took in the
+corners work's clean-clone run (145.8 CPU-minutes in all): the vco bench 7.2 to 7.7 CPU-minutes a run
+against 3.2 to 3.4, the loop bench's oscillator fit 366 s against 156 s at typ. The pump-off run
+(`lock_off`, 6 to 7 CPU-minutes a corner in that run) has left the loop bench since.
+
+| bench | CPU a run in that run | what runs |
 |---|---|---|
 | coil | under 2 seconds | coil deck |
-| vco | 3.2 to 3.4 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
-| ilfd | 8.8 minutes at typ, 4.5 at slow, 9.8 at fast (runs by hand, see The ILFD bench) | the trim run and the edge trials |
-| loop | 25.8 to 26.9 minutes before the pump-off gate and the stop rule; about 31 minutes now (see below) | at typ: reference 0.6, vco fit 2.6, ilfd fit 1.3, detector 1.5, settle 9.0, trim 4.2, lock 6.7 minutes |
-| fault vco-band-weights | as the vco bench, once for each corner and temperature end | the vco bench on the patched oscillator |
-| fault fault-circuit-loop | about 4 minutes a corner | the loop bench to its detector run on the miswired top level |
+| vco | 7.2 to 7.7 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
+| ilfd | 11.4 at typ, 5.7 at slow, 12.3 at fast | the trim run and the edge trials; at slow the bench stops after the trim |
+| loop | 62.2 at typ, 54.4 at slow, 66.9 at fast | at typ: reference 1.4, vco fit 6.1, detector 3.3, ilfd fit 2.7, settle 18.5, trim 10.9, lock_off 6.9, lock 12.3, helper 0.1 minutes |
+| fault vco-band-weights | 6.8 to 7.4 minutes, once for each corner and temperature end | the vco bench on the patched oscillator |
+| fault fault-circuit-loop | 11.2 to 11.4 minutes a corner | the loop bench to its detector run on the miswired top level |
 
 The detector, pfd, divider and refbuf benches take about 1.5, 1, 2 and 3.3 CPU-minutes a corner when
-run by hand.
-
-The loop bench's runs by hand at typ and fast (typ1, fast1) were made on a machine loaded about 11
-times over its 8 cores, where every step took about 2.25 times its CPU time in the table above (the
-oscillator fit 351 s against 156 s). Measured, in CPU-seconds:
-
-| step | typ | fast |
-|---|---|---|
-| reference | 74 | 71 |
-| fit-vco | 351 | 342 |
-| detector | 219 | 201 |
-| fit-ilfd | 184 | 222 |
-| settle | 1498 (120 cycles) | 1700 (150 cycles) |
-| trim (warm run and three steps) | 704 | 725 |
-| lock_off | 409 | 421 |
-| lock_late and lock_early | 779 | 881 |
-| helper | 7 | 7 |
-
-Scaled by 2.25, a corner takes about 31 CPU-minutes at typ and 33 at fast, over the loop bench's share
-of about 27. The settling run's longer end (120 to 150 cycles against 112) and the pump-off run make
-up the difference. The fault fault-circuit-loop stops after the detector run: 9.4 CPU-minutes at typ
-on the same loaded machine, about 4 on an idle one, so about 12 for its three corners.
+run by hand on an idle machine.

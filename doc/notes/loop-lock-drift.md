@@ -27,12 +27,13 @@ pump-off drift predicts 7.5 ps of the observed 7.8 ps.
 
 ## What the bench does now
 
-The bench now measures that drift beside the lock runs. A pump-off run (`lock_off`) starts from the
-same state with the same reference placement and runs the same window, and the bench prints how far
-its phase moves over the ten cycles. A gate that holds the lock figures back at 1 ps or more was tried
-and taken out again, because no start meets it yet and it withheld division and correction, which the
-drift does not touch (the half-difference response cancels it). It comes back with a start that meets
-it. The trim now ends within 0.1 MHz instead of 0.5 MHz.
+A pump-off run (`lock_off`) from the same state, with the same reference placement and window, shows
+the drift. The loop bench ran it in the clean-clone run of 7c03252: 8.833 ps at typ, 5.662 ps at slow
+and about 12 ps at fast over the ten cycles. A gate that holds the lock figures back at 1 ps or more
+was tried and taken out again, because no start meets it yet and it withheld division and correction,
+which the drift does not touch (the half-difference response cancels it). The run itself then left
+the bench too, to save its 6 to 7 CPU-minutes a corner, and both come back with a start that meets
+the gate. The trim now ends within 0.1 MHz instead of 0.5 MHz.
 
 ## Attempts
 
