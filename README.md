@@ -72,8 +72,9 @@ slow and 12 at fast, preset ILFD codes 3, 2 and 5, and K_pd of 0.512, 0.357 and 
 oscillator.
 
 The block benches that no row reads (detector, pfd, divider, refbuf) do not run in CI. Their figures
-come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand on this
-revision (schematic):
+come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand (schematic):
+the pfd, refbuf and detector rows on the cells of commit 5da420e, which these benches' cells still
+are, and the divider row on the repaired cml_div2 (runs in `doc/notes/div-crossing-passives.md`):
 
 | bench | figure | typ | slow | fast |
 |---|---|---|---|---|
