@@ -4,9 +4,10 @@ import numpy as np
 
 import measure
 import pfd
+import snapshot
 import top
 from reference import PERIOD_TOLERANCE, REFERENCE_DELAY, T_REF, reference, reference_start
-from spice import ROOT, BenchError, control, kicks, logic_source, ngspice
+from spice import ROOT, BenchError, control, kicks, logic_source, ngspice, operating_point
 
 COILS = ROOT / "spice" / "coil.sp"
 F_TARGET = 8.0e9
@@ -14,30 +15,27 @@ TRIM_HZ = 0.1e6
 OUTPUTS = {"outp", "outn", "slip", "fb", "tap_h", "tap_o", "clk62"}
 ADC_LOAD = ("xadcp outp vss cap_cmim w=8.1u l=8.1u", "xadcn outn vss cap_cmim w=8.1u l=8.1u")
 
-TRIM_STOP = 12e-9
-WARM_STOP = 24e-9
-WARM_WINDOW = 4e-9
-SLOW_RIPPLE = 5e-3
-SEN_ON = 4e-9
+TRIM_STOP = 8e-9
+WARM_STOP = 36e-9
+SNAP_WINDOW = T_REF + 0.4e-9
+SEN_ON = 0.5e-9
 CYCLES = 10
-CLAMP_END = 3e-9
+DRIFT_LIMIT = 1e-12
 HELPER = "xpfd"
 HELPER_CYCLES = 4
 WAVES = ["v(tp)", "v(tn)", "v(ck)", "v(outp)", "v(outn)", "i(vdd)", "v(vt)"]
 
-# Blocks on the carrier whose nodes start at their mean, whatever they swing. Their coupled gates and
-# varactors rectify the swing, and starting them at the bias without it drags vt for several ns.
-# Every node of a coil starts at the mean of all of them, since a coil shorts any two that differ.
-CARRIER_BLOCKS = ("xvco.", "xhelpbuf.", "xinjbuf.", "xilfd.", "xoutbuf.")
-CARRIER_NETS = {"dp", "dn", "inj", "injd", "hp", "hn"}
+def supplies(currents=None):
+    """The top level's instances, each on its own supply net behind a zero-volt source that reads its current.
 
-
-def supplies():
-    """The top level's instances, each on its own supply net behind a zero-volt source that reads its current."""
+    With currents, the coils are the cells that start with those currents (snapshot.coil_cell).
+    """
     _, found = top.instances()
     lines, meters = [], {}
     for instance in found:
-        if "vdd" in instance.nets:
+        if currents is not None and instance.cell.startswith("coil"):
+            lines.append(snapshot.coil_line(instance, currents))
+        elif "vdd" in instance.nets:
             net = f"vdd_{instance.name}"
             lines.append(f"vi_{instance.name} vdd {net} 0")
             meters[instance.name] = f"i(vi_{instance.name})"
@@ -57,13 +55,89 @@ def tail_gate(corner):
     return f"xvco.{gates[0]}"
 
 
+
 def bias_nodes(corner):
     return ["vpg", "vvar", tail_gate(corner)]
 
 
-def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0):
-    """The top level's body in the deck itself, so that its nets and inner nodes keep their own names."""
-    ports, _ = top.instances()
+
+
+def bias_levels(corner, setup):
+    """vpg, vvar, the tail mirror's gate and the nets that feed fed_nodes, at the operating point.
+
+    None of them feeds its loads any DC current (resistors onto gates and coupling capacitors), so the
+    settled top level keeps them exactly there. The filters of vpg and vvar take hundreds of ns, so a
+    warm run that leaves them free ends far from that.
+    """
+    blocks, used = top.blocks(("xbias", "xvco", "xcoil"))
+    levels = dict(top.codes(setup["band"], 0), en=1)
+    drives = [logic_source(name, name, levels[name], corner.vdd).strip() for name in sorted(levels) if name in used]
+    text = "\n".join([
+        "* kerfclk bias levels of the oscillator",
+        corner.includes(),
+        f"vdd vdd 0 {corner.vdd}",
+        "vss vss 0 0",
+        f"vvt vt 0 {corner.vdd / 2}",
+        *drives,
+        *blocks,
+    ])
+    nodes = bias_nodes(corner) + sorted(set(fed_nodes(corner).values()) - set(bias_nodes(corner)))
+    return operating_point(corner.dir / "trim" / "bias", "bias", text, nodes)
+
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+
+def fed_nodes(corner):
+    """Inner nodes that take their DC through one resistor from a bias level and reach nothing else but
+    capacitors and MOS gates, with the bias cell's net that feeds each.
+
+    They carry no DC current, so their mean settles exactly at that net's level. Each one AC-couples a
+    gate to a swinging node, and the gate rectifies the swing as it builds up, so their means fall by up
+    to 80 mV and come back through their resistors over tens of ns.
+    """
+    _, found = top.instances()
+    cells = {words[1] for words in (line.split() for line in top.statements(corner.netlist.read_text()))
+             if words[0].lower() == ".subckt"}
+    levels = set(next(instance for instance in found if instance.cell == "bias").nets) - {"vdd", "vss", "en"}
+    fed = {}
+    for instance in found:
+        if instance.cell not in cells:
+            continue
+        ports, body = top.subcircuit(corner.netlist, instance.cell)
+        nets = dict(zip(ports, instance.nets))
+        touches = {}
+        for words in body:
+            if words[0].startswith("."):
+                continue
+            device = top.split_device(words)
+            for index, net in enumerate(device.nets):
+                touches.setdefault(net, []).append((device, index))
+        for node, found_touches in touches.items():
+            if node in ports:
+                continue
+            resistors = [(device, index) for device, index in found_touches if device.cell == "rppd" and index < 2]
+            others = [(device, index) for device, index in found_touches if (device, index) not in resistors]
+            if len(resistors) != 1 or not others:
+                continue
+            device, index = resistors[0]
+            source = device.nets[1 - index]
+            coupled = any(device.cell == "cap_cmim" for device, _ in others)
+            quiet = all((device.cell == "cap_cmim" and index < 2) or (device.cell in MOS and index == 1)
+                        for device, index in others)
+            if source in ports and coupled and quiet and nets[source] in levels:
+                fed[f"{instance.name}.{node}"] = nets[source]
+    return fed
+
+
+def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None, snap=None):
+    """The top level's body in the deck itself, so that its nets and inner nodes keep their own names.
+
+    Without snap the run starts from the fits' states with the tank at rest. With snap it goes on from
+    that instant, with the filter at vt. Until hold_end the filter stays at vt, and without snap the
+    oscillator's slow bias nodes stay at setup's held levels too.
+    """
+    ports, found = top.instances()
     levels = dict(top.codes(setup["band"], setup["ilfd_code"]), en=1, hen=0, pre=0, clr=0, wide=0)
     inputs = [port for port in ports if port not in OUTPUTS | {"vdd", "vss", "refin", "sen"}]
     missing = set(inputs) - set(levels)
@@ -74,8 +148,22 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0):
         drives.append(logic_source("sen", "sen", 0, corner.vdd).strip())
     else:
         drives += [f"vsen sen_drive 0 pwl(0 0 {sen_on} 0 {sen_on + 100e-12} {corner.vdd})", "rsen sen_drive sen 1k"]
-    filter_nodes = " ".join(f"v(xlpf.{node})={vt}" for node in top.capacitor_nodes(corner.netlist, "lpf"))
-    body, _ = supplies()
+    body, _ = supplies(None if snap is None else snap["currents"])
+    filter_nodes = {f"xlpf.{node}": vt for node in top.capacitor_nodes(corner.netlist, "lpf")}
+    filter_nodes.update(vc=vt, vt=vt)
+    if snap is None:
+        start_state = [
+            kicks([("tp", 50e-15), ("gp", 50e-15), ("h4p", 10e-18), ("h2p", 10e-18), ("mp", 10e-18)]).strip(),
+            clamp(corner, vt, setup["held"], hold_end),
+            mean_holds({node: setup["levels"][net] for node, net in fed_nodes(corner).items()}),
+            ".ic " + " ".join(f"v({node})={level}" for node, level in filter_nodes.items()),
+            initial_state(corner, setup),
+            reference_start(corner, delay, "xrefbuf"),
+        ]
+    else:
+        coils = [instance for instance in found if instance.cell.startswith("coil")]
+        start_state = [clamp(corner, vt, {}, hold_end) if hold_end else "",
+                       snapshot.start_lines(snap, COILS, coils, filter_nodes)]
     return "\n".join([
         f"* kerfclk whole loop, band {setup['band']}, ILFD code {setup['ilfd_code']}",
         corner.includes(),
@@ -85,25 +173,19 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0):
         *drives,
         *body,
         *ADC_LOAD,
-        kicks([("tp", 50e-15), ("gp", 50e-15), ("h4p", 10e-18), ("h2p", 10e-18), ("mp", 10e-18)]).strip(),
-        clamp(corner, vt, setup.get("held", {})),
-        f".ic v(vc)={vt} v(vt)={vt} {filter_nodes}",
-        initial_state(setup),
-        reference_start(corner, delay, "xrefbuf"),
+        *start_state,
     ]) + control(waves, stop, start=start)
 
 
-def clamp(corner, vt, held):
-    """Holds the filter at vt, and the oscillator's slow bias nodes at their warm levels, while the tank starts.
+def clamp(corner, vt, held, hold_end):
+    """Holds the filter at vt, and the oscillator's slow bias nodes at held, until hold_end.
 
-    Every run starts the tank from rest, and as its swing builds up the varactors take charge from vt.
-    Without the hold vt jumps by about 15 mV and relaxes back through R for tens of ns. The build-up
-    also kicks vpg (about 10 pF), vvar and the tail mirror's gate, so they are held at the warm run's
-    levels too. The oscillator still drifts afterwards (doc/notes/loop-lock-drift.md).
+    As the tank's swing builds up, the varactors take charge from vt. Without the hold vt jumps by about
+    15 mV and relaxes back through R for tens of ns.
     """
     nodes = ["vc", "vt"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
     lines = [f"vclamp clamp_level 0 {vt}",
-             f"vclamp_gate clamp_gate 0 pwl(0 1 {CLAMP_END} 1 {CLAMP_END + 100e-12} 0)",
+             f"vclamp_gate clamp_gate 0 pwl(0 1 {hold_end} 1 {hold_end + 100e-12} 0)",
              ".model clamp_switch sw vt=0.5 vh=0 ron=100 roff=1e13"]
     lines += [f"sclamp{index} {node} clamp_level clamp_gate 0 clamp_switch" for index, node in enumerate(nodes)]
     for index, (node, level) in enumerate(held.items()):
@@ -112,98 +194,90 @@ def clamp(corner, vt, held):
     return "\n".join(lines)
 
 
-def initial_state(setup):
-    if "state" in setup:
-        return "\n".join(f".ic v({name})={value:.6f}" for name, value in setup["state"].items())
-    return top.warm_ic(setup["warm_vco"], "xvco") + "\n" + top.warm_ic(setup["warm_ilfd"], "xilfd")
+def mean_holds(levels):
+    """Bench inductors that hold the mean of each node at its level and leave its swing alone.
 
-
-def settled_run(folder, corner, setup, vt, stop):
-    """The whole top level with the sampling pump off, saving every node over its last few ns.
-
-    Those ns give the oscillator's frequency, the sampling instants, and the settled voltage of every
-    slowly moving inner node, which starts the next run where this one settled.
+    The vco's coupled gates rectify the swing as it builds up and their means fall by up to 80 mV,
+    which their own resistors bring back over tens of ns. 1 uH in series with 2 kohm is 50 kohm at
+    8 GHz and settles a gate's mean within a few ns.
     """
-    ngspice(folder, "loop", deck(corner, setup, vt, REFERENCE_DELAY, None, stop, ["all"], start=stop - WARM_WINDOW))
+    lines = []
+    for index, (node, level) in enumerate(sorted(levels.items())):
+        lines += [f"vmeanhold{index} meanhold{index} 0 {level:.6f}",
+                  f"lmeanhold{index} {node} meanhold{index}_mid 1u",
+                  f"rmeanhold{index} meanhold{index}_mid meanhold{index} 2k"]
+    return "\n".join(lines)
+
+
+def initial_state(corner, setup):
+    fed = {node: setup["levels"][net] for node, net in fed_nodes(corner).items()}
+    lines = [top.warm_ic(setup["warm_vco"], "xvco"), top.warm_ic(setup["warm_ilfd"], "xilfd")]
+    return "\n".join(line for line in lines if line) + "\n" + "\n".join(
+        f".ic v({node})={level:.6f}" for node, level in sorted(fed.items()))
+
+
+def saved_run(folder, corner, setup, vt, delay, stop, **options):
+    """A whole-top run with the sampling pump off, saving every node over its last SNAP_WINDOW.
+
+    Gives the oscillator's frequency there and the instant that the next run goes on from.
+    """
+    ngspice(folder, "loop", deck(corner, setup, vt, delay, None, stop, ["all"], start=stop - SNAP_WINDOW, **options))
     waves = measure.read_wrdata(folder / "waves.txt", saved_all=True)
     time = waves["time"]
     frequency = measure.frequency(time, waves["tp"] - waves["tn"], time[0], time[-1])
-    waves["vt_mean"] = float(np.mean(waves["vt"]))
-    levels = {node: float(np.mean(waves[node])) for node in bias_nodes(corner)}
-
-    # the top level's own nets and inner nodes; the filter's start from the trim voltage instead
-    _, found = top.instances()
-    nets = set().union(*(instance.nets for instance in found)) - {"vdd", "vss"}
-    inner = tuple(f"{instance.name}." for instance in found)
-    held = {"vc", "vt"}
-    state = {name: float(np.mean(values)) for name, values in waves.items()
-             if (name in nets or name.startswith(inner)) and name not in held and not name.startswith("xlpf.")
-             and (np.ptp(values) < SLOW_RIPPLE or name.startswith(CARRIER_BLOCKS) or name in CARRIER_NETS)}
-    state.update(coil_levels(waves, found))
-    return frequency, {"state": state, "held": levels}, waves
-
-
-def coil_levels(waves, found):
-    """Every node of each coil at their common mean, the tank's common mode with its swing.
-
-    Left to the operating point, the tank starts at its common mode without swing, and the coupling
-    capacitors to the oscillator's gates and varactors then carry the difference for tens of ns.
-    """
-    levels = {}
-    for instance in found:
-        if not instance.cell.startswith("coil"):
-            continue
-        ports, body = top.subcircuit(COILS, instance.cell)
-        series = [top.split_device(words).nets for words in body if words[0].lower().startswith(("l", "r"))]
-        inner = {net for nets in series if "vss" not in nets for net in nets} - set(ports)
-        outer = {port for nets in series if "vss" not in nets for port in nets if port in ports}
-        nodes = [net for port, net in zip(ports, instance.nets) if port in outer]
-        nodes += [f"{instance.name}.{net}" for net in sorted(inner)]
-        missing = [node for node in nodes if node not in waves]
-        if missing:
-            raise BenchError(f"the warm run saved no {', '.join(missing)}")
-        common = float(np.mean([np.mean(waves[node]) for node in nodes]))
-        levels.update({node: common for node in nodes})
-    return levels
+    coils = [instance for instance in top.instances()[1] if instance.cell.startswith("coil")]
+    taken = snapshot.take(waves, delay, COILS, coils)
+    waves["delay"] = delay
+    return frequency, taken, waves
 
 
 def trim(corner, setup, vt, kv):
     """Trim vt with the pump off until the oscillator is within TRIM_HZ of 8.0 GHz.
 
-    A first run is long enough for the oscillator's bias to settle. Every trim run and the lock runs
-    then start from its slow nodes with only vt changed, with the bias nodes held at its levels while
-    the tank starts, so they differ from each other in vt alone.
+    The warm run holds the filter at vt, and vpg, vvar and the tail mirror's gate at their operating
+    point, where they settle, until its end. Every trim run goes on from the instant where the run
+    before it ended, with only vt moved and held, and the lock runs go on from the last one with
+    nothing held.
     """
-    frequency, warm, waves = settled_run(corner.dir / "trim" / "warm", corner, setup, vt, WARM_STOP)
-    setup.update(warm)
-    held = vt
-    history = [(waves["vt_mean"], frequency)]
+    setup["levels"] = bias_levels(corner, setup)
+    setup["held"] = {node: setup["levels"][node] for node in bias_nodes(corner)}
+    frequency, snap, waves = saved_run(corner.dir / "trim" / "warm", corner, setup, vt, REFERENCE_DELAY, WARM_STOP,
+                                       hold_end=WARM_STOP)
+    history = [(vt, frequency)]
     for attempt in range(6):
-        # vt settles a few mV from where it was held, so the step applies to the held level
-        held += measure.trim_step([(volts, hertz - F_TARGET) for volts, hertz in history], kv)
-        frequency, _, waves = settled_run(corner.dir / "trim" / f"step{attempt}", corner, setup, held, TRIM_STOP)
-        history.append((waves["vt_mean"], frequency))
+        vt += measure.trim_step([(volts, hertz - F_TARGET) for volts, hertz in history], kv)
+        frequency, following, waves = saved_run(corner.dir / "trim" / f"step{attempt}", corner, setup, vt,
+                                                snap["delay"], TRIM_STOP, hold_end=TRIM_STOP, snap=snap)
+        snap = following
+        history.append((vt, frequency))
         if abs(frequency - F_TARGET) <= TRIM_HZ:
-            return held, waves, history
+            setup["snap"] = snap
+            return vt, waves, history
     raise BenchError(f"vt trim did not reach {TRIM_HZ / 1e6} MHz: {history}")
 
 
 def centre(waves, corner, late_at_null):
-    """Reference delay that puts the tank's falling crossing where the detector's null is."""
+    """Reference delay, for a run from the last trim run's instant, that puts the tank's falling crossing
+    where the detector's null is."""
     time = waves["time"]
     falling = measure.crossings(time, waves["tp"] - waves["tn"], 0.0, -1)
     samples = measure.crossings(time, waves["ck"], corner.vdd / 2, -1)
-    return measure.lock_delay(falling, samples, 1 / F_TARGET, late_at_null, REFERENCE_DELAY)
+    delay = waves["delay"]
+    return measure.lock_delay(falling, samples, 1 / F_TARGET, late_at_null, delay) - delay
 
 
-def lock_run(corner, name, setup, vt, delay):
-    """Ten reference cycles of the whole top level from the trimmed state, with the sampling pump
-    enabled at SEN_ON."""
+def lock_run(corner, name, setup, shift, sen_on=SEN_ON):
+    """Ten reference cycles of the whole top level from the trimmed instant, the reference moved by
+    shift and the sampling pump enabled at sen_on (never, with None)."""
     folder = corner.dir / name
-    stop = SEN_ON + (CYCLES + 1.5) * T_REF
+    snap = setup["snap"]
+    delay = snap["delay"] + shift
+
+    # ck falls just after the source rises, and the window needs the tank's and the output's cycles past its end
+    stop = delay + CYCLES * T_REF + 1.5e-9
     meters = supplies()[1]
-    ngspice(folder, "loop", deck(corner, setup, vt, delay, SEN_ON, stop,
-                                 WAVES + list(meters.values())))
+    ngspice(folder, "loop", deck(corner, setup, snap["nodes"]["vt"], delay, sen_on, stop,
+                                 WAVES + list(meters.values()), snap=snap))
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     window = measure.lock_window(time, waves["v(tp)"] - waves["v(tn)"], waves["v(outp)"] - waves["v(outn)"],

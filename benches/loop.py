@@ -78,14 +78,24 @@ def bench(corner):
     vt, trimmed, history = lock.trim(corner, setup, fit["vt_lock"], fit["kv"])
     print(f"run trim ({name}, schematic, sampler pump off): "
           + ", ".join(f"vt {volts:.5f} V gives {frequency / 1e9:.6f} GHz" for volts, frequency in history)
-          + f"; the first run is {lock.WARM_STOP * 1e9:.0f} ns, later ones {lock.TRIM_STOP * 1e9:.0f} ns from its "
-          f"state with " + ", ".join(f"{node} {level:.4f} V" for node, level in setup["held"].items())
-          + f" held for the first {lock.CLAMP_END * 1e9:.0f} ns")
+          + f"; the first run is {lock.WARM_STOP * 1e9:.0f} ns from the fits' states with "
+          + ", ".join(f"{node} {level:.4f} V" for node, level in setup["held"].items())
+          + f" held at their operating point throughout, each later one {lock.TRIM_STOP * 1e9:.0f} ns from the "
+          "instant where the one before it ended")
     centre = lock.centre(trimmed, corner, null["late_at_null"])
 
+    still = lock.lock_run(corner, "lock_off", setup, centre, sen_on=None)
+    print(f"run lock_off ({name}, schematic, pump off): from the lock runs' instant with the reference at the "
+          f"null, the tank moved {still['drift'] * 1e12:.3f} ps over the window against the reference; errors in ps: "
+          + " ".join(f"{value:.2f}" for value in still["errors_ps"]))
+    if still["drift"] >= lock.DRIFT_LIMIT:
+        raise BenchError(f"lock_off: the oscillator drifts {still['drift'] * 1e12:.3f} ps over the window with the "
+                         f"pump off, not under {lock.DRIFT_LIMIT * 1e12:.1f} ps, so the lock runs would measure "
+                         "their start rather than the loop")
+
     late, early = run_all([
-        lambda: lock.lock_run(corner, "lock_late", setup, vt, centre - STEP_PS * 1e-12),
-        lambda: lock.lock_run(corner, "lock_early", setup, vt, centre + STEP_PS * 1e-12)])
+        lambda: lock.lock_run(corner, "lock_late", setup, centre - STEP_PS * 1e-12),
+        lambda: lock.lock_run(corner, "lock_early", setup, centre + STEP_PS * 1e-12)])
     response = (late["errors_ps"] - early["errors_ps"]) / 2
     print(f"run lock ({name}, schematic, helper off): ten reference cycles from +{STEP_PS} ps and "
           f"-{STEP_PS} ps starts; half-difference response in ps: " + " ".join(f"{value:.3f}" for value in response))

@@ -122,6 +122,21 @@ def ngspice_until(folder, name, text, waves, stop, checks, done, step=MAX_STEP, 
     return ended
 
 
+def operating_point(folder, name, text, nodes):
+    """Voltages of nodes at the operating point of the deck text, which carries no analysis of its own."""
+    control = "\n".join([options(), ".control", "op", *(f"print v({node})" for node in nodes), "quit", ".endc", ".end"])
+    ngspice(folder, name, text + "\n" + control + "\n")
+    found = {}
+    for line in (pathlib.Path(folder) / f"{name}.log").read_text(errors="replace").splitlines():
+        match = re.match(r"\s*v\((\S+)\)\s*=\s*(\S+)", line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [node for node in nodes if node.lower() not in found]
+    if missing:
+        raise SimulationError(f"the operating point in {folder} printed no {', '.join(missing)}")
+    return {node: found[node.lower()] for node in nodes}
+
+
 def run_all(jobs):
     with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
         return list(pool.map(lambda job: job(), jobs))

@@ -70,6 +70,20 @@ def test_runner_fails_on_an_ngspice_error(tmp_path):
         spice.ngspice(tmp_path, "broken", deck)
 
 
+@pytest.mark.ngspice
+def test_operating_point_reads_each_node(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\nr3 b c 1k\nc1 c 0 1p\n"
+    levels = spice.operating_point(tmp_path, "divider", deck, ["b", "c", "a"])
+    assert levels == pytest.approx({"b": 0.75, "c": 0.75, "a": 1.0}, abs=1e-6)
+
+
+@pytest.mark.ngspice
+def test_operating_point_without_a_node_fails(tmp_path):
+    deck = "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n"
+    with pytest.raises(spice.SimulationError):
+        spice.operating_point(tmp_path, "divider", deck, ["b", "nowhere"])
+
+
 def test_process_family_follows_the_mos_corner():
     header = "* slow_bcs\n.lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_bcs\n"
     assert spice.process_family(header) == "slow"
