@@ -9,7 +9,7 @@ F_TARGET = 8.0e9
 CODES = range(8)
 
 # the divide-by-two from the injection buffer to the ADC clock input and the monitor divider
-NAMED = ("xbias", "xinjbuf", "xinjdum1", "xinjdum2", "xoutbuf", "xmdiv", "xwires")
+NAMED = ("xbias", "xinjbuf", "xoutbuf", "xmdiv", "xwires")
 CELLS = ("ilfd", "coil_ilfd")
 ADC_LOAD = ("xadcp outp vss cap_cmim w=8.1u l=8.1u", "xadcn outn vss cap_cmim w=8.1u l=8.1u")
 
@@ -25,7 +25,7 @@ RATIO_TOLERANCE = 2.5e-4
 
 def blocks():
     _, found = top.instances()
-    names = set(NAMED) | {instance.name for instance in found if instance.cell in CELLS}
+    names = set(NAMED) | set(top.dummy_names()) | {instance.name for instance in found if instance.cell in CELLS}
     return top.blocks(names)
 
 

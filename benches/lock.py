@@ -29,7 +29,7 @@ WAVES = ["v(tp)", "v(tn)", "v(ck)", "v(outp)", "v(outn)", "i(vdd)", "v(vt)"]
 # varactors rectify the swing, and starting them at the bias without it drags vt for several ns.
 # Every node of a coil starts at the mean of all of them, since a coil shorts any two that differ.
 CARRIER_BLOCKS = ("xvco.", "xhelpbuf.", "xinjbuf.", "xilfd.", "xoutbuf.")
-CARRIER_NETS = {"dp", "dn", "inj", "injd", "hp", "hn"}
+CARRIER_NETS = {"dp", "dn", "inj", "injd", "injd_gate", "injd_channel", "hp", "hn"}
 
 
 def supplies():

@@ -10,9 +10,8 @@ from spice import BenchError, control, kicks, logic_source, ngspice, run_all
 F_TARGET = 8.0e9
 BANDS = 16
 
-# the vco with everything on its tank; the ILFD's two injection gates stand as copies of the dummies
-BLOCKS = ("xbias", "xrefbuf", "xsspd", "xvco", "xcoil", "xhelpbuf", "xinjbuf", "xhdiv8g",
-          "xinjdum1", "xinjdum2", "xwires")
+# the vco with everything on its tank; the ILFD's injection input stands as a copy of the dummy
+BLOCKS = ("xbias", "xrefbuf", "xsspd", "xvco", "xcoil", "xhelpbuf", "xinjbuf", "xhdiv8g", "xwires")
 LEVELS = {"en": 1, "sen": 0}
 
 WINDOW = 4e-9
@@ -22,19 +21,20 @@ TUNE_STOP = 12e-9
 
 
 def injection_gates():
-    """Copies of the dummy gates on injd, moved onto inj."""
-    lines, _ = top.blocks(("xinjdum1", "xinjdum2"))
-    gates = []
-    for text in lines:
-        name, drain, gate, *rest = text.split()
-        if gate != "injd":
-            raise BenchError(f"{name} no longer has its gate on injd: {text}")
-        gates.append(" ".join([name.replace("xinjdum", "xinjgate"), drain, "inj", *rest]))
-    return gates
+    """A copy of the dummy on injd, moved onto inj, with its own inner nets (injd_* becomes inj_*)."""
+    _, found = top.instances()
+    dummy = [instance for instance in found if instance.name in top.dummy_names()]
+    if not any("injd" in instance.nets for instance in dummy):
+        raise BenchError("no device of the injection dummy is on injd")
+
+    def moved(net):
+        return "inj" + net[4:] if net == "injd" or net.startswith("injd_") else net
+    return [top.line(instance._replace(name=instance.name.replace("xinjdum", "xinjgate")),
+                     {net: moved(net) for net in instance.nets}) for instance in dummy]
 
 
 def deck(corner, band, vt, stop, warm=None, save_inner=False):
-    lines, used = top.blocks(BLOCKS)
+    lines, used = top.blocks(BLOCKS + top.dummy_names())
     levels = dict(LEVELS, **{name: value for name, value in top.codes(band, 0).items() if name.startswith("b")})
     waves = ["v(tp)", "v(tn)", "v(inj)"]
     if save_inner:

@@ -100,6 +100,15 @@ def blocks(names):
     return [line(instance) for instance in chosen], set().union(*(instance.nets for instance in chosen))
 
 
+def dummy_names(path=TOP):
+    """Instances of the injection dummy on injd, every one named xinjdum*."""
+    _, found = instances(path)
+    names = tuple(instance.name for instance in found if instance.name.lower().startswith("xinjdum"))
+    if not names:
+        raise BenchError(f"{path} has no injection dummy (xinjdum*)")
+    return names
+
+
 def codes(band, ilfd_code):
     return {"b3": band >> 3 & 1, "b2": band >> 2 & 1, "b1": band >> 1 & 1, "b0": band & 1,
             "k2": ilfd_code >> 2 & 1, "k1": ilfd_code >> 1 & 1, "k0": ilfd_code & 1}
