@@ -62,6 +62,16 @@ RESOLUTION = 0.005
 FREE_DWELL = 8e-9
 FREE_WINDOW = 3e-9
 
+# supply pushing: the trimmed code locked at 8.0 GHz, 20 MHz on the ILFD's and cml_buf's supply only,
+# read over one ripple cycle once the warm start has settled
+RIPPLE = 10e-3
+RIPPLE_HZ = 20e6
+PUSH_LEAD = 10e-9
+PUSH_SPAN = 1 / RIPPLE_HZ
+PUSH_BUDGET = 1.5
+# a slip moves the phase by a whole output cycle, far beyond what a smooth fit leaves
+SLIP_RESIDUAL = 0.1
+
 
 def cell_ports(netlist, cell):
     text = netlist.read_text()
@@ -110,19 +120,23 @@ def code_sources(schedule, vdd):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, title, segments, codes, amplitude):
+def deck(corner, title, segments, codes, amplitude, ripple=0.0):
     wires, dummies = top_loads()
     stop = sum(duration for _, duration in segments)
     loads = "\n".join(f"cw_{net} {net} vss {wires[net]}" for net in
                       ("tp", "tn", "inj", "injd", "gp", "gn", "dp", "dn", "outp", "outn", "mp", "mn", "tap_o",
                        "vbn", "vcm"))
-    waves = ["v(dp)", "v(dn)", "v(phase)", "v(tap_o)", "i(vdd)", "i(vddilfd)", "v(gp)", "v(vtap)", "v(xilfd.ig)"]
+    waves = ["v(dp)", "v(dn)", "v(phase)", "v(tap_o)", "i(vdd)", "i(vddilfd)", "v(gp)", "v(vtap)", "v(xilfd.ig)",
+             "v(outp)", "v(outn)", "v(inj)", "v(injd)", "v(vddilfd)"]
+    # the ripple starts with the reading, on the ILFD and cml_buf alone
+    supply = f"sin({corner.vdd} {ripple} {RIPPLE_HZ} {PUSH_LEAD})" if ripple else corner.vdd
+    output_supply = "vddilfd" if ripple else "vdd"
     return f"""* kerfclk ilfd bench: {title}
 {corner.includes()}
 
 * supply and bias
 vdd vdd 0 {corner.vdd}
-vddilfd vddilfd 0 {corner.vdd}
+vddilfd vddilfd 0 {supply}
 vss vss 0 0
 ven en 0 {corner.vdd}
 xbias vdd vss en vbn vbp vcm vmid vpg vvar vtap vig bias
@@ -140,7 +154,7 @@ xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
 xcoil gp gn vtap vss coil_ilfd
 
 * output buffer into the ADC clock input, monitor divider
-xoutbuf vdd vss vbn vcm dp dn outp outn cml_buf
+xoutbuf {output_supply} vss vbn vcm dp dn outp outn cml_buf
 xadcp outp vss cap_cmim w={ADC_SIDE_UM}u l={ADC_SIDE_UM}u
 xadcn outn vss cap_cmim w={ADC_SIDE_UM}u l={ADC_SIDE_UM}u
 xmdiv vdd vss vbn vcm dp dn mp mn cml_div2
@@ -184,9 +198,9 @@ def read_means(log, count):
     return [found[index] for index in range(count)]
 
 
-def simulate(corner, name, segments, codes, amplitude, state=None, averages=()):
+def simulate(corner, name, segments, codes, amplitude, state=None, averages=(), ripple=0.0):
     """One deck, started from a warm state if given; returns its waves and the mean of each (node, start, stop)."""
-    text = deck(corner, name, segments, codes, amplitude)
+    text = deck(corner, name, segments, codes, amplitude, ripple)
     extra = [f".ic v({node})={value:.6f}" for node, value in (state or {}).items()]
     extra += [f".meas tran warm{index} avg v({node}) from={start:.6e} to={stop:.6e}"
               for index, (node, start, stop) in enumerate(averages)]
@@ -265,6 +279,27 @@ def trim_code(locked):
     return (codes[0] + codes[-1]) // 2
 
 
+def swing_code(locked, drifts):
+    """The trimmed code and None, or where the trim finds none, the code that drifts least and the reason."""
+    try:
+        return trim_code(locked), None
+    except BenchError as error:
+        return min(sorted(drifts), key=lambda code: drifts[code]), str(error)
+
+
+def swings(waves, end):
+    """Differential peak at outp and outn, and the peaks of inj and injd, over the last window before end."""
+    missing = [name for name in ("time", "v(outp)", "v(outn)", "v(inj)", "v(injd)") if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"the waves lack {', '.join(missing)}")
+    time = waves["time"]
+    end = min(end, time[-1])
+    start = end - WINDOW
+    return {"out": measure.differential_peak(time, waves["v(outp)"], waves["v(outn)"], start, end),
+            "inj": measure.differential_peak(time, waves["v(inj)"], np.zeros_like(time), start, end),
+            "injd": measure.differential_peak(time, waves["v(injd)"], np.zeros_like(time), start, end)}
+
+
 def trim_run(corner, amplitude):
     """Every code in turn at 8.0 GHz in one transient; each code's result and warm state."""
     schedule = [(code, TRIM_DWELL + (START if index == 0 else 0.0)) for index, code in enumerate(CODES)]
@@ -341,6 +376,62 @@ def edges(corner, label, code, state, centre, amplitude):
     return [centre * (1 - fraction) for fraction in below], [centre * (1 + fraction) for fraction in above]
 
 
+def ripple_lock(waves, start, stop):
+    """Lock decision over one ripple cycle [start, stop], where the phase moves with the supply by design.
+
+    The phase at dp and dn, less its fitted tone, must not drift by more than DRIFT_LIMIT over the
+    cycle nor jump by a slip, and the swing must hold SWING_MIN and end the cycle where it began.
+    """
+    missing = [name for name in ("time", "v(dp)", "v(dn)", "v(phase)") if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"the waves lack {', '.join(missing)}")
+    time = waves["time"]
+    edges_at, phase = measure.output_phase(time, waves["v(dp)"] - waves["v(dn)"], waves["v(phase)"], start, stop)
+    fit = measure.fit_tone(edges_at, phase, RIPPLE_HZ, start, stop)
+    drift = abs(fit["slope"]) * (stop - start) / (2 * np.pi) / (F_TARGET / 2)
+    first = window(waves, start, start + WINDOW)
+    last = window(waves, stop - WINDOW, stop)
+    lowest = min(window(waves, moment, moment + WINDOW)["swing"] for moment in np.arange(start, stop - WINDOW, WINDOW))
+    change = last["swing"] / first["swing"] - 1 if first["swing"] > 0 else -1.0
+
+    reasons = []
+    if drift > DRIFT_LIMIT:
+        reasons.append(f"drifts {drift * 1e12:.2f} ps over the cycle")
+    if fit["residual"] > SLIP_RESIDUAL:
+        reasons.append(f"the phase leaves its fit by {fit['residual']:.2f} rad")
+    if lowest < SWING_MIN:
+        reasons.append(f"swing {lowest:.3f} V")
+    if change < -SWING_FALL:
+        reasons.append(f"swing falls {-change:.1%} over the cycle")
+    return {"lock": not reasons, "tone": fit["amplitude"], "drift": drift, "residual": fit["residual"],
+            "swing": lowest, "reason": "; ".join(reasons) or "locked"}
+
+
+def push_run(corner, code, state, low, high, amplitude):
+    """Output phase pushing of a locked code, as the equivalent free-running shift in %/V, from one ripple run.
+
+    low and high are the injection frequencies at the code's lock edges. The phase at dp and dn is read
+    against half the injection, and its 20 MHz tone against the tone of the rippled supply. Adler's
+    equation turns that ratio into a free-running shift (measure.adler_pushing).
+    """
+    stop = PUSH_LEAD + PUSH_SPAN
+    waves, _ = simulate(corner, "push", [(F_TARGET, stop)], [(code, stop)], amplitude, state=state, ripple=RIPPLE)
+    time = waves["time"]
+    stop = min(stop, time[-1])
+    result = ripple_lock(waves, PUSH_LEAD, stop)
+    if not result["lock"]:
+        raise BenchError(f"code {code} loses lock under the supply ripple: {result['reason']}")
+
+    supply = measure.tone(time, waves["v(vddilfd)"], RIPPLE_HZ, PUSH_LEAD, stop)
+    edges_at, phase = measure.output_phase(time, waves["v(outp)"] - waves["v(outn)"], waves["v(phase)"],
+                                           PUSH_LEAD, stop)
+    output = abs(measure.tone(edges_at, phase, RIPPLE_HZ, PUSH_LEAD, stop))
+    drains = abs(result["tone"])
+    pushing = 100 * measure.adler_pushing(drains, abs(supply), RIPPLE_HZ, low, high, F_TARGET)
+    return {"pct_v": pushing, "rad_v": drains / abs(supply), "output_rad_v": output / abs(supply),
+            "ripple_v": abs(supply), "cpu_s": CPU_SECONDS[str(corner.dir / "push" / "ilfd.sp")]}
+
+
 def free_running(corner):
     """Every code's free-running frequency, the tank stand-in held at its common mode."""
     schedule = [(code, FREE_DWELL) for code in CODES]
@@ -413,12 +504,28 @@ def main():
     if every:
         every_code(corner, amplitude, trimmed, states)
         return
-    code = trim_code({code: result["lock"] for code, result in trimmed.items()})
+
+    # output swing in the trimmed state, or at the code nearest to lock when the trim fails
+    code, failure = swing_code({code: result["lock"] for code, result in trimmed.items()},
+                               {code: result["drift"] for code, result in trimmed.items()})
+    swing = swings(waves, trimmed[code]["end"])
+    if failure:
+        print(f"no trimmed code ({failure}); the swing is read at code {code}, which drifts least at 8.0 GHz")
+    print(f"inj {swing['inj']:.3f} V and injd {swing['injd']:.3f} V peak at code {code}")
+    print(f"out_swing_v = {swing['out']:.3f}")
+    if failure:
+        raise BenchError(failure)
 
     # edges of the trimmed code, each trial from its warm state at 8.0 GHz
     low, high = edges(corner, "", code, states[code], F_TARGET, amplitude)
     below_pct = 100 * (1 - low[0] / F_TARGET)
     above_pct = 100 * (high[0] / F_TARGET - 1)
+
+    # supply pushing, with each edge at the middle of its bracket
+    push = push_run(corner, code, states[code], sum(low) / 2, sum(high) / 2, amplitude)
+    print(f"push run: {push['rad_v']:.3f} rad/V at dp and dn, {push['output_rad_v']:.3f} rad/V "
+          f"at outp and outn, ripple {push['ripple_v'] * 1e3:.2f} mV, {push['cpu_s'] / 60:.1f} CPU-minutes; "
+          f"{push['pct_v']:.3f} %/V against the {PUSH_BUDGET} %/V sub-budget")
 
     # swing, common mode and currents at 8.0 GHz, locked
     time = waves["time"]
@@ -441,6 +548,7 @@ def main():
     print(f"tap_v = {tap:.3f}")
     print(f"ilfd_ma = {ilfd_current * 1e3:.2f}")
     print(f"other_blocks_ma = {current * 1e3:.2f}")
+    print(f"ilfd_push_pct_v = {push['pct_v']:.3f}")
     print(f"cpu_s = {cpu:.0f}")
 
 

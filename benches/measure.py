@@ -446,3 +446,93 @@ def still(phases, null, cycles=10, span=20):
     now = float(np.mean(errors[-cycles:]))
     before = float(np.mean(errors[-cycles - span:-span]))
     return now - before
+
+
+# ILFD bench: output swing and supply pushing
+
+# Over a single cycle a slope is not orthogonal to the harmonics, so tone() fits harmonics up to the
+# fifth beside the fundamental to keep them out of it.
+HARMONICS = 5
+
+def differential_peak(t, positive, negative, t0, t1):
+    """Half the peak-to-peak of positive - negative over [t0, t1]."""
+    t, positive = _check_trace(t, positive)
+    _, negative = _check_trace(t, negative)
+    times, values = _window(t, positive - negative, t0, t1)
+    if len(times) < 8:
+        raise MeasureError(f"{len(times)} points in [{t0:.6g}, {t1:.6g}] s, too few for a swing")
+    return 0.5 * float(values.max() - values.min())
+
+
+def output_phase(t, differential, injected, t0, t1):
+    """Rising crossings of a divide-by-two's output in [t0, t1] and its phase there against half the injection.
+
+    injected is the injection's phase in cycles on the same time base. The phase is in rad, relative to
+    the first crossing, and grows when the output runs early.
+    """
+    t, differential = _check_trace(t, differential)
+    _, injected = _check_trace(t, injected)
+    rising = crossings(t, differential, 0.0, +1)
+    rising = rising[(rising >= t0) & (rising <= t1)]
+    if len(rising) < 8:
+        raise MeasureError(f"{len(rising)} rising crossings in [{t0:.6g}, {t1:.6g}] s, at least 8 are needed")
+    cycles = np.interp(rising, t, injected)
+    return rising, 2 * np.pi * (np.arange(len(rising)) - (cycles - cycles[0]) / 2)
+
+
+def tone(t, values, frequency, t0, t1):
+    """Complex amplitude of the component of values at frequency over [t0, t1] (see fit_tone)."""
+    return fit_tone(t, values, frequency, t0, t1)["amplitude"]
+
+
+def fit_tone(t, values, frequency, t0, t1):
+    """A tone at frequency fitted over [t0, t1] beside an offset and a slope.
+
+    The slope keeps a phase that still settles or drifts slowly out of the tone. The samples may be
+    irregular (crossing times), the window must hold at least one whole cycle, and the samples must
+    reach within 1 % of a cycle of its ends. Returns the complex amplitude (the tone is the real part
+    of amplitude * exp(j 2 pi f t)), the slope in units of values per second and the largest residual.
+    """
+    t, values = _check_trace(t, values)
+    if not frequency > 0:
+        raise MeasureError(f"frequency must be positive, not {frequency!r}")
+    if not t1 - t0 >= (1 - 1e-6) / frequency:
+        raise MeasureError(f"[{t0:.6g}, {t1:.6g}] s is shorter than a cycle of {frequency:.6g} Hz")
+    # crossings start and end up to a carrier period inside the window
+    reach = 0.01 / frequency
+    if t0 < t[0] - reach or t1 > t[-1] + reach:
+        raise MeasureError(f"window [{t0:.6g}, {t1:.6g}] s is outside the samples [{t[0]:.6g}, {t[-1]:.6g}] s")
+    inside = (t >= t0) & (t <= t1)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples in [{t0:.6g}, {t1:.6g}] s, at least 8 are needed")
+    times, samples = t[inside], values[inside]
+    angle = 2 * np.pi * frequency * times
+    columns = [np.ones_like(times), (times - times.mean()) / (t1 - t0)]
+    for harmonic in range(1, HARMONICS + 1):
+        columns += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
+    basis = np.column_stack(columns)
+    fitted, _, rank, _ = np.linalg.lstsq(basis, samples, rcond=None)
+    if rank < len(columns):
+        raise MeasureError("the samples do not fix a tone beside an offset and a slope")
+    return {"amplitude": complex(fitted[2], -fitted[3]), "slope": float(fitted[1] / (t1 - t0)),
+            "residual": float(np.max(np.abs(samples - basis @ fitted)))}
+
+
+def adler_pushing(phase_rad, ripple_v, modulation, low, high, injected):
+    """Free-running frequency shift per volt, as a fraction, that moves a locked divide-by-two's phase as seen.
+
+    low and high are the injection frequencies at the edges of lock. Adler's equation, linearised about
+    the lock point, passes a free-running shift to the output phase through a single pole at
+    f_L cos(phi), where f_L is the lock's half range at the output and sin(phi) the detuning over f_L.
+    A shift of df at the modulation f_m therefore moves the phase by df / |f_L cos(phi) + j f_m|.
+    """
+    if not (phase_rad >= 0 and ripple_v > 0 and modulation > 0):
+        raise MeasureError(f"phase {phase_rad!r} rad, ripple {ripple_v!r} V and modulation {modulation!r} Hz "
+                           f"must be positive")
+    if not low < injected < high:
+        raise MeasureError(f"the injection at {injected:.6g} Hz lies outside the lock range [{low:.6g}, {high:.6g}] Hz")
+    half_range = (high - low) / 4
+    free = (high + low) / 4
+    detuning = (free - injected / 2) / half_range
+    pole = half_range * np.sqrt(1 - detuning ** 2)
+    return float(phase_rad * np.hypot(pole, modulation) / free / ripple_v)
