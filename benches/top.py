@@ -100,9 +100,9 @@ def blocks(names):
     return [line(instance) for instance in chosen], set().union(*(instance.nets for instance in chosen))
 
 
-def dummy_names(path=TOP):
+def dummy_names(path=TOP, cell="kerfclk"):
     """Instances of the injection dummy on injd, every one named xinjdum*."""
-    _, found = instances(path)
+    _, found = instances(path, cell)
     names = tuple(instance.name for instance in found if instance.name.lower().startswith("xinjdum"))
     if not names:
         raise BenchError(f"{path} has no injection dummy (xinjdum*)")

@@ -69,3 +69,20 @@ def test_saved_all_refuses_a_time_copy_that_differs(tmp_path):
     path.write_text("time a time\n0 1 0\n1e-9 3 2e-9\n")
     with pytest.raises(measure.MeasureError, match="differs"):
         measure.read_wrdata(path, saved_all=True)
+
+
+def test_the_injection_dummy_copies_onto_inj():
+    import oscillator
+
+    names = top.dummy_names()
+    gates = oscillator.injection_gates()
+    assert len(gates) == len(names)
+    assert all(line.startswith("xinjgate") for line in gates)
+    words = " ".join(gates).split()
+    assert "inj" in words and "injd" not in words
+    assert not any(word.startswith("injd_") for word in words)
+
+
+def test_a_top_level_without_a_dummy_is_refused():
+    with pytest.raises(BenchError, match="no injection dummy"):
+        top.dummy_names(SMALL, "small")
