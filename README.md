@@ -65,6 +65,12 @@ trimmed code drifts 0.53 ps a window at 2 % below. At slow the loop's ILFD slips
 row (bandwidth, peaking, cold start, jitter, supply sideband, reference spur, model agreement, the
 logic's bench and flow) is pending, because its bench or its part is not built yet.
 
+The project's own row adc_clock_swing holds the differential peak at outp and outn to at least 0.12 V
+(its reason is in `signoff/kerfclk.toml`). Runs of the ilfd bench by hand at commit df9a332
+(schematic) read 0.276 V at typ and 0.402 V at fast, and 0.005 V at slow, where the ILFD's core
+collapses under injection at every code. The same runs put the ILFD's supply pushing at 8.7 %/V at
+typ and 10.0 %/V at fast against its budget of 1.5 %/V (`doc/notes/ilfd-swing-and-pushing.md`).
+
 Block figures at the lock band, from the same run (schematic): K_v is 486 / 627 MHz/V at typ,
 610 / 748 at slow and 399 / 560 at fast, supply pushing is -124 to -269 MHz/V, vtail holds 0.87 to
 0.93 V and the tank swings 0.64 to 0.78 V differential. The loop's own fits found band 9 at typ, 6 at
@@ -215,8 +221,16 @@ run by hand. Every ngspice log ends with the run's CPU time.
 
 The ILFD bench (`benches/ilfd.py`) drives the injection vco_buf from a stand-in for the oscillator's
 tank, a sine of the corner's amplitude with a continuous phase behind 50 ohm, and loads the ILFD as the
-top level does: its wires, the dummy gates, cml_buf into the ADC input and the monitor divider. It
-prints the trimmed code, `below_pct` and `above_pct` for the rows, the drain swing and its own CPU time.
+top level does: its wires, the injection dummy, cml_buf into the ADC input and the monitor divider. It
+prints the trimmed code, `below_pct`, `above_pct` and `out_swing_v` for the rows, the drain swing,
+the supply pushing and its own CPU time.
+
+The injection dummy on injd is a copy of the ILFD's injection input, so that both outputs of the
+injection buffer carry the same load. It has the cell's 0.3 pF coupling capacitor, its 5 kohm bias
+resistor from vig and its two 32u switch gates. The switches' drain and source are tied together and
+sit at the tap's DC level through a 5 kohm and 1 pF filter, which keeps their 8 GHz charge off the
+ILFD's own tap. The cell's switches have their drains about 0.4 V above the tap, which the dummy does
+not copy, since a copy would rectify its current into the tap as the cell's switches do.
 
 A step counts as locked only after at least 20 ns at its frequency. Over each of the last two 3 ns
 windows the output's phase against half the injection must move by at most 0.5 ps, which is 167 ppm
@@ -234,6 +248,26 @@ can still clear a fixed threshold while it collapses.
    `below_pct` and `above_pct` are the last locked probes, so every edge lies between a locked trial
    and a failed one. A side that still locks at 8 % stops the bench with an error that gives that
    figure.
+3. `out_swing_v` is the differential peak at outp and outn over the last 3 ns of the trimmed code's
+   step in the trim run. Where no code can be trimmed, the bench reads it at the code that drifts
+   least at 8.0 GHz, prints it and then fails.
+4. `push` starts the trimmed code from its warm state at 8.0 GHz and after 10 ns puts 10 mV peak of
+   20 MHz on the supply of the ILFD and cml_buf. The injection buffer, the bias cell and the monitor
+   divider stay on the clean supply. Over the next 50 ns, one ripple cycle, the phase of dp - dn
+   against half the injection is fitted with a 20 MHz tone beside an offset, a slope and the
+   harmonics up to the fifth. The run counts as locked when the slope drifts by at most 0.5 ps over
+   the cycle, no slip shows in the fit's residual and the swing holds. The step decision above
+   cannot be used there, because the ripple itself moves the phase by about 0.5 ps in 3 ns at typ.
+
+`ilfd_push_pct_v` expresses the phase tone per volt of ripple as the shift of the free-running
+frequency that would move the phase as much. Adler's equation, linearised about the lock point, passes
+a free-running shift df to the phase through one pole, so the phase moves by df / |f_L cos(phi) + j f_m|.
+Here f_L is the lock's half range at the output, a quarter of the trimmed code's locked injection range
+with each edge at the middle of its bracket, f_m is 20 MHz, and sin(phi) is the detuning of the range's
+centre from 8.0 GHz over f_L. For example, at typ the phase moves by 33.8 mrad for 10 mV, and the edges
+at 7.86 and 8.30 GHz give f_L = 110 MHz, cos(phi) = 0.93 and a pole at 102 MHz, so
+df = 33.8 mrad x 104 MHz = 3.5 MHz, or 8.7 %/V of the 4.04 GHz free-running frequency. The edges are
+known to 0.5 %, so the figure holds to about 10 %. The plan gives the ILFD 1.5 %/V.
 
 `make ilfd-edges` runs the bench with `--every-code` at typ, slow and fast and writes every code's
 edges to `doc/ilfd-edges.md`, failures included. A code that locks at 8.0 GHz is searched about
@@ -242,12 +276,12 @@ edges to `doc/ilfd-edges.md`, failures included. A code that locks at 8.0 GHz is
 typ and slow results are in `doc/notes/ilfd-bench-lock-decision.md`.
 
 CPU time of the ilfd bench by corner, from `signoff sim signoff/kerfclk.toml ilfd --corner C -j 1`
-runs by hand at commit 3b9fd6c, and of the ilfd_edges bench from a run of `make ilfd-edges` at
+runs by hand at commit df9a332, and of the ilfd_edges bench from a run of `make ilfd-edges` at
 commit 338bd28 (schematic):
 
 | bench | typ, CPU-minutes | slow | fast | what runs |
 |---|---|---|---|---|
-| ilfd | 8.8 | 4.5 | 9.8 | the trim run (180 ns), then 8 edge trials of 23 ns at typ and 9 at fast; at slow no code locks at 8.0 GHz and the bench stops after the trim |
+| ilfd | 9.3 | 4.4 | 11.0 | the trim run (180 ns), then 7 edge trials of 23 ns at typ and 10 at fast, then the push run (60 ns, 1.6 and 1.3 CPU-minutes); at slow no code locks at 8.0 GHz and the bench stops after the trim |
 | ilfd_edges (`make ilfd-edges`) | 60.6 | 14.5 | not finished | the free-running run, the trim run, and each code's centre run and edge trials; at slow every code fails at its centre |
 
 ## CPU time
