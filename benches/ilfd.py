@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""ILFD bench: tank code trimmed by the logic's rule, then the lock edges by transient injection sweeps."""
+"""ILFD bench: tank code trimmed by the logic's rule, lock edges by transient injection sweeps, output swing and supply pushing."""
 
 import pathlib
 import re
