@@ -23,6 +23,23 @@ machine shared with other jobs.
 | push run CPU, minutes | 1.6 | | 1.3 |
 | bench CPU, minutes | 9.3 | 4.4 | 11.0 |
 
+## The row's level
+
+The ADC's clock receiver is not part of this IP, so we take it to be a CML stage like cml_buf. A
+deck of nine cml_buf copies, each driven at 4 GHz by a differential sine from ideal sources and loaded
+as outp and outn are (47 fF of wire and 100 fF of cap_cmim a side), gave its large-signal gain
+(`/work/runs/ilfdout/receiver/rx_C.sp`, schematic, a few CPU-seconds each):
+
+| input, V differential peak | 0.04 | 0.10 | 0.15 | 0.20 | 0.30 | 0.40 |
+|---|---|---|---|---|---|---|
+| output at typ, V | 0.040 | 0.100 | 0.150 | 0.199 | 0.293 | 0.382 |
+| output at slow, V | 0.033 | 0.082 | 0.122 | 0.162 | 0.239 | 0.312 |
+
+The stage stays linear up to about 0.3 V, so it never limits at the swings we have, and at slow it
+passes 0.82 of its input. For the receiver to hand on the 0.1 V at which our CML stages switch cleanly,
+its input needs 0.1 / 0.82 = 0.12 V, which is the row's minimum. At that swing the kT/C noise of the
+100 fF load at 125 C, 0.33 mV rms differential, moves the crossing of a 4 GHz sine by 0.11 ps.
+
 ## The swing at slow
 
 At slow the core collapses under injection at every code. In the trim run the drains swing 0.16 V
