@@ -427,6 +427,10 @@ def push_run(corner, code, state, low, high, amplitude):
                                            PUSH_LEAD, stop)
     output = abs(measure.tone(edges_at, phase, RIPPLE_HZ, PUSH_LEAD, stop))
     drains = abs(result["tone"])
+
+    # The phase per volt becomes the free-running shift that would cause it, df = phase * |f_L cos(phi)
+    # + j f_m|, in % of the free-running frequency (high + low) / 4. f_L = (high - low) / 4 is the lock's
+    # half range at the output and sin(phi) = ((high + low) / 4 - 4.0 GHz) / f_L.
     pushing = 100 * measure.adler_pushing(drains, abs(supply), RIPPLE_HZ, low, high, F_TARGET)
     return {"pct_v": pushing, "rad_v": drains / abs(supply), "output_rad_v": output / abs(supply),
             "ripple_v": abs(supply), "cpu_s": CPU_SECONDS[str(corner.dir / "push" / "ilfd.sp")]}
