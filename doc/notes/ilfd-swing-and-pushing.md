@@ -9,7 +9,10 @@ ILFD cell was not changed in this work, so no attempt at a fix is recorded here 
 
 Every figure is from the ILFD bench at one corner, schematic, by `signoff sim signoff/kerfclk.toml
 ilfd --corner C --out DIR -j 1` on this branch. CPU is the sum of the bench's ngspice runs on a
-machine shared with other jobs.
+machine shared with other jobs. The typ and fast runs were repeated after the row was added
+(`/work/runs/ilfdout/c_typ` and `c_fast`) and gave the same figures, with adc_clock_swing met at both.
+Their CPU was 13.4 and 15.7 minutes, the push runs 1.8 and 1.7, on a busier machine. At slow the bench
+fails after printing the swing, so signoff counts the row there as not measured.
 
 | figure | typ | slow | fast |
 |---|---|---|---|
