@@ -3,8 +3,8 @@
 The ILFD bench now prints the differential swing at outp and outn into the ADC clock input
 (`out_swing_v`, row adc_clock_swing, at least 0.12 V) and the ILFD's supply pushing at 20 MHz
 (`ilfd_push_pct_v`). The README's ILFD bench section describes how both are read. The swing misses at
-slow and the pushing at typ and fast, and the
-ILFD cell was not changed in this work, so no attempt at a fix is recorded here and both stay pending.
+slow and the pushing at typ and fast. The ILFD cell was not changed in this work, so no attempt at a
+fix is recorded here and both stay pending.
 
 ## Figures
 
