@@ -21,6 +21,9 @@ SNAP_WINDOW = T_REF + 0.4e-9
 SEN_ON = 0.5e-9
 CYCLES = 10
 DRIFT_LIMIT = 1e-12
+# the varactors' charge at the instant taken is not quite their operating point's, which would kick vt
+START_CLAMP = 0.3e-9
+HELD = ("vpg", "vvar")
 HELPER = "xpfd"
 HELPER_CYCLES = 4
 WAVES = ["v(tp)", "v(tn)", "v(ck)", "v(outp)", "v(outn)", "i(vdd)", "v(vt)"]
@@ -45,25 +48,10 @@ def supplies(currents=None):
     return lines, meters
 
 
-def tail_gate(corner):
-    """The oscillator's tail mirror gate, the gate of the one device whose drain is vtail."""
-    _, body = top.subcircuit(corner.netlist, "vco")
-    gates = [top.split_device(words).nets[1] for words in body
-             if not words[0].startswith(".") and top.split_device(words).nets[0] == "vtail"]
-    if len(gates) != 1:
-        raise BenchError(f"the vco has {len(gates)} devices with their drain on vtail, one is expected")
-    return f"xvco.{gates[0]}"
-
-
-
-def bias_nodes(corner):
-    return ["vpg", "vvar", tail_gate(corner)]
-
-
 
 
 def bias_levels(corner, setup):
-    """vpg, vvar, the tail mirror's gate and the nets that feed fed_nodes, at the operating point.
+    """vpg, vvar and the nets that feed fed_nodes, at the operating point.
 
     None of them feeds its loads any DC current (resistors onto gates and coupling capacitors), so the
     settled top level keeps them exactly there. The filters of vpg and vvar take hundreds of ns, so a
@@ -81,7 +69,7 @@ def bias_levels(corner, setup):
         *drives,
         *blocks,
     ])
-    nodes = bias_nodes(corner) + sorted(set(fed_nodes(corner).values()) - set(bias_nodes(corner)))
+    nodes = sorted(set(fed_nodes(corner).values()) | set(HELD))
     return operating_point(corner.dir / "trim" / "bias", "bias", text, nodes)
 
 
@@ -134,8 +122,7 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None
     """The top level's body in the deck itself, so that its nets and inner nodes keep their own names.
 
     Without snap the run starts from the fits' states with the tank at rest. With snap it goes on from
-    that instant, with the filter at vt. Until hold_end the filter stays at vt, and without snap the
-    oscillator's slow bias nodes stay at setup's held levels too.
+    that instant, with the filter at vt. Until hold_end the filter stays at vt.
     """
     ports, found = top.instances()
     levels = dict(top.codes(setup["band"], setup["ilfd_code"]), en=1, hen=0, pre=0, clr=0, wide=0)
@@ -154,15 +141,15 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None
     if snap is None:
         start_state = [
             kicks([("tp", 50e-15), ("gp", 50e-15), ("h4p", 10e-18), ("h2p", 10e-18), ("mp", 10e-18)]).strip(),
-            clamp(corner, vt, setup["held"], hold_end),
-            mean_holds({node: setup["levels"][net] for node, net in fed_nodes(corner).items()}),
+            clamp(corner, vt, hold_end),
+            settled_bias(corner, setup),
             ".ic " + " ".join(f"v({node})={level}" for node, level in filter_nodes.items()),
             initial_state(corner, setup),
             reference_start(corner, delay, "xrefbuf"),
         ]
     else:
         coils = [instance for instance in found if instance.cell.startswith("coil")]
-        start_state = [clamp(corner, vt, {}, hold_end) if hold_end else "",
+        start_state = [clamp(corner, vt, hold_end) if hold_end else "", settled_bias(corner, setup),
                        snapshot.start_lines(snap, COILS, coils, filter_nodes)]
     return "\n".join([
         f"* kerfclk whole loop, band {setup['band']}, ILFD code {setup['ilfd_code']}",
@@ -177,8 +164,8 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None
     ]) + control(waves, stop, start=start)
 
 
-def clamp(corner, vt, held, hold_end):
-    """Holds the filter at vt, and the oscillator's slow bias nodes at held, until hold_end.
+def clamp(corner, vt, hold_end):
+    """Holds the filter at vt until hold_end.
 
     As the tank's swing builds up, the varactors take charge from vt. Without the hold vt jumps by about
     15 mV and relaxes back through R for tens of ns.
@@ -188,10 +175,20 @@ def clamp(corner, vt, held, hold_end):
              f"vclamp_gate clamp_gate 0 pwl(0 1 {hold_end} 1 {hold_end + 100e-12} 0)",
              ".model clamp_switch sw vt=0.5 vh=0 ron=100 roff=1e13"]
     lines += [f"sclamp{index} {node} clamp_level clamp_gate 0 clamp_switch" for index, node in enumerate(nodes)]
-    for index, (node, level) in enumerate(held.items()):
-        lines += [f"vbiashold{index} biashold{index} 0 {level:.6f}",
-                  f"sbiashold{index} {node} biashold{index} clamp_gate 0 clamp_switch"]
     return "\n".join(lines)
+
+
+def settled_bias(corner, setup):
+    """vpg and vvar held at their operating point, and the fed nodes' means at their nets' levels.
+
+    Both are where the settled top level has them, hundreds of ns after start-up, so the bench holds
+    them there in every whole-top run rather than simulate that long.
+    """
+    lines = []
+    for index, (node, level) in enumerate(setup["held"].items()):
+        lines += [f"vbiashold{index} biashold{index} 0 {level:.6f}", f"rbiashold{index} {node} biashold{index} 100"]
+    fed = {node: setup["levels"][net] for node, net in fed_nodes(corner).items()}
+    return "\n".join(lines) + "\n" + mean_holds(fed)
 
 
 def mean_holds(levels):
@@ -234,13 +231,12 @@ def saved_run(folder, corner, setup, vt, delay, stop, **options):
 def trim(corner, setup, vt, kv):
     """Trim vt with the pump off until the oscillator is within TRIM_HZ of 8.0 GHz.
 
-    The warm run holds the filter at vt, and vpg, vvar and the tail mirror's gate at their operating
-    point, where they settle, until its end. Every trim run goes on from the instant where the run
-    before it ended, with only vt moved and held, and the lock runs go on from the last one with
-    nothing held.
+    The warm run holds the filter at vt. Every trim run goes on from the instant where the run before
+    it ended, with only vt moved and held, and the lock runs go on from the last one with the filter
+    free. All of them hold the settled bias (settled_bias).
     """
     setup["levels"] = bias_levels(corner, setup)
-    setup["held"] = {node: setup["levels"][node] for node in bias_nodes(corner)}
+    setup["held"] = {node: setup["levels"][node] for node in HELD}
     frequency, snap, waves = saved_run(corner.dir / "trim" / "warm", corner, setup, vt, REFERENCE_DELAY, WARM_STOP,
                                        hold_end=WARM_STOP)
     history = [(vt, frequency)]
@@ -274,10 +270,11 @@ def lock_run(corner, name, setup, shift, sen_on=SEN_ON):
     delay = snap["delay"] + shift
 
     # ck falls just after the source rises, and the window needs the tank's and the output's cycles past its end
-    stop = delay + CYCLES * T_REF + 1.5e-9
+    first = delay + np.ceil((SEN_ON + 100e-12 - delay) / T_REF) * T_REF
+    stop = first + CYCLES * T_REF + 1.5e-9
     meters = supplies()[1]
     ngspice(folder, "loop", deck(corner, setup, snap["nodes"]["vt"], delay, sen_on, stop,
-                                 WAVES + list(meters.values()), snap=snap))
+                                 WAVES + list(meters.values()), hold_end=START_CLAMP, snap=snap))
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]
     window = measure.lock_window(time, waves["v(tp)"] - waves["v(tn)"], waves["v(outp)"] - waves["v(outn)"],

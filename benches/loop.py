@@ -80,7 +80,7 @@ def bench(corner):
           + ", ".join(f"vt {volts:.5f} V gives {frequency / 1e9:.6f} GHz" for volts, frequency in history)
           + f"; the first run is {lock.WARM_STOP * 1e9:.0f} ns from the fits' states with "
           + ", ".join(f"{node} {level:.4f} V" for node, level in setup["held"].items())
-          + f" held at their operating point throughout, each later one {lock.TRIM_STOP * 1e9:.0f} ns from the "
+          + f" held at their operating point in every run, each later one {lock.TRIM_STOP * 1e9:.0f} ns from the "
           "instant where the one before it ended")
     centre = lock.centre(trimmed, corner, null["late_at_null"])
 
