@@ -70,3 +70,22 @@ The slow mode is the oscillator's own bias: vpg sits on 10 pF behind a weak repl
 hundreds of ns. A warm run long enough for it to settle, then a restart whose build-up does not disturb
 it (attempt 3 with holds kept until vpg's replica has caught up), is the cheapest way to test. A faster
 vpg in the bias cell would also shorten the settling run and the chip's own start-up.
+
+## Later attempts (kept on a work branch, not in the design)
+
+Runs from scripts outside the bench that reuse the loop bench's fits of the clean-clone run of 7c03252
+(schematic). The lock runs go on from one instant of the trimmed run (every node voltage and coil
+current), with vpg and vvar held at their operating point and the means of the 17 resistor-fed coupled
+gates held at their bias levels in every whole-top run. The trim then reaches 0.1 MHz in two steps at
+every corner, but the pump-off drift is still over the 1 ps gate.
+
+| attempt | change | pump-off drift over the window, typ / slow / fast |
+|---|---|---|
+| 6 | vt free from the start of the lock run | 3.83 / 9.21 / 0.32 ps |
+| 7 | vt held for the first 0.3 ns | 3.93 / 14.58 / 1.59 ps |
+| 8 | reference not moved to the null (shift 0) | 3.23 / 15.31 / not run |
+| 9 | vt held for the first 1 ns, or 3 ns | typ 2.83 ps (3 ns); slow 15.36 ps (1 ns), 20.53 ps (3 ns) |
+
+The drift is a steady frequency offset that appears once vt is free; at slow vt falls 5 to 10 mV
+within a nanosecond of its release, while the trim's clamp carries under 1 uA. The cause is not
+isolated yet.
