@@ -148,6 +148,9 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None
             reference_start(corner, delay, "xrefbuf"),
         ]
     else:
+        # every plate of the filter at the held level; the instant taken has vt's 8 GHz ripple on it
+        filter_nodes.update({node: vt for node in snap["nodes"]
+                             if node.startswith("xlpf.") and not node.endswith(".dt")})
         coils = [instance for instance in found if instance.cell.startswith("coil")]
         start_state = [clamp(corner, vt, hold_end) if hold_end else "", settled_bias(corner, setup),
                        snapshot.start_lines(snap, COILS, coils, filter_nodes)]
@@ -170,7 +173,8 @@ def clamp(corner, vt, hold_end):
     As the tank's swing builds up, the varactors take charge from vt. Without the hold vt jumps by about
     15 mV and relaxes back through R for tens of ns.
     """
-    nodes = ["vc", "vt"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
+    # vt stays free, so that its ripple, and with it the tank, is the same held as free
+    nodes = ["vc"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
     lines = [f"vclamp clamp_level 0 {vt}",
              f"vclamp_gate clamp_gate 0 pwl(0 1 {hold_end} 1 {hold_end + 100e-12} 0)",
              ".model clamp_switch sw vt=0.5 vh=0 ron=100 roff=1e13"]
@@ -248,6 +252,7 @@ def trim(corner, setup, vt, kv):
         history.append((vt, frequency))
         if abs(frequency - F_TARGET) <= TRIM_HZ:
             setup["snap"] = snap
+            setup["vt"] = vt
             return vt, waves, history
     raise BenchError(f"vt trim did not reach {TRIM_HZ / 1e6} MHz: {history}")
 
@@ -273,7 +278,7 @@ def lock_run(corner, name, setup, shift, sen_on=SEN_ON):
     first = delay + np.ceil((SEN_ON + 100e-12 - delay) / T_REF) * T_REF
     stop = first + CYCLES * T_REF + 1.5e-9
     meters = supplies()[1]
-    ngspice(folder, "loop", deck(corner, setup, snap["nodes"]["vt"], delay, sen_on, stop,
+    ngspice(folder, "loop", deck(corner, setup, setup["vt"], delay, sen_on, stop,
                                  WAVES + list(meters.values()), hold_end=START_CLAMP, snap=snap))
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]

@@ -337,7 +337,9 @@ stands in ``signoff/pending``.
    * - R22
      - At slow cml_buf gives 0.092 V differential peak at the ADC clock input, and nothing measures it.
      - The output swing printed at every corner and bound by a row of the project's own.
-     - Pending: ilfd-output-swing.
+     - ilfd bench (out_swing_v) at every corner, bound at 0.12 V by the project's own row
+       adc_clock_swing; pending at slow, where the core collapses under injection
+       (adc_clock_swing in ``signoff/pending``).
    * - R23
      - With the pump off, the typ lock deck drifts 8.7 ps over the window, because every restart
        rebuilds the tank's swing from rest and the oscillator's slow bias nodes creep back.
