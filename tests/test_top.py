@@ -86,3 +86,19 @@ def test_the_injection_dummy_copies_onto_inj():
 def test_a_top_level_without_a_dummy_is_refused():
     with pytest.raises(BenchError, match="no injection dummy"):
         top.dummy_names(SMALL, "small")
+
+
+def test_every_top_level_instance_has_a_role_in_the_sampling_runs():
+    import sampling
+
+    _, found = top.instances()
+    assert not {instance.cell for instance in found} - set(sampling.ROLE)
+
+
+def test_an_instance_without_a_role_stops_the_sampling_runs(monkeypatch):
+    import sampling
+
+    monkeypatch.setitem(sampling.ROLE, "cap_cmim", None)
+    monkeypatch.delitem(sampling.ROLE, "cap_cmim")
+    with pytest.raises(BenchError, match="no role"):
+        sampling.blocks(False)
