@@ -148,11 +148,13 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None
             reference_start(corner, delay, "xrefbuf"),
         ]
     else:
-        # every plate of the filter at the held level; the instant taken has vt's 8 GHz ripple on it
-        filter_nodes.update({node: vt for node in snap["nodes"]
-                             if node.startswith("xlpf.") and not node.endswith(".dt")})
+        # The filter's nodes move by the change in level and keep their 8 GHz ripple, because setting
+        # vt to its mean leaves the ripple's instant value on it as a step of a few mV.
+        step = vt - snap["level"]
+        filter_nodes = {node: value + step for node, value in snap["nodes"].items()
+                        if node in ("vc", "vt") or (node.startswith("xlpf.") and not node.endswith(".dt"))}
         coils = [instance for instance in found if instance.cell.startswith("coil")]
-        start_state = [clamp(corner, vt, hold_end) if hold_end else "", settled_bias(corner, setup),
+        start_state = [clamp(corner, vt, hold_end) if hold_end else "", settled_bias(corner, setup, True),
                        snapshot.start_lines(snap, COILS, coils, filter_nodes)]
     return "\n".join([
         f"* kerfclk whole loop, band {setup['band']}, ILFD code {setup['ilfd_code']}",
@@ -173,8 +175,7 @@ def clamp(corner, vt, hold_end):
     As the tank's swing builds up, the varactors take charge from vt. Without the hold vt jumps by about
     15 mV and relaxes back through R for tens of ns.
     """
-    # vt stays free, so that its ripple, and with it the tank, is the same held as free
-    nodes = ["vc"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
+    nodes = ["vc", "vt"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
     lines = [f"vclamp clamp_level 0 {vt}",
              f"vclamp_gate clamp_gate 0 pwl(0 1 {hold_end} 1 {hold_end + 100e-12} 0)",
              ".model clamp_switch sw vt=0.5 vh=0 ron=100 roff=1e13"]
@@ -182,7 +183,7 @@ def clamp(corner, vt, hold_end):
     return "\n".join(lines)
 
 
-def settled_bias(corner, setup):
+def settled_bias(corner, setup, at_instant=False):
     """vpg and vvar held at their operating point, and the fed nodes' means at their nets' levels.
 
     Both are where the settled top level has them, hundreds of ns after start-up, so the bench holds
@@ -192,10 +193,10 @@ def settled_bias(corner, setup):
     for index, (node, level) in enumerate(setup["held"].items()):
         lines += [f"vbiashold{index} biashold{index} 0 {level:.6f}", f"rbiashold{index} {node} biashold{index} 100"]
     fed = {node: setup["levels"][net] for node, net in fed_nodes(corner).items()}
-    return "\n".join(lines) + "\n" + mean_holds(fed)
+    return "\n".join(lines) + "\n" + mean_holds(fed, at_instant)
 
 
-def mean_holds(levels):
+def mean_holds(levels, at_instant=False):
     """Bench inductors that hold the mean of each node at its level and leave its swing alone.
 
     The vco's coupled gates rectify the swing as it builds up and their means fall by up to 80 mV,
@@ -204,9 +205,17 @@ def mean_holds(levels):
     """
     lines = []
     for index, (node, level) in enumerate(sorted(levels.items())):
+        end = f"meanhold{index}_open" if at_instant else node
         lines += [f"vmeanhold{index} meanhold{index} 0 {level:.6f}",
-                  f"lmeanhold{index} {node} meanhold{index}_mid 1u",
+                  f"lmeanhold{index} {end} meanhold{index}_mid 1u",
                   f"rmeanhold{index} meanhold{index}_mid meanhold{index} 2k"]
+        if at_instant:
+            lines.append(f"smeanhold{index} {node} {end} meanhold_gate 0 meanhold_switch")
+    if at_instant:
+        # Open at the operating point, so that the inductors start without current. Closed there, each
+        # would carry the node's ripple at that instant over 2 kohm into the run and kick the gate.
+        lines += ["vmeanhold_gate meanhold_gate 0 pwl(0 0 5f 0 10f 1)",
+                  ".model meanhold_switch sw vt=0.5 vh=0 ron=1 roff=1e13"]
     return "\n".join(lines)
 
 
@@ -227,7 +236,7 @@ def saved_run(folder, corner, setup, vt, delay, stop, **options):
     time = waves["time"]
     frequency = measure.frequency(time, waves["tp"] - waves["tn"], time[0], time[-1])
     coils = [instance for instance in top.instances()[1] if instance.cell.startswith("coil")]
-    taken = snapshot.take(waves, delay, COILS, coils)
+    taken = dict(snapshot.take(waves, delay, COILS, coils), level=vt)
     waves["delay"] = delay
     return frequency, taken, waves
 
