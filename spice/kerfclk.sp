@@ -29,8 +29,8 @@ xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
 * off the ILFD's tap. With drain and source tied no DC flows, so the RC node holds the tap's level.
 xinjdumc injd injd_gate cap_cmim w=14.088u l=14.088u
 xinjdumr vig injd_gate vss rppd w=0.5u l=9.6u b=0
-xinjdum1 injd_channel injd_gate injd_channel vss sg13_lv_nmos w=32u l=0.13u ng=8
-xinjdum2 injd_channel injd_gate injd_channel vss sg13_lv_nmos w=32u l=0.13u ng=8
+xinjdum1 injd_channel injd_gate injd_channel vss sg13_lv_nmos w=48u l=0.13u ng=12
+xinjdum2 injd_channel injd_gate injd_channel vss sg13_lv_nmos w=48u l=0.13u ng=12
 xinjdumt vtap injd_channel vss rppd w=0.5u l=9.6u b=0
 xinjdumh injd_channel vss cap_cmim w=25.77u l=25.77u
 xilfd vdd vss inj vig k0 k1 k2 gp gn dp dn ilfd
