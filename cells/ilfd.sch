@@ -18,27 +18,27 @@ C {opin.sym} 4400 500 0 0 {name=p11 lab=dn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M1 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 330 0 1 {name=M7 w=10u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=M5 w=48u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=M5 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 700 0 1 {name=M3 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1500 630 0 0 {name=R1 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1620 820 0 0 {name=C1 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
 T {12u, gate at vtap near vss, 1.1 to 2.1 mA a side; wider devices at lower V_SG do not start} 1480 120 0 0 0.15 0.15 {}
 T {10u gate-drain varactor; most of the divider is CV1, since a wide varactor near threshold is lossy} 1120 380 0 0 0.15 0.15 {}
-T {48u, injection switch from drain to gate, off at DC} 1120 530 0 0 0.15 0.15 {}
+T {64u, injection switch from drain to gate, off at DC} 1120 530 0 0 0.15 0.15 {}
 T {96u, cross-coupled only through C1 and C2} 1480 780 0 0 0.15 0.15 {}
 T {10 kohm to its own drain, so the pair cannot latch at DC} 1520 620 0 0 0.15 0.15 {}
 T {600 fF, several times the pair gate} 1640 900 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 200 0 1 {name=M2 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 330 0 0 {name=M8 w=10u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 480 0 1 {name=M6 w=48u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 480 0 1 {name=M6 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3360 700 0 0 {name=M4 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 3300 630 0 1 {name=R2 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 3180 820 0 1 {name=C2 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 500 1450 3 0 {name=C9 w=14.088u l=14.088u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 500 1450 3 0 {name=C9 w=17.25u l=17.25u m=1 spiceprefix=X model=cap_cmim}
 C {sg13g2_pr/rppd.sym} 500 1290 3 0 {name=R9 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 800 1450 0 0 {name=l1 sig_type=std_logic lab=ig}
-T {300 fF, passes the injection and blocks the 0.7 V buffer level} 400 1480 0 0 0.15 0.15 {}
+T {450 fF, passes the injection and blocks the 0.7 V buffer level} 400 1480 0 0 0.15 0.15 {}
 T {5 kohm from the bias cell's vig, 1.5 ns with C9, so the switch sits just below conduction above the tap} 400 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
