@@ -22,7 +22,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=M5 w=64u l=0.13u ng=16 m=1 mod
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 700 0 1 {name=M3 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1500 630 0 0 {name=R1 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1620 820 0 0 {name=C1 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
-T {12u, gate at vtap near vss, 1.1 to 2.1 mA a side; wider devices at lower V_SG do not start} 1480 120 0 0 0.15 0.15 {}
+T {12u, gate at vtap, 0.8 to 1.5 mA a side under injection; wider devices at lower V_SG do not start} 1480 120 0 0 0.15 0.15 {}
 T {10u gate-drain varactor; most of the divider is CV1, since a wide varactor near threshold is lossy} 1120 380 0 0 0.15 0.15 {}
 T {64u, injection switch from drain to gate, off at DC} 1120 530 0 0 0.15 0.15 {}
 T {96u, cross-coupled only through C1 and C2} 1480 780 0 0 0.15 0.15 {}

@@ -60,16 +60,20 @@ every corner while the half-difference response corrects cleanly (`doc/notes/loo
 The ILFD bench decides lock strictly now (20 ns at each frequency, at most 0.5 ps of drift a window),
 and under that decision the ILFD misses at slow, where no code holds 8.0 GHz, and at typ, where the
 trimmed code drifts 0.53 ps a window at 2 % below. At slow the loop's ILFD slips too (division
-2.00092). The attempts on the ILFD's core are in `doc/notes/ilfd-core-bias.md`,
+2.00092). The ILFD has since been repaired (`doc/notes/ilfd-slow-collapse.md`). Runs of the ilfd
+bench by hand at commit 5daaa23 (schematic) read 2.00 % below and 3.50 % above at typ, 2.00 % and
+1.50 % at slow, and 3.00 % and 3.00 % at fast, so only the slow upper edge still misses. The earlier
+attempts on the ILFD's core are in `doc/notes/ilfd-core-bias.md`,
 `doc/notes/ilfd-tap-loop-attempts.md` and `doc/notes/ilfd-current-source-attempts.md`. Every other
 row (bandwidth, peaking, cold start, jitter, supply sideband, reference spur, model agreement, the
 logic's bench and flow) is pending, because its bench or its part is not built yet.
 
 The project's own row adc_clock_swing holds the differential peak at outp and outn to at least 0.12 V
 (its reason is in `signoff/kerfclk.toml`). Runs of the ilfd bench by hand at commit df9a332
-(schematic) read 0.276 V at typ and 0.402 V at fast, and 0.005 V at slow, where the ILFD's core
-collapses under injection at every code. The same runs put the ILFD's supply pushing at 8.7 %/V at
-typ and 10.0 %/V at fast against its budget of 1.5 %/V (`doc/notes/ilfd-swing-and-pushing.md`).
+(schematic) read 0.005 V at slow, where the ILFD's core collapsed under injection at every code
+(`doc/notes/ilfd-swing-and-pushing.md`). With the repaired core the runs at commit 5daaa23 read
+0.351 V at typ, 0.253 V at slow and 0.426 V at fast, and put the ILFD's supply pushing at 2.95, 2.44
+and 1.96 %/V against its budget of 1.5 %/V (8.7 and 10.0 %/V at typ and fast before).
 
 Block figures at the lock band, from the same run (schematic): K_v is 486 / 627 MHz/V at typ,
 610 / 748 at slow and 399 / 560 at fast, supply pushing is -124 to -269 MHz/V, vtail holds 0.87 to
@@ -226,8 +230,8 @@ prints the trimmed code, `below_pct`, `above_pct` and `out_swing_v` for the rows
 the supply pushing and its own CPU time.
 
 The injection dummy on injd is a copy of the ILFD's injection input, so that both outputs of the
-injection buffer carry the same load. It has the cell's 0.3 pF coupling capacitor, its 5 kohm bias
-resistor from vig and its two 32u switch gates. The switches' drain and source are tied together and
+injection buffer carry the same load. It has the cell's 450 fF coupling capacitor, its 5 kohm bias
+resistor from vig and its two 64u switch gates. The switches' drain and source are tied together and
 sit at the tap's DC level through a 5 kohm and 1 pF filter, which keeps their 8 GHz charge off the
 ILFD's own tap. The cell's switches have their drains about 0.4 V above the tap, which the dummy does
 not copy, since a copy would rectify its current into the tap as the cell's switches do.
@@ -276,12 +280,12 @@ edges to `doc/ilfd-edges.md`, failures included. A code that locks at 8.0 GHz is
 typ and slow results are in `doc/notes/ilfd-bench-lock-decision.md`.
 
 CPU time of the ilfd bench by corner, from `signoff sim signoff/kerfclk.toml ilfd --corner C -j 1`
-runs by hand at commit df9a332, and of the ilfd_edges bench from a run of `make ilfd-edges` at
+runs by hand at commit 5daaa23, and of the ilfd_edges bench from a run of `make ilfd-edges` at
 commit 338bd28 (schematic):
 
 | bench | typ, CPU-minutes | slow | fast | what runs |
 |---|---|---|---|---|
-| ilfd | 9.3 | 4.4 | 11.0 | the trim run (180 ns), then 7 edge trials of 23 ns at typ and 10 at fast, then the push run (60 ns, 1.6 and 1.3 CPU-minutes); at slow no code locks at 8.0 GHz and the bench stops after the trim |
+| ilfd | 12.0 | 11.7 | 14.0 | the trim run (180 ns), then 8 edge trials of 23 ns at typ and fast and 7 at slow, then the push run (60 ns, 1.7, 2.0 and 1.8 CPU-minutes) |
 | ilfd_edges (`make ilfd-edges`) | 60.6 | 14.5 | not finished | the free-running run, the trim run, and each code's centre run and edge trials; at slow every code fails at its centre |
 
 ## CPU time

@@ -57,6 +57,9 @@ single-cell run of an earlier revision, where the core still held 0.115 V at its
 The cause is the one the review gives for the slow core (too little excess gain, with the core pMOS
 near full V_SG and the tank heavily loaded). The fix is the cell's, not the bench's.
 
+The ILFD slow collapse note traces the collapse to the switches' loss under injection against a core
+whose wide gate-drain varactor loaded the tank, and gives the repair, with 0.253 V at slow.
+
 ## Pushing
 
 At typ the output phase moves 33.8 mrad for 10 mV of ripple, and in phase with it, so a rising supply
