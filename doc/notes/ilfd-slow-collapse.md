@@ -91,8 +91,9 @@ Screening runs, 24 ns from rest or a warm start at one frequency, with no bench 
 | C9 450 fF with 32u switches, attempt 55's divider | typ code 3 at 7.84 GHz from rest: drifts 91 ps (`v7_typ_lo`), where 48u switches lock (`v6_typ_lo`) |
 | vig higher (Mig3 4u) with attempt 55 | typ code 2 at 7.84 GHz from a warm start: drifts 80 ps (`wm4_typ`), where attempt 56 locks (`w56_typ`) |
 | vig higher (Mig3 4u) or lower (Mig3 16u) with attempt 56 | slow code 1 at 8.16 GHz from a warm start: drifts 15.2 and 13.6 ps, as attempt 56 does (`wm4_slow`, `wm16_slow`) |
+| attempt 56 with C9 600 fF, and with 80u switches behind 600 fF | slow code 1 at 8.16 GHz from a warm start: drifts 69 and 94 ps (`w57a_slow`, `w57b_slow`), since the added load moves the code down as well |
 
-Raising the injection through vig or C9 alone did not widen the slow range. The vig on the real tap
+Raising the injection through vig, C9 or wider switches did not widen the slow range in these screens. The vig on the real tap
 is the architecture's direction for the switch bias. With this core it is a positive feedback: the
 switches' rectified current lifts the tap, the tap lifts vig, and the switches conduct more.
 
