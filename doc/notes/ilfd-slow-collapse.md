@@ -51,10 +51,11 @@ is the mean over 2 ns, and the swing is the differential peak. The run folders a
 | injection, tap held at 0.087 V by an ideal source | `d1_tapfix` | 22 to 24 | 0.027 | 2.25 | 46 | 0.087 | 0.534 | 0.412 | 1.053 |
 | injection at half amplitude | `d2_half` | 22 to 24 | 0.144 (moves between 0.137 and 0.157) | 2.23 | 24 | 0.092 | 0.532 | 0.414 | 1.047 |
 | free-running, 10u varactor and 450 fF cap_cmim | `v3_free` | 10 to 12 | 0.346 | 1.99 | 40 | 0.161 | 0.475 | 0.409 | 0.972 |
-| free-running, 10u varactor and 600 fF cap_cmim | `v4_free` | 10 to 12 | 0.373 | 1.96 | 39 | 0.168 | 0.473 | 0.412 | 0.967 |
+| free-running, 10u varactor and 600 fF cap_cmim (C9 also at 600 fF in this run) | `v4_free` | 10 to 12 | 0.373 | 1.96 | 39 | 0.168 | 0.473 | 0.412 | 0.967 |
 
 Under injection the switch's mean current rises by only 11 uA, the tap by 21 mV, and V_SG falls by
-20 mV. Half the injection leaves the core alive, and a held tap does not save it. Code 1 runs
+20 mV. Half the injection leaves the core alive, and a held tap does not save it. The switch's
+loss is inferred from these two runs and was not measured as a conductance. Code 1 runs
 free at 4.100 GHz with the old divider and at 4.137 GHz with the 600 fF cap_cmim.
 
 ## Fix
