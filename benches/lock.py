@@ -18,11 +18,11 @@ ADC_LOAD = ("xadcp outp vss cap_cmim w=8.1u l=8.1u", "xadcn outn vss cap_cmim w=
 TRIM_STOP = 8e-9
 WARM_STOP = 36e-9
 SNAP_WINDOW = T_REF + 0.4e-9
-SEN_ON = 0.5e-9
+SEN_ON = 2.2e-9
 CYCLES = 10
 DRIFT_LIMIT = 1e-12
 # the varactors' charge at the instant taken is not quite their operating point's, which would kick vt
-START_CLAMP = 0.3e-9
+START_CLAMP = 2e-9
 HELD = ("vpg", "vvar")
 HELPER = "xpfd"
 HELPER_CYCLES = 4
@@ -175,11 +175,20 @@ def clamp(corner, vt, hold_end):
     As the tank's swing builds up, the varactors take charge from vt. Without the hold vt jumps by about
     15 mV and relaxes back through R for tens of ns.
     """
-    nodes = ["vc", "vt"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
+    nodes = ["vc"] + [f"xlpf.{node}" for node in top.capacitor_nodes(corner.netlist, "lpf")]
     lines = [f"vclamp clamp_level 0 {vt}",
              f"vclamp_gate clamp_gate 0 pwl(0 1 {hold_end} 1 {hold_end + 100e-12} 0)",
              ".model clamp_switch sw vt=0.5 vh=0 ron=100 roff=1e13"]
     lines += [f"sclamp{index} {node} clamp_level clamp_gate 0 clamp_switch" for index, node in enumerate(nodes)]
+
+    # vt's mean only, through an inductor that leaves its 8 GHz ripple alone, so that the tank runs
+    # the same held as free. Critically damped on vt's 1 pF, it takes the varactors' kick at a restart
+    # within 2 ns. Its switch is open at the operating point, so the inductor starts without current.
+    lines += [f"vclamp_vt_gate clamp_vt_gate 0 pwl(0 0 5f 0 10f 1 {hold_end} 1 {hold_end + 100e-12} 0)",
+              "sclamp_vt vt clamp_vt_open clamp_vt_gate 0 clamp_switch_vt",
+              "lclamp_vt clamp_vt_open clamp_vt_mid 100n",
+              "rclamp_vt clamp_vt_mid clamp_level 630",
+              ".model clamp_switch_vt sw vt=0.5 vh=0 ron=1 roff=1e13"]
     return "\n".join(lines)
 
 

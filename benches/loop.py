@@ -86,9 +86,12 @@ def bench(corner):
 
     still = lock.lock_run(corner, "lock_off", setup, centre, sen_on=None)
     print(f"run lock_off ({name}, schematic, pump off): from the lock runs' instant with the reference at the "
-          f"null, the tank moved {still['drift'] * 1e12:.3f} ps over the window against the reference "
-          f"({'under' if still['drift'] < lock.DRIFT_LIMIT else 'not under'} {lock.DRIFT_LIMIT * 1e12:.0f} ps, "
-          "which does not stop the bench yet); errors in ps: " + " ".join(f"{value:.2f}" for value in still["errors_ps"]))
+          f"null, the tank moved {still['drift'] * 1e12:.3f} ps over the window against the reference; errors in ps: "
+          + " ".join(f"{value:.2f}" for value in still["errors_ps"]))
+    if still["drift"] >= lock.DRIFT_LIMIT:
+        raise BenchError(f"lock_off: the oscillator drifts {still['drift'] * 1e12:.3f} ps over the window with the "
+                         f"pump off, not under {lock.DRIFT_LIMIT * 1e12:.1f} ps, so the lock runs would measure "
+                         "their start rather than the loop")
     late, early = run_all([
         lambda: lock.lock_run(corner, "lock_late", setup, centre - STEP_PS * 1e-12),
         lambda: lock.lock_run(corner, "lock_early", setup, centre + STEP_PS * 1e-12)])

@@ -343,11 +343,12 @@ stands in ``signoff/pending``.
    * - R23
      - With the pump off, the typ lock deck drifts 8.7 ps over the window, because every restart
        rebuilds the tank's swing from rest and the oscillator's slow bias nodes creep back.
-     - Every coil node starts at the tank's common mode, vpg, vvar and the tail mirror's gate are held
-       while the swing builds, and the trim ends within 0.1 MHz. A pump-off run from the lock runs'
-       state still moves 5.7 to 12.2 ps over the window, so the run and its 1 ps gate wait for a start
-       that meets it.
-     - Pending: lock_harmonic and lock_typ_harmonic (doc/notes/loop-lock-drift.md).
+     - Every lock run goes on from one instant of the trimmed run (every node voltage and coil
+       current), with vpg, vvar and the coupled gates' means held at their operating point, the
+       filter at the trimmed level, and vt's mean held through 100 nH for the first 2 ns. A pump-off
+       run from that state gates the lock runs at 1 ps; runs by hand moved 0.28 to 0.72 ps.
+     - loop bench (lock_off, lock_harmonic, lock_typ_harmonic) at every corner
+       (doc/notes/loop-lock-drift.md).
    * - R24
      - At fast the settling run ends while its ten-cycle mean still moves away from the null, so
        settled_pct grows with the run's length.

@@ -190,18 +190,24 @@ is named in the bench's output.
    measured from the null. A run that ends a whole cycle away has slipped and gives no figure. It runs
    the full carrier at the 2.5 ps step, since a stand-in tank with longer steps between the sampling
    edges moved the settled phase (`doc/notes/loop-settling-run.md`).
-6. `trim` runs the whole top level with the sampling pump off, first for 24 ns from the fits' states
-   and then for 12 ns from the state at the end of that warm run, and trims vt until the oscillator is
-   within 0.1 MHz of 8.0 GHz. Every run after the warm one starts every coil node at the tank's common
-   mode with its swing, and holds vpg, vvar and the tail mirror's gate at their warm levels, as it holds
-   the filter at vt, while the tank's swing builds over the first 3 ns. The build-up from rest still
-   disturbs the oscillator's slow bias nodes (`doc/notes/loop-lock-drift.md`).
-7. `lock_late` and `lock_early` start the same way with the reference moved so that the oscillator is
-   4 ps late or early of the null, and run ten reference cycles with the pump on. Each checks that the
-   ck period over its window is the source's within 0.1 ps, then gives `harmonic` and `division`.
-   Half the difference of their phase errors is the phase-step response with any residual frequency
-   error cancelled. `correction` is +1 when that response's first step moves toward zero, its last
-   value is under 0.9 of the start and no value exceeds 1.2 of it.
+6. `trim` runs the whole top level with the sampling pump off and the filter held at vt. Every
+   whole-top run holds vpg and vvar at their operating point and the means of the resistor-fed coupled
+   gates at their bias levels, because their filters take hundreds of ns to settle after start-up.
+   The first run goes 36 ns from the fits' states. Each later run goes on for 8 ns from one instant at
+   the end of the run before it (every node voltage and coil current, taken in the middle of the
+   source's low half), with the filter's nodes moved by the change in vt, until the oscillator is
+   within 0.1 MHz of 8.0 GHz.
+7. `lock_off`, `lock_late` and `lock_early` go on from the last trim run's instant with the filter
+   held at the trimmed vt for the first 0.3 ns, which takes the varactors' kick at the restart. The
+   reference is placed so that the tank's falling crossing sits at the detector's null (`lock_off`,
+   pump never enabled) or 4 ps late or early of it (pump enabled at 0.5 ns), and each runs ten
+   reference cycles. `lock_off` shows what the start alone moves the phase; the bench prints it
+   against 1 ps, and a start that meets that everywhere is still open (`doc/notes/loop-lock-drift.md`).
+   Each run checks that the ck period over its window is the source's within 0.1 ps, then gives
+   `harmonic` and `division`. Half the difference of the late and early phase errors is the
+   phase-step response with any residual frequency error cancelled. `correction` is +1 when that
+   response's first step moves toward zero, its last value is under 0.9 of the start and no value
+   exceeds 1.2 of it.
 8. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
    the dead zone) for six reference cycles. `power_mw` is lock_late's supply power with pfd_cp's share
    replaced by this run's, and the bench prints both parts.

@@ -27,13 +27,9 @@ pump-off drift predicts 7.5 ps of the observed 7.8 ps.
 
 ## What the bench does now
 
-A pump-off run (`lock_off`) from the same state, with the same reference placement and window, shows
-the drift. The loop bench ran it in the clean-clone run of 7c03252: 8.833 ps at typ, 5.662 ps at slow
-and about 12 ps at fast over the ten cycles. A gate that holds the lock figures back at 1 ps or more
-was tried and taken out again, because no start meets it yet and it withheld division and correction,
-which the drift does not touch (the half-difference response cancels it). The run itself then left
-the bench too, to save its 6 to 7 CPU-minutes a corner, and both come back with a start that meets
-the gate. The trim now ends within 0.1 MHz instead of 0.5 MHz.
+A pump-off run (`lock_off`) from the lock runs' state, with the same reference placement and window,
+shows what the start alone moves the phase. Its 1 ps gate stops the bench before the lock runs. The
+start that meets it is described at the end of this note (attempt 14).
 
 ## Attempts
 
@@ -64,13 +60,6 @@ tank falls later and later as its frequency sinks, much as the old restart did. 
 and 31.99140 (early), so the drift still costs the early run its row, while the half-difference
 response (3.873 falling to 0.530 ps) corrects. At fast the pump-off run moved 12.235 ps (run fast1).
 
-## Next
-
-The slow mode is the oscillator's own bias: vpg sits on 10 pF behind a weak replica, so it settles over
-hundreds of ns. A warm run long enough for it to settle, then a restart whose build-up does not disturb
-it (attempt 3 with holds kept until vpg's replica has caught up), is the cheapest way to test. A faster
-vpg in the bias cell would also shorten the settling run and the chip's own start-up.
-
 ## Later attempts (kept on a work branch, not in the design)
 
 Runs from scripts outside the bench that reuse the loop bench's fits of the clean-clone run of 7c03252
@@ -89,3 +78,34 @@ every corner, but the pump-off drift is still over the 1 ps gate.
 The drift is a steady frequency offset that appears once vt is free; at slow vt falls 5 to 10 mV
 within a nanosecond of its release, while the trim's clamp carries under 1 uA. The cause is not
 isolated yet.
+
+## The cause, and the start that meets the gate
+
+Two faults in the start made the drift, and both are mended in the bench.
+
+The lock runs were held at the instant's value of vt rather than the trimmed level. vt carries the
+varactors' 8 GHz ripple, so at slow the instant read 0.5647 V against a trimmed 0.5697 V. Only vc, vt
+and nc1 were set to it, while the cap_cmim plates behind them kept the trimmed level, so vt walked
+back up to it over about 40 ns. The lock runs now take the trimmed vt, and every node of the filter
+moves by the change in level and keeps its ripple.
+
+The restart itself kicks vt up by about 7 mV within 60 ps, even from a consistent instant. The
+varactors run in the kit's RF mode, whose device states the operating point sets afresh, so we take
+the kick to come from there (this was not isolated further). A 100 ohm clamp on vt takes the kick but
+also flattens vt's ripple, so the tank's amplitude and frequency change when it lets go. The bench
+now holds only vt's mean, through 100 nH and 630 ohm (critically damped on vt's 1 pF, and 5 kohm
+at 8 GHz), in the trim runs and for the first 2 ns of every lock run. The pump comes on at 2.2 ns.
+
+| attempt | change | pump-off drift, typ / slow / fast |
+|---|---|---|
+| 10 | lock runs at the trimmed vt, every filter plate at that level | 3.10 / 0.88 / 0.20 ps |
+| 11 | as 10 with vt left free under the clamp (vc and nc1 held) | 5.90 / 3.80 / 0.25 ps |
+| 12 | as 11 with the filter's nodes moved by the trim step, keeping their ripple | 5.39 / 6.56 / 0.46 ps |
+| 13 | as 12 with the mean holds' inductors starting without current | 5.96 / 3.67 / 0.66 ps |
+| 14 | as 13 with vt's mean held through 100 nH and 630 ohm for 2 ns | 0.28 / 0.70 / 0.72 ps |
+
+Attempts 10 to 14 are runs by hand of the bench's own trim and lock runs on the fits of the
+clean-clone run of 7c03252 (schematic). Attempt 14 also reads division 2.00002, 2.00000 and 2.00000
+with the pump off, and the lock runs read harmonic 32.00187 / 31.99587 (late / early) at typ,
+32.00281 / 31.99638 at slow and 32.00383 / 31.99837 at fast. The pump-off run is the bench's gate
+again: a run that moves 1 ps or more stops the bench with the figure.
