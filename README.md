@@ -54,9 +54,14 @@ bench, which has since left it.
 | power (mW) | at most 36 | 32.199 | (24.058) | (42.047) | loop bench, lock_late run with pfd_cp's own run in lock, schematic |
 
 The typical-corner rows lock_typ_settled, lock_typ_division, lock_typ_correction and lock_typ_harmonic
-read as the typ column. Both lock runs drift together by several ps over their ten cycles, because
-the oscillator's slow bias still moves after the tank's restart, so the early run's harmonic misses at
-every corner while the half-difference response corrects cleanly (`doc/notes/loop-lock-drift.md`).
+read as the typ column. In that run both lock runs drifted together by several ps over their ten
+cycles, because the oscillator still moved after the tank's restart. The lock runs now go on from one
+instant of the trimmed run with vt's mean held for 2 ns, and the pump-off run gates them at 1 ps.
+Runs by hand of the bench's trim and lock runs at commit cca5fd2 (schematic) moved 0.78, 0.32 and
+0.85 ps with the pump off at typ, slow and fast, and read harmonic 32.00217 / 31.99605,
+32.00118 / 31.99470 and 32.00386 / 31.99824 and division 2.00000 / 2.00000, 2.00000 / 1.99999 and
+2.00001 / 2.00000 (late / early), so only the early run at slow misses lock_harmonic
+(`doc/notes/loop-lock-drift.md`).
 The ILFD bench decides lock strictly now (20 ns at each frequency, at most 0.5 ps of drift a window),
 and under that decision the ILFD misses at slow, where no code holds 8.0 GHz, and at typ, where the
 trimmed code drifts 0.53 ps a window at 2 % below. At slow the loop's ILFD slips too (division
