@@ -25,3 +25,10 @@ Not isolated yet. Three things bear on it, and none has been run alone:
 None yet. The first steps are the slow loop bench with the first cut's cml_div2 loads, then with the
 old coil start, and the loop's preset taking the ILFD bench's trim rule (the middle of the codes that
 hold 8.0 GHz) instead of the code whose free-running frequency is nearest 4.0 GHz.
+
+## Now
+
+With the repaired ILFD core (`ilfd-slow-collapse.md`) and the lock runs going on from one instant of
+the trimmed run (`loop-lock-drift.md`), the slow lock runs read division 1.99999 (early) and 2.00000
+(late), with code 1 preset (the bench's trim and lock runs by hand at cca5fd2, schematic). The two
+changes came together, so which of them mended the slip was not separated.
