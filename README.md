@@ -32,11 +32,10 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
-The rows below come from the clean-clone sign-off run of commit 7c03252 given under CPU time, at the
+The rows below come from the clean-clone sign-off run of commit 6b875f6 given under CPU time, at the
 corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C; the oscillator's rows
 also at the other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, and the
-late / early lock runs for the loop bench. That run still had the pump-off run (`lock_off`) in the loop
-bench, which has since left it.
+late / early lock runs for the loop bench.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -45,46 +44,39 @@ bench, which has since left it.
 | vco_low_end (GHz) | at most 7.8 | 7.367 / 7.338 | 7.143 / 7.128 | 7.598 / 7.548 | vco bench, schematic |
 | vco_high_end (GHz) | at least 8.2 | 8.663 / 8.662 | 8.499 / 8.493 | 8.821 / 8.821 | vco bench, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 3.33 / 3.92 | 3.20 / 3.52 | 3.56 / 4.54 | vco bench, schematic |
-| ilfd_lock_below (%) | at least 2.0 | pending: 1.50 | pending: no code locks at 8.0 GHz | 3.00 | ilfd bench, schematic |
-| ilfd_lock_above (%) | at least 2.0 | 3.00 | pending: no code locks at 8.0 GHz | 5.50 | ilfd bench, schematic |
-| lock_settled (%) | at most 5 | 1.391 | 2.140 | 3.951 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
-| lock_harmonic | 31.995 to 32.005 | pending: 31.99677 / 31.99141 | pending: 31.99895 / 31.99291 | pending: 31.99535 / 31.99089 | loop bench, lock runs, schematic |
-| lock_division | 1.9995 to 2.0005 | 1.99991 / 1.99990 | pending: 2.00092 / 2.00075 | 1.99990 / 1.99990 | loop bench, lock runs, schematic |
+| ilfd_lock_below (%) | at least 2.0 | 2.00 | 2.00 | 3.00 | ilfd bench, schematic |
+| ilfd_lock_above (%) | at least 2.0 | 3.50 | pending: 1.50 | 3.00 | ilfd bench, schematic |
+| adc_clock_swing (V, own row) | at least 0.12 | 0.351 | 0.253 | 0.426 | ilfd bench, schematic |
+| lock_settled (%) | at most 5 | 1.625 | 2.302 | 3.684 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
+| lock_harmonic | 31.995 to 32.005 | 32.00217 / 31.99605 | pending: 32.00118 / 31.99470 | 32.00386 / 31.99824 | loop bench, lock runs, schematic |
+| lock_division | 1.9995 to 2.0005 | 2.00000 / 2.00000 | 2.00000 / 1.99999 | 2.00001 / 2.00000 | loop bench, lock runs, schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | loop bench, lock runs' half-difference response, schematic |
-| power (mW) | at most 36 | 32.199 | (24.058) | (42.047) | loop bench, lock_late run with pfd_cp's own run in lock, schematic |
+| power (mW) | at most 36 | 31.628 | (23.963) | (40.305) | loop bench, lock_late run with pfd_cp's own run in lock, schematic |
 
 The typical-corner rows lock_typ_settled, lock_typ_division, lock_typ_correction and lock_typ_harmonic
-read as the typ column. In that run both lock runs drifted together by several ps over their ten
-cycles, because the oscillator still moved after the tank's restart. The lock runs now go on from one
-instant of the trimmed run with vt's mean held for 2 ns, and the pump-off run gates them at 1 ps.
-Runs by hand of the bench's trim and lock runs at commit cca5fd2 (schematic) moved 0.78, 0.32 and
-0.85 ps with the pump off at typ, slow and fast, and read harmonic 32.00217 / 31.99605,
-32.00118 / 31.99470 and 32.00386 / 31.99824 and division 2.00000 / 2.00000, 2.00000 / 1.99999 and
-2.00001 / 2.00000 (late / early), so only the early run at slow misses lock_harmonic
+read as the typ column. The lock runs go on from one instant of the trimmed run with vt's mean held
+for 2 ns, and a pump-off run from the same state gates them at 1 ps. In this run it moved 0.783 ps at
+typ, 0.321 ps at slow and 0.849 ps at fast. Only the early run at slow misses lock_harmonic
 (`doc/notes/loop-lock-drift.md`).
-The ILFD bench decides lock strictly now (20 ns at each frequency, at most 0.5 ps of drift a window),
-and under that decision the ILFD misses at slow, where no code holds 8.0 GHz, and at typ, where the
-trimmed code drifts 0.53 ps a window at 2 % below. At slow the loop's ILFD slips too (division
-2.00092). The ILFD has since been repaired (`doc/notes/ilfd-slow-collapse.md`). Runs of the ilfd
-bench by hand at commit 5daaa23 (schematic) read 2.00 % below and 3.50 % above at typ, 2.00 % and
-1.50 % at slow, and 3.00 % and 3.00 % at fast, so only the slow upper edge still misses. The earlier
-attempts on the ILFD's core are in `doc/notes/ilfd-core-bias.md`,
-`doc/notes/ilfd-tap-loop-attempts.md` and `doc/notes/ilfd-current-source-attempts.md`. Every other
-row (bandwidth, peaking, cold start, jitter, supply sideband, reference spur, model agreement, the
-logic's bench and flow) is pending, because its bench or its part is not built yet.
+
+The ILFD bench decides lock strictly (20 ns at each frequency, at most 0.5 ps of drift a window).
+With the repaired core (`doc/notes/ilfd-slow-collapse.md`) it locks at every corner, and only the
+upper edge at slow misses (1.50 %). The earlier attempts on the ILFD's core are in
+`doc/notes/ilfd-core-bias.md`, `doc/notes/ilfd-tap-loop-attempts.md` and
+`doc/notes/ilfd-current-source-attempts.md`. Every other row (bandwidth, peaking, cold start, jitter,
+supply sideband, reference spur, model agreement, the logic's bench and flow) is pending, because its
+bench or its part is not built yet.
 
 The project's own row adc_clock_swing holds the differential peak at outp and outn to at least 0.12 V
-(its reason is in `signoff/kerfclk.toml`). Runs of the ilfd bench by hand at commit df9a332
-(schematic) read 0.005 V at slow, where the ILFD's core collapsed under injection at every code
-(`doc/notes/ilfd-swing-and-pushing.md`). With the repaired core the runs at commit 5daaa23 read
-0.351 V at typ, 0.253 V at slow and 0.426 V at fast, and put the ILFD's supply pushing at 2.95, 2.44
-and 1.96 %/V against its budget of 1.5 %/V (8.7 and 10.0 %/V at typ and fast before).
+(its reason is in `signoff/kerfclk.toml`). The same run puts the ILFD's supply pushing at 2.947,
+2.442 and 1.955 %/V at typ, slow and fast against its budget of 1.5 %/V (ilfd-pushing in
+`signoff/pending`).
 
-Block figures at the lock band, from the same run (schematic): K_v is 486 / 627 MHz/V at typ,
+Block figures at the lock band, from the vco bench in the run of 7c03252 (schematic), whose oscillator cell has not changed since: K_v is 486 / 627 MHz/V at typ,
 610 / 748 at slow and 399 / 560 at fast, supply pushing is -124 to -269 MHz/V, vtail holds 0.87 to
-0.93 V and the tank swings 0.64 to 0.78 V differential. The loop's own fits found band 9 at typ, 6 at
-slow and 12 at fast, preset ILFD codes 3, 2 and 5, and K_pd of 0.512, 0.357 and 0.490 uA/rad around the fitted
-oscillator.
+0.93 V and the tank swings 0.64 to 0.78 V differential. In the run of 6b875f6 the loop's own fits found band 9 at
+typ, 6 at slow and 12 at fast, preset ILFD codes 1, 1 and 2, and K_pd of 0.511, 0.356 and 0.489 uA/rad
+around the fitted oscillator.
 
 The block benches that no row reads (detector, pfd, divider, refbuf) do not run in CI. Their figures
 come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand (schematic):
@@ -301,26 +293,22 @@ commit 338bd28 (schematic):
 
 ## CPU time
 
-A clean clone's `.ci/run` of commit 7c03252, with a copy of the shared lock beside it as in CI, took
-1 h 31 min 53 s on 8 cores and 336.5 CPU-minutes (user plus system, `/usr/bin/time -v`), far over the
-45 minutes and 200 CPU-minutes that CI must keep to (`signoff/pending`, ci-budget). Two design runs of
-2 ngspice processes each shared the machine for its first 35 minutes. Its sign-off run ended SIGNOFF
-FAIL with 11 of 35 spec items passed and both faults caught. Its one failing item that was not on
-the pending list, lock_division at slow, stands there since.
-
-Every ngspice step of that run took about 2.3 times the CPU time that the same step took in the
-corners work's clean-clone run (145.8 CPU-minutes in all): the vco bench 7.2 to 7.7 CPU-minutes a run
-against 3.2 to 3.4, the loop bench's oscillator fit 366 s against 156 s at typ. The pump-off run
-(`lock_off`, 6 to 7 CPU-minutes a corner in that run) has left the loop bench since.
+A clean clone's `.ci/run` of commit 6b875f6, with a copy of the shared lock beside it as in CI, took
+1 h 22 min 8 s on 8 cores and 329.3 CPU-minutes (user plus system, `/usr/bin/time -v`), far over the
+45 minutes and 200 CPU-minutes that CI must keep to (`signoff/pending`, ci-budget). Nothing else ran
+on the machine beside it. Its sign-off run ended SIGNOFF OPEN with 15 of 36 spec items passed, every
+failing item on the pending list, and both faults caught. The spec phase took 67 minutes and the
+faults 14.5. The loop bench is most of it (52 to 60 CPU-minutes a corner, run on one core each), and
+in it the settling run (12 to 22 minutes) and the oscillator fit (6 minutes).
 
 | bench | CPU a run in that run | what runs |
 |---|---|---|
 | coil | under 2 seconds | coil deck |
-| vco | 7.2 to 7.7 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
-| ilfd | 11.4 at typ, 5.7 at slow, 12.3 at fast | the trim run and the edge trials; at slow the bench stops after the trim |
-| loop | 62.2 at typ, 54.4 at slow, 66.9 at fast | at typ: reference 1.4, vco fit 6.1, detector 3.3, ilfd fit 2.7, settle 18.5, trim 10.9, lock_off 6.9, lock 12.3, helper 0.1 minutes |
-| fault vco-band-weights | 6.8 to 7.4 minutes, once for each corner and temperature end | the vco bench on the patched oscillator |
-| fault fault-circuit-loop | 11.2 to 11.4 minutes a corner | the loop bench to its detector run on the miswired top level |
+| vco | 7.2 to 8.3 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
+| ilfd | 14.7 at typ, 13.4 at slow, 14.4 at fast | the trim run, the edge trials and the push run (1.9 to 2.1 minutes) |
+| loop | 51.8 at typ, 47.6 at slow, 59.6 at fast | at typ: reference 1.5, vco fit 6.2, detector 3.3, ilfd fit 2.7, settle 15.4, trim 5.9, lock_off 5.0, lock 11.8, helper 0.1 minutes |
+| fault vco-band-weights | about 7 minutes, once for each corner and temperature end | the vco bench on the patched oscillator |
+| fault fault-circuit-loop | 11.4 to 12.0 minutes a corner | the loop bench to its detector run on the miswired top level |
 
 The detector, pfd, divider and refbuf benches take about 1.5, 1, 2 and 3.3 CPU-minutes a corner when
 run by hand on an idle machine.
