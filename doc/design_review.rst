@@ -325,7 +325,9 @@ stands in ``signoff/pending``.
      - At slow the ILFD is short of excess gain: 0.114 V differential at the drains, loaded Q about
        2.7, injection ratio about 0.23, and off frequency the core collapses.
      - R19's current, then less tank loading and more injection swing.
-     - Pending: ilfd_lock_below and ilfd_lock_above at slow.
+     - ilfd bench at every corner: with the gate-drain divider mostly cap_cmim the core holds under
+       injection at slow (doc/notes/ilfd-slow-collapse.md) and ilfd_lock_below is met; pending:
+       ilfd_lock_above at slow (1.50 %), and R19's current (ilfd-core-bias).
    * - R21
      - The ILFD bench counts 8.02 GHz locked at slow while it slips about 670 ppm, counts 7.92 GHz
        unlocked 3 ns after a step, and prints the end of its staircase as an edge.

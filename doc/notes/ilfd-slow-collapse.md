@@ -133,5 +133,6 @@ injection at inj is 0.176 V there against 0.246 V at typ, and neither vig nor C9
 range. The switches now draw more charge than the dummy's, so inj swings 4 to 6 % below injd. The
 codes that lock sit at the top of the bank at every corner (code 0 locks everywhere), so a bank
 centred one code lower would leave more room at the crossings. The pushing is 2.0 to 3.0 %/V against
-1.5 %/V (8.7 and 10.0 %/V at typ and fast before), since the tap is still decoupled to vss. Nothing here was run at the other temperature ends, and the loop bench has not been run
-with this cell.
+1.5 %/V (8.7 and 10.0 %/V at typ and fast before), since the tap is still decoupled to vss. Nothing here was run at the other temperature ends. The clean-clone run of 6b875f6 read the same
+ILFD figures, and its loop bench divided by 2.00000 at every corner with this cell (codes 1, 1 and 2
+preset at typ, slow and fast).

@@ -6,6 +6,13 @@ The ILFD bench now prints the differential swing at outp and outn into the ADC c
 slow and the pushing at typ and fast. The ILFD cell was not changed in this work, so no attempt at a
 fix is recorded here and both stay pending.
 
+The repaired core (ilfd slow collapse note) has since met the swing at every corner (0.351, 0.253 and
+0.426 V in the clean-clone run of 6b875f6), while the pushing still misses (2.0 to 2.9 %/V).
+
+The first loop-bench run with the copied dummy stopped at its first sampling run, because the
+sampling runs had no role for the dummy's cap_cmim and rppd at the top level. They now leave them out
+with vco_buf, and a test checks that every top-level cell has a role.
+
 ## Figures
 
 Every figure is from the ILFD bench at one corner, schematic, by `signoff sim signoff/kerfclk.toml
