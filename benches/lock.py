@@ -136,9 +136,9 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None
     else:
         drives += [f"vsen sen_drive 0 pwl(0 0 {sen_on} 0 {sen_on + 100e-12} {corner.vdd})", "rsen sen_drive sen 1k"]
     body, _ = supplies(None if snap is None else snap["currents"])
-    filter_nodes = {f"xlpf.{node}": vt for node in top.capacitor_nodes(corner.netlist, "lpf")}
-    filter_nodes.update(vc=vt, vt=vt)
     if snap is None:
+        filter_nodes = {f"xlpf.{node}": vt for node in top.capacitor_nodes(corner.netlist, "lpf")}
+        filter_nodes.update(vc=vt, vt=vt)
         start_state = [
             kicks([("tp", 50e-15), ("gp", 50e-15), ("h4p", 10e-18), ("h2p", 10e-18), ("mp", 10e-18)]).strip(),
             clamp(corner, vt, hold_end),

@@ -187,7 +187,8 @@ is named in the bench's output.
    measured from the null. A run that ends a whole cycle away has slipped and gives no figure. It runs
    the full carrier at the 2.5 ps step, since a stand-in tank with longer steps between the sampling
    edges moved the settled phase (`doc/notes/loop-settling-run.md`).
-6. `trim` runs the whole top level with the sampling pump off and the filter held at vt. Every
+6. `trim` runs the whole top level with the sampling pump off and the filter held at vt (vt itself
+   through the inductor of step 7). Every
    whole-top run holds vpg and vvar at their operating point and the means of the resistor-fed coupled
    gates at their bias levels, because their filters take hundreds of ns to settle after start-up.
    The first run goes 36 ns from the fits' states. Each later run goes on for 8 ns from one instant at
@@ -195,11 +196,12 @@ is named in the bench's output.
    source's low half), with the filter's nodes moved by the change in vt, until the oscillator is
    within 0.1 MHz of 8.0 GHz.
 7. `lock_off`, `lock_late` and `lock_early` go on from the last trim run's instant with the filter
-   held at the trimmed vt for the first 0.3 ns, which takes the varactors' kick at the restart. The
-   reference is placed so that the tank's falling crossing sits at the detector's null (`lock_off`,
-   pump never enabled) or 4 ps late or early of it (pump enabled at 0.5 ns), and each runs ten
-   reference cycles. `lock_off` shows what the start alone moves the phase; the bench prints it
-   against 1 ps, and a start that meets that everywhere is still open (`doc/notes/loop-lock-drift.md`).
+   held at the trimmed vt for the first 2 ns (vt's mean through 100 nH and 630 ohm, which leaves its
+   8 GHz ripple alone), which takes the varactors' kick at the restart. The reference is placed so
+   that the tank's falling crossing sits at the detector's null (`lock_off`, pump never enabled) or
+   4 ps late or early of it (pump enabled at 2.2 ns), and each runs ten reference cycles. `lock_off`
+   shows what the start alone moves the phase, and a move of 1 ps or more stops the bench with the
+   figure before the lock runs (`doc/notes/loop-lock-drift.md`).
    Each run checks that the ck period over its window is the source's within 0.1 ps, then gives
    `harmonic` and `division`. Half the difference of the late and early phase errors is the
    phase-step response with any residual frequency error cancelled. `correction` is +1 when that
