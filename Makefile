@@ -29,8 +29,15 @@ setup:
 test: setup all
 	python3 -m pytest -q tests
 
+# signoff sim prints the bench's lines only at its end, so its log is shown as each run ends
+LOOP_OUT := build/loop
+LOOP_LOG := $(LOOP_OUT)/spec/loop/typ/command.log
 loop: setup all
-	signoff sim $(CONFIG) loop --corner typ
+	@rm -rf $(LOOP_OUT)
+	@signoff sim $(CONFIG) loop --corner typ --out $(LOOP_OUT) > $(LOOP_OUT).summary 2>&1 & sim=$$!; \
+	until [ -f $(LOOP_LOG) ] || ! kill -0 $$sim 2>/dev/null; do sleep 1; done; \
+	[ -f $(LOOP_LOG) ] && tail -n +1 --pid=$$sim -f $(LOOP_LOG); \
+	wait $$sim; status=$$?; echo; cat $(LOOP_OUT).summary; exit $$status
 
 signoff: setup all
 	signoff run $(CONFIG)

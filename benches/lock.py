@@ -7,7 +7,7 @@ import pfd
 import snapshot
 import top
 from reference import PERIOD_TOLERANCE, REFERENCE_DELAY, T_REF, reference, reference_start
-from spice import ROOT, BenchError, control, kicks, logic_source, ngspice, operating_point
+from spice import ROOT, BenchError, control, kicks, logic_source, ngspice, operating_point, side_by_side
 
 COILS = ROOT / "spice" / "coil.sp"
 F_TARGET = 8.0e9
@@ -21,6 +21,12 @@ SNAP_WINDOW = T_REF + 0.4e-9
 SEN_ON = 2.2e-9
 CYCLES = 10
 DRIFT_LIMIT = 1e-12
+
+# null runs: the filter held at the trimmed vt, the pump's current read over whole cycles on both sides
+NULL_SPAN = 2.5e-12
+NULL_CYCLES = 3
+NULL_SETTLE = 1e-9
+SAMPLER = "xsspd"
 # the varactors' charge at the instant taken is not quite their operating point's, which would kick vt
 START_CLAMP = 2e-9
 HELD = ("vpg", "vvar")
@@ -28,10 +34,11 @@ HELPER = "xpfd"
 HELPER_CYCLES = 4
 WAVES = ["v(tp)", "v(tn)", "v(ck)", "v(outp)", "v(outn)", "i(vdd)", "v(vt)"]
 
-def supplies(currents=None):
+def supplies(currents=None, pump_meter=False):
     """The top level's instances, each on its own supply net behind a zero-volt source that reads its current.
 
-    With currents, the coils are the cells that start with those currents (snapshot.coil_cell).
+    With currents, the coils are the cells that start with those currents (snapshot.coil_cell). With
+    pump_meter, the sampler drives vc through a zero-volt source, vpump, that reads its pump current.
     """
     _, found = top.instances()
     lines, meters = [], {}
@@ -40,9 +47,15 @@ def supplies(currents=None):
             lines.append(snapshot.coil_line(instance, currents))
         elif "vdd" in instance.nets:
             net = f"vdd_{instance.name}"
+            nets = {"vdd": net}
+            if pump_meter and instance.name == SAMPLER:
+                if "vc" not in instance.nets:
+                    raise BenchError(f"{SAMPLER} does not drive vc, so its pump current cannot be read")
+                nets["vc"] = "vc_pump"
+                lines.append("vpump vc_pump vc 0")
             lines.append(f"vi_{instance.name} vdd {net} 0")
             meters[instance.name] = f"i(vi_{instance.name})"
-            lines.append(top.line(instance, {"vdd": net}))
+            lines.append(top.line(instance, nets))
         else:
             lines.append(top.line(instance))
     return lines, meters
@@ -118,7 +131,7 @@ def fed_nodes(corner):
     return fed
 
 
-def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None, snap=None):
+def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None, snap=None, pump_meter=False):
     """The top level's body in the deck itself, so that its nets and inner nodes keep their own names.
 
     Without snap the run starts from the fits' states with the tank at rest. With snap it goes on from
@@ -135,7 +148,7 @@ def deck(corner, setup, vt, delay, sen_on, stop, waves, start=0.0, hold_end=None
         drives.append(logic_source("sen", "sen", 0, corner.vdd).strip())
     else:
         drives += [f"vsen sen_drive 0 pwl(0 0 {sen_on} 0 {sen_on + 100e-12} {corner.vdd})", "rsen sen_drive sen 1k"]
-    body, _ = supplies(None if snap is None else snap["currents"])
+    body, _ = supplies(None if snap is None else snap["currents"], pump_meter)
     if snap is None:
         filter_nodes = {f"xlpf.{node}": vt for node in top.capacitor_nodes(corner.netlist, "lpf")}
         filter_nodes.update(vc=vt, vt=vt)
@@ -285,15 +298,44 @@ def centre(waves, corner, late_at_null):
     return measure.lock_delay(falling, samples, 1 / F_TARGET, late_at_null, delay) - delay
 
 
+def first_edge(delay, after):
+    """The first rising edge of the source after a time; ck falls just after it."""
+    return delay + np.ceil((after - delay) / T_REF) * T_REF
+
+
+def null_run(corner, name, setup, shift):
+    """The pump's mean current over NULL_CYCLES whole cycles from the trimmed instant, with the filter held
+    at the trimmed vt and the reference moved by shift."""
+    folder = corner.dir / name
+    snap = setup["snap"]
+    delay = snap["delay"] + shift
+    stop = first_edge(delay, SEN_ON + NULL_SETTLE) + NULL_CYCLES * T_REF + 0.5e-9
+    ngspice(folder, "loop", deck(corner, setup, setup["vt"], delay, SEN_ON, stop,
+                                 ["v(tp)", "v(tn)", "v(ck)", "i(vpump)"], hold_end=stop, snap=snap, pump_meter=True))
+    waves = measure.read_wrdata(folder / "waves.txt")
+    return measure.pump_cycles(waves["time"], waves["i(vpump)"], waves["v(ck)"], waves["v(tp)"] - waves["v(tn)"],
+                               corner.vdd / 2, SEN_ON + NULL_SETTLE, NULL_CYCLES, 1 / F_TARGET)
+
+
+def find_null(corner, setup, guess):
+    """The transistor loop's own null: the tank's lateness behind ck's falling edge where the pump's mean
+    current is zero, from null runs NULL_SPAN either side of the reference delay guess."""
+    runs = side_by_side([lambda shift=shift: null_run(corner, f"null{index}", setup, guess + shift)
+                         for index, shift in enumerate((-NULL_SPAN, NULL_SPAN))])
+    errors = np.concatenate([run[0] for run in runs])
+    currents = np.concatenate([run[1] for run in runs])
+    return dict(measure.pump_null(errors, currents, 1 / F_TARGET), errors=errors, currents=currents)
+
+
 def lock_run(corner, name, setup, shift, sen_on=SEN_ON):
     """Ten reference cycles of the whole top level from the trimmed instant, the reference moved by
-    shift and the sampling pump enabled at sen_on (never, with None)."""
+    shift and the sampling pump enabled at sen_on."""
     folder = corner.dir / name
     snap = setup["snap"]
     delay = snap["delay"] + shift
 
-    # ck falls just after the source rises, and the window needs the tank's and the output's cycles past its end
-    first = delay + np.ceil((SEN_ON + 100e-12 - delay) / T_REF) * T_REF
+    # the window needs the tank's and the output's cycles past its end
+    first = first_edge(delay, SEN_ON + 100e-12)
     stop = first + CYCLES * T_REF + 1.5e-9
     meters = supplies()[1]
     ngspice(folder, "loop", deck(corner, setup, setup["vt"], delay, sen_on, stop,

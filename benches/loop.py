@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: fits at the corner, the settling run from the top level, and the transistor lock runs."""
+"""Loop bench: fits at the corner, the transistor loop's null, the settling run and the transistor lock runs."""
 
 import pathlib
 import sys
@@ -10,12 +10,24 @@ import measure
 import oscillator
 import reference
 import sampling
-from spice import CPU_SECONDS, BenchError, Corner, SimulationError, run_all
+from spice import CPU_SECONDS, BenchError, Corner, SimulationError, side_by_side
 
 STEP_PS = 4.0
+HARMONIC = 32
 
 # A tenth of the plan's 0.375 uA/rad: a pump this weak or weaker is not wired to the loop.
 DEAD_KPD = 0.0375e-6
+
+
+class Progress:
+    """Prints each run's line as it ends, with the ngspice CPU time of the steps it names."""
+
+    def __init__(self, corner):
+        self.corner = corner
+
+    def __call__(self, text, *steps):
+        spent = cpu_by_step(self.corner)
+        print(f"{text} [{sum(spent.get(step, 0.0) for step in steps):.0f} CPU-s]", flush=True)
 
 
 def cpu_by_step(corner):
@@ -28,15 +40,16 @@ def cpu_by_step(corner):
 
 def bench(corner):
     name = corner.name
+    say = Progress(corner)
     corner.reference_state, period = reference.settle_reference(corner)
-    print(f"run reference ({name}, schematic): refbuf with its loads for {reference.REFERENCE_STOP * 1e9:.0f} ns, "
-          f"ck period {period * 1e12:.3f} ps over the last ten cycles; every later run starts refbuf's "
-          "coupling nodes where this run has them")
+    say(f"run reference ({name}, schematic): refbuf with its loads for {reference.REFERENCE_STOP * 1e9:.0f} ns, "
+        f"ck period {period * 1e12:.3f} ps over the last ten cycles; every later run starts refbuf's "
+        "coupling nodes where this run has them", "reference")
 
     fit = oscillator.fit(corner)
-    print(f"run fit-vco ({name}, schematic): band {fit['band']} nearest 8.0 GHz at vt = vdd/2, "
-          f"vt for 8.0 GHz {fit['vt_lock']:.4f} V, K_v {fit['kv'] / 1e6:.1f} MHz/V, "
-          f"tank amplitude {fit['amp']:.3f} V, tank common mode {fit['common']:.3f} V")
+    say(f"run fit-vco ({name}, schematic): band {fit['band']} nearest 8.0 GHz at vt = vdd/2, "
+        f"vt for 8.0 GHz {fit['vt_lock']:.4f} V, K_v {fit['kv'] / 1e6:.1f} MHz/V, "
+        f"tank amplitude {fit['amp']:.3f} V, tank common mode {fit['common']:.3f} V", "vco")
 
     try:
         null = sampling.detector(corner, fit)
@@ -44,10 +57,10 @@ def bench(corner):
         dead_pump(name, str(error))
         print_cpu(corner)
         return 0
-    print(f"run detector ({name}, schematic around the model oscillator, 2.5 ps steps): K_pd "
-          f"{null['kpd_a_per_rad'] * 1e6:.3f} uA/rad, offset {null['offset'] * 1e9:.1f} nA, null at "
-          f"{null['null']:.4f} cycle, {null['late_at_null'] * 1e12:+.1f} ps from the falling edge of ck "
-          "to the tank's falling crossing")
+    say(f"run detector ({name}, schematic around the model oscillator, 2.5 ps steps): K_pd "
+        f"{null['kpd_a_per_rad'] * 1e6:.3f} uA/rad, offset {null['offset'] * 1e9:.1f} nA, null at "
+        f"{null['null']:.4f} cycle, {null['late_at_null'] * 1e12:+.1f} ps from the falling edge of ck "
+        "to the tank's falling crossing", "detector")
     if null["kpd_a_per_rad"] < DEAD_KPD:
         dead_pump(name, f"K_pd {null['kpd_a_per_rad'] * 1e6:.4f} uA/rad is under {DEAD_KPD * 1e6:.4f}")
         print_cpu(corner)
@@ -55,68 +68,76 @@ def bench(corner):
 
     ilfd_code, free, ratios, warm_ilfd = ilfd_preset.choose(corner, fit)
     setup = {"band": fit["band"], "ilfd_code": ilfd_code, "warm_vco": fit["warm"], "warm_ilfd": warm_ilfd}
-    print(f"run fit-ilfd ({name}, schematic, injected from the model oscillator): free-running GHz by code "
-          + " ".join(f"{frequency / 1e9:.4f}" for frequency in free) + ", division at 8.0 GHz "
-          + ", ".join(f"code {code} {ratio:.5f}" for code, ratio in ratios.items()) + f", preset code {ilfd_code}")
-
-    try:
-        settled = sampling.settle(corner, fit, null)
-        print(f"run settle ({name}): the top level's bias, refbuf, sspd, lpf and pfd_cp with their wire loads "
-              f"around the model oscillator and dividers, 2.5 ps steps; start {settled['start']:+.4f} cycle "
-              f"from the null, ten-cycle mean {settled['final']:+.5f} cycle at the end, moved "
-              f"{settled['moved']:+.5f} cycle over the last {sampling.STILL_SPAN} cycles, ck period "
-              f"{settled['period'] * 1e12:.3f} ps over {settled['cycles']} cycles, vt {settled['vt_end']:.4f} V "
-              f"at the end, worst of the last ten {settled['worst_pct']:.3f} %")
-        if settled["stopped"]:
-            print(f"settled_pct = {settled['worst_pct']:.3f}")
-        else:
-            print(f"run settle ({name}): the ten-cycle mean still moved after {sampling.SETTLE_LIMIT} cycles, "
-                  "so settled_pct is not given")
-    except measure.SlipError as error:
-        print(f"run settle ({name}): slipped, so settled_pct is not given: {error}")
+    say(f"run fit-ilfd ({name}, schematic, injected from the model oscillator): free-running GHz by code "
+        + " ".join(f"{frequency / 1e9:.4f}" for frequency in free) + ", division at 8.0 GHz "
+        + ", ".join(f"code {code} {ratio:.5f}" for code, ratio in ratios.items()) + f", preset code {ilfd_code}",
+        "ilfd")
 
     vt, trimmed, history = lock.trim(corner, setup, fit["vt_lock"], fit["kv"])
-    print(f"run trim ({name}, schematic, sampler pump off): "
-          + ", ".join(f"vt {volts:.5f} V gives {frequency / 1e9:.6f} GHz" for volts, frequency in history)
-          + f"; the first run is {lock.WARM_STOP * 1e9:.0f} ns from the fits' states with "
-          + ", ".join(f"{node} {level:.4f} V" for node, level in setup["held"].items())
-          + f" held at their operating point in every run, each later one {lock.TRIM_STOP * 1e9:.0f} ns from the "
-          "instant where the one before it ended")
-    centre = lock.centre(trimmed, corner, null["late_at_null"])
+    say(f"run trim ({name}, schematic, sampler pump off): "
+        + ", ".join(f"vt {volts:.5f} V gives {frequency / 1e9:.6f} GHz" for volts, frequency in history)
+        + f"; the first run is {lock.WARM_STOP * 1e9:.0f} ns from the fits' states with "
+        + ", ".join(f"{node} {level:.4f} V" for node, level in setup["held"].items())
+        + f" held at their operating point in every run, each later one {lock.TRIM_STOP * 1e9:.0f} ns from the "
+        "instant where the one before it ended", "trim")
 
-    still = lock.lock_run(corner, "lock_off", setup, centre, sen_on=None)
-    print(f"run lock_off ({name}, schematic, pump off): from the lock runs' instant with the reference at the "
-          f"null, the tank moved {still['drift'] * 1e12:.3f} ps over the window against the reference; errors in ps: "
-          + " ".join(f"{value:.2f}" for value in still["errors_ps"]))
-    if still["drift"] >= lock.DRIFT_LIMIT:
-        raise BenchError(f"lock_off: the oscillator drifts {still['drift'] * 1e12:.3f} ps over the window with the "
-                         f"pump off, not under {lock.DRIFT_LIMIT * 1e12:.1f} ps, so the lock runs would measure "
-                         "their start rather than the loop")
-    late, early = run_all([
+    # the transistor loop's own null, from the fit's
+    try:
+        found = lock.find_null(corner, setup, lock.centre(trimmed, corner, null["late_at_null"]))
+    except measure.NoNullError as error:
+        raise BenchError(f"null: {error}") from None
+    late_at_null = found["null"]
+    moved = ((late_at_null - null["late_at_null"]) * sampling.F_TARGET + 0.5) % 1.0 - 0.5
+    say(f"run null ({name}, schematic, filter held at the trimmed vt): mean pump current over "
+        f"{lock.NULL_CYCLES} cycles at {lock.NULL_SPAN * 1e12:.1f} ps either side of the fit's null, in nA at ps: "
+        + ", ".join(f"{current * 1e9:+.1f} at {error * 1e12:+.2f}" for error, current in zip(found["errors"], found["currents"]))
+        + f"; the null sits {late_at_null * 1e12:+.3f} ps from the falling edge of ck, "
+        f"{moved / sampling.F_TARGET * 1e12:+.3f} ps from the fit's, K_pd {found['kpd_a_per_rad'] * 1e6:.3f} uA/rad",
+        "null0", "null1")
+
+    # the model oscillator's excess phase at that null: a later tank is a smaller excess
+    settle_null = dict(null, null=null["null"] - moved, late_at_null=late_at_null)
+    centre = lock.centre(trimmed, corner, late_at_null)
+    settled, gate, late, early = side_by_side([
+        lambda: settle(corner, fit, settle_null),
+        lambda: lock.lock_run(corner, "lock_null", setup, centre),
         lambda: lock.lock_run(corner, "lock_late", setup, centre - STEP_PS * 1e-12),
         lambda: lock.lock_run(corner, "lock_early", setup, centre + STEP_PS * 1e-12)])
+    print_settle(say, name, settled)
+
+    say(f"run lock_null ({name}, schematic, pump on): from the trimmed instant with the tank at the null, it moved "
+        f"{gate['drift'] * 1e12:.3f} ps over the window against the reference; errors in ps: "
+        + " ".join(f"{value:.2f}" for value in gate["errors_ps"]), "lock_null")
+    if gate["drift"] >= lock.DRIFT_LIMIT:
+        raise BenchError(f"lock_null: the loop moves {gate['drift'] * 1e12:.3f} ps over the window from its own null, "
+                         f"not under {lock.DRIFT_LIMIT * 1e12:.1f} ps, so the lock runs would measure their start "
+                         "rather than the loop")
+
     response = (late["errors_ps"] - early["errors_ps"]) / 2
-    print(f"run lock ({name}, schematic, helper off): ten reference cycles from +{STEP_PS} ps and "
-          f"-{STEP_PS} ps starts; half-difference response in ps: " + " ".join(f"{value:.3f}" for value in response))
+    say(f"run lock ({name}, schematic, helper off): ten reference cycles from +{STEP_PS} ps and "
+        f"-{STEP_PS} ps starts; half-difference response in ps: " + " ".join(f"{value:.3f}" for value in response),
+        "lock_late", "lock_early")
     verdict = measure.correction(response)
     for label, run in (("late", late), ("early", early)):
         print(f"run lock_{label} ({name}, schematic): start error {run['errors_ps'][0]:+.3f} ps, "
-              f"ck period {run['period'] * 1e12:.3f} ps over the window, harmonic {run['harmonic']:.5f}, "
+              f"ck period {run['period'] * 1e12:.3f} ps over the window, its own harmonic {run['harmonic']:.5f}, "
               f"division {run['division']:.5f}")
     print(f"run lock ({name}): correction from the half-difference response: "
           + ("first step opposes, ends under 0.9, stays within 1.2" if verdict["passed"] else verdict["reason"]))
+    harmonic = measure.lock_harmonic(late["harmonic"], early["harmonic"], HARMONIC)
+    print(f"run lock ({name}): harmonic from the half-sum of the two runs' counts, which cancels the step")
+    print(f"harmonic = {harmonic:.5f}")
     for run in (late, early):
-        print(f"harmonic = {run['harmonic']:.5f}")
         print(f"division = {run['division']:.5f}")
     print(f"correction = {1 if verdict['passed'] else -1}")
 
     helper = lock.helper_power(corner)
     idle = late["blocks_w"][lock.HELPER]
     rest = late["power_w"] - idle
+    say(f"run helper ({name}, schematic): {lock.HELPER[1:]} on its own in lock (en and wide high, fb and ck in "
+        f"phase), {lock.HELPER_CYCLES} cycles: {helper * 1e3:.4f} mW", "helper")
     print(f"run lock_late ({name}, schematic): supply power of every analog block with the helper idle (hen low): "
           f"{late['power_w'] * 1e3:.3f} mW, of which {lock.HELPER[1:]} {idle * 1e3:.4f}")
-    print(f"run helper ({name}, schematic): {lock.HELPER[1:]} on its own in lock (en and wide high, fb and ck in "
-          f"phase), {lock.HELPER_CYCLES} cycles: {helper * 1e3:.4f} mW")
     print(f"run power ({name}): lock_late without {lock.HELPER[1:]} {rest * 1e3:.3f} mW + {lock.HELPER[1:]} in lock "
           f"{helper * 1e3:.4f} mW")
     print(f"power_mw = {(rest + helper) * 1e3:.3f}")
@@ -129,11 +150,36 @@ def bench(corner):
     return 0
 
 
+def settle(corner, fit, null):
+    """The settling run, or the slip it ends in."""
+    try:
+        return sampling.settle(corner, fit, null)
+    except measure.SlipError as error:
+        return error
+
+
+def print_settle(say, name, settled):
+    if isinstance(settled, measure.SlipError):
+        say(f"run settle ({name}): slipped, so settled_pct is not given: {settled}", "settle")
+        return
+    say(f"run settle ({name}): the top level's bias, refbuf, sspd, lpf and pfd_cp with their wire loads "
+        f"around the model oscillator and dividers, 2.5 ps steps; start {settled['start']:+.4f} cycle "
+        f"from the transistor null, ten-cycle mean {settled['final']:+.5f} cycle at the end, moved "
+        f"{settled['moved']:+.5f} cycle over the last {sampling.STILL_SPAN} cycles, ck period "
+        f"{settled['period'] * 1e12:.3f} ps over {settled['cycles']} cycles, vt {settled['vt_end']:.4f} V "
+        f"at the end, worst of the last ten {settled['worst_pct']:.3f} %", "settle")
+    if settled["stopped"]:
+        print(f"settled_pct = {settled['worst_pct']:.3f}")
+    else:
+        print(f"run settle ({name}): the ten-cycle mean still moved after {sampling.SETTLE_LIMIT} cycles, "
+              "so settled_pct is not given")
+
+
 def print_cpu(corner):
     steps = cpu_by_step(corner)
     print(f"run cpu ({corner.name}): ngspice CPU seconds by step: "
           + ", ".join(f"{step} {seconds:.0f}" for step, seconds in steps.items())
-          + f"; {sum(steps.values()) / 60:.1f} CPU-minutes in all")
+          + f"; {sum(steps.values()) / 60:.1f} CPU-minutes in all", flush=True)
 
 
 def dead_pump(name, reason):
@@ -148,7 +194,7 @@ def main():
     try:
         return bench(Corner())
     except (BenchError, SimulationError, measure.MeasureError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
         return 1
 
 

@@ -416,6 +416,67 @@ def lock_window(time, tank, output, ck, threshold, start, cycles, period):
             "drift": float(np.max(np.abs(errors - errors[0])))}
 
 
+def pump_cycles(time, current, ck, tank, threshold, start, cycles, period):
+    """Each whole reference cycle's mean pump current, and the tank's error at the edge that opens it.
+
+    A cycle runs from one falling edge of ck, where the hold starts, to the next. Errors are in
+    seconds, positive when the tank's falling crossing comes after the edge.
+    """
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1):
+        raise MeasureError(f"cycles must be a positive whole number, not {cycles!r}")
+    time, current = _check_trace(time, current)
+    edges = crossings(time, ck, threshold, -1)
+    edges = edges[edges > start][:cycles + 1]
+    if len(edges) < cycles + 1:
+        raise MeasureError(f"only {len(edges)} falling edges of ck after {start:.6g} s, {cycles + 1} are needed")
+    errors = phase_error(crossings(time, tank, 0.0, -1), edges[:-1], period)
+
+    # charge by the trapezoid rule on the solver's own points
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    at_edges = np.interp(edges, time, charge)
+    return errors, np.diff(at_edges) / np.diff(edges)
+
+
+def pump_null(errors, currents, period):
+    """Where the mean pump current crosses zero, from cycles on both sides of it.
+
+    A straight line through (error, current) gives the error at the null, in seconds, and the gain in
+    A/rad of carrier phase. The current must rise as the tank falls late, which is the loop's sign,
+    and the null may lie at most the cycles' own spread beyond them.
+    """
+    errors = _series("errors", errors, 2)
+    currents = _series("currents", currents, 2)
+    if errors.shape != currents.shape:
+        raise MeasureError(f"{len(errors)} errors but {len(currents)} currents")
+    spread = float(np.ptp(errors))
+    if not spread > 0:
+        raise MeasureError("every cycle sits at the same error, so no slope can be found")
+    slope, offset = np.polyfit(errors, currents, 1)
+    if not slope > 0:
+        raise NoNullError(f"the pump current moves {slope * 1e-12:+.4g} A per ps of late tank, "
+                          "not up as the loop needs")
+    null = -offset / slope
+    if not errors.min() - spread <= null <= errors.max() + spread:
+        raise NoNullError(f"the null lies at {null * 1e12:+.3f} ps, beyond the cycles at "
+                          f"{errors.min() * 1e12:+.3f} to {errors.max() * 1e12:+.3f} ps")
+    return {"null": float(null), "kpd_a_per_rad": float(slope * period / (2 * np.pi)),
+            "residual": float(np.max(np.abs(currents - np.polyval([slope, offset], errors))))}
+
+
+def lock_harmonic(late, early, harmonic=32):
+    """The harmonic from the late and early lock runs' own counts.
+
+    Their half-sum cancels the deliberate step as their half-difference cancels any frequency error.
+    Either count rounding to another harmonic is a lock on that harmonic and raises.
+    """
+    counts = _series("counts", [late, early], 2)
+    wrong = [count for count in counts if round(count) != harmonic]
+    if wrong:
+        raise MeasureError(f"a lock run counts {wrong[0]:.5f} tank cycles a reference cycle, which is harmonic "
+                           f"{round(wrong[0])}, not {harmonic}")
+    return float(counts.mean())
+
+
 def trim_step(history, kv):
     """Change of vt that brings the last trim run to the target, from (vt, frequency error) pairs.
 
