@@ -76,18 +76,35 @@ def choose(corner, oscillator):
         return run
 
     free = run_all([free_job(code) for code in CODES])
-    candidates = [code for code in CODES if abs(2 * free[code] / F_TARGET - 1) <= SPAN]
-    if not candidates:
-        raise BenchError("no ILFD code runs free within 1.5 % of 4.0 GHz: "
-                         + " ".join(f"{frequency / 1e9:.4f}" for frequency in free))
-    injected = dict(zip(candidates, run_all([lock_job(code) for code in candidates])))
+    found = candidates(free)
+    injected = dict(zip(found, run_all([lock_job(code) for code in found])))
     ratios = {code: ratio for code, (ratio, _) in injected.items()}
-    locked = [code for code in candidates if abs(ratios[code] - 2) < RATIO_TOLERANCE]
-    if not locked:
-        raise BenchError("no ILFD code divides 8.0 GHz by two: "
-                         + ", ".join(f"code {code} {ratios[code]:.5f}" for code in candidates))
-
-    # of the codes that lock, the one whose free-running frequency is nearest centres the lock range
-    code = min(locked, key=lambda candidate: abs(2 * free[candidate] - F_TARGET))
+    code = preset(free, ratios)
     warm = top.warm_state(injected[code][1], "xilfd", top.inner_nodes(corner.netlist, "ilfd"))
     return code, free, ratios, warm
+
+
+def candidates(free):
+    """Codes whose free-running frequency lies within SPAN of 4.0 GHz, from every code's frequency."""
+    if len(free) != len(CODES):
+        raise BenchError(f"{len(free)} free-running frequencies for {len(CODES)} codes")
+    found = [code for code in CODES if abs(2 * free[code] / F_TARGET - 1) <= SPAN]
+    if not found:
+        raise BenchError("no ILFD code runs free within 1.5 % of 4.0 GHz: "
+                         + " ".join(f"{frequency / 1e9:.4f}" for frequency in free))
+    return found
+
+
+def preset(free, ratios):
+    """Preset code from every code's free-running frequency and each candidate's division at 8.0 GHz."""
+    found = candidates(free)
+    missing = [code for code in found if code not in ratios]
+    if missing:
+        raise BenchError(f"no division at 8.0 GHz for candidate code {missing[0]}")
+    locked = [code for code in found if abs(ratios[code] - 2) < RATIO_TOLERANCE]
+    if not locked:
+        raise BenchError("no ILFD code divides 8.0 GHz by two: "
+                         + ", ".join(f"code {code} {ratios[code]:.5f}" for code in found))
+
+    # of the codes that lock, the one whose free-running frequency is nearest centres the lock range
+    return min(locked, key=lambda code: abs(2 * free[code] - F_TARGET))
