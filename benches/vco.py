@@ -130,6 +130,15 @@ def run(corner, name, code, tunes, vdd):
     return figures
 
 
+def reach(curves, tunes):
+    """Lowest and highest frequency reached: the last band at the low end of the window, band 0 at the high end."""
+    low, _, high = tunes
+    try:
+        return curves[CODES[-1]][low], curves[CODES[0]][high]
+    except KeyError as error:
+        raise BenchError(f"the tuning curves lack {error}") from None
+
+
 def overlap(curves, tunes):
     """Smallest overlap of adjacent bands that touch the required range, in steps between band centres."""
     low, mid, high = tunes
@@ -179,6 +188,7 @@ def main():
         kv_low = (curves[nearest][mid] - curves[nearest][low]) / (mid - low)
         kv_high = (curves[nearest][high] - curves[nearest][mid]) / (high - mid)
 
+        lowest, highest = reach(curves, tunes)
         spread = overlap(curves, tunes)
     except (BenchError, measure.MeasureError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
@@ -192,8 +202,8 @@ def main():
 
     print(f"lock band (nearest {TARGET / 1e9:.1f} GHz at vt = {mid} V): code {nearest}, "
           f"{lock['frequency'] / 1e9:.4f} GHz")
-    print(f"f_lo_ghz = {curves[15][low] / 1e9:.4f}")
-    print(f"f_hi_ghz = {curves[0][high] / 1e9:.4f}")
+    print(f"f_lo_ghz = {lowest / 1e9:.4f}")
+    print(f"f_hi_ghz = {highest / 1e9:.4f}")
     print(f"overlap_codes = {spread:.3f}")
     print(f"kv_mhz_v = {kv / 1e6:.1f}")
     print(f"kv_low_mhz_v = {kv_low / 1e6:.1f}")
