@@ -536,3 +536,21 @@ def adler_pushing(phase_rad, ripple_v, modulation, low, high, injected):
     detuning = (free - injected / 2) / half_range
     pole = half_range * np.sqrt(1 - detuning ** 2)
     return float(phase_rad * np.hypot(pole, modulation) / free / ripple_v)
+
+
+# loop bench: power in lock
+
+def lock_power(total_w, blocks_w, helper, helper_w):
+    """Supply power in lock, with the helper's idle share of total_w replaced by helper_w from its own run in lock.
+
+    blocks_w holds the power of each instance in the same run as total_w. Returns the figure beside its parts.
+    """
+    if helper not in blocks_w:
+        raise MeasureError(f"no power for {helper} among the blocks {', '.join(sorted(blocks_w)) or '(none)'}")
+    idle = blocks_w[helper]
+    if not all(np.isfinite(value) for value in (total_w, idle, helper_w)):
+        raise MeasureError(f"power {total_w!r} W in all, {idle!r} W idle and {helper_w!r} W in lock must be finite")
+    if idle > total_w:
+        raise MeasureError(f"{helper} draws {idle:.4g} W, more than the {total_w:.4g} W of the run it is part of")
+    rest = total_w - idle
+    return {"power_w": rest + helper_w, "rest_w": rest, "idle_w": idle, "helper_w": helper_w}
