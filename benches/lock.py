@@ -320,7 +320,7 @@ def null_run(corner, name, setup, shift):
 def find_null(corner, setup, guess):
     """The transistor loop's own null: the tank's lateness behind ck's falling edge where the pump's mean
     current is zero, from null runs NULL_SPAN either side of the reference delay guess."""
-    runs = side_by_side([lambda shift=shift: null_run(corner, f"null{index}", setup, guess + shift)
+    runs = side_by_side([lambda index=index, shift=shift: null_run(corner, f"null{index}", setup, guess + shift)
                          for index, shift in enumerate((-NULL_SPAN, NULL_SPAN))])
     errors = np.concatenate([run[0] for run in runs])
     currents = np.concatenate([run[1] for run in runs])

@@ -13,6 +13,9 @@ import sampling
 from spice import CPU_SECONDS, BenchError, Corner, SimulationError, side_by_side
 
 STEP_PS = 4.0
+
+# three phases fix the detector's sinusoid, and the null runs on transistors correct its null
+FIT_PHASES = (0.0, 1 / 3, 2 / 3)
 HARMONIC = 32
 
 # A tenth of the plan's 0.375 uA/rad: a pump this weak or weaker is not wired to the loop.
@@ -52,7 +55,7 @@ def bench(corner):
         f"tank amplitude {fit['amp']:.3f} V, tank common mode {fit['common']:.3f} V", "vco")
 
     try:
-        null = sampling.detector(corner, fit)
+        null = sampling.detector(corner, fit, phases=FIT_PHASES)
     except measure.NoNullError as error:
         dead_pump(name, str(error))
         print_cpu(corner)
@@ -131,16 +134,15 @@ def bench(corner):
         print(f"division = {run['division']:.5f}")
     print(f"correction = {1 if verdict['passed'] else -1}")
 
-    helper = lock.helper_power(corner)
-    idle = late["blocks_w"][lock.HELPER]
-    rest = late["power_w"] - idle
+    power = measure.lock_power(late["power_w"], late["blocks_w"], lock.HELPER, lock.helper_power(corner))
+    helper, idle, rest = power["helper_w"], power["idle_w"], power["rest_w"]
     say(f"run helper ({name}, schematic): {lock.HELPER[1:]} on its own in lock (en and wide high, fb and ck in "
         f"phase), {lock.HELPER_CYCLES} cycles: {helper * 1e3:.4f} mW", "helper")
     print(f"run lock_late ({name}, schematic): supply power of every analog block with the helper idle (hen low): "
           f"{late['power_w'] * 1e3:.3f} mW, of which {lock.HELPER[1:]} {idle * 1e3:.4f}")
     print(f"run power ({name}): lock_late without {lock.HELPER[1:]} {rest * 1e3:.3f} mW + {lock.HELPER[1:]} in lock "
           f"{helper * 1e3:.4f} mW")
-    print(f"power_mw = {(rest + helper) * 1e3:.3f}")
+    print(f"power_mw = {power['power_w'] * 1e3:.3f}")
     blocks = sorted(late["blocks_w"].items(), key=lambda item: -item[1])
     print(f"run lock_late ({name}, schematic): power by instance in mW: "
           + ", ".join(f"{instance[1:]} {watts * 1e3:.3f}" for instance, watts in blocks)

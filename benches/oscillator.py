@@ -93,9 +93,10 @@ def fit(corner):
     step = (ends[0]["frequency"] - ends[1]["frequency"]) / (BANDS - 1)
     if step <= 0:
         raise BenchError("band code 0 is not the highest band")
-    guess = int(round((ends[0]["frequency"] - F_TARGET) / step))
-    guess = min(max(guess, 1), BANDS - 2)
-    near = [band for band in (guess - 1, guess, guess + 1) if band not in at_mid]
+    # the two bands either side of 8.0 GHz on that line
+    guess = (ends[0]["frequency"] - F_TARGET) / step
+    either = {min(max(int(np.floor(guess)), 0), BANDS - 1), min(max(int(np.ceil(guess)), 0), BANDS - 1)}
+    near = sorted(either - set(at_mid))
     for band, result in zip(near, run_all([point(band, mid, SEARCH_STOP) for band in near])):
         at_mid[band] = result
     band = min(at_mid, key=lambda code: abs(at_mid[code]["frequency"] - F_TARGET))
@@ -103,7 +104,7 @@ def fit(corner):
     settled = point(band, mid, WARM_STOP, save_inner=True, name="warm_")()
     warm = top.warm_state(settled["waves"], "xvco", top.inner_nodes(corner.netlist, "vco"))
 
-    voltages = np.linspace(low, high, 4)
+    voltages = np.linspace(low, high, 3)
     points = run_all([point(band, vt, TUNE_STOP, warm) for vt in voltages])
     frequencies = np.array([result["frequency"] for result in points])
     coefficients = np.polyfit(voltages - mid, frequencies, 2)

@@ -137,8 +137,8 @@ def cycles(time, current, ck, tank, threshold):
     return -late / T_CARRIER, np.diff(at_edges) / np.diff(edges)
 
 
-def detector(corner, oscillator, vc=None, name="detector"):
-    """Pump current against the oscillator's phase at four phases, with vc held (at the lock point by default).
+def detector(corner, oscillator, vc=None, name="detector", phases=DETECTOR_PHASES):
+    """Pump current against the oscillator's phase at each of phases, with vc held (at the lock point by default).
 
     Every whole cycle counts in the fit with its own measured phase, so a clock edge that still moves
     does not smear the result. null is the oscillator's excess phase (the .ic of v(excess)) where the
@@ -162,7 +162,7 @@ def detector(corner, oscillator, vc=None, name="detector"):
             return leads, currents, leads - phase
         return run
 
-    results = run_all([job(phase) for phase in DETECTOR_PHASES])
+    results = run_all([job(phase) for phase in phases])
     leads = np.concatenate([run[0] for run in results])
     currents = np.concatenate([run[1] for run in results])
     fit = measure.detector_null(leads, currents, falling=True)

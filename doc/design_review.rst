@@ -390,3 +390,107 @@ stands in ``signoff/pending``.
      - Each code once at 8.0 GHz for the trim, only the trimmed code's edges by bisection from warm
        states in CI, every code's edges from a make target.
      - The ilfd bench's CPU line in the README; ``make ilfd-edges`` for every code.
+
+Review of the ILFD and lock work
+--------------------------------
+
+The landed ILFD and lock work was read side by side, one kind of fault at a time, with short
+single-core runs cut from the benches' own decks (R27 to R36). A reading of the plan as changed by
+those findings added D6 to D9. The ILFD's findings (R27 to R29, D6, D9) wait for the ILFD to be rewired
+as the reference's Colpitts, so they stay pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - R27
+     - Each ILFD coil half runs from the pMOS gate to the tap and the drain is a capacitive tap of the
+       gate, so at typ the gate leads the drain by 9.9 degrees at 1.49 times its swing. The pMOS
+       absorbs 102 uW while the nMOS pair delivers 162 uW, and any cut in V_SG kills the oscillation.
+     - Each side's coil from its coil node to its drain, the pMOS gate coupled to the coil node and
+       biased so that the pMOS set the current at every corner, with the varactors and injection
+       switches across the coil. The tap, vtap and its replica go.
+     - Pending: the ILFD rewired as the reference's Colpitts (ilfd_lock_above at slow, ilfd-core-bias).
+   * - R28
+     - The ILFD's current follows the injection: 1.66, 2.22 and 2.99 mA at slow, typ and fast, and at
+       typ 2.585 mA locked at 7.84 GHz against 2.126 mA at 8.28 GHz within one code.
+     - R27, with the core current printed at each edge trial.
+     - Pending: ilfd-core-bias.
+   * - R29
+     - Holding the tap stiff lowers the ILFD's phase response only from 1.007 to 0.899 rad/V, and at
+       ss, 1.14 V, -40 C the push run reads 3.46 %/V.
+     - The push run on the rewired core at both temperature ends of each corner, with each path's
+       share found once on a clean supply.
+     - Pending: ilfd-pushing.
+   * - R30
+     - lock_harmonic counts each run's own tank cycles, so the 4 ps step alone spends 0.0032 of the
+       0.005 band and a loop with no pump would pass best.
+     - The harmonic is half the sum of the late and early runs' counts, which cancels the step as the
+       half-difference cancels a frequency error. Each run's count is printed, and the bench fails
+       if either rounds to another harmonic.
+     - loop bench (lock_harmonic) at every corner; tests/test_lock_null.py (a step with a common drift
+       in both orders, either run on the 31st or 33rd harmonic).
+   * - R31
+     - The lock runs started at the null of the four-phase fit around the model oscillator. With the
+       pump on from there the slow tank drifted 2.73 ps over the window, which a pump-off gate cannot
+       see.
+     - The null runs find the transistor loop's own null. From the trimmed instant, with the filter
+       held at the trimmed vt and the pump on, the mean pump current of three whole cycles is read at
+       2.5 ps either side of the fit's null, and a straight line through the six cycles gives the
+       null. The settling run and the lock runs start from it, and a pump-on run from the null
+       (lock_null) must move under 1 ps over the window before the lock runs count.
+     - loop bench (null and lock_null runs, every lock row) at every corner; tests/test_lock_null.py
+       for the pump's cycles and the null.
+   * - R32
+     - At fast the settling run's mean crept toward 4.7 % while the stop rule read 3.68 %, and at slow
+       it stopped beside a turning point.
+     - The run ends once the projected final value is known to 0.2 % of the start, and settled_pct is
+       the worse of the projection and the last ten cycles, measured from the transistor null.
+     - loop bench (lock_settled) at every corner; tests/test_settle_projection.py.
+   * - R33
+     - From the measured pushing, the supply sideband adds up to about -31 dBc against -40 dBc, and
+       the pending list did not say so.
+     - The pending reason gives the estimate by block. The oscillator's pushing is the first redesign.
+     - supply_sideband in ``signoff/pending``; pending: vco-pushing.
+   * - R34
+     - vco.overlap taking the largest overlap, the power figure taking pfd_cp's share with the wrong
+       sign and the ILFD preset taking the code farthest from 4.0 GHz left every test passing.
+     - Known-answer tests for every function whose output is a row's figure, with the worst in both
+       orders.
+     - tests/test_row_figures.py; each of the three mutations fails four of its tests.
+   * - R35
+     - The README's ILFD pushing example and the ILFD swing note quoted stale runs, ci-budget came from
+       one host, and the injection dummy was six devices in the top level.
+     - Figures from the run that made them, CPU figures with their host, and the dummy as a leaf cell.
+     - README, doc/notes/ilfd-swing-and-pushing.md, ci-budget in ``signoff/pending``, the injection
+       dummy's own schematic.
+   * - R36
+     - The faults were a quarter of CI's CPU, since each reran a long bench at every corner.
+     - Each fault aims at the shortest bench whose row it moves, the loop bench's last runs go side
+       by side where cores are free, and every deck uses KLU.
+     - The faults in ``signoff/kerfclk.toml``; the README's CPU table.
+   * - D6
+     - A DC-coupled nMOS pair on pMOS current sources latches within 12 ns of a 0.5 fC kick.
+     - The pMOS gate stays on its coil node, a diode through the coil at DC, and the pair's gates are
+       coupled from the far drains and biased from a vbn mirror.
+     - Pending: the ILFD rewiring, with a kicked start at every corner.
+   * - D7
+     - The q / (1 - q) projection passes a run that diverges, a turning point and a zero move.
+     - A projection counts only while the moves share a sign, shrink (0 < q <= 0.9) and stand above
+       the ten-cycle mean's noise, otherwise the run goes on to its cycle cap and fails.
+     - tests/test_settle_projection.py (a growing run, a turning point, a zero move).
+   * - D8
+     - The CPU budget cannot hold on the slower host with the faults' move alone.
+     - The budget holds in the clean-clone run where CI runs, and the loop bench loses CPU with no
+       figure made weaker.
+     - The README's CPU table (ci-budget in ``signoff/pending`` while it does not hold).
+   * - D9
+     - Each ILFD side can oscillate alone in common mode at 6.9 to 7.0 GHz after equal kicks on both
+       drains.
+     - The kicked start also kicks both drains equally, and fixed gate capacitance moves from gp-gn
+       to vss until that mode dies.
+     - Pending: the ILFD rewiring.

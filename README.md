@@ -169,47 +169,60 @@ is named in the bench's output.
    run has at the same phase of the source, and lets it go before the first edge, because refbuf
    started from its operating point walks ck by about 100 ps over the first 100 ns.
 2. `fit-vco` finds the band nearest 8.0 GHz and fits f(vt) from transient runs of the oscillator with
-   everything that loads its tank, at the corner.
-3. `detector` measures the pump current at four phases of that oscillator with vc held at the lock
+   everything that loads its tank, at the corner: both end bands, the two bands either side of 8.0 GHz
+   on the line between them, and three points of the chosen band across the window.
+3. `detector` measures the pump current at three phases of that oscillator with vc held at the lock
    point, at the 2.5 ps step, and fits the null, K_pd and the offset. A pump that shows no null, or
    a K_pd under a tenth of the plan's 0.375 uA/rad, cannot close the loop, so the bench prints
-   `correction = -1` and stops here without the later figures. A miswired sen ends the bench after
-   about a fifth of its CPU time this way.
+   `correction = -1` and stops here without the later figures. This null is only the first guess of
+   step 6.
 4. `fit-ilfd` runs the ILFD free and then injected at 8.0 GHz through its buffer from a Verilog-A
    oscillator (`model/vco_carrier.va`) fitted in step 2, and presets the code that divides by exactly
    two with its free-running frequency nearest 4.0 GHz.
-5. `settle` is the top level with the oscillator, its coil and the dividers behavioural: bias, refbuf,
+5. `trim` runs the whole top level with the sampling pump off and the filter held at vt (vt itself
+   through the inductor of step 8). Every whole-top run holds vpg and vvar at their operating point
+   and the means of the resistor-fed coupled gates at their bias levels, because their filters take
+   hundreds of ns to settle after start-up. The first run goes 36 ns from the fits' states. Each
+   later run goes on for 8 ns from one instant at the end of the run before it (every node voltage
+   and coil current, taken in the middle of the source's low half), with the filter's nodes moved by
+   the change in vt, until the oscillator is within 0.1 MHz of 8.0 GHz.
+6. `null` finds the transistor loop's own null. Two runs go on from the last trim run's instant with
+   the filter held at the trimmed vt and the sampling pump on from 2.2 ns, with the reference placed
+   2.5 ps either side of the detector's null. The sampler drives vc through a zero-volt source, and
+   each whole reference cycle's mean pump current is paired with the tank's error at the falling edge
+   of ck that opens it. A straight line through the six cycles gives the null and K_pd on transistors,
+   and the bench prints how far the null sits from the fit's. The four-phase fit around the model
+   oscillator put the start 2.7 ps from this null at slow, which a pump-off run cannot see. A current
+   that does not rise as the tank falls late, or a null beyond the cycles by more than their spread,
+   stops the bench.
+7. `settle` is the top level with the oscillator, its coil and the dividers behavioural: bias, refbuf,
    sspd, lpf and pfd_cp (disabled) run as transistors with their wire loads. It starts a quarter cycle
-   from the detector's null and runs until the mean error of the last ten reference cycles has moved
-   by less than 0.4 % of the start over the last 20 cycles. ngspice pauses every ten cycles from cycle
-   60 on so that the bench can check this, and a run that has not settled by cycle 200 gives no
-   figure. `settled_pct` is the worst error over the last ten cycles as a share of the start, both
-   measured from the null. A run that ends a whole cycle away has slipped and gives no figure. It runs
-   the full carrier at the 2.5 ps step, since a stand-in tank with longer steps between the sampling
-   edges moved the settled phase (`doc/notes/loop-settling-run.md`).
-6. `trim` runs the whole top level with the sampling pump off and the filter held at vt (vt itself
-   through the inductor of step 7). Every
-   whole-top run holds vpg and vvar at their operating point and the means of the resistor-fed coupled
-   gates at their bias levels, because their filters take hundreds of ns to settle after start-up.
-   The first run goes 36 ns from the fits' states. Each later run goes on for 8 ns from one instant at
-   the end of the run before it (every node voltage and coil current, taken in the middle of the
-   source's low half), with the filter's nodes moved by the change in vt, until the oscillator is
-   within 0.1 MHz of 8.0 GHz.
-7. `lock_off`, `lock_late` and `lock_early` go on from the last trim run's instant with the filter
+   from the transistor null, taken into the model oscillator's excess phase, and is measured from it.
+   It runs the full carrier at the 2.5 ps step, since a stand-in tank with longer steps between the
+   sampling edges moved the settled phase (`doc/notes/loop-settling-run.md`). A run that ends a whole
+   cycle away has slipped and gives no figure.
+8. `lock_null`, `lock_late` and `lock_early` go on from the last trim run's instant with the filter
    held at the trimmed vt for the first 2 ns (vt's mean through 100 nH and 630 ohm, which leaves its
-   8 GHz ripple alone), which takes the varactors' kick at the restart. The reference is placed so
-   that the tank's falling crossing sits at the detector's null (`lock_off`, pump never enabled) or
-   4 ps late or early of it (pump enabled at 2.2 ns), and each runs ten reference cycles. `lock_off`
-   shows what the start alone moves the phase, and a move of 1 ps or more stops the bench with the
-   figure before the lock runs (`doc/notes/loop-lock-drift.md`).
-   Each run checks that the ck period over its window is the source's within 0.1 ps, then gives
-   `harmonic` and `division`. Half the difference of the late and early phase errors is the
-   phase-step response with any residual frequency error cancelled. `correction` is +1 when that
-   response's first step moves toward zero, its last value is under 0.9 of the start and no value
-   exceeds 1.2 of it.
-8. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
+   8 GHz ripple alone), which takes the varactors' kick at the restart. The sampling pump is enabled at
+   2.2 ns, and the reference is placed so that the tank's falling crossing sits at the transistor null
+   (`lock_null`) or 4 ps late or early of it. Each runs ten reference cycles and checks that the ck
+   period over its window is the source's within 0.1 ps. `lock_null` must move under 1 ps over the
+   window, or the bench fails with the figure, because the lock runs would then measure their start
+   rather than the loop (`doc/notes/loop-lock-drift.md`).
+   Half the difference of the late and early phase errors is the phase-step response with any
+   residual frequency error cancelled. `correction` is +1 when that response's first step moves
+   toward zero, its last value is under 0.9 of the start and no value exceeds 1.2 of it. `harmonic`
+   is half the sum of the two runs' own counts of tank cycles per reference cycle, which cancels the
+   deliberate step. Each run's own count moves by 0.0008 per ps, so the 4 ps step alone would spend
+   0.0032 of the 0.005 band. Both counts are printed, and the bench fails if either rounds to another
+   harmonic. `division` is printed for each run.
+9. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
    the dead zone) for six reference cycles. `power_mw` is lock_late's supply power with pfd_cp's share
    replaced by this run's, and the bench prints both parts.
+
+Steps 7 and 8 do not depend on each other, so their four runs go side by side on the cores that no
+ngspice holds when they start, and one after another on a machine whose cores are busy. Every line
+that the bench prints for a run ends with that run's ngspice CPU time in seconds.
 
 The helper loop stays disabled in the lock runs, because its dividers start in an arbitrary state and
 the runs are too short for it to acquire. In lock the helper stays enabled with `wide` high, which is
