@@ -433,19 +433,80 @@ def trim_step(history, kv):
     return -history[-1][1] / slope
 
 
-def still(phases, null, cycles=10, span=20):
-    """How far the mean error of the last cycles moved over the last span cycles, in cycles of the carrier.
+def ten_cycle_means(phases, null, cycles=10, spacing=10, count=7):
+    """Mean error of the last cycles at the end of phases and at each of count - 1 points spacing cycles
+    apart before it, oldest first, in cycles of the carrier.
 
     phases is the excess phase at each sampling instant, as settling() takes it.
     """
-    if not (isinstance(cycles, (int, np.integer)) and cycles >= 1 and isinstance(span, (int, np.integer))
-            and span >= 1):
-        raise MeasureError(f"cycles and span must be positive whole numbers, not {cycles!r} and {span!r}")
-    phases = _series("phases", phases, cycles + span)
+    whole = (int, np.integer)
+    if not (isinstance(cycles, whole) and isinstance(spacing, whole) and isinstance(count, whole)
+            and cycles >= 1 and spacing >= 1 and count >= 1):
+        raise MeasureError(f"cycles, spacing and count must be positive whole numbers, not {cycles!r}, "
+                           f"{spacing!r} and {count!r}")
+    phases = _series("phases", phases, cycles + spacing * (count - 1))
+    if not np.isfinite(null):
+        raise MeasureError(f"null must be finite, not {null!r}")
     errors = phases - null
-    now = float(np.mean(errors[-cycles:]))
-    before = float(np.mean(errors[-cycles - span:-span]))
-    return now - before
+    ends = len(errors) - spacing * np.arange(count - 1, -1, -1)
+    return np.array([np.mean(errors[end - cycles:end]) for end in ends])
+
+
+def mean_noise(phases, null, cycles=10):
+    """Noise of the mean error of the last cycles: their spread about a straight line, over sqrt(cycles)."""
+    if not (isinstance(cycles, (int, np.integer)) and cycles >= 3):
+        raise MeasureError(f"cycles must be a whole number of at least 3, not {cycles!r}")
+    phases = _series("phases", phases, cycles)
+    if not np.isfinite(null):
+        raise MeasureError(f"null must be finite, not {null!r}")
+    errors = phases[-cycles:] - null
+    index = np.arange(cycles)
+    residual = errors - np.polyval(np.polyfit(index, errors, 1), index)
+    return float(np.sqrt(np.sum(residual ** 2) / (cycles - 2)) / np.sqrt(cycles))
+
+
+# A move counts only beyond NOISE_MARGIN times the noise of a difference of two means, and a
+# projection only while each move is at most SHRINK_LIMIT of the one before.
+NOISE_MARGIN = 3.0
+SHRINK_LIMIT = 0.9
+
+
+def settle_projection(means, noise, start, span=1, agree=2, tolerance=0.002):
+    """Final value of an exponential approach projected from the mean error at successive checks.
+
+    A move runs over span checks. At each check the moves d1 and d2 into it give q = d2 / d1 and the
+    projection mean + d2 q / (1 - q). A projection is valid only while both moves share a sign,
+    shrink (0 < q <= SHRINK_LIMIT) and stand above the noise, since for q > 1 the same formula gives
+    the value that a growing run leaves. The run has settled when the projections at the last agree
+    checks are all valid and lie within tolerance of the start of each other, and the last one is the
+    projected final value.
+    """
+    if not (isinstance(span, (int, np.integer)) and span >= 1 and isinstance(agree, (int, np.integer))
+            and agree >= 1):
+        raise MeasureError(f"span and agree must be positive whole numbers, not {span!r} and {agree!r}")
+    means = _series("means", means, 2 * span + 1)
+    if not (np.isfinite(noise) and noise >= 0):
+        raise MeasureError(f"noise must be finite and not negative, not {noise!r}")
+    if not (np.isfinite(start) and start != 0):
+        raise MeasureError(f"start must be finite and not zero, not {start!r}")
+    if not 0 < tolerance < 1:
+        raise MeasureError(f"tolerance must lie between 0 and 1, not {tolerance!r}")
+
+    floor = NOISE_MARGIN * noise * np.sqrt(2)
+    ratios, projections = [], []
+    for check in range(2 * span, len(means)):
+        first = means[check - span] - means[check - 2 * span]
+        second = means[check] - means[check - span]
+        # a zero move gives no ratio
+        q = float(second / first) if first != 0 else None
+        ratios.append(q)
+        valid = q is not None and 0 < q <= SHRINK_LIMIT and abs(second) > floor
+        projections.append(float(means[check] + second * q / (1 - q)) if valid else None)
+
+    last = projections[-agree:]
+    settled = len(last) == agree and None not in last and max(last) - min(last) <= tolerance * abs(start)
+    return {"means": means, "ratios": ratios, "projections": projections, "projected": projections[-1],
+            "settled": bool(settled), "floor": float(floor)}
 
 
 # ILFD bench: output swing and supply pushing

@@ -36,14 +36,17 @@ SEN_ON = 12e-9
 START_OFFSET = 0.25
 CYCLES = 10
 
-# The settling run pauses every STILL_EVERY cycles from SETTLE_FIRST on, and ends once the mean of the
-# last ten cycles has moved less than STILL of the start over the last STILL_SPAN cycles. A run that
-# has not by SETTLE_LIMIT cycles gives no figure.
-SETTLE_FIRST = 60
+# The settling run pauses every STILL_EVERY cycles from SETTLE_FIRST on. At each pause the means of the
+# ten cycles before it and before each of the last six pauses give a projection of the final error at
+# this pause and the two before it, from moves over STILL_SPAN cycles. The run ends once all three are
+# valid and agree to SETTLE_TOLERANCE of the start, and a run that has not by SETTLE_LIMIT cycles gives
+# no figure.
+SETTLE_FIRST = 70
 SETTLE_LIMIT = 200
 STILL_EVERY = 10
 STILL_SPAN = 20
-STILL = 0.004
+SETTLE_AGREE = 3
+SETTLE_TOLERANCE = 0.002
 
 
 def blocks(held):
@@ -177,9 +180,14 @@ def detector(corner, oscillator, vc=None, name="detector"):
 
 
 def settle(corner, oscillator, null, name="settle"):
-    """Pump enabled at SEN_ON with the oscillator a quarter cycle late of the null, until the loop has settled."""
+    """Pump enabled at SEN_ON with the oscillator a quarter cycle late of the null, until the loop has settled.
+
+    settled_pct is the worse of the projected final error and the worst error of the last ten cycles, both
+    from the null and as a share of the start, and is None when the run reached SETTLE_LIMIT unsettled.
+    """
     folder = corner.dir / name
     start = null["null"] + START_OFFSET
+    span = STILL_SPAN // STILL_EVERY
 
     def phases(folder):
         waves = measure.read_wrdata(folder / "waves.txt")
@@ -188,10 +196,15 @@ def settle(corner, oscillator, null, name="settle"):
         samples = samples[samples > SEN_ON + 100e-12]
         return waves, samples, np.interp(samples, time, waves["v(excess)"])
 
+    def judge(found):
+        means = measure.ten_cycle_means(found, null["null"], CYCLES, STILL_EVERY, 2 * span + SETTLE_AGREE)
+        noise = measure.mean_noise(found, null["null"], CYCLES)
+        verdict = measure.settle_projection(means, noise, found[0] - null["null"], span, SETTLE_AGREE,
+                                            SETTLE_TOLERANCE)
+        return dict(verdict, noise=noise)
+
     def settled(folder):
-        _, _, found = phases(folder)
-        moved = measure.still(found, null["null"], CYCLES, STILL_SPAN)
-        return abs(moved) < STILL * START_OFFSET
+        return judge(phases(folder)[2])["settled"]
 
     # each pause falls half a cycle after a sampling edge, so the edge is in the waves written there
     checks = [SEN_ON + (count + 0.5) * T_REF for count in range(SETTLE_FIRST, SETTLE_LIMIT + 1, STILL_EVERY)]
@@ -204,6 +217,14 @@ def settle(corner, oscillator, null, name="settle"):
         raise BenchError(f"{name}: ck period {period * 1e12:.3f} ps over the run, not within "
                          f"{PERIOD_TOLERANCE * 1e12} ps of the source's")
     figures = measure.settling(found, null["null"], CYCLES)
-    moved = measure.still(found, null["null"], CYCLES, STILL_SPAN)
+    verdict = judge(found)
+
+    projected_pct = None
+    if verdict["projected"] is not None:
+        projected_pct = abs(verdict["projected"]) / abs(figures["start"]) * 100
+    settled_pct = max(projected_pct, figures["worst_pct"]) if verdict["settled"] else None
     return dict(figures, period=period, cycles=count, phases=found, vt_end=float(waves["v(vt)"][-1]),
-                moved=moved, stopped=abs(moved) < STILL * START_OFFSET, ended=ended)
+                moved=float(verdict["means"][-1] - verdict["means"][-1 - span]), stopped=verdict["settled"],
+                ended=ended, means=verdict["means"], ratios=verdict["ratios"], projections=verdict["projections"],
+                projected=verdict["projected"], projected_pct=projected_pct, noise=verdict["noise"],
+                floor=verdict["floor"], settled_pct=settled_pct)

@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import spice  # noqa: E402
-from measure import MeasureError, average_power, crossings, lock_delay, lock_window, still, trim_step  # noqa: E402
+from measure import (MeasureError, average_power, crossings, lock_delay, lock_window, settle_projection,  # noqa: E402
+                     ten_cycle_means, trim_step)
 
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -184,32 +185,36 @@ def test_trim_bad_input_fails():
 NULL = 0.37
 
 
-def test_still_of_a_creep():
-    # 0.001 cycle a cycle: the ten-cycle mean moves 0.02 cycle over 20 cycles
-    phases = NULL + 0.01 + 0.001 * np.arange(40)
-    assert still(phases, NULL) == pytest.approx(0.02, rel=1e-9)
-    assert still(NULL - 0.001 * np.arange(40), NULL) == pytest.approx(-0.02, rel=1e-9)
+def test_stop_rule_of_a_creep():
+    # 0.001 cycle a cycle: the ten-cycle mean moves 0.02 cycle over 20 cycles, and never shrinks
+    phases = NULL + 0.01 + 0.001 * np.arange(80)
+    means = ten_cycle_means(phases, NULL)
+    assert np.diff(means[::2]) == pytest.approx([0.02] * 3, rel=1e-9)
+    assert np.diff(ten_cycle_means(NULL - 0.001 * np.arange(80), NULL)[::2]) == pytest.approx([-0.02] * 3, rel=1e-9)
+    assert not settle_projection(means, 0.0, 0.25, span=2, agree=3)["settled"]
 
 
-def test_still_of_a_settled_loop_with_ripple():
-    phases = NULL + 0.003 + 0.01 * (-1.0) ** np.arange(60)
-    assert still(phases, NULL) == pytest.approx(0.0, abs=1e-15)
+def test_stop_rule_of_a_settled_loop_with_ripple():
+    phases = NULL + 0.003 + 0.01 * (-1.0) ** np.arange(80)
+    means = ten_cycle_means(phases, NULL)
+    assert means == pytest.approx([0.003] * 7, abs=1e-15)
+    assert settle_projection(means, 0.0, 0.25, span=2, agree=3)["projections"] == [None] * 3
 
 
-def test_still_follows_span_and_cycles():
+def test_stop_rule_follows_span_and_cycles():
     phases = NULL + 0.001 * np.arange(50)
-    assert still(phases, NULL, cycles=5, span=30) == pytest.approx(0.03, rel=1e-9)
+    assert np.diff(ten_cycle_means(phases, NULL, cycles=5, spacing=30, count=2)) == pytest.approx([0.03], rel=1e-9)
 
 
-@pytest.mark.parametrize("phases, cycles, span, message", [
-    (NULL + np.arange(29) * 1e-3, 10, 20, "at least 30"),
-    (np.concatenate((np.full(29, NULL), [np.nan])), 10, 20, "non-finite"),
-    (NULL + np.arange(40) * 1e-3, 0, 20, "whole numbers"),
-    (NULL + np.arange(40) * 1e-3, 10, 2.5, "whole numbers"),
+@pytest.mark.parametrize("phases, cycles, spacing, message", [
+    (NULL + np.arange(69) * 1e-3, 10, 10, "at least 70"),
+    (np.concatenate((np.full(69, NULL), [np.nan])), 10, 10, "non-finite"),
+    (NULL + np.arange(80) * 1e-3, 0, 10, "whole numbers"),
+    (NULL + np.arange(80) * 1e-3, 10, 2.5, "whole numbers"),
 ])
-def test_still_bad_input_fails(phases, cycles, span, message):
+def test_stop_rule_bad_input_fails(phases, cycles, spacing, message):
     with pytest.raises(MeasureError, match=message):
-        still(phases, NULL, cycles, span)
+        ten_cycle_means(phases, NULL, cycles, spacing)
 
 
 # runner that pauses
