@@ -338,3 +338,14 @@ def test_settle_of_a_garbled_wave_fails(tmp_path, monkeypatch):
     errors[40] = np.nan
     with pytest.raises(MeasureError):
         settle(tmp_path, monkeypatch, errors)
+
+
+def test_settle_without_waves_fails(tmp_path, monkeypatch):
+    def silent(folder, name, text, waves, stop, *arguments):
+        folder.mkdir()
+        return stop
+
+    monkeypatch.setattr(sampling, "body", lambda *arguments: "")
+    monkeypatch.setattr(sampling, "ngspice_until", silent)
+    with pytest.raises(MeasureError, match="no such file"):
+        sampling.settle(Corner(tmp_path), {}, {"null": NULL})
