@@ -164,17 +164,26 @@ def print_settle(say, name, settled):
     if isinstance(settled, measure.SlipError):
         say(f"run settle ({name}): slipped, so settled_pct is not given: {settled}", "settle")
         return
+
+    def share(value):
+        return "none" if value is None else f"{value / settled['start'] * 100:+.3f}"
     say(f"run settle ({name}): the top level's bias, refbuf, sspd, lpf and pfd_cp with their wire loads "
         f"around the model oscillator and dividers, 2.5 ps steps; start {settled['start']:+.4f} cycle "
-        f"from the transistor null, ten-cycle mean {settled['final']:+.5f} cycle at the end, moved "
-        f"{settled['moved']:+.5f} cycle over the last {sampling.STILL_SPAN} cycles, ck period "
-        f"{settled['period'] * 1e12:.3f} ps over {settled['cycles']} cycles, vt {settled['vt_end']:.4f} V "
-        f"at the end, worst of the last ten {settled['worst_pct']:.3f} %", "settle")
+        f"from the transistor null, ck period {settled['period'] * 1e12:.3f} ps over {settled['cycles']} cycles, "
+        f"vt {settled['vt_end']:.4f} V at the end; in % of the start, ten-cycle means every "
+        f"{sampling.STILL_EVERY} cycles " + " ".join(share(value) for value in settled["means"])
+        + f", projections from {sampling.STILL_SPAN}-cycle moves "
+        + " ".join(share(value) for value in settled["projections"][-sampling.SETTLE_AGREE:])
+        + f", noise of a mean {settled['noise'] / abs(settled['start']) * 100:.4f}, worst of the last ten "
+        f"{settled['worst_pct']:.3f}", "settle")
     if settled["stopped"]:
-        print(f"settled_pct = {settled['worst_pct']:.3f}")
+        print(f"run settle ({name}): projected final error {settled['projected_pct']:.3f} % of the start, "
+              f"worst of the last ten {settled['worst_pct']:.3f} %")
+        print(f"settled_pct = {settled['settled_pct']:.3f}")
     else:
-        print(f"run settle ({name}): the ten-cycle mean still moved after {sampling.SETTLE_LIMIT} cycles, "
-              "so settled_pct is not given")
+        print(f"run settle ({name}): no {sampling.SETTLE_AGREE} successive projections were valid and within "
+              f"{sampling.SETTLE_TOLERANCE * 100:.1f} % of the start of each other by {sampling.SETTLE_LIMIT} "
+              "cycles, so settled_pct is not given")
 
 
 def print_cpu(corner):
