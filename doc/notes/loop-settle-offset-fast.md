@@ -47,3 +47,24 @@ the fitted one (two or three more detector runs of about 50 CPU-s each) would re
 met at 3.951 % under the stop rule.
 The lock runs take their reference placement from the same fitted null, so at fast they start about
 1.7 ps from where the loop would settle.
+
+## The null now, and the projected figure
+
+The settling run now starts from, and is measured from, the transistor top level's own null (the
+null runs of the loop bench), and it stops on a projection of its final value instead of a small last
+move. At each pause every ten cycles from cycle 70, the ten-cycle means give a projection from
+20-cycle moves (last mean + last move x q / (1 - q)). A projection counts only while the two moves
+share a sign, 0 < q <= 0.9 and the last move stands more than 3 x sqrt(2) times above the noise of a
+ten-cycle mean. The run ends once three successive projections count and lie within 0.2 % of the
+start of each other, and settled_pct is the worse of the last projection and the worst of the last
+ten cycles. A run that gets there by cycle 200 has settled. Otherwise it gives no figure.
+
+The typ run of the new rule showed why one projection is not enough. A settling run at typ from the
+fitted null (schematic, 638 CPU-s on one core of the development host for 100 cycles) read 1.625 %
+under the old rule at cycle 100, the README's typ figure, while the per-cycle error still climbed
+toward zero at 0.015 to 0.021 % of the start a cycle. A ringing of about 33 cycles rode on the slow
+mode, and fits to the tail put the final value between 0 % and +1.04 % (time constants of 80 and 125
+cycles). Two projections 20 cycles apart agreed at -1.27 % and -1.13 % and would have stopped the run,
+so the rule takes three. On synthetic copies of the fitted tails it stops at cycles 150 to 170 within
+0.02 % of the final value, and fast-like creeps project 4.72 to 4.80 % against 4.73 %.
+The figures from the bench's own runs at every corner are in the README's results table.
