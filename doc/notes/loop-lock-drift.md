@@ -109,3 +109,21 @@ clean-clone run of 7c03252 (schematic). Attempt 14 also reads division 2.00002, 
 with the pump off, and the lock runs read harmonic 32.00187 / 31.99587 (late / early) at typ,
 32.00281 / 31.99638 at slow and 32.00383 / 31.99837 at fast. The pump-off run is the bench's gate
 again: a run that moves 1 ps or more stops the bench with the figure.
+
+## The transistor loop's own null
+
+A pump-off gate cannot see a start that is off the loop's null, and the lock runs started at the null
+of the four-phase fit around the model oscillator. With the pump on from there, the slow tank drifted
++0.02 to +2.73 ps over the window and still moved 0.33 ps a cycle. The bench now finds the null on the
+whole top level. Two null runs go on from the trimmed instant with the filter held at the trimmed vt
+and the pump on, 2.5 ps either side of the fit's null, and a straight line through the mean pump
+current of their six whole cycles gives the null. The settling run and the lock runs start there, and
+a pump-on run from it (lock_null) replaces the pump-off run as the gate at 1 ps.
+
+The first runs of this, by hand at typ on the bench's own steps (the three-phase detector fit, the
+trim and the null runs, schematic), put the null 2.32 ps later than the fit's (-29.17 against
+-26.85 ps from ck's falling edge), with a slope of 0.77 uA/rad against the fitted 0.475. The pump's
+current rose by about 10 to 15 nA over the three cycles of each null run as its hold settled. From
+that null, lock_null moved 0.887 ps over the window, mostly in its first three cycles, and then held
+within 0.35 ps about -28.4 ps, so the null runs read the loop's own null to about 0.7 ps.
+The lock rows at every corner come from the bench's runs in the README's results table.
