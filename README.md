@@ -247,12 +247,13 @@ top level does: its wires, the injection dummy, cml_buf into the ADC input and t
 prints the trimmed code, `below_pct`, `above_pct` and `out_swing_v` for the rows, the drain swing,
 the supply pushing and its own CPU time.
 
-The injection dummy on injd is a copy of the ILFD's injection input, so that both outputs of the
-injection buffer carry the same load. It has the cell's 450 fF coupling capacitor, its 5 kohm bias
-resistor from vig and its two 64u switch gates. The switches' drain and source are tied together and
-sit at the tap's DC level through a 5 kohm and 1 pF filter, which keeps their 8 GHz charge off the
-ILFD's own tap. The cell's switches have their drains about 0.4 V above the tap, which the dummy does
-not copy, since a copy would rectify its current into the tap as the cell's switches do.
+The injection dummy on injd (its own cell, `cells/injection_dummy.sch`) is a copy of the ILFD's
+injection input, so that both outputs of the injection buffer carry the same load. It has the cell's 450
+fF coupling capacitor, its 5 kohm bias resistor from vig and its two 64u switch gates. The switches'
+drain and source are tied together and sit at the tap's DC level through a 5 kohm and 1 pF filter, which
+keeps their 8 GHz charge off the ILFD's own tap. The cell's switches have their drains about 0.4 V above
+the tap, which the dummy does not copy, since a copy would rectify its current into the tap as the
+cell's switches do.
 
 A step counts as locked only after at least 20 ns at its frequency. Over each of the last two 3 ns
 windows the output's phase against half the injection must move by at most 0.5 ps, which is 167 ppm
@@ -286,10 +287,12 @@ frequency that would move the phase as much. Adler's equation, linearised about 
 a free-running shift df to the phase through one pole, so the phase moves by df / |f_L cos(phi) + j f_m|.
 Here f_L is the lock's half range at the output, a quarter of the trimmed code's locked injection range
 with each edge at the middle of its bracket, f_m is 20 MHz, and sin(phi) is the detuning of the range's
-centre from 8.0 GHz over f_L. For example, at typ the phase moves by 33.8 mrad for 10 mV, and the edges
-at 7.86 and 8.30 GHz give f_L = 110 MHz, cos(phi) = 0.93 and a pole at 102 MHz, so
-df = 33.8 mrad x 104 MHz = 3.5 MHz, or 8.7 %/V of the 4.04 GHz free-running frequency. The edges are
-known to 0.5 %, so the figure holds to about 10 %. The plan gives the ILFD 1.5 %/V.
+centre from 8.0 GHz over f_L. For example, in the ilfd bench at typ (schematic, the clean-clone run of
+6b875f6 and a run by hand at 631ae0a, which gave the same figures) the phase at dp and dn moves by
+10.1 mrad for 10 mV, and the edges at the middle of their brackets, 7.82 and 8.30 GHz, give
+f_L = 120 MHz, sin(phi) = 0.25, cos(phi) = 0.97 and a pole at 116 MHz. So
+df = 10.1 mrad x |116 + j20| MHz = 1.19 MHz, or 2.95 %/V of the 4.03 GHz free-running frequency.
+The edges are known to 0.5 %, so the figure holds to about 10 %. The plan gives the ILFD 1.5 %/V.
 
 `make ilfd-edges` runs the bench with `--every-code` at typ, slow and fast and writes every code's
 edges to `doc/ilfd-edges.md`, failures included. A code that locks at 8.0 GHz is searched about
