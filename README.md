@@ -126,8 +126,14 @@ Two commands do all the set-up, from the project's root:
 | `make loop` | netlists the cells, compiles the Verilog-A and runs the loop bench at the typical corner |
 | `make test` | the same build, then the measurement and model tests (pytest) |
 
-`make signoff` runs every bench at every corner, as CI does (35 to 90 minutes on 8 cores, see CPU time). `make crossings`
-runs each block's shortest bench beyond the three corners and writes `doc/crossings.md`, and
+`make loop` shows each of the bench's lines as its run ends, with that run's ngspice CPU seconds, and
+then the figures that `signoff sim` read. It takes about half an hour on one core. Until the behavioural
+model exists it ends with make's "Error 1", because the loop bench's model_agreement row is not
+measured yet (the bench prints no `agree_pct`), so `signoff sim` counts that row as failed while the
+other figures are printed as usual.
+
+`make signoff` runs every bench at every corner, as CI does (see CPU time). `make crossings` runs
+each block's shortest bench beyond the three corners and writes `doc/crossings.md`, and
 `make ilfd-edges` writes every ILFD code's lock edges to `doc/ilfd-edges.md`. CI runs neither.
 
 The project needs these tools on the path: ngspice, xschem, OpenVAF, Python 3 with numpy and pytest,
