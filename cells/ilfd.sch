@@ -39,7 +39,7 @@ C {sg13g2_pr/cap_cmim.sym} 500 1450 3 0 {name=C9 w=17.25u l=17.25u m=1 spicepref
 C {sg13g2_pr/rppd.sym} 500 1290 3 0 {name=R9 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 800 1450 0 0 {name=l1 sig_type=std_logic lab=ig}
 T {450 fF, passes the injection and blocks the 0.7 V buffer level} 400 1480 0 0 0.15 0.15 {}
-T {5 kohm from the bias cell's vig, 1.5 ns with C9, so the switch sits just below conduction above the tap} 400 1250 0 0 0.15 0.15 {}
+T {5 kohm from the bias cell's vig, 2.25 ns with C9, so the switch sits just below conduction above the tap} 400 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 1940 900 0 0 {name=C3 w=3.109u l=3.109u m=1 spiceprefix=X model=cap_cmim}
