@@ -83,16 +83,14 @@ def cell_ports(netlist, cell):
 
 
 def top_loads():
-    """Wire capacitors of the top level's nets and the dummy gates on injd, as spice/kerfclk.sp has them."""
+    """Wire capacitors of the top level's nets and the injection dummy on injd, as spice/kerfclk.sp has them."""
     wires = {}
     for line in (ROOT / "spice" / "wires.sp").read_text().splitlines():
         words = line.split()
         if len(words) == 4 and words[0].lower().startswith("cw_"):
             wires[words[1]] = words[3]
-    dummies = [line for line in (ROOT / "spice" / "kerfclk.sp").read_text().splitlines()
-               if line.lower().startswith("xinjdum")]
-    if not dummies:
-        raise BenchError("spice/kerfclk.sp has no dummy gates on injd")
+    _, found = top.instances()
+    dummies = [top.line(instance) for instance in found if instance.name in top.dummy_names()]
     return wires, dummies
 
 

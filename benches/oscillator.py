@@ -21,16 +21,13 @@ TUNE_STOP = 12e-9
 
 
 def injection_gates():
-    """A copy of the dummy on injd, moved onto inj, with its own inner nets (injd_* becomes inj_*)."""
+    """The injection dummy copied from injd onto inj."""
     _, found = top.instances()
     dummy = [instance for instance in found if instance.name in top.dummy_names()]
-    if not any("injd" in instance.nets for instance in dummy):
-        raise BenchError("no device of the injection dummy is on injd")
-
-    def moved(net):
-        return "inj" + net[4:] if net == "injd" or net.startswith("injd_") else net
-    return [top.line(instance._replace(name=instance.name.replace("xinjdum", "xinjgate")),
-                     {net: moved(net) for net in instance.nets}) for instance in dummy]
+    if not all("injd" in instance.nets for instance in dummy):
+        raise BenchError("the injection dummy is not on injd")
+    return [top.line(instance._replace(name=f"xinjgate{index}"), {"injd": "inj"})
+            for index, instance in enumerate(dummy)]
 
 
 def deck(corner, band, vt, stop, warm=None, save_inner=False):

@@ -20,7 +20,7 @@ ROLE = {
     "vco": "model", "coil_vco": "model",
     "cml_div2": "divider", "cml_div2_8g": "divider", "tspc_div8": "divider", "tspc_div32": "divider",
     "vco_buf": "left out", "ilfd": "left out", "coil_ilfd": "left out", "cml_buf": "left out",
-    "sg13_lv_nmos": "left out", "cap_cmim": "left out", "rppd": "left out",
+    "injection_dummy": "left out",
 }
 
 # top-level inputs during these runs; sen is set by the run

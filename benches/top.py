@@ -8,6 +8,7 @@ import numpy as np
 from spice import ROOT, BenchError
 
 TOP = ROOT / "spice" / "kerfclk.sp"
+DUMMY = "injection_dummy"
 
 Instance = collections.namedtuple("Instance", "name nets cell parameters")
 
@@ -101,11 +102,11 @@ def blocks(names):
 
 
 def dummy_names(path=TOP, cell="kerfclk"):
-    """Instances of the injection dummy on injd, every one named xinjdum*."""
+    """Instances of the injection dummy cell, which sits on injd."""
     _, found = instances(path, cell)
-    names = tuple(instance.name for instance in found if instance.name.lower().startswith("xinjdum"))
+    names = tuple(instance.name for instance in found if instance.cell == DUMMY)
     if not names:
-        raise BenchError(f"{path} has no injection dummy (xinjdum*)")
+        raise BenchError(f"{path} has no injection dummy ({DUMMY})")
     return names
 
 

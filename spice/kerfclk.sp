@@ -24,15 +24,8 @@ xpfd vdd vss vbn vbp ck fb hen wide clr slip vc pfd_cp
 
 * divide-by-two and output
 xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
-* dummy on the buffer's other output, a copy of the ILFD's injection input (C9, R9, M5, M6)
-* The switches' channels sit on the coil's tap, but here behind an RC so that their 8 GHz charge stays
-* off the ILFD's tap. With drain and source tied no DC flows, so the RC node holds the tap's level.
-xinjdumc injd injd_gate cap_cmim w=17.25u l=17.25u
-xinjdumr vig injd_gate vss rppd w=0.5u l=9.6u b=0
-xinjdum1 injd_channel injd_gate injd_channel vss sg13_lv_nmos w=64u l=0.13u ng=16
-xinjdum2 injd_channel injd_gate injd_channel vss sg13_lv_nmos w=64u l=0.13u ng=16
-xinjdumt vtap injd_channel vss rppd w=0.5u l=9.6u b=0
-xinjdumh injd_channel vss cap_cmim w=25.77u l=25.77u
+* dummy on the buffer's other output, a copy of the ILFD's injection input
+xinjdummy vss injd vig vtap injection_dummy
 xilfd vdd vss inj vig k0 k1 k2 gp gn dp dn ilfd
 xcoili gp gn vtap vss coil_ilfd
 xoutbuf vdd vss vbn vcm dp dn outp outn cml_buf

@@ -74,13 +74,37 @@ def test_saved_all_refuses_a_time_copy_that_differs(tmp_path):
 def test_the_injection_dummy_copies_onto_inj():
     import oscillator
 
-    names = top.dummy_names()
+    _, found = top.instances()
+    dummy = [instance for instance in found if instance.name in top.dummy_names()]
     gates = oscillator.injection_gates()
-    assert len(gates) == len(names)
-    assert all(line.startswith("xinjgate") for line in gates)
-    words = " ".join(gates).split()
+    assert len(dummy) == len(gates) == 1
+    words = gates[0].split()
+    assert words[0].startswith("xinjgate")
+    assert words[1:] == [("inj" if net == "injd" else net) for net in dummy[0].nets] + [top.DUMMY]
     assert "inj" in words and "injd" not in words
-    assert not any(word.startswith("injd_") for word in words)
+
+
+def test_the_dummy_is_found_by_its_cell_not_its_name(tmp_path):
+    netlist = tmp_path / "top.sp"
+    netlist.write_text(".subckt t a b\nxload a b injection_dummy\nxinjdumc a b cap_cmim w=1u l=1u\n.ends t\n")
+    assert top.dummy_names(netlist, "t") == ("xload",)
+
+
+def test_a_dummy_off_injd_is_refused(monkeypatch):
+    import oscillator
+
+    moved = top.Instance("xinjdummy", ["vss", "inj", "vig", "vtap"], top.DUMMY, [])
+    monkeypatch.setattr(top, "instances", lambda *args: (["vss"], [moved]))
+    with pytest.raises(BenchError, match="not on injd"):
+        oscillator.injection_gates()
+
+
+def test_the_ilfd_bench_loads_injd_with_the_dummy():
+    import ilfd
+
+    _, dummies = ilfd.top_loads()
+    assert [line.split()[-1] for line in dummies] == [top.DUMMY]
+    assert "injd" in dummies[0].split()
 
 
 def test_a_top_level_without_a_dummy_is_refused():
@@ -98,7 +122,6 @@ def test_every_top_level_instance_has_a_role_in_the_sampling_runs():
 def test_an_instance_without_a_role_stops_the_sampling_runs(monkeypatch):
     import sampling
 
-    monkeypatch.setitem(sampling.ROLE, "cap_cmim", None)
-    monkeypatch.delitem(sampling.ROLE, "cap_cmim")
+    monkeypatch.delitem(sampling.ROLE, "injection_dummy")
     with pytest.raises(BenchError, match="no role"):
         sampling.blocks(False)
