@@ -374,6 +374,16 @@ def edges(corner, label, code, state, centre, amplitude):
     return [centre * (1 - fraction) for fraction in below], [centre * (1 + fraction) for fraction in above]
 
 
+def lock_range(low, high, centre):
+    """below_pct and above_pct from each edge's (locked, failed) bracket: the locked trial of each side."""
+    for name, (locked, failed), sign in (("low", low, -1), ("high", high, +1)):
+        if not sign * (failed - locked) > 0:
+            raise BenchError(f"the {name} edge's failed trial at {failed:.6g} Hz is not beyond its locked one at {locked:.6g} Hz")
+        if sign * (locked - centre) < 0:
+            raise BenchError(f"the {name} edge's locked trial at {locked:.6g} Hz is on the wrong side of {centre:.6g} Hz")
+    return 100 * (1 - low[0] / centre), 100 * (high[0] / centre - 1)
+
+
 def ripple_lock(waves, start, stop):
     """Lock decision over one ripple cycle [start, stop], where the phase moves with the supply by design.
 
@@ -520,8 +530,7 @@ def main():
 
     # edges of the trimmed code, each trial from its warm state at 8.0 GHz
     low, high = edges(corner, "", code, states[code], F_TARGET, amplitude)
-    below_pct = 100 * (1 - low[0] / F_TARGET)
-    above_pct = 100 * (high[0] / F_TARGET - 1)
+    below_pct, above_pct = lock_range(low, high, F_TARGET)
 
     # supply pushing, with each edge at the middle of its bracket
     push = push_run(corner, code, states[code], sum(low) / 2, sum(high) / 2, amplitude)

@@ -243,3 +243,24 @@ def test_edges_bracket_each_side(monkeypatch):
     low, high = ilfd.edges(None, "", 3, {}, 8.0 * GHZ, 0.75)
     assert low == pytest.approx([7.76 * GHZ, 7.72 * GHZ])
     assert high == pytest.approx([8.16 * GHZ, 8.20 * GHZ])
+
+
+def test_lock_range_reads_the_locked_trial_of_each_side():
+    below, above = ilfd.lock_range([7.76 * GHZ, 7.72 * GHZ], [8.16 * GHZ, 8.20 * GHZ], 8.0 * GHZ)
+    assert below == pytest.approx(3.0)
+    assert above == pytest.approx(2.0)
+
+
+def test_lock_range_keeps_unequal_sides_apart():
+    below, above = ilfd.lock_range([7.84 * GHZ, 7.80 * GHZ], [8.28 * GHZ, 8.32 * GHZ], 8.0 * GHZ)
+    assert (below, above) == (pytest.approx(2.0), pytest.approx(3.5))
+
+
+@pytest.mark.parametrize("low, high", [
+    ([7.72 * GHZ, 7.76 * GHZ], [8.16 * GHZ, 8.20 * GHZ]),
+    ([7.76 * GHZ, 7.72 * GHZ], [8.20 * GHZ, 8.16 * GHZ]),
+    ([8.04 * GHZ, 8.08 * GHZ], [8.16 * GHZ, 8.20 * GHZ]),
+])
+def test_lock_range_refuses_a_bracket_the_wrong_way_round(low, high):
+    with pytest.raises(BenchError):
+        ilfd.lock_range(low, high, 8.0 * GHZ)
