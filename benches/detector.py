@@ -26,19 +26,26 @@ def main():
                    "amp": AMPLITUDE[corner.family], "common": COMMON}
         results = {}
         for end, vc in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE)):
-            result = sampling.detector(corner, carrier, vc, f"detector_{end}")
+            # A pump whose offset outweighs its swing has no null to lock on, so its gain counts as zero.
+            try:
+                result = sampling.detector(corner, carrier, vc, f"detector_{end}")
+            except measure.NoNullError as error:
+                print(f"run detector_{end} ({corner.name}): vc {vc:.3f} V, the pump current has no null ({error}), "
+                      "so the loop has no gain to lock on there and K_pd is given as 0")
+                continue
             results[end] = result
             print(f"run detector_{end} ({corner.name}, schematic around the carrier at {carrier['amp']} V): "
                   f"vc {vc:.3f} V, K_pd {result['kpd_a_per_rad'] * 1e6:.4f} uA/rad, "
                   f"offset {result['offset'] * 1e9:+.1f} nA, swing {result['swing'] * 1e9:.1f} nA, "
                   f"null {result['late_at_null'] * 1e12:+.1f} ps")
         for end in ("low", "high"):
-            print(f"kpd_ua_rad_{end} = {results[end]['kpd_a_per_rad'] * 1e6:.4f}")
-        for end in ("low", "high"):
+            print(f"kpd_ua_rad_{end} = {results[end]['kpd_a_per_rad'] * 1e6 if end in results else 0.0:.4f}")
+        for end in results:
             print(f"offset_na_{end} = {results[end]['offset'] * 1e9:.2f}")
 
         # the null moves with the offset, so the figure is the mean of the two window ends
-        print(f"null_ps = {0.5 * (results['low']['late_at_null'] + results['high']['late_at_null']) * 1e12:.2f}")
+        if len(results) == 2:
+            print(f"null_ps = {0.5 * (results['low']['late_at_null'] + results['high']['late_at_null']) * 1e12:.2f}")
         print(f"run cpu ({corner.name}): {sum(CPU_SECONDS.values()):.0f} CPU-s of ngspice for {len(CPU_SECONDS)} runs")
         return 0
     except (BenchError, SimulationError, measure.MeasureError, OSError) as error:
