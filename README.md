@@ -78,7 +78,19 @@ Block figures at the lock band, from the vco bench in the run of 7c03252 (schema
 typ, 6 at slow and 12 at fast, preset ILFD codes 1, 1 and 2, and K_pd of 0.511, 0.356 and 0.489 uA/rad
 around the fitted oscillator.
 
-The block benches that no row reads (detector, pfd, divider, refbuf) do not run in CI. Their figures
+Two short benches carry rows of the project's own, so that the circuit faults are caught without
+rerunning the long benches. The bands bench (`benches/bands.py`) steps all 16 band codes in one
+transient at vt = vdd/2, 10 ns a code, and `vco_band_steps` holds the smallest fall from one code to
+the next to at least half the mean fall, since the band search needs every band below its
+lower-numbered neighbour (the row's reason is in `signoff/kerfclk.toml`). The detector bench
+(`benches/detector.py`) measures K_pd around a stiff 8.0 GHz carrier with vc held at each end of its
+window, and `detector_gain` and `detector_gain_high` hold it to at least 0.25 uA/rad, two thirds of the
+plan's 0.375, under which the loop falls below the 3 MHz bandwidth row. The fault vco-band-weights
+fails the first (step_ratio -12.9 at every corner) and fault-circuit-loop the second (K_pd 0, the pump
+has no null), in runs by hand of those two benches on a configuration cut down to them, on the
+development host at a965f95 (schematic).
+
+The block benches that no row reads (pfd, divider, refbuf) do not run in CI. Their figures
 come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand (schematic):
 the pfd, refbuf and detector rows on the cells of commit 5da420e, which these benches' cells still
 are, and the divider row on the repaired cml_div2 (runs in `doc/notes/div-crossing-passives.md`):
