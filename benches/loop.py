@@ -69,6 +69,16 @@ def bench(corner):
         print_cpu(corner)
         return 0
 
+    try:
+        own = sampling.own_null(corner, fit, null)
+    except measure.NoNullError as error:
+        raise BenchError(f"settle_null: {error}") from None
+    say(f"run settle_null ({name}, schematic around the model oscillator, vc held): mean pump current over whole "
+        f"cycles at {sampling.NULL_SPAN * 1e12:.1f} ps either side of the fit's null, in nA at ps: "
+        + ", ".join(f"{current * 1e9:+.1f} at {error * 1e12:+.2f}" for error, current in zip(own["errors"], own["currents"]))
+        + f"; the settling run's own null sits {own['late_at_null'] * 1e12:+.3f} ps from the falling edge of ck, "
+        f"{(own['late_at_null'] - null['late_at_null']) * 1e12:+.3f} ps from the fit's", "settle_null")
+
     ilfd_code, free, ratios, warm_ilfd = ilfd_preset.choose(corner, fit)
     setup = {"band": fit["band"], "ilfd_code": ilfd_code, "warm_vco": fit["warm"], "warm_ilfd": warm_ilfd}
     say(f"run fit-ilfd ({name}, schematic, injected from the model oscillator): free-running GHz by code "
@@ -90,23 +100,24 @@ def bench(corner):
     except measure.NoNullError as error:
         raise BenchError(f"null: {error}") from None
     late_at_null = found["null"]
-    moved = ((late_at_null - null["late_at_null"]) * sampling.F_TARGET + 0.5) % 1.0 - 0.5
+    transistor_excess = measure.excess_at(null["null"], null["late_at_null"], late_at_null, 1 / sampling.F_TARGET)
     say(f"run null ({name}, schematic, filter held at the trimmed vt): mean pump current over "
         f"{lock.NULL_CYCLES} cycles at {lock.NULL_SPAN * 1e12:.1f} ps either side of the fit's null, in nA at ps: "
         + ", ".join(f"{current * 1e9:+.1f} at {error * 1e12:+.2f}" for error, current in zip(found["errors"], found["currents"]))
         + f"; the null sits {late_at_null * 1e12:+.3f} ps from the falling edge of ck, "
-        f"{moved / sampling.F_TARGET * 1e12:+.3f} ps from the fit's, K_pd {found['kpd_a_per_rad'] * 1e6:.3f} uA/rad",
+        f"{(late_at_null - null['late_at_null']) * 1e12:+.3f} ps from the fit's, K_pd {found['kpd_a_per_rad'] * 1e6:.3f} uA/rad",
         "null0", "null1")
 
-    # the model oscillator's excess phase at that null: a later tank is a smaller excess
-    settle_null = dict(null, null=null["null"] - moved, late_at_null=late_at_null)
+    print(f"run null ({name}): the settling run's own null sits "
+          f"{(own['late_at_null'] - late_at_null) * 1e12:+.3f} ps from the transistor loop's, since the stiff model "
+          "tank takes the sampler's kick differently")
     centre = lock.centre(trimmed, corner, late_at_null)
     settled, gate, late, early = side_by_side([
-        lambda: settle(corner, fit, settle_null),
+        lambda: settle(corner, fit, own),
         lambda: lock.lock_run(corner, "lock_null", setup, centre),
         lambda: lock.lock_run(corner, "lock_late", setup, centre - STEP_PS * 1e-12),
         lambda: lock.lock_run(corner, "lock_early", setup, centre + STEP_PS * 1e-12)])
-    print_settle(say, name, settled)
+    print_settle(say, name, settled, transistor_excess)
 
     say(f"run lock_null ({name}, schematic, pump on): from the trimmed instant with the tank at the null, it moved "
         f"{gate['drift'] * 1e12:.3f} ps over the window against the reference; errors in ps: "
@@ -160,7 +171,7 @@ def settle(corner, fit, null):
         return error
 
 
-def print_settle(say, name, settled):
+def print_settle(say, name, settled, transistor_excess):
     if isinstance(settled, measure.SlipError):
         say(f"run settle ({name}): slipped, so settled_pct is not given: {settled}", "settle")
         return
@@ -169,13 +180,16 @@ def print_settle(say, name, settled):
         return "none" if value is None else f"{value / settled['start'] * 100:+.3f}"
     say(f"run settle ({name}): the top level's bias, refbuf, sspd, lpf and pfd_cp with their wire loads "
         f"around the model oscillator and dividers, 2.5 ps steps; start {settled['start']:+.4f} cycle "
-        f"from the transistor null, ck period {settled['period'] * 1e12:.3f} ps over {settled['cycles']} cycles, "
+        f"from its own null, ck period {settled['period'] * 1e12:.3f} ps over {settled['cycles']} cycles, "
         f"vt {settled['vt_end']:.4f} V at the end; in % of the start, ten-cycle means every "
         f"{sampling.STILL_EVERY} cycles " + " ".join(share(value) for value in settled["means"])
         + f", projections from {sampling.STILL_SPAN}-cycle moves "
         + " ".join(share(value) for value in settled["projections"][-sampling.SETTLE_AGREE:])
         + f", noise of a mean {settled['noise'] / abs(settled['start']) * 100:.4f}, worst of the last ten "
         f"{settled['worst_pct']:.3f}", "settle")
+    final = sum(settled["phases"][-sampling.CYCLES:]) / sampling.CYCLES - transistor_excess
+    print(f"run settle ({name}): the last ten cycles' mean sits {final / sampling.F_TARGET * 1e12:+.3f} ps from the "
+          f"transistor loop's null, {final / settled['start'] * 100:+.3f} % of the start")
     if settled["stopped"]:
         print(f"run settle ({name}): projected final error {settled['projected_pct']:.3f} % of the start, "
               f"worst of the last ten {settled['worst_pct']:.3f} %")

@@ -463,6 +463,17 @@ def pump_null(errors, currents, period):
             "residual": float(np.max(np.abs(currents - np.polyval([slope, offset], errors))))}
 
 
+def excess_at(excess, late, late_new, period):
+    """The model oscillator's excess phase, in cycles, that puts its tank late_new behind ck's falling edge,
+    given the excess that puts it late. A later tank is a smaller excess, and the move is wrapped to the
+    nearest, within half a cycle."""
+    if not (np.isfinite(excess) and np.isfinite(late) and np.isfinite(late_new)):
+        raise MeasureError(f"excess {excess!r}, late {late!r} and late_new {late_new!r} must be finite")
+    if not period > 0:
+        raise MeasureError(f"period must be positive, not {period!r}")
+    return float(excess - (((late_new - late) / period + 0.5) % 1.0 - 0.5))
+
+
 def lock_harmonic(late, early, harmonic=32):
     """The harmonic from the late and early lock runs' own counts.
 

@@ -5,7 +5,7 @@ import numpy as np
 import measure
 import top
 from reference import PERIOD_TOLERANCE, REFERENCE_DELAY, T_REF, reference, reference_start
-from spice import MAX_STEP, ROOT, BenchError, control, logic_source, ngspice, ngspice_until, run_all
+from spice import MAX_STEP, ROOT, BenchError, control, logic_source, ngspice, ngspice_until, run_all, side_by_side
 
 F_TARGET = 8.0e9
 DIVISION = 32
@@ -33,6 +33,7 @@ DETECTOR_PHASES = np.arange(4) / 4
 T_CARRIER = 1 / F_TARGET
 
 SEN_ON = 12e-9
+NULL_SPAN = 2.5e-12
 START_OFFSET = 0.25
 CYCLES = 10
 
@@ -177,6 +178,36 @@ def detector(corner, oscillator, vc=None, name="detector", phases=DETECTOR_PHASE
     return dict(fit, null=(fit["null"] - shift) % 1.0,
                 late_at_null=float((late + T_CARRIER / 2) % T_CARRIER - T_CARRIER / 2),
                 currents=np.array([np.mean(run[1]) for run in results]))
+
+
+def own_null(corner, oscillator, null, span=NULL_SPAN, name="settle_null"):
+    """The null of the settling run's own deck: the model oscillator's excess phase where the pump's mean
+    current is zero, from held runs span seconds either side of the detector fit's null.
+
+    The stiff model tank takes the sampler's kick differently from the real one, so this null can sit
+    a ps or two from the transistor loop's, and the settling run settles here.
+    """
+    folder = corner.dir / name
+
+    def job(index, phase):
+        def run():
+            target = folder / f"phase{index}"
+            ngspice(target, "detector", deck(corner, oscillator, phase, DETECTOR_STOP,
+                                             ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True))
+            waves = measure.read_wrdata(target / "waves.txt")
+            leads, currents = cycles(waves["time"], waves["i(vvc)"], waves["v(ck)"], waves["v(tp)"] - waves["v(tn)"],
+                                     corner.vdd / 2)
+            return -leads * T_CARRIER, currents
+        return run
+
+    shift = span / T_CARRIER
+    results = side_by_side([job(index, null["null"] + sign * shift) for index, sign in enumerate((-1, 1))])
+    late = np.concatenate([run[0] for run in results])
+    found = measure.pump_null(late, np.concatenate([run[1] for run in results]), T_CARRIER)
+
+    return dict(null, null=measure.excess_at(null["null"], null["late_at_null"], found["null"], T_CARRIER),
+                late_at_null=found["null"], kpd_a_per_rad=found["kpd_a_per_rad"],
+                errors=late, currents=np.concatenate([run[1] for run in results]))
 
 
 def settle(corner, oscillator, null, name="settle"):

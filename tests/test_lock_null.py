@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from measure import MeasureError, NoNullError, lock_harmonic, pump_cycles, pump_null  # noqa: E402
+from measure import MeasureError, NoNullError, excess_at, lock_harmonic, pump_cycles, pump_null  # noqa: E402
 from test_lock_runs import CYCLES, T_REF, T_VCO, VDD, run, window  # noqa: E402
 
 STEP = 4e-12
@@ -122,3 +122,23 @@ def test_null_refuses_garbled_cycles():
         pump_null([1e-12, 1e-12], [1e-9, 2e-9], T_VCO)
     with pytest.raises(MeasureError):
         pump_null([1e-12, float("nan")], [1e-9, 2e-9], T_VCO)
+
+
+# the model oscillator's excess phase at another null
+
+def test_a_later_null_is_a_smaller_excess():
+    # 2.5 ps later on a 125 ps carrier is 0.02 cycle less
+    assert excess_at(0.60, -27e-12, -24.5e-12, T_VCO) == pytest.approx(0.58, abs=1e-12)
+    assert excess_at(0.60, -24.5e-12, -27e-12, T_VCO) == pytest.approx(0.62, abs=1e-12)
+
+
+def test_excess_moves_by_the_nearest_way_round():
+    # 120 ps later is 5 ps earlier on a 125 ps cycle
+    assert excess_at(0.10, -60e-12, 60e-12, T_VCO) == pytest.approx(0.14, abs=1e-12)
+
+
+def test_excess_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        excess_at(0.1, float("nan"), 0.0, T_VCO)
+    with pytest.raises(MeasureError):
+        excess_at(0.1, 0.0, 1e-12, 0.0)

@@ -215,10 +215,20 @@ is named in the bench's output.
    stops the bench.
 7. `settle` is the top level with the oscillator, its coil and the dividers behavioural: bias, refbuf,
    sspd, lpf and pfd_cp (disabled) run as transistors with their wire loads. It starts a quarter cycle
-   from the transistor null, taken into the model oscillator's excess phase, and is measured from it.
-   It runs the full carrier at the 2.5 ps step, since a stand-in tank with longer steps between the
-   sampling edges moved the settled phase (`doc/notes/loop-settling-run.md`). A run that ends a whole
-   cycle away has slipped and gives no figure.
+   from its own null and is measured from it. That null is found as in step 6, on the settling run's
+   own deck with vc held, from two runs 2.5 ps either side of the detector's null (`settle_null`,
+   right after the detector). It sits a ps or two from the transistor loop's, because the stiff model
+   tank takes the sampler's kick differently from the real one, and the bench prints both and where
+   the settled run ends against the transistor null. ngspice pauses every ten cycles from cycle 70.
+   At each pause the ten-cycle means give a projection of the final error from 20-cycle moves (last
+   mean + last move x q / (1 - q)), which counts only while the two moves share a sign, 0 < q <= 0.9
+   and the last move stands clear of the noise of a ten-cycle mean. The run ends once three
+   successive projections count and lie within 0.2 % of the start of each other, and `settled_pct`
+   is the worse of the last projection and the worst error of the last ten cycles, as a share of the
+   start. A run that has not settled by cycle 200 gives no figure, and a run that ends a whole cycle
+   away has slipped and gives none either. It runs the full carrier at the 2.5 ps step, since a
+   stand-in tank with longer steps between the sampling edges moved the settled phase
+   (`doc/notes/loop-settling-run.md`).
 8. `lock_null`, `lock_late` and `lock_early` go on from the last trim run's instant with the filter
    held at the trimmed vt for the first 2 ns (vt's mean through 100 nH and 630 ohm, which leaves its
    8 GHz ripple alone), which takes the varactors' kick at the restart. The sampling pump is enabled at
