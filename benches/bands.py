@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 import measure
-from spice import BenchError, Corner, SimulationError, control, kicks, logic_source, ngspice
-from vco import CODES, LOADS, STARTED, cmim_side, ports
+from spice import BenchError, Corner, SimulationError, control, ngspice
+from vco import CODES, STARTED, body
 
 BITS = 4
 EDGE = 100e-12
@@ -55,38 +55,12 @@ def band_source(bit, vdd):
 
 
 def deck(corner, vdd):
-    nets = {"vdd": "vdd_vco", "vss": "vss", "vbn": "vbn", "vpg": "vpg", "vvar": "vvar", "vt": "vt",
-            "tp": "tp", "tn": "tn"}
-    nets.update({f"b{bit}": f"b{bit}" for bit in range(BITS)})
-    bias = {"vdd": "vdd_bias"}
-    lines = [
-        "* kerfclk vco band steps",
-        corner.includes(),
-        "",
-        "* supplies",
-        "vss vss 0 0",
-        f"vsupply vdd_vco 0 {vdd}",
-        f"vsupplybias vdd_bias 0 {vdd}",
-        logic_source("en", "en", 1, vdd).strip(),
-        *(band_source(bit, vdd) for bit in range(BITS)),
-        "",
-        "xbias " + " ".join(bias.get(port, port) for port in ports(corner.netlist, "bias")) + " bias",
-        "xvco " + " ".join(nets[port] for port in ports(corner.netlist, "vco")) + " vco",
-        "xcoil tp tn vss coil_vco",
-        "",
-        "* tune held at mid-window through the vco bench's filter",
-        f"vtune vtsrc 0 {round(vdd / 2, 4)}",
-        "rtune vtsrc vt 100",
-        "ctune vt vss 1.5p",
-        "",
-        "* tank loads",
-    ]
-    for name, c_ff in LOADS.items():
-        side = cmim_side(c_ff)
-        for node in ("tp", "tn"):
-            lines.append(f"xc{name}_{node} {node} vss cap_cmim w={side:.4f}u l={side:.4f}u m=1")
-    lines += ["", kicks([("tp", 10e-15)])]
-    return "\n".join(lines) + control(["v(tp)", "v(tn)"], schedule()[-1])
+    tune = ["* tune held at mid-window through the vco bench's filter",
+            f"vtune vtsrc 0 {round(vdd / 2, 4)}",
+            "rtune vtsrc vt 100",
+            "ctune vt vss 1.5p"]
+    bands = [band_source(bit, vdd) for bit in range(BITS)]
+    return body(corner, "* kerfclk vco band steps", vdd, bands, tune) + control(["v(tp)", "v(tn)"], schedule()[-1])
 
 
 def measure_bands(time, tank):

@@ -58,14 +58,15 @@ def schedule(tunes):
     return points, windows, end
 
 
-def deck(corner, code, tunes, vdd):
-    points, _, stop = schedule(tunes)
+def body(corner, title, vdd, bands, tune):
+    """The bias cell and the oscillator with its tank loads, each on its own supply; bands and tune are
+    the lines that drive b0 to b3 and vt."""
     nets = {"vdd": "vdd_vco", "vss": "vss", "vbn": "vbn", "vpg": "vpg", "vvar": "vvar", "vt": "vt",
             "tp": "tp", "tn": "tn"}
     nets.update({f"b{k}": f"b{k}" for k in range(4)})
     bias = {"vdd": "vdd_bias"}
     lines = [
-        f"* kerfclk vco band {code}",
+        title,
         corner.includes(),
         "",
         "* supplies, split to read the current of each cell",
@@ -73,18 +74,13 @@ def deck(corner, code, tunes, vdd):
         f"vsupply vdd_vco 0 {vdd}",
         f"vsupplybias vdd_bias 0 {vdd}",
         logic_source("en", "en", 1, vdd).strip(),
-    ]
-    lines += [logic_source(f"b{k}", f"b{k}", (code >> k) & 1, vdd).strip() for k in range(4)]
-    lines += [
+        *bands,
         "",
         "xbias " + " ".join(bias.get(port, port) for port in ports(corner.netlist, "bias")) + " bias",
         "xvco " + " ".join(nets[port] for port in ports(corner.netlist, "vco")) + " vco",
         "xcoil tp tn vss coil_vco",
         "",
-        "* tune",
-        "vtune vtsrc 0 pwl(" + " ".join(f"{time:.4g} {value:.4f}" for time, value in points) + ")",
-        "rtune vtsrc vt 100",
-        "ctune vt vss 1.5p",
+        *tune,
         "",
         "* tank loads",
     ]
@@ -93,8 +89,18 @@ def deck(corner, code, tunes, vdd):
         for node in ("tp", "tn"):
             lines.append(f"xc{name}_{node} {node} vss cap_cmim w={side:.4f}u l={side:.4f}u m=1")
     lines += ["", kicks([("tp", 10e-15)])]
+    return "\n".join(lines)
+
+
+def deck(corner, code, tunes, vdd):
+    points, _, stop = schedule(tunes)
+    bands = [logic_source(f"b{k}", f"b{k}", (code >> k) & 1, vdd).strip() for k in range(4)]
+    tune = ["* tune",
+            "vtune vtsrc 0 pwl(" + " ".join(f"{time:.4g} {value:.4f}" for time, value in points) + ")",
+            "rtune vtsrc vt 100",
+            "ctune vt vss 1.5p"]
     waves = ["v(tp)", "v(tn)", "v(xvco.vtail)", "i(vsupply)", "i(vsupplybias)"]
-    return "\n".join(lines) + control(waves, stop)
+    return body(corner, f"* kerfclk vco band {code}", vdd, bands, tune) + control(waves, stop)
 
 
 def run(corner, name, code, tunes, vdd):
