@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: fits at the corner, the transistor loop's null, the settling run and the transistor lock runs."""
 
+import concurrent.futures
 import pathlib
 import sys
 
@@ -10,7 +11,7 @@ import measure
 import oscillator
 import reference
 import sampling
-from spice import CPU_SECONDS, BenchError, Corner, SimulationError, side_by_side
+from spice import CPU_SECONDS, BenchError, Corner, SimulationError, free_cores, side_by_side
 
 STEP_PS = 4.0
 
@@ -79,6 +80,10 @@ def bench(corner):
         + f"; the settling run's own null sits {own['late_at_null'] * 1e12:+.3f} ps from the falling edge of ck, "
         f"{(own['late_at_null'] - null['late_at_null']) * 1e12:+.3f} ps from the fit's", "settle_null")
 
+    # the settling run needs nothing later, so it goes on beside the rest where a core is free
+    background = concurrent.futures.ThreadPoolExecutor(1)
+    early_settle = background.submit(settle, corner, fit, own) if free_cores() > 1 else None
+
     ilfd_code, free, ratios, warm_ilfd = ilfd_preset.choose(corner, fit)
     setup = {"band": fit["band"], "ilfd_code": ilfd_code, "warm_vco": fit["warm"], "warm_ilfd": warm_ilfd}
     say(f"run fit-ilfd ({name}, schematic, injected from the model oscillator): free-running GHz by code "
@@ -112,11 +117,15 @@ def bench(corner):
           f"{(own['late_at_null'] - late_at_null) * 1e12:+.3f} ps from the transistor loop's, since the stiff model "
           "tank takes the sampler's kick differently")
     centre = lock.centre(trimmed, corner, late_at_null)
-    settled, gate, late, early = side_by_side([
-        lambda: settle(corner, fit, own),
-        lambda: lock.lock_run(corner, "lock_null", setup, centre),
-        lambda: lock.lock_run(corner, "lock_late", setup, centre - STEP_PS * 1e-12),
-        lambda: lock.lock_run(corner, "lock_early", setup, centre + STEP_PS * 1e-12)])
+    runs = [lambda: lock.lock_run(corner, "lock_null", setup, centre),
+            lambda: lock.lock_run(corner, "lock_late", setup, centre - STEP_PS * 1e-12),
+            lambda: lock.lock_run(corner, "lock_early", setup, centre + STEP_PS * 1e-12)]
+    if early_settle is None:
+        settled, gate, late, early = side_by_side([lambda: settle(corner, fit, own), *runs])
+    else:
+        gate, late, early = side_by_side(runs)
+        settled = early_settle.result()
+    background.shutdown()
     print_settle(say, name, settled, transistor_excess)
 
     say(f"run lock_null ({name}, schematic, pump on): from the trimmed instant with the tank at the null, it moved "
