@@ -248,9 +248,11 @@ is named in the bench's output.
    the dead zone) for six reference cycles. `power_mw` is lock_late's supply power with pfd_cp's share
    replaced by this run's, and the bench prints both parts.
 
-Steps 7 and 8 do not depend on each other, so their four runs go side by side on the cores that no
-ngspice holds when they start, and one after another on a machine whose cores are busy. Every line
-that the bench prints for a run ends with that run's ngspice CPU time in seconds.
+The settling run needs only the detector's fit and its own null, so it starts right after them and
+runs beside the ILFD fit, the trim, the null runs and the lock runs, whose three runs go side by side
+too. Each goes on a core that no ngspice holds when it starts, and where none is free the runs go one
+after another. Every line that the bench prints for a run ends with that run's ngspice CPU time in
+seconds.
 
 The helper loop stays disabled in the lock runs, because its dividers start in an arbitrary state and
 the runs are too short for it to acquire. In lock the helper stays enabled with `wide` high, which is
