@@ -79,7 +79,7 @@ the transistor null, the settled figure therefore carries that offset as well as
 | attempt | start and figure measured from | typ | slow | fast |
 |---|---|---|---|---|
 | 1 | the four-phase fit's null (the landed bench, clean-clone run of 6b875f6) | 1.625 % | 2.302 % | 3.684 % |
-| 2 | the transistor null, projected (runs by hand at 9d39e02 to 74c8c0f) | 2.071 % | 5.563 % | 2.002 % |
+| 2 | the transistor null, projected (runs by hand of the loop bench before its settle_null step, development host) | 2.071 % | 5.563 % | 2.002 % |
 | 3 | the settling run's own null, found by the pump current on its own deck | see the README | | |
 
 In attempt 2 the slow run's ten-cycle mean climbed from 3.43 % at cycle 70 to 4.28 % at cycle 180
