@@ -348,21 +348,24 @@ stands in ``signoff/pending``.
      - Every lock run goes on from one instant of the trimmed run (every node voltage and coil
        current), with vpg, vvar and the coupled gates' means held at their operating point, the
        filter at the trimmed level, and vt's mean held through 100 nH for the first 2 ns. A pump-off
-       run from that state gates the lock runs at 1 ps; runs by hand moved 0.28 to 0.72 ps.
-     - loop bench (lock_off, lock_harmonic, lock_typ_harmonic) at every corner
+       run from that state gated the lock runs at 1 ps (runs by hand moved 0.28 to 0.72 ps) until
+       R31 replaced it by a pump-on run from the transistor null.
+     - loop bench (lock_null, lock_harmonic, lock_typ_harmonic) at every corner
        (doc/notes/loop-lock-drift.md).
    * - R24
      - At fast the settling run ends while its ten-cycle mean still moves away from the null, so
        settled_pct grows with the run's length.
-     - The run pauses every ten cycles from cycle 60 and ends once the ten-cycle mean has moved less
-       than 0.4 % of the start over 20 cycles; a run that has not by cycle 200 gives no figure.
-     - loop bench (lock_settled); tests/test_lock_runs.py for the stop rule and the pausing runner.
+     - The run pauses every ten cycles and ends on a projection of its final value (R32, D7); a run
+       that has not settled by cycle 200 gives no figure.
+     - loop bench (lock_settled); tests/test_settle_projection.py for the stop rule and
+       tests/test_lock_runs.py for the pausing runner.
    * - R25
      - The loop rows pass with the loop open, and no fault shows a loop row failing.
      - Known-answer tests of the lock-run arithmetic at 31, 32 and 33 times the reference and with a
-       divide-by-three; the fault fault-circuit-loop takes the sampler's enable from hen, and the bench
-       stops after the detector run once the pump shows no gain.
-     - tests/test_lock_runs.py; the fault fault-circuit-loop (lock_correction).
+       divide-by-three; the fault fault-circuit-loop takes the sampler's enable from hen. The loop
+       bench stops after its detector run once the pump shows no gain, and the fault is aimed at the
+       detector bench's own row (R36).
+     - tests/test_lock_runs.py; the fault fault-circuit-loop (detector_gain).
    * - R26
      - refbuf pushes -122 ps/V at 20 MHz at slow against 100 ps/V, since its self-bias pole sits at 13
        to 20 MHz.
@@ -448,8 +451,11 @@ as the reference's Colpitts, so they stay pending.
    * - R32
      - At fast the settling run's mean crept toward 4.7 % while the stop rule read 3.68 %, and at slow
        it stopped beside a turning point.
-     - The run ends once the projected final value is known to 0.2 % of the start, and settled_pct is
-       the worse of the projection and the last ten cycles, measured from the transistor null.
+     - The run ends once three successive projections of the final value count and lie within 0.2 %
+       of the start of each other, and settled_pct is the worse of the projection and the last ten
+       cycles. It is measured from the settling run's own null, found by the pump current on its own
+       deck as the transistor null is, since the behavioural tank's null sits 0.6 to 1.8 ps from the
+       transistor loop's (doc/notes/loop-settle-offset-fast.md).
      - loop bench (lock_settled) at every corner; tests/test_settle_projection.py.
    * - R33
      - From the measured pushing, the supply sideband adds up to about -31 dBc against -40 dBc, and
