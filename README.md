@@ -32,10 +32,10 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
-The rows below come from the clean-clone sign-off run of commit 6b875f6 given under CPU time, at the
+The rows below come from the clean-clone sign-off run of commit 14fd365 given under CPU time, at the
 corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C; the oscillator's rows
 also at the other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, and the
-late / early lock runs for the loop bench.
+late / early lock runs for lock_division.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -44,20 +44,33 @@ late / early lock runs for the loop bench.
 | vco_low_end (GHz) | at most 7.8 | 7.367 / 7.338 | 7.143 / 7.128 | 7.598 / 7.548 | vco bench, schematic |
 | vco_high_end (GHz) | at least 8.2 | 8.663 / 8.662 | 8.499 / 8.493 | 8.821 / 8.821 | vco bench, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 3.33 / 3.92 | 3.20 / 3.52 | 3.56 / 4.54 | vco bench, schematic |
+| vco_band_steps (own row) | at least 0.5 | 0.844 | 0.837 | 0.854 | bands bench, schematic |
 | ilfd_lock_below (%) | at least 2.0 | 2.00 | 2.00 | 3.00 | ilfd bench, schematic |
 | ilfd_lock_above (%) | at least 2.0 | 3.50 | pending: 1.50 | 3.00 | ilfd bench, schematic |
 | adc_clock_swing (V, own row) | at least 0.12 | 0.351 | 0.253 | 0.426 | ilfd bench, schematic |
-| lock_settled (%) | at most 5 | 1.625 | 2.302 | 3.684 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
-| lock_harmonic | 31.995 to 32.005 | 32.00217 / 31.99605 | pending: 32.00118 / 31.99470 | 32.00386 / 31.99824 | loop bench, lock runs, schematic |
-| lock_division | 1.9995 to 2.0005 | 2.00000 / 2.00000 | 2.00000 / 1.99999 | 2.00001 / 2.00000 | loop bench, lock runs, schematic |
+| detector_gain, _high (uA/rad, own rows) | at least 0.25 | 0.515 / 0.517 | 0.391 / 0.394 | 0.479 / 0.487 | detector bench, schematic around a stiff carrier |
+| lock_settled (%) | at most 5 | 1.172 | 1.353 | 1.179 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
+| lock_harmonic | 31.995 to 32.005 | 31.99945 | 31.99969 | 32.00010 | loop bench, half-sum of the lock runs, schematic |
+| lock_division | 1.9995 to 2.0005 | 2.00001 / 2.00000 | 2.00000 / 1.99999 | 2.00000 / 2.00000 | loop bench, lock runs, schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | loop bench, lock runs' half-difference response, schematic |
-| power (mW) | at most 36 | 31.628 | (23.963) | (40.305) | loop bench, lock_late run with pfd_cp's own run in lock, schematic |
+| power (mW) | at most 36 | 31.628 | (24.033) | (40.305) | loop bench, lock_late run with pfd_cp's own run in lock, schematic |
 
 The typical-corner rows lock_typ_settled, lock_typ_division, lock_typ_correction and lock_typ_harmonic
-read as the typ column. The lock runs go on from one instant of the trimmed run with vt's mean held
-for 2 ns, and a pump-off run from the same state gates them at 1 ps. In this run it moved 0.783 ps at
-typ, 0.321 ps at slow and 0.849 ps at fast. Only the early run at slow misses lock_harmonic
-(`doc/notes/loop-lock-drift.md`).
+read as the typ column. The same run's loop bench printed these figures on the way:
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| transistor null from ck's falling edge (ps), and from the fit's | -29.17, -2.32 | -43.47, +1.23 | -20.56, +2.93 |
+| K_pd at the transistor null (uA/rad) | 0.770 | 0.627 | 0.967 |
+| the settling run's own null from the transistor null (ps) | -0.70 | -1.75 | +0.25 |
+| settling run: cycles, projected final error (% of the start) | 170, 0.170 | 190, 0.006 | 140, 0.207 |
+| lock_null: move over the window from the transistor null (ps) | 0.888 | 0.525 | 0.246 |
+| each lock run's own harmonic, late / early | 32.00247 / 31.99644 | 32.00233 / 31.99706 | 32.00307 / 31.99712 |
+
+Each lock run's own count differs from the half-sum by the 4 ps step, as it should (0.0030 at typ
+against the 0.0032 of a step corrected in full). The settling run is measured from its own null,
+since the behavioural tank settles 0.25 to 1.75 ps from the transistor loop's null, and measured from
+that null the slow run projected 5.56 % (`doc/notes/loop-settle-offset-fast.md`).
 
 The ILFD bench decides lock strictly (20 ns at each frequency, at most 0.5 ps of drift a window).
 With the repaired core (`doc/notes/ilfd-slow-collapse.md`) it locks at every corner, and only the
@@ -341,22 +354,33 @@ commit 338bd28 (schematic):
 
 ## CPU time
 
-A clean clone's `.ci/run` of commit 6b875f6, with a copy of the shared lock beside it as in CI, took
-1 h 22 min 8 s on 8 cores and 329.3 CPU-minutes (user plus system, `/usr/bin/time -v`), far over the
-45 minutes and 200 CPU-minutes that CI must keep to (`signoff/pending`, ci-budget). Nothing else ran
-on the machine beside it. Its sign-off run ended SIGNOFF OPEN with 15 of 36 spec items passed, every
-failing item on the pending list, and both faults caught. The spec phase took 67 minutes and the
-faults 14.5. The loop bench is most of it (52 to 60 CPU-minutes a corner, run on one core each), and
-in it the settling run (12 to 22 minutes) and the oscillator fit (6 minutes).
+A clean clone's `.ci/run` of commit 14fd365, with a copy of the shared lock beside it as in CI and an
+empty HOME, took 34 min 43 s on 8 cores and 176.4 CPU-minutes (user plus system, `/usr/bin/time -v`),
+inside the 45 minutes and 200 CPU-minutes that CI must keep to. It ran on the development host, where
+CI runs, with nothing else on the machine. Its sign-off run ended SIGNOFF FAIL on one item alone, the
+pending row of lock_harmonic, which that run met at every corner, so the row has left the list. 19 of
+40 spec items passed, every other failing item is on the list, and both faults were caught. The spec phase took 30.8 minutes and the faults 3.8.
+The same commit's history holds a run of 6b875f6 that took 1 h 22 min and 329.3 CPU-minutes on
+another host, and the design review ran d6ddb5a in 27 min and 104.3 CPU-minutes on a third, so hosts
+differ about threefold and each figure here is this host's. On a 2-core machine the 176 CPU-minutes
+come to at least 88 minutes of wall time.
 
-| bench | CPU a run in that run | what runs |
+| bench | CPU a run in the run of 14fd365 (minutes) | what runs |
 |---|---|---|
-| coil | under 2 seconds | coil deck |
-| vco | 7.2 to 8.3 minutes | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
-| ilfd | 14.7 at typ, 13.4 at slow, 14.4 at fast | the trim run, the edge trials and the push run (1.9 to 2.1 minutes) |
-| loop | 51.8 at typ, 47.6 at slow, 59.6 at fast | at typ: reference 1.5, vco fit 6.2, detector 3.3, ilfd fit 2.7, settle 15.4, trim 5.9, lock_off 5.0, lock 11.8, helper 0.1 minutes |
-| fault vco-band-weights | about 7 minutes, once for each corner and temperature end | the vco bench on the patched oscillator |
-| fault fault-circuit-loop | 11.4 to 12.0 minutes a corner | the loop bench to its detector run on the miswired top level |
+| coil | under 0.1 | coil deck |
+| vco | 3.8 to 4.1 | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
+| bands | 1.3 to 1.4 | one transient through the 16 band codes |
+| detector | 3.9 at typ, 3.6 at slow, 3.7 at fast | the reference run and four held-vc phases at each end of the vc window |
+| ilfd | 6.4 at typ, 6.6 at slow, 6.4 at fast | the trim run, the edge trials and the push run (0.8 to 0.9) |
+| loop | 33.9 at typ, 35.6 at slow, 31.9 at fast | at slow: reference 0.6, vco fit 2.1, detector 1.3, settle_null 0.8, ilfd fit 1.3, trim 2.6, null 1.8, settle 16.8, lock_null 2.8, lock_late and lock_early 5.6, helper 0.1 |
+| fault vco-band-weights | 1.3 to 1.4 a corner | the bands bench on the patched oscillator |
+| fault fault-circuit-loop | 3.6 to 3.7 a corner | the detector bench on the miswired top level |
 
-The detector, pfd, divider and refbuf benches take about 1.5, 1, 2 and 3.3 CPU-minutes a corner when
-run by hand on an idle machine.
+The settling run is most of the loop bench. It now runs until three projections of its final value
+agree (140 to 190 cycles) rather than stopping at a small last move (100 cycles at typ, 638 CPU-s on
+this host), so it costs 758 to 1008 CPU-s a corner, and it runs beside the later steps. The fits run
+fewer points (three tuning points and two searched bands for the oscillator, three phases for the
+detector), the pump-on gate replaces the pump-off run at the same cost, and every deck runs KLU.
+
+The pfd, divider and refbuf benches, which no row reads, took about 1, 2 and 3.3 CPU-minutes a corner
+when run by hand on an idle machine of another host.
