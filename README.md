@@ -74,22 +74,23 @@ that null the slow run projected 5.56 % (`doc/notes/loop-settle-offset-fast.md`)
 
 The ILFD bench decides lock strictly (20 ns at each frequency, at most 0.5 ps of drift a window).
 With the repaired core (`doc/notes/ilfd-slow-collapse.md`) it locks at every corner, and only the
-upper edge at slow misses (1.50 %). The earlier attempts on the ILFD's core are in
+upper edge at slow misses (1.50 %). That waits for the ILFD to be rewired as the reference's Colpitts
+(R27 in `doc/design_review.rst`), since its pMOS absorbs power at 4 GHz. The earlier attempts on the ILFD's core are in
 `doc/notes/ilfd-core-bias.md`, `doc/notes/ilfd-tap-loop-attempts.md` and
 `doc/notes/ilfd-current-source-attempts.md`. Every other row (bandwidth, peaking, cold start, jitter,
 supply sideband, reference spur, model agreement, the logic's bench and flow) is pending, because its
 bench or its part is not built yet.
 
 The project's own row adc_clock_swing holds the differential peak at outp and outn to at least 0.12 V
-(its reason is in `signoff/kerfclk.toml`). The same run puts the ILFD's supply pushing at 2.947,
+(its reason is in `signoff/kerfclk.toml`). The same run (and that of 6b875f6) puts the ILFD's supply pushing at 2.947,
 2.442 and 1.955 %/V at typ, slow and fast against its budget of 1.5 %/V (ilfd-pushing in
 `signoff/pending`).
 
 Block figures at the lock band, from the vco bench in the run of 7c03252 (schematic), whose oscillator cell has not changed since: K_v is 486 / 627 MHz/V at typ,
 610 / 748 at slow and 399 / 560 at fast, supply pushing is -124 to -269 MHz/V, vtail holds 0.87 to
-0.93 V and the tank swings 0.64 to 0.78 V differential. In the run of 6b875f6 the loop's own fits found band 9 at
-typ, 6 at slow and 12 at fast, preset ILFD codes 1, 1 and 2, and K_pd of 0.511, 0.356 and 0.489 uA/rad
-around the fitted oscillator.
+0.93 V and the tank swings 0.64 to 0.78 V differential. In the run of 14fd365 the loop's own fits found band 9 at
+typ, 7 at slow and 12 at fast, preset ILFD codes 1, 1 and 2, and K_pd of 0.475, 0.402 and 0.544 uA/rad
+from the three-phase fit around the fitted oscillator.
 
 Two short benches carry rows of the project's own, so that the circuit faults are caught without
 rerunning the long benches. The bands bench (`benches/bands.py`) steps all 16 band codes in one
