@@ -355,27 +355,33 @@ commit 338bd28 (schematic):
 
 ## CPU time
 
-A clean clone's `.ci/run` of commit 14fd365, with a copy of the shared lock beside it as in CI and an
-empty HOME, took 34 min 43 s on 8 cores and 176.4 CPU-minutes (user plus system, `/usr/bin/time -v`),
-inside the 45 minutes and 200 CPU-minutes that CI must keep to. It ran on the development host, where
-CI runs, with nothing else on the machine. Its sign-off run ended SIGNOFF FAIL on one item alone, the
-pending row of lock_harmonic, which that run met at every corner, so the row has left the list. 19 of
-40 spec items passed, every other failing item is on the list, and both faults were caught. The spec phase took 30.8 minutes and the faults 3.8.
-The same commit's history holds a run of 6b875f6 that took 1 h 22 min and 329.3 CPU-minutes on
-another host, and the design review ran d6ddb5a in 27 min and 104.3 CPU-minutes on a third, so hosts
-differ about threefold and each figure here is this host's. On a 2-core machine the 176 CPU-minutes
-come to at least 88 minutes of wall time.
+Two clean clones' `.ci/run`, each with a copy of the shared lock beside it as in CI and an empty HOME,
+ran on the development host, where CI runs, with nothing else on the machine (`/usr/bin/time -v`, user
+plus system):
 
-| bench | CPU a run in the run of 14fd365 (minutes) | what runs |
+| commit | wall time on 8 cores | CPU-minutes | verdict |
+|---|---|---|---|
+| 14fd365 | 34 min 43 s | 176.4 | SIGNOFF FAIL on one item alone, the pending row of lock_harmonic, which that run met at every corner, so the row left the list |
+| e5f0d30 | 34 min 54 s | 190.6 | SIGNOFF OPEN, 19 of 39 spec items passed, every failing item on the pending list, both faults caught |
+
+Both are inside the 45 minutes and 200 CPU-minutes that CI must keep to, the second by only 5 %. Every
+figure of the two runs is the same. The CPU differs because the loop bench's runs that go side by side
+took up to 1.6 times longer when they shared the machine with the other benches. The spec phase took
+31 minutes and the faults 4. The same history holds a run of 6b875f6 that took 1 h 22 min and 329.3
+CPU-minutes on another host, and the design review ran d6ddb5a in 27 min and 104.3 CPU-minutes on a
+third, so hosts differ about threefold and each figure here is this host's. On a 2-core machine the
+190 CPU-minutes come to at least 95 minutes of wall time.
+
+| bench | CPU a run, 14fd365 / e5f0d30 (minutes) | what runs |
 |---|---|---|
 | coil | under 0.1 | coil deck |
-| vco | 3.8 to 4.1 | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
-| bands | 1.3 to 1.4 | one transient through the 16 band codes |
-| detector | 3.9 at typ, 3.6 at slow, 3.7 at fast | the reference run and four held-vc phases at each end of the vc window |
-| ilfd | 6.4 at typ, 6.6 at slow, 6.4 at fast | the trim run, the edge trials and the push run (0.8 to 0.9) |
-| loop | 33.9 at typ, 35.6 at slow, 31.9 at fast | at slow: reference 0.6, vco fit 2.1, detector 1.3, settle_null 0.8, ilfd fit 1.3, trim 2.6, null 1.8, settle 16.8, lock_null 2.8, lock_late and lock_early 5.6, helper 0.1 |
-| fault vco-band-weights | 1.3 to 1.4 a corner | the bands bench on the patched oscillator |
-| fault fault-circuit-loop | 3.6 to 3.7 a corner | the detector bench on the miswired top level |
+| vco | 3.8 to 4.1 / 3.3 to 3.5 | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
+| bands | 1.3 to 1.4 / 1.4 | one transient through the 16 band codes |
+| detector | 3.6 to 3.9 / 4.0 to 4.6 | the reference run and four held-vc phases at each end of the vc window |
+| ilfd | 6.4 to 6.6 / 5.9 to 6.7 | the trim run, the edge trials and the push run (0.8 to 0.9) |
+| loop | 31.9 to 35.6 / 36.6 to 41.8 | at slow in e5f0d30: reference 0.6, vco fit 1.9, detector 1.3, settle_null 0.8, ilfd fit 1.8, trim 3.4, null 2.6, settle 19.6, lock_null 3.2, lock_late and lock_early 6.6, helper 0.1 |
+| fault vco-band-weights | 1.3 to 1.4 / 1.4 to 1.5 a corner | the bands bench on the patched oscillator |
+| fault fault-circuit-loop | 3.6 to 3.7 / 3.7 to 3.9 a corner | the detector bench on the miswired top level |
 
 The settling run is most of the loop bench. It now runs until three projections of its final value
 agree (140 to 190 cycles) rather than stopping at a small last move (100 cycles at typ, 638 CPU-s on
