@@ -33,9 +33,9 @@ extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows t
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
 The rows below come from the clean-clone sign-off run of commit 14fd365 given under CPU time (that of
-e5f0d30 gave every figure the same), at the corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C; the oscillator's rows
-also at the other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, and the
-late / early lock runs for lock_division.
+e5f0d30 gave every figure the same), at the corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C;
+fast: ff, 1.26 V, -40 C; the oscillator's rows also at the other temperature end). Two figures in a cell
+are -40 C / 125 C for the vco bench, and the late / early lock runs for lock_division.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
