@@ -327,9 +327,9 @@ def find_null(corner, setup, guess):
     return dict(measure.pump_null(errors, currents, 1 / F_TARGET), errors=errors, currents=currents)
 
 
-def lock_run(corner, name, setup, shift, sen_on=SEN_ON):
+def lock_run(corner, name, setup, shift):
     """Ten reference cycles of the whole top level from the trimmed instant, the reference moved by
-    shift and the sampling pump enabled at sen_on."""
+    shift and the sampling pump enabled at SEN_ON."""
     folder = corner.dir / name
     snap = setup["snap"]
     delay = snap["delay"] + shift
@@ -338,7 +338,7 @@ def lock_run(corner, name, setup, shift, sen_on=SEN_ON):
     first = first_edge(delay, SEN_ON + 100e-12)
     stop = first + CYCLES * T_REF + 1.5e-9
     meters = supplies()[1]
-    ngspice(folder, "loop", deck(corner, setup, setup["vt"], delay, sen_on, stop,
+    ngspice(folder, "loop", deck(corner, setup, setup["vt"], delay, SEN_ON, stop,
                                  WAVES + list(meters.values()), hold_end=START_CLAMP, snap=snap))
     waves = measure.read_wrdata(folder / "waves.txt")
     time = waves["time"]

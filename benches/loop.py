@@ -114,8 +114,7 @@ def bench(corner):
         "null0", "null1")
 
     print(f"run null ({name}): the settling run's own null sits "
-          f"{(own['late_at_null'] - late_at_null) * 1e12:+.3f} ps from the transistor loop's, since the stiff model "
-          "tank takes the sampler's kick differently")
+          f"{(own['late_at_null'] - late_at_null) * 1e12:+.3f} ps from the transistor loop's")
     centre = lock.centre(trimmed, corner, late_at_null)
     runs = [lambda: lock.lock_run(corner, "lock_null", setup, centre),
             lambda: lock.lock_run(corner, "lock_late", setup, centre - STEP_PS * 1e-12),

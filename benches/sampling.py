@@ -184,8 +184,9 @@ def own_null(corner, oscillator, null, span=NULL_SPAN, name="settle_null"):
     """The null of the settling run's own deck: the model oscillator's excess phase where the pump's mean
     current is zero, from held runs span seconds either side of the detector fit's null.
 
-    The stiff model tank takes the sampler's kick differently from the real one, so this null can sit
-    a ps or two from the transistor loop's, and the settling run settles here.
+    This null sits up to about 2 ps from the transistor loop's, and the settling run settles here. We take
+    the difference to come from the stiff model tank, which the sampler cannot kick as it kicks the real
+    one; that was not isolated further.
     """
     folder = corner.dir / name
 

@@ -454,7 +454,7 @@ as the reference's Colpitts, so they stay pending.
      - The run ends once three successive projections of the final value count and lie within 0.2 %
        of the start of each other, and settled_pct is the worse of the projection and the last ten
        cycles. It is measured from the settling run's own null, found by the pump current on its own
-       deck as the transistor null is, since the behavioural tank's null sits 0.6 to 1.8 ps from the
+       deck as the transistor null is, since the behavioural tank's null sits 0.25 to 1.75 ps from the
        transistor loop's (doc/notes/loop-settle-offset-fast.md).
      - loop bench (lock_settled) at every corner; tests/test_settle_projection.py.
    * - R33

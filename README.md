@@ -102,11 +102,12 @@ window, and `detector_gain` and `detector_gain_high` hold it to at least 0.25 uA
 plan's 0.375, under which the loop falls below the 3 MHz bandwidth row. The fault vco-band-weights
 fails the first (step_ratio -12.9 at every corner) and fault-circuit-loop the second (K_pd 0, the pump
 has no null), in runs by hand of those two benches on a configuration cut down to them, on the
-development host at a965f95 (schematic).
+development host at a965f95 (schematic), and again in the clean-clone runs of 14fd365 and e5f0d30.
 
 The block benches that no row reads (pfd, divider, refbuf) do not run in CI. Their figures
 come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand (schematic):
-the pfd, refbuf and detector rows on the cells of commit 5da420e, which these benches' cells still
+the pfd, refbuf and detector rows on the cells of commit 5da420e (the detector bench now runs in CI for
+its own rows and gave the same K_pd in the clean-clone run of 14fd365), which these benches' cells still
 are, and the divider row on the repaired cml_div2 (runs in `doc/notes/div-crossing-passives.md`):
 
 | bench | figure | typ | slow | fast |
@@ -231,8 +232,8 @@ is named in the bench's output.
    sspd, lpf and pfd_cp (disabled) run as transistors with their wire loads. It starts a quarter cycle
    from its own null and is measured from it. That null is found as in step 6, on the settling run's
    own deck with vc held, from two runs 2.5 ps either side of the detector's null (`settle_null`,
-   right after the detector). It sits a ps or two from the transistor loop's, because the stiff model
-   tank takes the sampler's kick differently from the real one, and the bench prints both and where
+   right after the detector). It sits up to about 2 ps from the transistor loop's, which we take to
+   come from the stiff model tank (not isolated further), and the bench prints both and where
    the settled run ends against the transistor null. ngspice pauses every ten cycles from cycle 70.
    At each pause the ten-cycle means give a projection of the final error from 20-cycle moves (last
    mean + last move x q / (1 - q)), which counts only while the two moves share a sign, 0 < q <= 0.9

@@ -72,9 +72,10 @@ The figures from the bench's own runs at every corner are in the README's result
 ## Which null the settling run is measured from
 
 The transistor loop's null (the loop bench's null runs) is not the settling run's. The settling run
-replaces the tank by a stiff Verilog-A carrier, which takes the sampler's kick differently from the
-real tank, and its loop settles where the pump's mean current is zero on its own deck. Measured from
-the transistor null, the settled figure therefore carries that offset as well as the settling.
+replaces the tank by a stiff Verilog-A carrier, which we take to feel the sampler's kick differently
+from the real tank (this was not isolated further), and its loop settles where the pump's mean current
+is zero on its own deck. Measured from the transistor null, the settled figure therefore carries that
+offset as well as the settling.
 
 | attempt | start and figure measured from | typ | slow | fast |
 |---|---|---|---|---|
