@@ -141,6 +141,16 @@ def cycles(time, current, ck, tank, threshold):
     return -late / T_CARRIER, np.diff(at_edges) / np.diff(edges)
 
 
+def held_run(corner, oscillator, phase, target, vc=None):
+    """Each whole cycle's lead and mean pump current with vc held, the oscillator started at phase."""
+    ngspice(target, "detector", deck(corner, oscillator, phase, DETECTOR_STOP,
+                                     ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True, vc=vc))
+    waves = measure.read_wrdata(target / "waves.txt")
+
+    # what the pump drives into vc enters the holding source at its + terminal
+    return cycles(waves["time"], waves["i(vvc)"], waves["v(ck)"], waves["v(tp)"] - waves["v(tn)"], corner.vdd / 2)
+
+
 def detector(corner, oscillator, vc=None, name="detector", phases=DETECTOR_PHASES):
     """Pump current against the oscillator's phase at each of phases, with vc held (at the lock point by default).
 
@@ -155,14 +165,7 @@ def detector(corner, oscillator, vc=None, name="detector", phases=DETECTOR_PHASE
 
     def job(phase):
         def run():
-            target = folder / f"phase{phase:.2f}"
-            ngspice(target, "detector", deck(corner, oscillator, phase, DETECTOR_STOP,
-                                             ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True, vc=vc))
-            waves = measure.read_wrdata(target / "waves.txt")
-            tank = waves["v(tp)"] - waves["v(tn)"]
-
-            # what the pump drives into vc enters the holding source at its + terminal
-            leads, currents = cycles(waves["time"], waves["i(vvc)"], waves["v(ck)"], tank, corner.vdd / 2)
+            leads, currents = held_run(corner, oscillator, phase, folder / f"phase{phase:.2f}", vc)
             return leads, currents, leads - phase
         return run
 
@@ -192,23 +195,17 @@ def own_null(corner, oscillator, null, span=NULL_SPAN, name="settle_null"):
 
     def job(index, phase):
         def run():
-            target = folder / f"phase{index}"
-            ngspice(target, "detector", deck(corner, oscillator, phase, DETECTOR_STOP,
-                                             ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True))
-            waves = measure.read_wrdata(target / "waves.txt")
-            leads, currents = cycles(waves["time"], waves["i(vvc)"], waves["v(ck)"], waves["v(tp)"] - waves["v(tn)"],
-                                     corner.vdd / 2)
+            leads, currents = held_run(corner, oscillator, phase, folder / f"phase{index}")
             return -leads * T_CARRIER, currents
         return run
 
     shift = span / T_CARRIER
     results = side_by_side([job(index, null["null"] + sign * shift) for index, sign in enumerate((-1, 1))])
     late = np.concatenate([run[0] for run in results])
-    found = measure.pump_null(late, np.concatenate([run[1] for run in results]), T_CARRIER)
-
+    currents = np.concatenate([run[1] for run in results])
+    found = measure.pump_null(late, currents, T_CARRIER)
     return dict(null, null=measure.excess_at(null["null"], null["late_at_null"], found["null"], T_CARRIER),
-                late_at_null=found["null"], kpd_a_per_rad=found["kpd_a_per_rad"],
-                errors=late, currents=np.concatenate([run[1] for run in results]))
+                late_at_null=found["null"], kpd_a_per_rad=found["kpd_a_per_rad"], errors=late, currents=currents)
 
 
 def settle(corner, oscillator, null, name="settle"):
