@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PRESENT := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CONFIG := signoff/kerfclk.toml
 
-.PHONY: all setup cells models test loop signoff crossings ilfd-edges clean
+.PHONY: all setup cells models test loop signoff crossings ilfd-edges synth clean
 all: cells models
 
 cells: $(patsubst %,build/cells/%.spice,$(PRESENT))
@@ -50,6 +50,12 @@ crossings: setup all
 # every ILFD code's lock edges at each corner, into doc/ilfd-edges.md; not run by CI
 ilfd-edges: setup all
 	python3 benches/ilfd_edges.py
+
+# the logic mapped to the typical standard-cell library, log in build/synth/yosys.log
+synth:
+	@mkdir -p build/synth
+	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/synth/stdcell.lib
+	yosys -q -l build/synth/yosys.log -s rtl/synth.ys
 
 clean:
 	rm -rf build

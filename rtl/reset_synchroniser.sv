@@ -1,0 +1,20 @@
+// Asserts with rst_n at once and releases on the second edge of its own clock
+module reset_synchroniser (
+    input  logic clk,
+    input  logic rst_n,
+    output logic reset_n
+);
+
+    logic stage;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            stage   <= 1'b0;
+            reset_n <= 1'b0;
+        end else begin
+            stage   <= 1'b1;
+            reset_n <= stage;
+        end
+    end
+
+endmodule

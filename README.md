@@ -189,6 +189,126 @@ which is the state of the project today.
 | tap_h, tap_o | out | 62.5 MHz monitor taps of the helper chain and of the ILFD chain |
 | clk62 | out | reference divided by four, the logic clock |
 
+## Logic
+
+The control logic is synthesisable SystemVerilog in `rtl/`, one block a file, with `kerfclk_logic`
+at the top. It runs on clk62 and counts fb, tap_h and tap_o each in a Gray counter clocked by that
+signal, which clk62 reads through two-flop synchronisers. A window's count is the difference of two
+such reads W cycles apart, and the count is exact to within one, because only one Gray bit can be in
+flight at a sampling edge.
+
+| file | block |
+|---|---|
+| `kerfclk_logic.sv` | top: the three counters, the window, the watchdog, the sequencer and the registers |
+| `tap_counter.sv`, `gray_counter.sv`, `synchroniser.sv`, `reset_synchroniser.sv` | a tap's counter in its own domain and its read on clk62 |
+| `window_counter.sv` | counts fb and both taps over 64, 128 or 256 cycles |
+| `sequencer.sv` | the acquisition steps, lock checks and flags |
+| `watchdog.sv` | stopped-reference watchdog on tap_h |
+| `registers.sv` | register block |
+| `kerfclk_logic_cosim.sv` | the same logic with one input and one output vector for ngspice's d_cosim |
+
+rst_n resets every flop at once and is released on the second edge of each block's own clock. After
+reset the start bit is set, so the sequencer goes through the acquisition steps of the plan. Every
+window starts with 4 cycles of settling, the first 2 of them with clr high, and is judged 2 cycles
+after it ends, so that a slip at its end still reaches the sequencer through its synchroniser. The
+outputs b, k, en, pre, hen, sen, wide and clr come straight from flops.
+
+| step | state | what the logic does | clk62 cycles |
+|---|---|---|---|
+| 1 | 1 | en high, pre high, hen and sen low | 64 |
+| 2 | 2 | four binary steps on b from code 8, fb over 64 cycles against 256 (a count of 256 or more keeps the bit, since a higher code is a lower frequency), then codes c and c + 1 over 128 cycles against 512, and the nearer is kept | 548 |
+| 3 | 3 | pre low, hen and sen high; wide goes high after a 256-cycle window with tap_h within one count of 256, and the step ends after a further window with no slip and tap_h within one count | at least 524 |
+| 4 | 4 | every k over 64 cycles, locked where tap_o and tap_h agree within one; the middle of the run of locked codes (the lower one of an even run) is taken, and the next code up (down from 7) must agree within one over 256 cycles | 823 |
+| 5 | 5, 6 | 256-cycle windows with no slip, both taps within one count of 256, tap_o within one of tap_h and the drift within two counts; lock goes high after the first that passes | 262 each |
+
+That is about 2220 cycles, or 35.5 us, from reset to lock when the helper needs no more than step 3's
+two windows. Step 3 gets 1000 cycles (16 us). When they run out, b moves to the other of the two codes
+of step 2, vt is preset to vmid again for 64 cycles (state 8), and step 3 starts over. A second
+timeout raises band_err. A missing locked code, a run of locked codes with a gap in it or a failed
+neighbour raises cal_err. Either error halts the sequencer (state 7) with the loop left enabled.
+
+The drift is tap_o minus tap_h, read at the end of each check window and taken from the same
+difference at the start of step 5, so it adds up the phase walk of every window since then. A
+free-running ILFD code 0.1 % from 4.0 GHz (design review case 12) walks one count in about four windows.
+A drift beyond two counts fails the check and sets cal_err, since the status register has no bit of
+its own for it.
+
+A check that fails while locked drops lock, sets lol and restarts at step 2 with pre high. With the
+manual bit set the sequencer stays in step 5, so lock goes high again after the next window that
+passes. The watchdog runs on tap_h and fires after 8 tap_h cycles in which a toggle from clk62 has not
+changed. Its flag goes straight into the status byte, so with clk62 stopped the status reads lock low,
+lol high and watchdog high. When clk62 runs again, the sequencer acknowledges the flag, which clears it
+in the tap_h domain, records it and restarts at step 2.
+
+### Registers
+
+Reads are combinational from addr. Writes take effect on the clk62 edge with we high.
+
+| addr | name | access | bits | reset |
+|---|---|---|---|---|
+| 0 | control | rw | 0 start, 1 manual, 2 band force, 3 code force | 0x01 |
+| 1 | status | ro | see below | 0x00 |
+| 2 | band | 3:0 rw, 7:4 ro | 3:0 forced band, 7:4 band in use (b) | 0x88 |
+| 3 | code | 2:0 rw, 6:4 ro | 2:0 forced code, 6:4 code in use (k) | 0x33 |
+| 4 | edges | ro | 2:0 lower lock edge, 6:4 upper lock edge, 7 edges valid | 0x00 |
+| 5 | state | ro | 3:0 sequencer state, 4 window running, 5 other band tried, 6 wide | 0x00 |
+| 6, 7 | fb count | ro | last window's fb count, low byte at 6, bits 9:8 at 7 | 0x00 |
+| 8, 9 | tap_h count | ro | last window's tap_h count, as fb | 0x00 |
+| 10, 11 | tap_o count | ro | last window's tap_o count, as fb | 0x00 |
+| 12 | window | ro | 1:0 length of the last window (0 is 64 cycles, 1 is 128, 2 is 256) | 0x00 |
+| 13 | drift | ro | drift in counts, signed, held at 127 and -128 | 0x00 |
+| 14 | lock map | ro | bit n set when code n locked in the last sweep | 0x00 |
+| 15 | | ro | reads 0 | 0x00 |
+
+Writing start low puts the sequencer in state 0 with en low. Writing it high again starts from step 1
+and clears every status flag. With band force set, step 2 is skipped and b comes from register 2,
+and a timeout in step 3 raises band_err at once. With code force set, step 4 is skipped and k comes
+from register 3. The sequencer states are 0 idle, 1 to 5 the steps, 6 locked, 7 halted on an error
+and 8 the preset before the other band.
+
+| status bit | flag | set when |
+|---|---|---|
+| 0 | lock | a check window passes, low while the watchdog's flag is up |
+| 1 | lol | a check fails after lock, or the watchdog fires |
+| 2 | cal_err | no locked code, a gap in the run, a failed neighbour, or a drift beyond two counts |
+| 3 | band_err | step 3 times out on both bands |
+| 4 | harmonic error | tap_h is more than one count off 256 in a step 5 window, or in the last step 3 window when band_err is raised |
+| 5 | division error | tap_o is more than one count off tap_h in a step 5 window |
+| 6 | watchdog | the watchdog has fired, or its flag is up now |
+| 7 | | reads 0 |
+
+### Checks of the logic
+
+`benches/logic_reset.py` holds rst_n low for five clk62 cycles with every input at a known level, then
+reads every output and rdata at all 16 addresses in reset and again four cycles after release, and
+prints `reset_unknown`, the number of bits that are x or z. It reads 0. The RTL compiles in Icarus 13
+(`iverilog -g2012`) and `make synth` maps it with Yosys (read_slang) onto the typical library of the
+kit's standard cells. The result has 1710 cells, 330 of them flip-flops (sg13g2_dfrbpq_1), and
+29 558 um2, with no latch. `tests/cases/logic_cosim.cir` runs the d_cosim wrapper in ngspice and checks
+that en rises on the third clk62 edge after reset is released.
+
+`benches/logic_check.py` runs the logic in Icarus inside a behavioural loop (`benches/logic_check_tb.sv`).
+It has band frequencies of 8.66 GHz less 82 MHz a code, a K_v of 500 MHz/V, a helper that pulls vt at
+0.2 V/us and slips every reference cycle until the loop locks, taps as divided clocks, and an ILFD whose
+codes run 1.5 % apart about 4.0 GHz and lock within 3 %, so codes 2 to 5 lock. The faults start at
+45 us. These are the results of the eight cases over 100 us, from the model of the loop, in 3.0 s of
+wall time on the development host:
+
+| case | what happens | lock at (us) | status at 100 us |
+|---|---|---|---|
+| cold | cold start, band 8 is 4 MHz above 8.0 GHz | 36.18 | 0x01, band 8, code 3, edges 2 and 5 |
+| boundary | 8.0 GHz halfway between bands 8 and 9 | 36.18 | 0x01, band 8 |
+| nolock | every code free-runs 10 % low | never | 0x04 |
+| weak | no injection, codes free-running 1.4 % low, 0.1 % high and 1.6 % high near 4.0 GHz (case 12) | never | 0x04, run 2 to 4, code 4 fails as neighbour |
+| h31 | the loop moves to the 31st harmonic | 36.18 | 0x3e |
+| div3 | the ILFD divides by three | 36.18 | 0x26 |
+| rail | the oscillator is held 10 MHz off with the helper slipping, taps read 256 or 257 (finding 9) | 36.18 | 0x03, relocked |
+| refstop | clk62 stops for 1 us | 36.18 | 0x42 while stopped, 0x43 after relocking |
+
+In h31 and div3 the ILFD also loses lock or the drift runs away, so cal_err and the division error come
+with the harmonic error, and the halted restart shows the model's fault is still present. These checks
+run in `tests/test_logic.py`, with the reset count, the cosim deck and the synthesis.
+
 ## The loop bench
 
 The whole loop on transistors would take far longer than 30 minutes a corner at 50 steps a cycle, so
