@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from logic_sim import SimulationError, compile_bench, run  # noqa: E402
 
 BENCH = Path(__file__).resolve().parent / "logic_check_tb.sv"
-CASES = ("cold", "boundary", "nolock", "weak", "h31", "div3", "rail", "refstop")
+CASES = ("cold", "boundary", "nearer", "retry", "nolock", "weak", "h31", "div3", "rail", "refstop")
 STATUS = re.compile(r"^status 0x([0-9a-f]{2}) at ([0-9.]+) us state (\d+) b (\d+) k (\d+)$")
-FINAL = re.compile(r"^final (status|band|code|edges|map) 0x([0-9a-f]{2})$")
+FINAL = re.compile(r"^final (status|band|code|edges|state|map) 0x([0-9a-f]{2})$")
 STOPPED = re.compile(r"^stopped status 0x([0-9a-f]{2})$")
 
 
@@ -30,7 +30,7 @@ def read(text):
             stopped = int(match.group(1), 16)
         elif line.startswith("error"):
             raise SimulationError(line)
-    if set(final) != {"status", "band", "code", "edges", "map"}:
+    if set(final) != {"status", "band", "code", "edges", "state", "map"}:
         raise SimulationError(f"the run printed no final registers:\n{text}")
     return changes, final, stopped
 
@@ -58,7 +58,8 @@ def main():
         edges = final["edges"]
         print(f"{case}: lock at {first_lock_us(changes)} us, status 0x{final['status']:02x}, "
               f"band {final['band'] >> 4}, code {(final['code'] >> 4) & 7}, "
-              f"edges {edges & 7}..{(edges >> 4) & 7} (valid {edges >> 7}), map 0x{final['map']:02x}"
+              f"edges {edges & 7}..{(edges >> 4) & 7} (valid {edges >> 7}), map 0x{final['map']:02x}, "
+              f"state 0x{final['state']:02x}"
               + ("" if stopped is None else f", status 0x{stopped:02x} while clk62 stopped"))
     return 0
 

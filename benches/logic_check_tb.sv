@@ -28,6 +28,7 @@ module logic_check_tb;
     real   ilfd_centre = 4.0e9;
     real   ilfd_range = 0.03;     // share of the free-running frequency
     real   fault_us = 1.0e9;
+    int    dead_band = -1;        // a band whose loop never captures
     int    harmonic = 32;
     int    ratio = 2;
     bit    clock_run = 1'b1;
@@ -88,7 +89,7 @@ module logic_check_tb;
                 vt = 0.9;
             if (vt < 0.3)
                 vt = 0.3;
-            if (sen && vt_target > 0.3 && vt_target < 0.9
+            if (sen && b != dead_band && vt_target > 0.3 && vt_target < 0.9
                     && (vt - vt_target) * kv < 1.0e6 && (vt_target - vt) * kv < 1.0e6) begin
                 vt = vt_target;
                 locked = 1'b1;
@@ -130,6 +131,10 @@ module logic_check_tb;
         void'($value$plusargs("fault_us=%f", fault_us));
         if (case_name == "boundary")
             band_top = 8.66e9 + 37.0e6;
+        else if (case_name == "nearer")
+            band_top = 8.66e9 - 20.0e6;
+        else if (case_name == "retry")
+            dead_band = 8;
         else if (case_name == "nolock")
             ilfd_centre = 3.6e9;
         else if (case_name == "weak") begin
@@ -191,6 +196,8 @@ module logic_check_tb;
         #1.0 $display("final code 0x%02h", rdata);
         addr = 4'd4;
         #1.0 $display("final edges 0x%02h", rdata);
+        addr = 4'd5;
+        #1.0 $display("final state 0x%02h", rdata);
         addr = 4'd14;
         #1.0 $display("final map 0x%02h", rdata);
         $display("done");

@@ -140,6 +140,22 @@ def test_cold_start_locks_near_35_us_on_the_middle_code():
     assert final["map"] == 0x3C
 
 
+def test_the_nearer_of_the_last_two_codes_is_kept():
+    lock_us, final, _ = lock_bit_rises("nearer")
+    # codes 7 and 8 sit 66 MHz above and 16 MHz below 8.0 GHz
+    assert final["band"] >> 4 == 8
+    assert final["status"] == 0x01
+
+
+def test_a_band_that_never_captures_moves_to_its_neighbour():
+    lock_us, final, _ = lock_bit_rises("retry")
+    assert final["band"] >> 4 == 9
+    assert final["status"] == 0x01
+    # wide and the other band tried, in state 6, with a window running or not
+    assert final["state"] & 0xef == 0x40 | 0x20 | 6
+    assert 50.0 < lock_us < 56.0
+
+
 def test_no_locking_code_raises_cal_err():
     lock_us, final, _ = lock_bit_rises("nolock")
     assert lock_us is None

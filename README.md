@@ -152,6 +152,7 @@ Two commands do all the set-up, from the project's root:
 |---|---|
 | `make loop` | netlists the cells, compiles the Verilog-A and runs the loop bench at the typical corner |
 | `make test` | the same build, then the measurement and model tests (pytest) |
+| `make synth` | maps the logic onto the kit's standard cells with Yosys, log in `build/synth/yosys.log` |
 
 `make loop` shows each of the bench's lines as its run ends, with that run's ngspice CPU seconds, and
 then the figures that `signoff sim` read. It takes about half an hour on one core. Until the behavioural
@@ -291,8 +292,8 @@ that en rises on the third clk62 edge after reset is released.
 It has band frequencies of 8.66 GHz less 82 MHz a code, a K_v of 500 MHz/V, a helper that pulls vt at
 0.2 V/us and slips every reference cycle until the loop locks, taps as divided clocks, and an ILFD whose
 codes run 1.5 % apart about 4.0 GHz and lock within 3 %, so codes 2 to 5 lock. The faults start at
-45 us. These are the results of the eight cases over 100 us, from the model of the loop, in 3.0 s of
-wall time on the development host:
+45 us. These are the results of the eight cases over 100 us from `python3 benches/logic_check.py` at
+commit 3f2022b, with the behavioural loop around the RTL, in 3.0 s of wall time on the development host:
 
 | case | what happens | lock at (us) | status at 100 us |
 |---|---|---|---|
