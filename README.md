@@ -292,13 +292,15 @@ that en rises on the third clk62 edge after reset is released.
 It has band frequencies of 8.66 GHz less 82 MHz a code, a K_v of 500 MHz/V, a helper that pulls vt at
 0.2 V/us and slips every reference cycle until the loop locks, taps as divided clocks, and an ILFD whose
 codes run 1.5 % apart about 4.0 GHz and lock within 3 %, so codes 2 to 5 lock. The faults start at
-45 us. These are the results of the eight cases over 100 us from `python3 benches/logic_check.py` at
-commit 3f2022b, with the behavioural loop around the RTL, in 3.0 s of wall time on the development host:
+45 us. These are the results of the ten cases over 100 us from `python3 benches/logic_check.py` at
+commit 4a96eaa, with the behavioural loop around the RTL, in 4.8 s of wall time on the development host:
 
 | case | what happens | lock at (us) | status at 100 us |
 |---|---|---|---|
 | cold | cold start, band 8 is 4 MHz above 8.0 GHz | 36.18 | 0x01, band 8, code 3, edges 2 and 5 |
 | boundary | 8.0 GHz halfway between bands 8 and 9 | 36.18 | 0x01, band 8 |
+| nearer | bands 7 and 8 are 66 MHz above and 16 MHz below 8.0 GHz, so the search ends on 7 and keeps 8 | 36.18 | 0x01, band 8 |
+| retry | band 8 never captures, and the helper slips on | 53.22 | 0x01, band 9, other band tried |
 | nolock | every code free-runs 10 % low | never | 0x04 |
 | weak | no injection, codes free-running 1.4 % low, 0.1 % high and 1.6 % high near 4.0 GHz (case 12) | never | 0x04, run 2 to 4, code 4 fails as neighbour |
 | h31 | the loop moves to the 31st harmonic | 36.18 | 0x3e |
