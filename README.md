@@ -200,7 +200,7 @@ flight at a sampling edge.
 
 | file | block |
 |---|---|
-| `kerfclk_logic.sv` | top: the three counters, the window, the watchdog, the sequencer and the registers |
+| `kerfclk_logic.sv` | top level with the three counters, the window, the watchdog, the sequencer and the registers |
 | `tap_counter.sv`, `gray_counter.sv`, `synchroniser.sv`, `reset_synchroniser.sv` | a tap's counter in its own domain and its read on clk62 |
 | `window_counter.sv` | counts fb and both taps over 64, 128 or 256 cycles |
 | `sequencer.sv` | the acquisition steps, lock checks and flags |
@@ -218,9 +218,9 @@ outputs b, k, en, pre, hen, sen, wide and clr come straight from flops.
 |---|---|---|---|
 | 1 | 1 | en high, pre high, hen and sen low | 64 |
 | 2 | 2 | four binary steps on b from code 8, fb over 64 cycles against 256 (a count of 256 or more keeps the bit, since a higher code is a lower frequency), then codes c and c + 1 over 128 cycles against 512, and the nearer is kept | 548 |
-| 3 | 3 | pre low, hen and sen high; wide goes high after a 256-cycle window with tap_h within one count of 256, and the step ends after a further window with no slip and tap_h within one count | at least 524 |
-| 4 | 4 | every k over 64 cycles, locked where tap_o and tap_h agree within one; the middle of the run of locked codes (the lower one of an even run) is taken, and the next code up (down from 7) must agree within one over 256 cycles | 823 |
-| 5 | 5, 6 | 256-cycle windows with no slip, both taps within one count of 256, tap_o within one of tap_h and the drift within two counts; lock goes high after the first that passes | 262 each |
+| 3 | 3 | pre low, hen and sen high. wide goes high after a 256-cycle window with tap_h within one count of 256, and the step ends after a further window with no slip and tap_h within one count | at least 524 |
+| 4 | 4 | every k over 64 cycles, locked where tap_o and tap_h agree within one. The middle of the run of locked codes (the lower one of an even run) is taken, and the next code up (down from 7) must agree within one over 256 cycles | 823 |
+| 5 | 5, 6 | 256-cycle windows with no slip, both taps within one count of 256, tap_o within one of tap_h and the drift within two counts. Lock goes high after the first that passes | 262 each |
 
 That is about 2220 cycles, or 35.5 us, from reset to lock when the helper needs no more than step 3's
 two windows. Step 3 gets 1000 cycles (16 us). When they run out, b moves to the other of the two codes
@@ -228,8 +228,8 @@ of step 2, vt is preset to vmid again for 64 cycles (state 8), and step 3 starts
 timeout raises band_err. A missing locked code, a run of locked codes with a gap in it or a failed
 neighbour raises cal_err. Either error halts the sequencer (state 7) with the loop left enabled.
 
-The drift is tap_o minus tap_h, read at the end of each check window and taken from the same
-difference at the start of step 5, so it adds up the phase walk of every window since then. A
+The drift is how far the running count of tap_o has moved against that of tap_h since step 5 began,
+read at the end of each check window, so it adds up the phase walk of every window since then. A
 free-running ILFD code 0.1 % from 4.0 GHz (design review case 12) walks one count in about four windows.
 A drift beyond two counts fails the check and sets cal_err, since the status register has no bit of
 its own for it.
@@ -284,7 +284,7 @@ and 8 the preset before the other band.
 reads every output and rdata at all 16 addresses in reset and again four cycles after release, and
 prints `reset_unknown`, the number of bits that are x or z. It reads 0. The RTL compiles in Icarus 13
 (`iverilog -g2012`) and `make synth` maps it with Yosys (read_slang) onto the typical library of the
-kit's standard cells. The result has 1710 cells, 330 of them flip-flops (sg13g2_dfrbpq_1), and
+kit's standard cells. At commit 3f2022b, whose RTL is the current one, the result has 1710 cells, 330 of them flip-flops (sg13g2_dfrbpq_1), and
 29 558 um2, with no latch. `tests/cases/logic_cosim.cir` runs the d_cosim wrapper in ngspice and checks
 that en rises on the third clk62 edge after reset is released.
 
@@ -305,11 +305,12 @@ commit 4a96eaa, with the behavioural loop around the RTL, in 4.8 s of wall time 
 | weak | no injection, codes free-running 1.4 % low, 0.1 % high and 1.6 % high near 4.0 GHz (case 12) | never | 0x04, run 2 to 4, code 4 fails as neighbour |
 | h31 | the loop moves to the 31st harmonic | 36.18 | 0x3e |
 | div3 | the ILFD divides by three | 36.18 | 0x26 |
-| rail | the oscillator is held 10 MHz off with the helper slipping, taps read 256 or 257 (finding 9) | 36.18 | 0x03, relocked |
+| rail | the oscillator is held 10 MHz off with the helper slipping, taps read 256 or 257 (design review case 9) | 36.18 | 0x03, relocked |
 | refstop | clk62 stops for 1 us | 36.18 | 0x42 while stopped, 0x43 after relocking |
 
-In h31 and div3 the ILFD also loses lock or the drift runs away, so cal_err and the division error come
-with the harmonic error, and the halted restart shows the model's fault is still present. These checks
+In h31 the ILFD leaves its lock range as well, so the division error and cal_err come with the
+harmonic error. The fault stays in the model in h31 and div3, so the restart ends in band_err or
+cal_err and the sequencer halts. These checks
 run in `tests/test_logic.py`, with the reset count, the cosim deck and the synthesis.
 
 ## The loop bench
