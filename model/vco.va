@@ -1,36 +1,48 @@
-// kerfclk oscillator as a phase integrator
+// kerfclk oscillator as a phase integrator, stepped at the reference rate
 
 `include "disciplines.vams"
 `include "constants.vams"
 
-module vco(vt, phase, sample);
-    input vt;
-    output phase, sample;
-    electrical vt, phase, sample;
+module vco_phase(vt, b0, b1, b2, b3, excess, freq);
+  input vt, b0, b1, b2, b3;
+  inout excess;
+  output freq;
+  electrical vt, b0, b1, b2, b3, excess, freq;
 
-    // f(vt) = f0 + kv (vt - vt0) + k2 (vt - vt0)^2
-    parameter real f0 = 8.0e9;
-    parameter real kv = 400e6;
-    parameter real k2 = 0.0;
-    parameter real vt0 = 0.6;
-    parameter real n = 32;
-    parameter real fref = 250e6 from (0:inf);
-    parameter real amp = 0.8 from [0:inf);
+  // 1/f^2 = c0 + cb.b + p1 vt + p2 vt^2 + p3 vt^3, f in GHz
+  parameter real c0 = 0.015625;
+  parameter real cb0 = 0;
+  parameter real cb1 = 0;
+  parameter real cb2 = 0;
+  parameter real cb3 = 0;
+  parameter real p1 = 0;
+  parameter real p2 = 0;
+  parameter real p3 = 0;
+  parameter real shift = 0;
+  parameter real vdd = 1.2 from (0:inf);
+  parameter real fref = 250e6 from (0:inf);
+  parameter real harmonic = 32 from (0:inf);
 
-    real dv;
-    real freq;
+  real v, inverse, f;
 
-    analog begin
-        dv = V(vt) - vt0;
-        freq = f0 + kv*dv + k2*dv*dv;
-
-        // Excess phase in cycles against n fref, held on a 1 nF node so that
-        // its currents stay near a milliamp. The node has no DC path, and the
-        // deck must set it with .ic because OpenVAF's idt drops its initial
-        // condition after the operating point.
-        I(phase) <+ 1e-9*(ddt(V(phase)) - (freq - n*fref));
-
-        // tank at each reference sampling instant, where the carrier is a whole number of cycles
-        V(sample) <+ amp*sin(2*`M_PI*V(phase));
+  analog function real bit;
+    input level, vdd;
+    real level, vdd;
+    begin
+      bit = 0.5 * (1 + tanh((level - 0.5 * vdd) / (0.05 * vdd)));
     end
+  endfunction
+
+  analog begin
+    v = min(max(V(vt), 0.0), vdd);
+    inverse = c0 + cb0 * bit(V(b0), vdd) + cb1 * bit(V(b1), vdd) + cb2 * bit(V(b2), vdd)
+              + cb3 * bit(V(b3), vdd) + p1 * v + p2 * v * v + p3 * v * v * v;
+    f = 1e9 / sqrt(max(inverse, 1e-6)) + shift;
+    V(freq) <+ 1e-9 * f;
+
+    // Excess phase in cycles against harmonic x fref, on a node that the deck starts with .ic,
+    // since OpenVAF's idt drops its initial condition after the operating point.
+    I(excess) <+ 1e-9 * (ddt(V(excess)) - (f - harmonic * fref));
+
+  end
 endmodule
