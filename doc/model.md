@@ -29,7 +29,7 @@ precision and every term that uses it is periodic in it (runs by hand at this co
 |---|---|---|
 | `c0`, `cb[0..3]` | constant and band weights of 1/f^2 | 1/GHz^2 |
 | `p[0..2]` | p1, p2, p3 | 1/GHz^2 per V, V^2, V^3 |
-| `amp` | tank amplitude, carried for the noise budget; the detector fit already holds it | V |
+| `amp` | tank amplitude, carried for the noise budget (the detector fit already holds it) | V |
 
 ## Filter
 
