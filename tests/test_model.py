@@ -1,4 +1,4 @@
-"""Known-answer tests for the behavioural loop model (model/loop.py and model/*.va)."""
+"""Known-answer tests for the behavioural loop model (model/phase_domain.py and model/*.va)."""
 
 import math
 import sys
@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-import loop  # noqa: E402
+import phase_domain as loop  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 STUB = ROOT / "tests" / "cases" / "logic_stub.sv"

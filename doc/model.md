@@ -3,7 +3,7 @@
 The model is the whole PLL in the phase domain, so that ngspice steps at the reference rate rather
 than at the 8 GHz carrier. The oscillator, the filter, the sampled detector and the ILFD are Verilog-A
 (`model/*.va`, compiled by `make models`), the helper PFD, the dividers and the reference are XSPICE
-digital models, and the logic runs in Icarus through d_cosim. `model/loop.py` writes the deck from a
+digital models, and the logic runs in Icarus through d_cosim. `model/phase_domain.py` writes the deck from a
 parameter set, runs it in one ngspice process and reads the results. The model bench, the loopgain
 bench and the loop bench's comparison with the transistors all run it.
 
@@ -91,7 +91,7 @@ Note that a PFD that sees ck first takes an early fb for one late by T_ref minus
 
 ## Dividers and reference
 
-ck and the two windows are digital events read from a file that `loop.py` writes, with ck rising at
+ck and the two windows are digital events read from a file that `phase_domain.py` writes, with ck rising at
 T_ref/4 and falling (the first sampling instant) at 3 T_ref/4. clk62 divides ck by four. fb is a d_osc
 that integrates f/32 from the tank's frequency, started so that it rises with ck at zero excess, and
 tap_h divides it by four. tap_o is a d_osc on the ILFD's output frequency divided by 64. The digital
