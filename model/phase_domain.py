@@ -82,6 +82,17 @@ def check(params):
             raise ModelError(f"the helper's {name} {params['helper'][name]:.4g} s must lie inside half the reference period")
 
 
+def plain(value):
+    """Numbers as Python floats and ints, since numpy's repr would reach the deck as np.float64(...)."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return type(value)(plain(item) for item in value)
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
 def osdi_files():
     files = [BUILD / f"{name}.osdi" for name in MODULES]
     missing = [str(path) for path in files if not path.is_file()]
@@ -217,6 +228,7 @@ def deck(params, stop, controls=None, logic=None, case=None, copies=None):
     reset_release    when rst_n rises, 20 ns by default
     step             the solver's longest step
     """
+    params, case, copies = plain(params), plain(case), plain(copies)
     check(params)
     case = dict(case or {})
     known = {"shift", "reference_cycles", "writes", "fb_state", "tap_h_state", "tap_o_state", "excess", "psi",
