@@ -2,6 +2,7 @@
 
 import numpy as np
 
+import fits
 import measure
 import pfd
 import snapshot
@@ -348,7 +349,8 @@ def lock_run(corner, name, setup, shift):
         raise BenchError(f"{name}: ck period {window['period'] * 1e12:.3f} ps over the window, not within "
                          f"{PERIOD_TOLERANCE * 1e12} ps of the source's, so the reference path did not start settled")
     first, last = window["samples"][0], window["samples"][-1]
-    return dict(window, errors_ps=window["errors"] * 1e12,
+    return dict(window, errors_ps=window["errors"] * 1e12, vt=setup["vt"], span=stop,
+                hold=fits.low_time(time, waves["v(ck)"], corner.vdd / 2, SEN_ON),
                 power_w=measure.average_power(time, waves["i(vdd)"], corner.vdd, first, last),
                 blocks_w={name: measure.average_power(time, -waves[meter], corner.vdd, first, last)
                           for name, meter in meters.items()})

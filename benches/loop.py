@@ -10,14 +10,24 @@ import lock
 import measure
 import oscillator
 import reference
+import numpy as np
+
+import fits
 import sampling
-from spice import CPU_SECONDS, BenchError, Corner, SimulationError, free_cores, side_by_side
+from spice import CPU_SECONDS, ROOT, BenchError, Corner, SimulationError, free_cores, side_by_side
+
+sys.path.insert(0, str(ROOT / "model"))
+import phase_domain  # noqa: E402
 
 STEP_PS = 4.0
 
 # three phases fix the detector's sinusoid, and the null runs on transistors correct its null
 FIT_PHASES = (0.0, 1 / 3, 2 / 3)
 HARMONIC = 32
+
+# the model's helper and ILFD take no part in the step response, so they keep the plan's values
+PLAN_HELPER = {"pump": 40e-6, "zone": 1e-9, "zone_wide": 1.5e-9}
+PLAN_ILFD = {"free": [4e9 * (1 + 0.015 * (3.5 - code)) for code in range(8)], "lock": 0.0275 * 4e9, "ratio": 2}
 
 # A tenth of the plan's 0.375 uA/rad: a pump this weak or weaker is not wired to the loop.
 DEAD_KPD = 0.0375e-6
@@ -153,6 +163,8 @@ def bench(corner):
         print(f"division = {run['division']:.5f}")
     print(f"correction = {1 if verdict['passed'] else -1}")
 
+    agreement(corner, say, fit, found["kpd_a_per_rad"], late, response)
+
     power = measure.lock_power(late["power_w"], late["blocks_w"], lock.HELPER, lock.helper_power(corner))
     helper, idle, rest = power["helper_w"], power["idle_w"], power["rest_w"]
     say(f"run helper ({name}, schematic): {lock.HELPER[1:]} on its own in lock (en and wide high, fb and ck in "
@@ -169,6 +181,44 @@ def bench(corner):
 
     print_cpu(corner)
     return 0
+
+
+def model_params(corner, fit, kpd, hold, loop_filter):
+    """The phase-domain model on the lock band: f(vt) from the vco fit as the tank law, K_pd at the
+    transistor null with no offset, since the runs start from that null, and the fitted filter."""
+    c2, c1, c0 = fit["coefficients"]
+    vts = np.linspace(0.3, corner.vdd - 0.3, 9)
+    frequencies = np.polyval([c2, c1, c0], vts - fit["vt_mid"])
+    p3, p2, p1, base = np.polyfit(vts, (frequencies / 1e9) ** -2, 3)
+    return {"vdd": corner.vdd, "fref": 1 / lock.T_REF,
+            "oscillator": {"c0": base, "cb": [0.0] * 4, "p": [p1, p2, p3], "amp": fit["amp"]},
+            "detector": {"swing": kpd, "offset": 0.0, "null": 0.0, "hold": hold},
+            "filter": {key: loop_filter[key] for key in ("r", "c1", "c2", "r3", "c3")},
+            "helper": PLAN_HELPER, "ilfd": PLAN_ILFD}
+
+
+def agreement(corner, say, fit, kpd, late, response):
+    """The model's half-difference response from the transistors' start step, against theirs."""
+    name = corner.name
+    loop_filter = fits.filter(corner)
+    params = model_params(corner, fit, kpd, late["hold"], loop_filter)
+    step = response[0] * 1e-12
+    model = phase_domain.step_response(params, corner.dir / "model", late["vt"], 0, step, len(response) - 1)
+    errors = model["errors"] * 1e12
+    if len(errors) != len(response):
+        raise BenchError(f"the model gave {len(errors)} samples for the transistors' {len(response)}")
+    worst = float(np.max(np.abs(errors - response)))
+    say(f"run model ({name}, model fitted at the corner): K_pd {kpd * 1e6:.3f} uA/rad at the transistor null, "
+        f"K_v {model['kv_hz_v'] / 1e6:.1f} MHz/V at vt {late['vt']:.4f} V, hold {late['hold'] * 1e9:.3f} ns, "
+        f"filter R {loop_filter['r'] / 1e3:.2f} kohm, C1 {loop_filter['c1'] * 1e12:.2f} pF, "
+        f"C2 {loop_filter['c2'] * 1e12:.3f} pF; half-difference response in ps from the transistors' "
+        f"{response[0]:.3f} ps start: " + " ".join(f"{value:.3f}" for value in errors), "filter", "model")
+    transistor_rate = late["span"] / 1e-6 / cpu_by_step(corner)["lock_late"]
+    print(f"run model ({name}): {model['us_per_cpu_s']:.3f} simulated us per CPU-s, against "
+          f"{transistor_rate:.5f} for the whole top level on transistors (lock_late)")
+    print(f"run model ({name}): largest difference from the transistors' response {worst:.3f} ps, "
+          f"{worst / abs(response[0]) * 100:.2f} % of the step")
+    print(f"agree_pct = {worst / abs(response[0]) * 100:.2f}")
 
 
 def settle(corner, fit, null):

@@ -554,7 +554,8 @@ def step_response(params, folder, start_vt, band, step, cycles=10, code=0):
     errors_late = (null - sampled(result["waves"], "v(excess)", at)) / cycles_per_second
     errors_early = (null - sampled(result["waves"], "v(excess_1)", at)) / cycles_per_second
     return {"errors": 0.5 * (errors_late - errors_early), "late": errors_late, "early": errors_early,
-            "instants": at, "null": null, "kv_hz_v": kv, "start_vt": start_vt, "cpu_s": result["cpu_s"]}
+            "instants": at, "null": null, "kv_hz_v": kv, "start_vt": start_vt, "cpu_s": result["cpu_s"],
+            "us_per_cpu_s": result["us_per_cpu_s"]}
 
 
 def cold_start(params, folder, stop=40e-6, case=None, logic=LOGIC, record=()):
