@@ -22,10 +22,14 @@ module adler(k0, k1, k2, freq, psi, rate);
   parameter real ratio = 2 from (0:inf);
   parameter real vdd = 1.2 from (0:inf);
 
+  // from stuck_at on, the output is the tank divided by stuck whatever the code (0 never)
+  parameter real stuck = 0 from [0:inf);
+  parameter real stuck_at = 0;
+
   // how far psi may move in a step
   parameter real stride = 0.05 from (0:inf);
 
-  real s0, s1, s2, code, drift;
+  real s0, s1, s2, code, drift, divide;
 
   analog function real bit;
     input level, vdd;
@@ -44,10 +48,15 @@ module adler(k0, k1, k2, freq, psi, rate);
 
     // psi = output phase - tank phase / ratio, in cycles
     drift = code - 1e9 * V(freq) / ratio - lock * sin(2 * `M_PI * V(psi));
+    divide = ratio;
+    if (stuck > 0 && $abstime >= stuck_at) begin
+      drift = 0;
+      divide = stuck;
+    end
     I(psi) <+ 1e-9 * (ddt(V(psi)) - drift);
 
     // the output's frequency in GHz, for the monitor divider
-    V(rate) <+ 1e-9 * (1e9 * V(freq) / ratio + drift);
+    V(rate) <+ 1e-9 * (1e9 * V(freq) / divide + drift);
 
     // A beating divider moves at most stride a step.
     $bound_step(stride / max(abs(drift), 1.0));

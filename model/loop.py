@@ -170,8 +170,9 @@ def first_level(value):
     return int(sorted(value)[0][1] >= 0.5)
 
 
-def register_writes(writes, vdd, period):
-    """we, addr and wdata for a list of (time, addr, data), holding addr at the status register between them."""
+def register_writes(writes, vdd, period, reads=()):
+    """we, addr and wdata for a list of (time, addr, data), and addr alone for a list of reads as (time,
+    addr), each held for two clk62 cycles, with addr at the status register between them."""
     cycle = CLK62_DIVISION * period
     we, addr, data = [(0.0, 0)], {i: [(0.0, STATUS >> i & 1)] for i in range(4)}, {i: [(0.0, 0)] for i in range(8)}
     for t, address, value in sorted(writes):
@@ -180,6 +181,9 @@ def register_writes(writes, vdd, period):
             addr[i] += [(t, address >> i & 1), (t + 2 * cycle, STATUS >> i & 1)]
         for i in range(8):
             data[i] += [(t, value >> i & 1)]
+    for t, address in reads:
+        for i in range(4):
+            addr[i] += [(t, address >> i & 1), (t + 2 * cycle, STATUS >> i & 1)]
     lines = [source("we", "a_we", we, vdd)]
     lines += [source(f"addr{i}", f"a_addr{i}", addr[i], vdd) for i in range(4)]
     lines += [source(f"wdata{i}", f"a_wdata{i}", data[i], vdd) for i in range(8)]
@@ -220,7 +224,7 @@ def deck(params, stop, controls=None, logic=None, case=None, copies=None):
     check(params)
     case = dict(case or {})
     known = {"shift", "reference_cycles", "writes", "fb_state", "tap_h_state", "tap_o_state", "excess", "psi",
-             "vc", "vt", "step", "reset_release"}
+             "vc", "vt", "step", "reset_release", "reads", "force", "stuck", "fb_drift"}
     unknown = set(case) - known
     if unknown:
         raise ModelError(f"unknown case keys {', '.join(sorted(unknown))}")
@@ -277,7 +281,7 @@ def deck(params, stop, controls=None, logic=None, case=None, copies=None):
             + " ".join(f"a_wdata{i}" for i in range(8)) + "] [d_rst_n d_we "
             + " ".join(f"d_addr{i}" for i in range(4)) + " " + " ".join(f"d_wdata{i}" for i in range(8)) + "] bridge",
             source("rst_n", "a_rst_n", [(0.0, 0), (case.get("reset_release", RESET_RELEASE), 1)], vdd),
-            *register_writes(case.get("writes", []), vdd, period),
+            *register_writes(case.get("writes", []), vdd, period, case.get("reads", [])),
         ]
     else:
         controls = dict(controls or {})
@@ -314,21 +318,24 @@ def deck(params, stop, controls=None, logic=None, case=None, copies=None):
         f"bhelper 0 vc i = {helper['pump']} * (v(up) - v(dn)) / {vdd}",
     ]
 
-    # loops on the shared reference
+    # loops on the shared reference, with a forced tank frequency (Hz) and an ILFD stuck at another
+    # ratio from a time on
     cb, p = oscillator["cb"], oscillator["p"]
+    forced_at, forced = case.get("force", (0.0, 0.0))
+    stuck_at, stuck = case.get("stuck", (0.0, 0.0))
     free = ilfd["free"]
     lines += [
         "",
         "* loop",
         f".model tank vco_phase c0={oscillator['c0']!r} cb0={cb[0]!r} cb1={cb[1]!r} cb2={cb[2]!r} cb3={cb[3]!r} "
         f"p1={p[0]!r} p2={p[1]!r} p3={p[2]!r} shift={case.get('shift', 0.0)!r} vdd={vdd} fref={fref!r} "
-        f"harmonic={HARMONIC}",
+        f"harmonic={HARMONIC} forced={forced!r} forced_at={forced_at!r}",
         f".model pump sampler swing={detector['swing']!r} offset={detector['offset']!r} null={detector['null']!r} "
         f"hold={detector['hold']!r} fref={fref!r} harmonic={HARMONIC} vdd={vdd} origin={origin!r} cycles={cycles}",
         f".model rc loop_filter r={lpf['r']!r} c1={lpf['c1']!r} c2={lpf['c2']!r} r3={lpf['r3']!r} c3={lpf['c3']!r} "
         f"vdd={vdd}",
         f".model divider adler " + " ".join(f"free{i}={value!r}" for i, value in enumerate(free))
-        + f" lock={ilfd['lock']!r} ratio={ilfd['ratio']!r} vdd={vdd}",
+        + f" lock={ilfd['lock']!r} ratio={ilfd['ratio']!r} vdd={vdd} stuck={stuck!r} stuck_at={stuck_at!r}",
     ]
     # the dividers read the tank's and the ILFD's frequency at the first step
     start = frequency(params, sum(bit << i for i, bit in enumerate(initial_bits)), vt0, case.get("shift", 0.0))
@@ -359,10 +366,23 @@ def deck(params, stop, controls=None, logic=None, case=None, copies=None):
         f"fall_delay={DELAY})",
         f".model by4 d_fdiv(div_factor={FB_PER_TAP} high_cycles={FB_PER_TAP // 2} "
         f"i_count={int(case.get('tap_h_state', 0)) % FB_PER_TAP} rise_delay={DELAY} fall_delay={DELAY})",
-        "afb freq d_fb by32",
+        "afb fb_rate d_fb by32" if "fb_drift" in case else "afb freq d_fb by32",
         "atap_h d_fb d_tap_h by4",
         "atap_o rate d_tap_o by64",
     ]
+
+    # fb's phase leads the tank's by a number of tank cycles given at times as (time, cycles), linear
+    # between them and zero before the first, so fb runs that much faster between them
+    if "fb_drift" in case:
+        points = [(0.0, 0.0)] + sorted(case["fb_drift"])
+        times = [t for t, _ in points]
+        if len(points) < 3 or points[1][1] != 0 or any(b - a <= 2 * EDGE for a, b in zip(times, times[1:])):
+            raise ModelError("fb_drift needs times after 0 and apart, starting from 0 cycles")
+        rates = [(c1 - c0) / (t1 - t0) / 1e9 for (t0, c0), (t1, c1) in zip(points, points[1:])] + [0.0]
+        pwl = ["0 0", f"{times[1]!r} 0"] + [f"{t + EDGE!r} {rate!r} {t_next!r} {rate!r}"
+                         for t, rate, t_next in zip(times[1:], rates[1:], times[2:] + [times[-1] + 2 * EDGE])]
+        lines += [f"vfb_drift fb_drift 0 pwl({' '.join(pwl)})",
+                  "bfb_rate fb_rate 0 v = v(freq) + v(fb_drift)"]
     lines.append(".ic " + " ".join(initial))
     lines.append(f".options method=trap reltol=1e-3 abstol=1e-15 maxord=2 itl4=50")
     reference = reference_events(period, origin, cycles, helper["zone"], helper["zone_wide"], stop)

@@ -23,6 +23,10 @@ module vco_phase(vt, b0, b1, b2, b3, excess, freq);
   parameter real fref = 250e6 from (0:inf);
   parameter real harmonic = 32 from (0:inf);
 
+  // a frequency in Hz held from forced_at on, whatever vt and the bands are (0 leaves the tank law)
+  parameter real forced = 0 from [0:inf);
+  parameter real forced_at = 0;
+
   real v, inverse, f;
 
   analog function real bit;
@@ -38,6 +42,8 @@ module vco_phase(vt, b0, b1, b2, b3, excess, freq);
     inverse = c0 + cb0 * bit(V(b0), vdd) + cb1 * bit(V(b1), vdd) + cb2 * bit(V(b2), vdd)
               + cb3 * bit(V(b3), vdd) + p1 * v + p2 * v * v + p3 * v * v * v;
     f = 1e9 / sqrt(max(inverse, 1e-6)) + shift;
+    if (forced > 0 && $abstime >= forced_at)
+      f = forced;
     V(freq) <+ 1e-9 * f;
 
     // Excess phase in cycles against harmonic x fref, on a node that the deck starts with .ic,

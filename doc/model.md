@@ -151,5 +151,10 @@ the logic at commit c596205 locked at 36.18 us and took 11.7 CPU-s on the develo
 A case changes what the parameters do not: `shift` (Hz on the tank, for a tank that cannot reach
 8 GHz), `reference_cycles`, `writes` ([(time, addr, data)], for a forced band or manual mode),
 `excess`, `psi`, `vc`, `vt`, `fb_state`, `tap_h_state`, `tap_o_state`, `reset_release` and `step`.
+Faults that start in lock take a time: `force` ((time, Hz), the tank held at that frequency from then
+on, whatever vt and the bands), `stuck` ((time, ratio), the ILFD's output the tank over that ratio from
+then on, whatever its code) and `fb_drift` ([(time, cycles)], fb's lead on the tank in tank cycles,
+zero up to the first time and linear between them). `reads` ([(time, addr)]) sets addr for two clk62
+cycles at each time, so a bench can read registers besides the status.
 A missing parameter, osdi file or logic source, a failed iverilog or ngspice run and a garbled result
 raise.
