@@ -33,8 +33,8 @@ ILFD_LOCK = 0.0275
 
 
 def tank_law(center=TARGET + BAND_OFFSET, band=BAND_AT_TARGET, step=BAND_STEP, kv=KV, rails=KV_AT_RAILS):
-    """1/f^2 (f in GHz) against band code and vt: equal steps of 1/f^2 a code, K_v falling to rails x kv
-    at 0 and vdd along a parabola about vmid."""
+    """1/f^2 (f in GHz) against band code and vt: equal steps of 1/f^2 a code, and a slope in vt that
+    gives kv at vmid and falls along a parabola to rails of that at 0 and vdd."""
     vmid = VDD / 2
     slope = 2 / (center / 1e9) ** 3
     weight = slope * step / 1e9

@@ -24,8 +24,8 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - The band search counts fb in its own Gray counter (31 MHz a count), decides each step against
        8.0 GHz and keeps the nearer of the last two codes. A helper that does not lock tries the
        neighbouring band, then raises band_err.
-     - Pending: logic bench case with 8.0 GHz at a band boundary, and the model's cold start at every
-       corner.
+     - Logic bench case 2 (boundary), with case 1 (cold) for the band nearest 8.0 GHz. Pending: the
+       model's cold start at every corner.
    * - 2
      - 250 MHz/V over a 0.6 V window spans 150 MHz against 80 MHz steps, so adjacent bands overlap by
        0.88 code at typical and 0.53 at slow.
@@ -82,14 +82,13 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - medium
      - The helper's pump has a dead zone of a quarter reference period and a sticky slip flag. Lock
        needs no slip over a 256-cycle window and both taps within one count.
-     - Pending: logic bench case with vt at a rail and the VCO 10 MHz off. The slip flag is in the
-       pfd_cp cell.
+     - Logic bench case 6 (rail). The slip flag is in the pfd_cp cell.
    * - 10
      - refin stops, clk62 stops, and lock stays high with the registers frozen while the VCO drifts.
      - medium
      - A watchdog in the tap_h domain drops lock and raises lol after 8 tap_h cycles without a clk62
        toggle.
-     - Pending: logic bench case with the reference stopped.
+     - Logic bench case 7 (refstop).
    * - 11
      - -99 dBc/Hz at 1 MHz and a figure of merit of 181 dBc/Hz disagree at 2.4 mW.
      - low
@@ -103,7 +102,7 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - After centring, a neighbouring code is also counted over 256 cycles and cal_err is raised unless
        both read within one count. While locked, tap_o minus tap_h is accumulated across windows and a
        drift beyond two counts is flagged.
-     - Pending: logic bench case with free-running codes near 4.0 GHz and no code locking.
+     - Logic bench case 8 (weak).
    * - 13
      - The helper stops as soon as fb enters its dead zone. A lock 20 ps inside the edge at -40 C is
        broken when a 2 % change of the zone's 1 ns delay moves the edge past fb as the chip warms, so
@@ -111,7 +110,8 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - medium
      - Acquire with the T_ref/4 zone, then widen it to 3 T_ref/8 once tap_h is within one count, before
        slip is tested. Budget the drift of fb and of the zone delay below the difference at all corners.
-     - Pending: pfd_cp with a widened zone, and a logic bench case that moves fb across the narrow edge.
+     - pfd_cp's wide input (3 T_ref/8), and logic bench case 9 (drift), which moves fb across the narrow
+       edge with lock held.
    * - 14
      - With sen miswired, a VCO that starts 4 ps late and 0.4 MHz high leaves 2 ps after ten cycles,
        which the working model also leaves, so correction, harmonic and agreement pass with no loop.

@@ -313,6 +313,62 @@ harmonic error. The fault stays in the model in h31 and div3, so the restart end
 cal_err and the sequencer halts. These checks
 run in `tests/test_logic.py`, with the reset count, the cosim deck and the synthesis.
 
+### The logic bench
+
+`benches/logic.py` runs the same RTL through d_cosim inside the behavioural model, so the band search,
+the helper, the ILFD centring and the lock checks act on the plan's filter, detector, helper pump and
+Adler ILFD rather than on a loop written for the logic. No process corner bears on the logic, so the
+bench gives the model the plan's nominal figures and fits nothing. The 16 bands take equal steps of
+1/f^2, 80 MHz apart near 8 GHz, and run from 8.73 GHz (code 0) to 7.50 GHz (code 15) at vmid, with
+band 8 at 8.004 GHz. K_v is 400 MHz/V at vmid, 345 and 376 MHz/V at 0.3 and 0.9 V, and 223 and
+261 MHz/V at the rails. K_pd is 0.375 uA/rad with a 1 ns hold, the filter is 20 kohm, 21 pF,
+0.45 pF, 2 kohm and 0.4 pF, and the helper pumps 40 uA with zones of T_ref/4 and 3 T_ref/8. The ILFD
+codes run 1.5 % apart from 5.25 % above to 5.25 % below 4.0 GHz and lock within 2.75 %, so codes 2 to
+5 lock and the logic must take code 3. addr rests at the status register, and at the end of each
+run the band, code, edges, state, drift and lock map registers are read in turn.
+
+Every fault starts at 38 us, after the lock at 36.18 us. In case 3 the tank is forced to 31 f_ref, in
+case 6 it is forced 10 MHz high whatever vt does, which stands for a loop that has run vt into a rail
+short of 8.0 GHz, and in case 4 the ILFD's output becomes the tank divided by three. Case 5 sets the
+lock range to zero, and case 8 has every code free-running 1.5 % apart with code 3 0.1 % above
+4.0 GHz. Case 7 stops the reference, and with it clk62 and the sampler, after its last cycle before
+38 us.
+
+After lock, fb sits 1.035 ns after ck, 35 ps outside the narrow zone, because the helper lets go at
+the zone's edge and the sampling loop then settles on the tank's nearest null. Lock holds there only
+because wide is already high (design review case 13). Case 9 therefore first brings fb to 0.85 ns,
+inside T_ref/4, over 1.5 us, and then drifts it out to 1.25 ns over 4 us. It measures fb against ck
+at both ends of the drift, so a drift that misses the narrow edge fails the case.
+
+These results are from `signoff sim signoff/kerfclk.toml logic --out /tmp/logicbench/run1` at commit
+a0eb33e (source: model). The nine runs took 112.5 CPU-s together on the development host, 3.0 to
+4.2 simulated us per CPU-s, in 2.0 minutes of wall time on two cores.
+
+| # | case | checks | lock at (us) | at the end | result |
+|---|---|---|---|---|---|
+| 1 | cold start | lock by 40 us, no error flag, band 8, code 3, edges 2 and 5, state 6 | 36.18 | 0x01, band 8, code 3, state 6 | pass |
+| 2 | 8.0 GHz halfway between bands 8 and 9 | lock, band 8 or 9, vt within 0.3 to 0.9 V, no band_err | 36.18 | 0x01, band 8, vt 0.500 V | pass |
+| 3 | lock forced on the 31st harmonic | harmonic error and lol, lock low | 36.18 | 0x36, searching the band again | pass |
+| 4 | ILFD stuck at divide-by-three | division error and lol, lock low | 36.18 | 0x26, searching the band again | pass |
+| 5 | no ILFD code locking | cal_err, no lock, state 7 | never | 0x04, code 4, state 7 | pass |
+| 6 | oscillator 10 MHz off | lol within two 256-cycle windows, lock low | 36.18 | 0x02, lol 2.4 us after the fault | pass |
+| 7 | reference stopped | clk62 stopped, status with lock low, lol and watchdog | 36.18 | 0x42 | pass |
+| 8 | free-running ILFD (design review case 12) | cal_err, no lock, state 7 | never | 0x04, code 4, state 7 | pass |
+| 9 | fb across the narrow edge (design review case 13) | lock held, no slip, no lol, wide high, fb 0.85 ns and then 1.25 ns from ck | 36.18 | 0x01, fb 1.250 ns after ck | pass |
+
+In cases 5 and 8 the codes 0.75 % and 0.1 % from 4.0 GHz read within one count over 64 cycles, so
+centring takes a run of two or three codes, and the neighbour counted over 256 cycles raises cal_err.
+In case 3 the ILFD leaves its lock range too, so the division error and cal_err (from the drift)
+come with the harmonic error. The bench prints failures (checks missed over all cases), cases,
+flag_h31, flag_div3 and flag_calerr from cases 3, 4 and 5, and the reset count. Its runs go side by
+side on the cores that no ngspice holds, one ngspice each, and case 9 waits for case 1, whose fb
+offset at 38 us sets its drift. `tests/test_logic_bench.py` checks the status decoding, each verdict
+on made-up events and the model's fault keys. The fault `tests/cases/faults/logic-div3.patch` makes
+the lock check compare tap_h with itself in its division test. In `signoff sim` on a copy of commit
+a0eb33e with the patch applied (`--out /tmp/logicbench/fault2`), case 4 ended with status 0x06, lock
+fell but the division error never rose, and the bench printed flag_div3 = 0 and failures = 1, so
+logic_flags_div3 and logic_bench both failed.
+
 ## The loop bench
 
 The whole loop on transistors would take far longer than 30 minutes a corner at 50 steps a cycle, so
