@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 import logic_reset  # noqa: E402
 import spice  # noqa: E402
-from model import loop as model  # noqa: E402
+from model import phase_domain as model  # noqa: E402
 
 # The plan's nominal loop. No process corner bears on the logic, so the bench runs these figures
 # and fits nothing.
