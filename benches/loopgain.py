@@ -63,6 +63,8 @@ def main():
         detector = fits.detector(corner, law["amp"], law["common"])
         print(f"kpd_ua_rad_low = {detector['kpd_low'] * 1e6:.4f}")
         print(f"kpd_ua_rad_high = {detector['kpd_high'] * 1e6:.4f}")
+        for end in ("low", "high"):
+            print(f"offset_na_{end} = {detector['ends'][end]['offset'] * 1e9:.2f}")
 
         # a pump with no lock point at either end of the window leaves the loop without gain
         if detector["kpd_low"] == 0 and detector["kpd_high"] == 0:

@@ -39,7 +39,9 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - high
      - Hold the loop-gain product to 0.8 to 1.25 through the nearer-band search (K_v), amplitude control
        (gm A), rppd degeneration (gm R) and the hold time (tau).
-     - Pending: loopgain bench at every corner, at the lock point and the neighbouring bands' lock points.
+     - loopgain bench (bandwidth_min, bandwidth_max, peaking) at every corner, at the lock point and the
+       neighbouring bands' lock points. Pending: bandwidth_max fails at every corner, bandwidth_min at
+       typ and peaking at typ and slow (vco-kv-spread, sspd-gain).
    * - 4
      - From a quarter-cycle error, ten reference cycles move the VCO by 0.06 to 0.12 cycle, so the
        harmonic reads 31.988 to 31.994, and a fitted vt adds 0.005 for each 1.25 MHz of fit error.
@@ -138,7 +140,8 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - Add the temperature drift to each band's required span and use a 128-cycle window for the
        deciding search counts. The loopgain bench keeps the band found at one temperature end and
        measures at the other.
-     - Pending: loopgain bench across temperature, and the logic's search window.
+     - loopgain bench, which evaluates the band found at each temperature end at the other. Pending:
+       the logic's search window.
    * - 17
      - In the sign-off run at typ both ten-cycle runs read harmonic 31.92 and correction -1, with start
        errors of -40 and -48 ps against a null at -22 ps, while the oscillator held 8.000 GHz within
@@ -199,7 +202,7 @@ loop bench on schematics; the sign-off run that holds each row is named in the R
        string. In the sspd's own deck K_pd was 0.377 / 0.380 uA/rad at typ; in the top level's
        loads (detector bench by hand) it is 0.515 / 0.517 at typ, 0.391 / 0.394 at slow and 0.479 /
        0.487 at fast, so the mirror ratio needs setting again.
-     - detector bench (kpd_ua_rad_low, kpd_ua_rad_high, offset_na_low, offset_na_high) at every corner.
+     - loopgain bench (kpd_ua_rad_low, kpd_ua_rad_high, offset_na_low, offset_na_high) at every corner.
        Pending: sspd-gain at fast.
    * - R6
      - The dead-zone delay follows the process and the zone has no hysteresis.
@@ -269,7 +272,7 @@ loop bench on schematics; the sign-off run that holds each row is named in the R
    * - C5
      - Short pump mirrors add a DIBL offset across the vc window.
      - Cascoded mirror outputs; the offset is printed at both ends of the window.
-     - detector bench at every corner.
+     - loopgain bench at every corner.
 
 Review of the corners work
 --------------------------
@@ -304,7 +307,7 @@ stands in ``signoff/pending``.
        gives 5.7 to 9.4 MHz of bandwidth.
      - K_pd back to 0.375 uA/rad in the top level's loads, and K_v within 15 % across the window from
        varactor groups whose steps are spread across it (D1).
-     - Pending: vco-kv-spread and sspd-gain, then the loopgain rows.
+     - loopgain bench (bandwidth_min, bandwidth_max, peaking). Pending: vco-kv-spread and sspd-gain.
    * - R17
      - The 37 % rise of K_pd was put on ck's loads, but the detector bench gives 0.5150 uA/rad with
        pfd_cp and tspc_div4 on ck and 0.5196 without.
@@ -362,10 +365,10 @@ stands in ``signoff/pending``.
    * - R25
      - The loop rows pass with the loop open, and no fault shows a loop row failing.
      - Known-answer tests of the lock-run arithmetic at 31, 32 and 33 times the reference and with a
-       divide-by-three; the fault fault-circuit-loop takes the sampler's enable from hen. The loop
+       divide-by-three; the fault fault-circuit-model takes the sampler's enable from hen. The loop
        bench stops after its detector run once the pump shows no gain, and the fault is aimed at the
-       detector bench's own row (R36).
-     - tests/test_lock_runs.py; the fault fault-circuit-loop (detector_gain).
+       loopgain bench, where K_pd of zero leaves the loop no bandwidth (R36).
+     - tests/test_lock_runs.py; the fault fault-circuit-model (bandwidth_min).
    * - R26
      - refbuf pushes -122 ps/V at 20 MHz at slow against 100 ps/V, since its self-bias pole sits at 13
        to 20 MHz.

@@ -35,7 +35,9 @@ built are listed in `signoff/pending` with their reasons, and every CI run print
 The rows below come from the clean-clone sign-off run of commit 14fd365 given under CPU time (that of
 e5f0d30 gave every figure the same), at the corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C;
 fast: ff, 1.26 V, -40 C; the oscillator's rows also at the other temperature end). Two figures in a cell
-are -40 C / 125 C for the vco bench, and the late / early lock runs for lock_division.
+are -40 C / 125 C for the vco bench, and the late / early lock runs for lock_division. The loopgain
+bench's rows come from runs by hand on this host (see The loopgain bench), and a bandwidth range is the
+smallest and largest over its lock points.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
@@ -48,7 +50,9 @@ are -40 C / 125 C for the vco bench, and the late / early lock runs for lock_div
 | ilfd_lock_below (%) | at least 2.0 | 2.00 | 2.00 | 3.00 | ilfd bench, schematic |
 | ilfd_lock_above (%) | at least 2.0 | 3.50 | pending: 1.50 | 3.00 | ilfd bench, schematic |
 | adc_clock_swing (V, own row) | at least 0.12 | 0.351 | 0.253 | 0.426 | ilfd bench, schematic |
-| detector_gain, _high (uA/rad, own rows) | at least 0.25 | 0.515 / 0.517 | 0.391 / 0.394 | 0.479 / 0.487 | detector bench, schematic around a stiff carrier |
+| detector_gain, _high (uA/rad, own rows) | at least 0.25 | 0.483 / 0.485 | 0.427 / 0.430 | 0.517 / 0.527 | loopgain bench by hand, schematic around a stiff carrier at the fitted amplitude |
+| bandwidth_min, _max (MHz) | 3 to 6 | pending: 1.44 to 10.2 | pending: 7.48 to 11.3 | pending: 3.58 to 9.61 | loopgain bench by hand, model fitted to the schematic |
+| peaking (dB) | at most 1.5 | pending: 2.02 | pending: 2.95 | 1.24 | loopgain bench by hand, model fitted to the schematic |
 | lock_settled (%) | at most 5 | 1.172 | 1.353 | 1.179 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
 | lock_harmonic | 31.995 to 32.005 | 31.99945 | 31.99969 | 32.00010 | loop bench, half-sum of the lock runs, schematic |
 | lock_division | 1.9995 to 2.0005 | 2.00001 / 2.00000 | 2.00000 / 1.99999 | 2.00000 / 2.00000 | loop bench, lock runs, schematic |
@@ -77,9 +81,11 @@ With the repaired core (`doc/notes/ilfd-slow-collapse.md`) it locks at every cor
 upper edge at slow misses (1.50 %). That waits for the ILFD to be rewired as the reference's Colpitts
 (R27 in `doc/design_review.rst`), since its pMOS absorbs power at 4 GHz. The earlier attempts on the ILFD's core are in
 `doc/notes/ilfd-core-bias.md`, `doc/notes/ilfd-tap-loop-attempts.md` and
-`doc/notes/ilfd-current-source-attempts.md`. Every other row (bandwidth, peaking, cold start, jitter,
-supply sideband, reference spur, model agreement, the logic's bench and flow) is pending, because its
-bench or its part is not built yet.
+`doc/notes/ilfd-current-source-attempts.md`. The bandwidth and peaking rows fail
+where K_pd K_v is far from the plan's, which waits for the oscillator's K_v spread and the detector's
+gain (`doc/notes/loopgain-bandwidth.md`). Every other row (cold start, jitter, supply sideband,
+reference spur, model agreement, the logic's bench and flow) is pending, because its bench or its part
+is not built yet.
 
 The project's own row adc_clock_swing holds the differential peak at outp and outn to at least 0.12 V
 (its reason is in `signoff/kerfclk.toml`). The same run (and that of 6b875f6) puts the ILFD's supply pushing at 2.947,
@@ -92,23 +98,26 @@ Block figures at the lock band, from the vco bench in the run of 7c03252 (schema
 typ, 7 at slow and 12 at fast, preset ILFD codes 1, 1 and 2, and K_pd of 0.475, 0.402 and 0.544 uA/rad
 from the three-phase fit around the fitted oscillator.
 
-Two short benches carry rows of the project's own, so that the circuit faults are caught without
-rerunning the long benches. The bands bench (`benches/bands.py`) steps all 16 band codes in one
+Two short benches, bands and loopgain, carry rows of the project's own, so that the circuit faults
+are caught without rerunning the long benches. The bands bench (`benches/bands.py`) steps all 16 band codes in one
 transient at vt = vdd/2, 10 ns a code, and `vco_band_steps` holds the smallest fall from one code to
 the next to at least half the mean fall, since the band search needs every band below its
-lower-numbered neighbour (the row's reason is in `signoff/kerfclk.toml`). The detector bench
-(`benches/detector.py`) measures K_pd around a stiff 8.0 GHz carrier with vc held at each end of its
-window, and `detector_gain` and `detector_gain_high` hold it to at least 0.25 uA/rad, two thirds of the
-plan's 0.375, under which the loop falls below the 3 MHz bandwidth row. The fault vco-band-weights
-fails the first (step_ratio -12.9 at every corner) and fault-circuit-loop the second (K_pd 0, the pump
-has no null), in runs by hand of those two benches on a configuration cut down to them, on the
-development host at a965f95 (schematic), and again in the clean-clone runs of 14fd365 and e5f0d30.
+lower-numbered neighbour (the row's reason is in `signoff/kerfclk.toml`). The fault vco-band-weights
+fails it (step_ratio -12.9 at every corner) in runs by hand on the development host at a965f95
+(schematic), and again in the clean-clone runs of 14fd365 and e5f0d30. The rows `detector_gain` and
+`detector_gain_high` hold K_pd at each end of the vc window to at least 0.25 uA/rad, two thirds of the
+plan's 0.375, under which the loop falls below the 3 MHz bandwidth row. The loopgain bench prints them
+from its own detector runs. The fault fault-circuit-model takes the sampler's enable from hen, so the
+pump never acts, K_pd is 0 at both ends and the loopgain bench prints `bw_mhz = 0`, which fails
+bandwidth_min (run by hand at typ on a patched copy of the tree, 205 CPU-s on this host).
 
 The block benches that no row reads (pfd, divider, refbuf) do not run in CI. Their figures
 come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand (schematic):
-the pfd, refbuf and detector rows on the cells of commit 5da420e (the detector bench now runs in CI for
-its own rows and gave the same K_pd in the clean-clone run of 14fd365), which these benches' cells still
-are, and the divider row on the repaired cml_div2 (runs in `doc/notes/div-crossing-passives.md`):
+the pfd, refbuf and detector rows on the cells of commit 5da420e (the detector bench ran in CI for its
+own rows until the loopgain bench took them over, and gave the same K_pd in the clean-clone run of
+14fd365), which these benches' cells still are, and the divider row on the repaired cml_div2 (runs in
+`doc/notes/div-crossing-passives.md`). The detector bench now runs by hand from `benches/crossings.toml`
+(`signoff sim benches/crossings.toml detector --corner typ`):
 
 | bench | figure | typ | slow | fast |
 |---|---|---|---|---|
@@ -354,6 +363,63 @@ commit 338bd28 (schematic):
 | ilfd | 12.0 | 11.7 | 14.0 | the trim run (180 ns), then 8 edge trials of 23 ns at typ and fast and 7 at slow, then the push run (60 ns, 1.7, 2.0 and 1.8 CPU-minutes) |
 | ilfd_edges (`make ilfd-edges`) | 60.6 | 14.5 | not finished | the free-running run, the trim run, and each code's centre run and edge trials; at slow every code fails at its centre |
 
+## The loopgain bench
+
+The loopgain bench (`benches/loopgain.py`) fits the sampled loop from block runs at the corner and
+computes its closed-loop jitter transfer. The fits live in `benches/fits.py` and the transfer in
+`model/loop_transfer.py`. The fits also give the behavioural model its parameters.
+
+1. `oscillator` runs the vco with its tank loads (the vco bench's deck) in stepped transients: band
+   codes 0, 1, 2, 4, 8 and 15 at vt = vdd/2 for the bit weights, then vt over 0 to vdd at the band
+   nearest 8.0 GHz for the varactor. It fits the tank law 1/f^2 = c0 + cb b + p1 vt + p2 vt^2 + p3 vt^3
+   for the model and prints its worst error. The loop itself takes f and K_v from the measured tuning
+   curve (1/f^2 through a monotone cubic, moved to other bands by the bit weights), because the
+   varactor's step is close to a tanh about 0.2 V wide and the cubic misses it by 24 to 50 MHz.
+2. `detector` holds vc at 0.3 V and at vdd - 0.3 V and runs the top level's sampling blocks around a
+   carrier of the fitted amplitude that runs 41.7 MHz above 8.0 GHz, so its phase at the sampling
+   edge walks once round the carrier in six reference cycles. Each cycle's mean pump current against
+   its own phase gives offset + swing sin(2 pi (x - null)), and K_pd is the slope where the current
+   falls through zero. The hold is the time ck spends low, since the pump acts only then.
+3. `oscillator` again at the far end of -40 to 125 C, in one transient, with the varactor tuned at the
+   band found at the corner's own temperature.
+4. `filter` runs an AC sweep of the lpf cell with its wire loads (pre low) at both temperatures and
+   fits R, C1, C2, R3 and C3 up to 1 GHz. The loop uses the measured transimpedance to vt itself.
+
+The open-loop gain is K_pd (1 - e^(-s tau)) / (s tau) Z(s) 2 pi K_v / s, with the pump acting for the
+hold tau at T_ref / tau times its mean current. The closed loop is L(s) / (1 + sum of L(s + j k w_ref))
+over 20 aliases either side, and `bw_mhz` is where |H| last falls through -3 dB. The bench evaluates
+the band that the search picks (nearest 8.0 GHz at vt = vdd/2), its two neighbours, that band taken
+to the far temperature, and the band found there taken back. K_pd at the far temperature is the
+corner's scaled by the ratio of the tank amplitudes, since the detector runs only at the corner's
+own temperature. The bench prints every point, then `bw_mhz` twice (the smallest and the largest),
+`peaking_db` (the largest) and `kpd_ua_rad_low` and `kpd_ua_rad_high`.
+
+The pump's characteristic clips, so its slope at the null is steeper than the sinusoid's K_pd, which
+the rows read. The bench also prints each point's bandwidth with the secant through the two cycles
+either side of the null, which gives 17 to 23 % more bandwidth at typ, 11 to 13 % at slow and 3 to 6 % at fast.
+
+Runs by hand of `signoff sim signoff/kerfclk.toml loopgain --corner C` on this host (model fitted to
+the schematic):
+
+| corner | lock band, vt (V) | K_v (MHz/V) | K_pd (uA/rad) | bw at the lock point (MHz) | bw over the points (MHz) | peaking (dB) | CPU-s |
+|---|---|---|---|---|---|---|---|
+| typ | 8, 0.613 | 494 | 0.484 | 6.95 | 1.44 (band 9) to 10.2 (band 7) | 2.02 (band 9) | 278 |
+| slow | 4, 0.532 | 994 | 0.428 | 11.3 | 7.48 (band 5) to 11.3 (band 4) | 2.95 (band 4) | 267 |
+| fast | 12, 0.698 | 270 | 0.523 | 3.58 | 3.58 (band 12) to 9.61 (band 10 from 125 C) | 1.24 (band 12) | 257 |
+
+`benches/fits.py` also holds the helper's and the ILFD's fits for the model, which the loopgain bench
+does not run. In runs by hand at typ on this host (schematic), `helper` (pfd_cp's bench with fb swept
+across each zone's edges, without its idle cycles) gave 40.6 uA and zones of 0.992 / 1.027 ns and
+1.490 / 1.527 ns in 39 CPU-s, as the pfd bench does. `ilfd` steps all eight codes in one free-running
+transient (4.078 down to 3.695 GHz), then injects code 1 20 MHz above and below twice its
+free-running frequency and takes the lock's half-range at the output from the two steady phases with
+Adler's equation, in 46 CPU-s. It gave 221 MHz, about 1.8 times the half-range of the ilfd bench's
+edges at typ (7.82 to 8.30 GHz, 120 MHz, in the runs given under The ILFD bench), because the locked phase follows Adler's small-signal law while the
+edges end where the swing collapses. A model that tests lock against it would lock too widely.
+
+At fast the search finds band 12 at -40 C and band 10 at 125 C, so a part that acquires hot and is
+taken cold locks on band 10 at 0.47 V, where it tunes 716 MHz/V. Band 13 cannot reach 8.0 GHz.
+
 ## CPU time
 
 Two clean clones' `.ci/run`, each with a copy of the shared lock beside it as in CI and an empty HOME,
@@ -383,6 +449,13 @@ third, so hosts differ about threefold and each figure here is this host's. On a
 | loop | 31.9 to 35.6 / 36.6 to 41.8 | at slow in e5f0d30: reference 0.6, vco fit 1.9, detector 1.3, settle_null 0.8, ilfd fit 1.8, trim 3.4, null 2.6, settle 19.6, lock_null 3.2, lock_late and lock_early 6.6, helper 0.1 |
 | fault vco-band-weights | 1.3 to 1.4 / 1.4 to 1.5 a corner | the bands bench on the patched oscillator |
 | fault fault-circuit-loop | 3.6 to 3.7 / 3.7 to 3.9 a corner | the detector bench on the miswired top level |
+
+Since those runs the loopgain bench has taken the detector bench's place in CI, and fault-circuit-model
+that of fault-circuit-loop. In runs by hand on this host the loopgain bench took 278, 267 and 257
+CPU-s at typ, slow and fast: the reference run about 40, the oscillator fits 58 to 72 at each
+temperature, the two detector runs 96 to 109 and the filter sweeps under 1. Under the fault it stops
+after the detector and took 205 CPU-s at typ. That is about the detector bench's share, so CI's total
+stays near 190 CPU-minutes.
 
 The settling run is most of the loop bench. It now runs until three projections of its final value
 agree (140 to 190 cycles) rather than stopping at a small last move (100 cycles at typ, 638 CPU-s on

@@ -1,0 +1,45 @@
+# Loop bandwidth and peaking from the fitted loop
+
+## What the loopgain bench finds
+
+The loopgain bench fits the sampled loop at the corner (oscillator tuning curve, detector, filter)
+and evaluates its closed-loop jitter transfer at the lock point, at the two neighbouring bands' lock
+points and across temperature. No corner meets all of the 3 to 6 MHz bandwidth rows and the 1.5 dB
+peaking row. The figures come from runs by hand of `signoff sim signoff/kerfclk.toml loopgain` on this
+host (model fitted to the schematic), listed in the README under The loopgain bench:
+
+| corner | lock point: band, vt, K_v, K_pd | bw at the lock point | bw over the points | worst peaking |
+|---|---|---|---|---|
+| typ | 8, 0.613 V, 494 MHz/V, 0.484 uA/rad | 6.95 MHz | 1.44 to 10.2 MHz | 2.02 dB (band 9) |
+| slow | 4, 0.532 V, 994 MHz/V, 0.428 uA/rad | 11.3 MHz | 7.48 to 11.3 MHz | 2.95 dB (band 4) |
+| fast | 12, 0.698 V, 270 MHz/V, 0.523 uA/rad | 3.58 MHz | 3.58 to 9.61 MHz | 1.24 dB (band 12) |
+
+## Cause
+
+The filter is the plan's (R = 19.9 kohm, C1 = 21.0 pF, C2 = 0.47 pF at typ, from the AC fit of the
+lpf cell with its wires), so the spread comes from K_pd K_v. K_pd is 0.43 to 0.53 uA/rad against the
+plan's 0.375 (sspd-gain), and K_v is the larger part. The varactor's C-V step is close to a tanh about
+0.2 V wide, so the slope at the lock point depends on where 8.0 GHz falls on the step:
+
+- at typ, band 7 locks at 0.52 V on the steep part (775 MHz/V) and band 9 at 0.83 V near the top of
+  the step (102 MHz/V), so the neighbours span 1.44 to 10.2 MHz,
+- at slow and 125 C the step sits lower and the lock band itself tunes 994 MHz/V,
+- at fast the lock band sits near the top of the step at -40 C (270 MHz/V), and band 10, which the
+  search finds at 125 C, tunes 716 MHz/V once the part is taken to -40 C.
+
+The lowest K_pd K_v gives the worst peaking at typ, because the crossover then falls toward the zero
+at f_c/8. At slow the highest gives it, because the crossover rises toward the second pole. This is
+the spread that vco-kv-spread records, carried through to the loop.
+
+The cubic law that the model takes misses the tuning curve by 24 to 50 MHz and gets K_v wrong by up
+to three times at these lock points, so the bench takes K_v from the measured curve. The sinusoid fit
+of the pump current understates the slope at the lock point, because the characteristic clips (a
+residual of 80 to 85 nA on a 485 nA swing at typ). The secant through the two cycles either side of the
+null is 0.60 / 0.61 uA/rad at typ and 0.50 / 0.51 at slow, and the bench prints each point's bandwidth
+with it too. The rows read the sinusoid's figure, so the bandwidths above are if anything low.
+
+## Fixes
+
+No cell was changed. The way out is the one that vco-kv-spread and sspd-gain already name: K_v held
+within 15 % across the window by varactor groups whose steps are spread over it, and K_pd back to
+0.375 uA/rad in the top level's loads (R16).
