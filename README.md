@@ -109,7 +109,8 @@ fails it (step_ratio -12.9 at every corner) in runs by hand on the development h
 plan's 0.375, under which the loop falls below the 3 MHz bandwidth row. The loopgain bench prints them
 from its own detector runs. The fault fault-circuit-model takes the sampler's enable from hen, so the
 pump never acts, K_pd is 0 at both ends and the loopgain bench prints `bw_mhz = 0`, which fails
-bandwidth_min (run by hand at typ on a patched copy of the tree, 205 CPU-s on this host).
+bandwidth_min (run by hand at typ on a patched copy of the tree, 205 and 272 CPU-s in two runs on
+this host).
 
 The block benches that no row reads (pfd, divider, refbuf) do not run in CI. Their figures
 come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand (schematic):
@@ -396,7 +397,12 @@ own temperature. The bench prints every point, then `bw_mhz` twice (the smallest
 
 The pump's characteristic clips, so its slope at the null is steeper than the sinusoid's K_pd, which
 the rows read. The bench also prints each point's bandwidth with the secant through the two cycles
-either side of the null, which gives 17 to 23 % more bandwidth at typ, 11 to 13 % at slow and 3 to 6 % at fast.
+either side of the null, which gives 17 to 23 % more bandwidth at typ, 11 to 13 % at slow and 3 to 6 %
+at fast. At typ and vc = 0.3 V, with the carrier at 0.747 V, the six-phase sweep gives 0.483 uA/rad,
+the detector bench's four held phases 0.521 (runs by hand on this host), and a fit up to the third
+harmonic through the cycles of both 0.66 uA/rad at the null. The cycles of the sweep and of the held
+phases lie on one curve (within 24 nA of 450), so the sweep measures what the held runs do, and the
+difference between the figures is the sinusoid's.
 
 Runs by hand of `signoff sim signoff/kerfclk.toml loopgain --corner C` on this host (model fitted to
 the schematic):
@@ -454,7 +460,7 @@ Since those runs the loopgain bench has taken the detector bench's place in CI, 
 that of fault-circuit-loop. In runs by hand on this host the loopgain bench took 278, 267 and 257
 CPU-s at typ, slow and fast: the reference run about 40, the oscillator fits 58 to 72 at each
 temperature, the two detector runs 96 to 109 and the filter sweeps under 1. Under the fault it stops
-after the detector and took 205 CPU-s at typ. That is about the detector bench's share, so CI's total
+after the detector and took 205 and 272 CPU-s at typ in two runs, as the machine's load varied. That is about the detector bench's share, so CI's total
 stays near 190 CPU-minutes.
 
 The settling run is most of the loop bench. It now runs until three projections of its final value

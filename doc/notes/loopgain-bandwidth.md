@@ -36,7 +36,10 @@ to three times at these lock points, so the bench takes K_v from the measured cu
 of the pump current understates the slope at the lock point, because the characteristic clips (a
 residual of 80 to 85 nA on a 485 nA swing at typ). The secant through the two cycles either side of the
 null is 0.60 / 0.61 uA/rad at typ and 0.50 / 0.51 at slow, and the bench prints each point's bandwidth
-with it too. The rows read the sinusoid's figure, so the bandwidths above are if anything low.
+with it too. At typ and vc = 0.3 V a fit up to the third harmonic through the sweep's cycles and those
+of the detector bench's four held phases puts the slope at the null at 0.66 uA/rad, against 0.483 from
+the sinusoid over the sweep, and the loop bench's transistor null gave 0.770 around the whole top level.
+The rows read the sinusoid's figure, so the bandwidths above are if anything low.
 
 ## Fixes
 
