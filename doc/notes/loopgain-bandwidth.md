@@ -41,6 +41,28 @@ of the detector bench's four held phases puts the slope at the null at 0.66 uA/r
 the sinusoid over the sweep, and the loop bench's transistor null gave 0.770 around the whole top level.
 The rows read the sinusoid's figure, so the bandwidths above are if anything low.
 
+## Attempts
+
+Three changes were tried on the fitted loop, each over the twelve points that the loopgain bench
+evaluated at the three corners, with `model/bandwidth_study.py` (which writes this table from the
+bench's printed points and filters, model fitted to the schematic):
+
+| attempt | points inside 3 to 6 MHz and 1.5 dB | bw (MHz) | worst peaking (dB) |
+|---|---|---|---|
+| as built | 2 of 12 | 1.44 to 11.30 | 2.95 |
+| 1: K_pd 0.375 uA/rad, the plan's | 3 of 12 | 1.17 to 10.34 | 2.45 |
+| 2: K_pd 0.375 uA/rad, R x0.8, C1 and C2 x1.25 | 5 of 12 | 0.98 to 9.08 | 2.74 |
+| 3: best of K_pd 0.1 to 0.6 uA/rad and R x0.5 to x2: K_pd 0.120 uA/rad, R x1.60 | 7 of 12 | 0.71 to 5.86 | 3.75 |
+
+Attempt 1 is the pump's mirror ratio set for the plan's K_pd. Attempt 2 moves the filter toward the
+lower bandwidths as well. Attempt 3 is the best that any single K_pd and filter scaling in those ranges
+reaches, and it still leaves five points outside, with the typ band 9 point at 0.71 MHz and 3.75 dB. K_v
+at these points runs from 102 to 994 MHz/V, close to ten to one, while 3 to 6 MHz with under 1.5 dB
+allows a loop-gain product within about 0.8 to 1.25 of nominal (design review finding 3). No setting of
+the pump or the filter can therefore meet the three rows at every point, and the rows stay pending
+until the varactor holds K_v within 15 % across the window. We think that belongs to the oscillator's
+redesign rather than to the pump, so no cell was changed here.
+
 ## Fixes
 
 No cell was changed. The way out is the one that vco-kv-spread and sspd-gain already name: K_v held
