@@ -468,6 +468,24 @@ def detector_end(corner, carrier, vc, name):
                 secant=secant_kpd(leads, currents), leads=leads, currents=currents)
 
 
+def held_detector(corner, vc, amplitude, common, name):
+    """Mean pump current against the tank's lead at the sampling edge, with vc held at one level."""
+    if not sampling.CARRIER.is_file():
+        raise BenchError(f"{sampling.CARRIER} is missing: run make models")
+    if not corner.reference_state:
+        corner.reference_state, _ = reference.settle_reference(corner)
+    mid = corner.vdd / 2
+    carrier = {"coefficients": [0.0, 0.0, F_TARGET], "vt_lock": mid, "vt_mid": mid, "amp": amplitude, "common": common}
+    found = detector_end(corner, carrier, vc, name)
+    print(f"fit {name} ({corner.name}, schematic around the carrier at {amplitude:.3f} V): vc {vc:.3f} V, "
+          f"K_pd {found['kpd'] * 1e6:.4f} uA/rad, offset {found['offset'] * 1e9:+.1f} nA, "
+          f"swing {found['swing'] * 1e9:+.1f} nA, null {found['null']:+.4f} cycles, "
+          f"hold {found['hold'] * 1e12:.0f} ps, {len(found['leads'])} cycles, residual "
+          f"{found['residual'] * 1e9:.1f} nA, secant through the null "
+          + ("none" if found["secant"] is None else f"{found['secant'] * 1e6:.4f} uA/rad"))
+    return found
+
+
 def detector(corner, amplitude=None, common=None):
     """Mean pump current against the tank's lead at the sampling edge, with vc held at each end of the window.
 
@@ -476,26 +494,12 @@ def detector(corner, amplitude=None, common=None):
     oscillator fit (by default its own run). K_pd at any vc is the straight line between kpd_low and
     kpd_high; swing, offset, null and hold are the means of the two ends.
     """
-    if not sampling.CARRIER.is_file():
-        raise BenchError(f"{sampling.CARRIER} is missing: run make models")
     start = len(CPU_SECONDS)
     if amplitude is None or common is None:
         law = oscillator(corner)
         amplitude, common = law["amp"], law["common"]
-    if not corner.reference_state:
-        corner.reference_state, _ = reference.settle_reference(corner)
-    mid = corner.vdd / 2
-    carrier = {"coefficients": [0.0, 0.0, F_TARGET], "vt_lock": mid, "vt_mid": mid, "amp": amplitude, "common": common}
-    ends = {}
-    for end, vc in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE)):
-        ends[end] = detector_end(corner, carrier, vc, f"detector_{end}")
-        found = ends[end]
-        print(f"fit detector_{end} ({corner.name}, schematic around the carrier at {amplitude:.3f} V): vc {vc:.3f} V, "
-              f"K_pd {found['kpd'] * 1e6:.4f} uA/rad, offset {found['offset'] * 1e9:+.1f} nA, "
-              f"swing {found['swing'] * 1e9:+.1f} nA, null {found['null']:+.4f} cycles, "
-              f"hold {found['hold'] * 1e12:.0f} ps, {len(found['leads'])} cycles, residual "
-              f"{found['residual'] * 1e9:.1f} nA, secant through the null "
-              + ("none" if found["secant"] is None else f"{found['secant'] * 1e6:.4f} uA/rad"))
+    ends = {end: held_detector(corner, vc, amplitude, common, f"detector_{end}")
+            for end, vc in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE))}
     result = {key: 0.5 * (ends["low"][key] + ends["high"][key]) for key in ("swing", "offset", "null", "hold")}
     result.update(kpd_low=ends["low"]["kpd"], kpd_high=ends["high"]["kpd"], secant_low=ends["low"]["secant"],
                   secant_high=ends["high"]["secant"], vc_low=WINDOW_EDGE,

@@ -18,7 +18,8 @@ FREF = 250e6
 def parameters(corner):
     """Every model parameter from the corner's own block runs."""
     law = fits.oscillator(corner)
-    detector = fits.detector(corner, law["amp"], law["common"])
+    # one held run in the middle of the vc window, since K_pd moves by 2 % at most across it
+    detector = fits.held_detector(corner, corner.vdd / 2, law["amp"], law["common"], "detector")
     loop_filter = fits.filter(corner)
     helper = fits.helper(corner)
     ilfd = fits.ilfd(corner, law["amp"], law["common"])
