@@ -187,7 +187,8 @@ def print_settle(say, name, settled, transistor_excess):
     def share(value):
         return "none" if value is None else f"{value / settled['start'] * 100:+.3f}"
     say(f"run settle ({name}): the top level's bias, refbuf, sspd, lpf and pfd_cp with their wire loads "
-        f"around the model oscillator and dividers, 2.5 ps steps; start {settled['start']:+.4f} cycle "
+        f"around the model oscillator and dividers, carrier through the track phase, 2.5 ps steps at the clock "
+        f"edges; start {settled['start']:+.4f} cycle "
         f"from its own null, ck period {settled['period'] * 1e12:.3f} ps over {settled['cycles']} cycles, "
         f"vt {settled['vt_end']:.4f} V at the end; in % of the start, ten-cycle means every "
         f"{sampling.STILL_EVERY} cycles " + " ".join(share(value) for value in settled["means"])

@@ -4,7 +4,7 @@ import numpy as np
 
 import measure
 import top
-from reference import PERIOD_TOLERANCE, REFERENCE_DELAY, T_REF, reference, reference_start
+from reference import PERIOD_TOLERANCE, REFERENCE_DELAY, REFERENCE_HOLD, T_REF, reference, reference_start
 from spice import MAX_STEP, ROOT, BenchError, control, logic_source, ngspice, ngspice_until, run_all, side_by_side
 
 F_TARGET = 8.0e9
@@ -49,6 +49,23 @@ STILL_SPAN = 20
 SETTLE_AGREE = 3
 SETTLE_TOLERANCE = 0.002
 
+# Windowed carrier of the settling run and its own null. The tank swings fully through the sampler's
+# track phase, from CARRIER_LEAD before the dummy's edge (ck rising) to CARRIER_LAG after the sampler's
+# (ck falling), with CARRIER_FADE raised-cosine fades, and sits at its common mode through the rest of
+# the hold phase. The step stays at MAX_STEP from LOGIC_LEAD before the source's edge (fb and refbuf
+# switch there) to STEP_TAIL after the fade-out, and may grow to MEDIUM_STEP in the track phase and to
+# COARSE_STEP in the hold phase.
+CARRIER_LEAD = 300e-12
+CARRIER_LAG = 100e-12
+CARRIER_FADE = 100e-12
+LOGIC_LEAD = 300e-12
+STEP_TAIL = 100e-12
+MEDIUM_STEP = 20e-12
+COARSE_STEP = 40e-12
+
+# an edge of ck in a windowed run must sit this far inside the full swing
+EDGE_MARGIN = 50e-12
+
 
 def blocks(held):
     """Instance lines of the top level's transistor blocks, and the nets they use."""
@@ -65,19 +82,76 @@ def blocks(held):
     return lines, used
 
 
-def carrier_model(oscillator):
+def clock_edges(folder, cycles=CYCLES):
+    """Falling and rising edges of ck within the reference period, from the last cycles of a run's waves."""
+    path = folder / "waves.txt"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: the reference run places the carrier's windows")
+    waves = measure.read_wrdata(path)
+    level = (np.max(waves["v(ck)"]) + np.min(waves["v(ck)"])) / 2
+    found = []
+    for direction in (-1, 1):
+        edges = measure.crossings(waves["time"], waves["v(ck)"], level, direction)
+        if len(edges) < cycles:
+            raise BenchError(f"{path}: {len(edges)} edges of ck, at least {cycles} are needed")
+        phases = 2 * np.pi * edges[-cycles:] / T_REF
+        found.append(float(np.angle(np.mean(np.exp(1j * phases))) / (2 * np.pi) % 1.0 * T_REF))
+    return tuple(found)
+
+
+def carrier_window(falling, rising, delay=REFERENCE_DELAY, period=T_REF):
+    """The windowed carrier's parameters for edges of ck at falling and rising within the period.
+
+    The fine step starts CARRIER_LEAD + CARRIER_FADE ahead of each edge, or LOGIC_LEAD ahead of the
+    source's edge before it where that is earlier, and ends STEP_TAIL after the fade-out.
+    """
+    source = (delay % period, (delay + period / 2) % period)
+    before = CARRIER_LEAD + CARRIER_FADE
+    for edge in (falling, rising):
+        behind = min((edge - start) % period for start in source)
+        before = max(before, behind + LOGIC_LEAD)
+    after = CARRIER_LAG + CARRIER_FADE + STEP_TAIL
+    spacing = min((falling - rising) % period, (rising - falling) % period)
+    if before + after >= spacing:
+        raise BenchError(f"the carrier's fine spans ({before * 1e12:.0f} ps before and {after * 1e12:.0f} ps after "
+                         f"each edge) overlap for edges of ck {spacing * 1e12:.0f} ps apart")
+    return {"tref": period, "edge1": falling, "edge2": rising, "lead": CARRIER_LEAD, "lag": CARRIER_LAG,
+            "fade": CARRIER_FADE, "before": before, "after": after, "fine": MAX_STEP, "medium": MEDIUM_STEP,
+            "coarse": COARSE_STEP}
+
+
+def outside_swing(edges, window, margin=EDGE_MARGIN):
+    """Edges that sit less than margin inside the full swing of the windowed carrier."""
+    edges = np.asarray(edges, dtype=float)
+    nearest = np.full(edges.shape, np.inf)
+    for centre in (window["edge1"], window["edge2"]):
+        offset = (edges - centre + window["tref"] / 2) % window["tref"] - window["tref"] / 2
+        inside = (offset >= -window["lead"] + margin) & (offset <= window["lag"] - margin)
+        nearest = np.where(inside, 0.0, np.minimum(nearest, np.abs(offset)))
+    return edges[nearest > 0]
+
+
+def settle_window(corner):
+    """The windowed carrier for this corner, from the reference run's edges of ck."""
+    return carrier_window(*clock_edges(corner.dir / "reference"))
+
+
+def carrier_model(oscillator, window=None):
     c2, c1, _ = oscillator["coefficients"]
     offset = oscillator["vt_lock"] - oscillator["vt_mid"]
     text = (f".model carrier vco_carrier f0={F_TARGET} vt0={oscillator['vt_lock']} kv={2 * c2 * offset + c1} "
             f"k2={c2} fnom={F_TARGET} amp={oscillator['amp']} vcm={oscillator['common']} rout=10")
+    if window:
+        text += " " + " ".join(f"{name}={value:.6g}" for name, value in window.items())
     return text
 
 
-def deck(corner, oscillator, phase0, stop, waves, held=False, vc=None):
-    return body(corner, oscillator, phase0, held, vc) + control(waves, stop, MAX_STEP, [CARRIER])
+def deck(corner, oscillator, phase0, stop, waves, held=False, vc=None, window=None):
+    step = window["coarse"] if window else MAX_STEP
+    return body(corner, oscillator, phase0, held, vc, window) + control(waves, stop, step, [CARRIER])
 
 
-def body(corner, oscillator, phase0, held=False, vc=None):
+def body(corner, oscillator, phase0, held=False, vc=None, window=None):
     vt = oscillator["vt_lock"]
     lines, used = blocks(held)
     drives = [logic_source(name, name, level, corner.vdd).strip() for name, level in LEVELS.items() if name in used]
@@ -112,7 +186,7 @@ def body(corner, oscillator, phase0, held=False, vc=None):
         *lines,
         loop,
         "nosc vt tp tn excess carrier",
-        carrier_model(oscillator),
+        carrier_model(oscillator, window),
         fb,
         f".ic v(excess)={phase0} {state}",
         reference_start(corner, REFERENCE_DELAY, "xrefbuf"),
@@ -141,14 +215,26 @@ def cycles(time, current, ck, tank, threshold):
     return -late / T_CARRIER, np.diff(at_edges) / np.diff(edges)
 
 
-def held_run(corner, oscillator, phase, target, vc=None):
+def held_run(corner, oscillator, phase, target, vc=None, window=None):
     """Each whole cycle's lead and mean pump current with vc held, the oscillator started at phase."""
     ngspice(target, "detector", deck(corner, oscillator, phase, DETECTOR_STOP,
-                                     ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True, vc=vc))
+                                     ["i(vvc)", "v(ck)", "v(tp)", "v(tn)"], held=True, vc=vc, window=window))
     waves = measure.read_wrdata(target / "waves.txt")
+    if window:
+        check_edges(target, waves, corner, window)
 
     # what the pump drives into vc enters the holding source at its + terminal
     return cycles(waves["time"], waves["i(vvc)"], waves["v(ck)"], waves["v(tp)"] - waves["v(tn)"], corner.vdd / 2)
+
+
+def check_edges(name, waves, corner, window):
+    """Fails the run if an edge of ck after refbuf's start falls outside the windowed carrier's full swing."""
+    time = waves["time"]
+    edges = np.concatenate([measure.crossings(time, waves["v(ck)"], corner.vdd / 2, direction) for direction in (-1, 1)])
+    stray = outside_swing(edges[edges > REFERENCE_HOLD], window)
+    if len(stray):
+        raise BenchError(f"{name}: {len(stray)} edge(s) of ck outside the carrier's full swing, the first at "
+                         f"{stray.min() * 1e9:.4f} ns")
 
 
 def detector(corner, oscillator, vc=None, name="detector", phases=DETECTOR_PHASES):
@@ -183,19 +269,21 @@ def detector(corner, oscillator, vc=None, name="detector", phases=DETECTOR_PHASE
                 currents=np.array([np.mean(run[1]) for run in results]))
 
 
-def own_null(corner, oscillator, null, span=NULL_SPAN, name="settle_null"):
+def own_null(corner, oscillator, null, span=NULL_SPAN, name="settle_null", full=False):
     """The null of the settling run's own deck: the model oscillator's excess phase where the pump's mean
-    current is zero, from held runs span seconds either side of the detector fit's null.
+    current is zero, from held runs span seconds either side of the detector fit's null. full runs the
+    full carrier at MAX_STEP instead of the windowed one, as the settling run does with full.
 
     This null sits up to about 2 ps from the transistor loop's, and the settling run settles here. We take
     the difference to come from the stiff model tank, which the sampler cannot kick as it kicks the real
     one; that was not isolated further.
     """
     folder = corner.dir / name
+    window = None if full else settle_window(corner)
 
     def job(index, phase):
         def run():
-            leads, currents = held_run(corner, oscillator, phase, folder / f"phase{index}")
+            leads, currents = held_run(corner, oscillator, phase, folder / f"phase{index}", window=window)
             return -leads * T_CARRIER, currents
         return run
 
@@ -208,13 +296,14 @@ def own_null(corner, oscillator, null, span=NULL_SPAN, name="settle_null"):
                 late_at_null=found["null"], kpd_a_per_rad=found["kpd_a_per_rad"], errors=late, currents=currents)
 
 
-def settle(corner, oscillator, null, name="settle"):
+def settle(corner, oscillator, null, name="settle", full=False):
     """Pump enabled at SEN_ON with the oscillator a quarter cycle late of the null, until the loop has settled.
 
     settled_pct is the worse of the projected final error and the worst error of the last ten cycles, both
     from the null and as a share of the start, and is None when the run reached SETTLE_LIMIT unsettled.
     """
     folder = corner.dir / name
+    window = None if full else settle_window(corner)
     start = null["null"] + START_OFFSET
     span = STILL_SPAN // STILL_EVERY
 
@@ -237,9 +326,12 @@ def settle(corner, oscillator, null, name="settle"):
 
     # each pause falls half a cycle after a sampling edge, so the edge is in the waves written there
     checks = [SEN_ON + (count + 0.5) * T_REF for count in range(SETTLE_FIRST, SETTLE_LIMIT + 1, STILL_EVERY)]
-    ended = ngspice_until(folder, name, body(corner, oscillator, start), ["v(excess)", "v(vt)", "v(ck)"],
-                          checks[-1], checks[:-1], settled, MAX_STEP, [CARRIER])
+    ended = ngspice_until(folder, name, body(corner, oscillator, start, window=window),
+                          ["v(excess)", "v(vt)", "v(ck)"], checks[-1], checks[:-1], settled,
+                          window["coarse"] if window else MAX_STEP, [CARRIER])
     waves, samples, found = phases(folder)
+    if window:
+        check_edges(name, waves, corner, window)
     count = len(samples) - 1
     period = measure.ck_period(samples, count)
     if abs(period - T_REF) > PERIOD_TOLERANCE:

@@ -226,11 +226,25 @@ class Corner:
         self.dir = folder
 
 
-def fake_run(errors, pauses):
-    """A stand-in for ngspice_until that writes waves with ck falling 1 ns after each reference cycle starts
-    and the excess phase at NULL + errors[k] on the k-th falling edge."""
+CK_FALLING = sampling.REFERENCE_DELAY + 150e-12
+
+
+def clock_waves(path, falling, rising, cycles=12, level=1.2):
+    """waves.txt with ck falling at falling and rising at rising within each reference period."""
     period = sampling.T_REF
-    edges = sampling.SEN_ON + 1e-9 + period * np.arange(len(errors))
+    rows = []
+    for k in range(cycles):
+        for edge, before, after in sorted([(falling, level, 0.0), (rising, 0.0, level)]):
+            rows += [(k * period + edge - 1e-12, before), (k * period + edge + 1e-12, after)]
+    path.mkdir(parents=True, exist_ok=True)
+    (path / "waves.txt").write_text("time v(ck)\n" + "".join(f"{t:.15e} {v:.15e}\n" for t, v in rows))
+
+
+def fake_run(errors, pauses, shift=0.0):
+    """A stand-in for ngspice_until that writes waves with ck falling 150 ps (plus shift) after each rising edge
+    of the source and the excess phase at NULL + errors[k] on the k-th falling edge."""
+    period = sampling.T_REF
+    edges = sampling.SEN_ON + CK_FALLING + shift + period * np.arange(len(errors))
     times, ck, excess = [], [], []
     for edge, error in zip(edges, errors):
         times += [edge - 1e-12, edge + 1e-12, edge + period / 2 - 1e-12, edge + period / 2 + 1e-12]
@@ -256,10 +270,11 @@ def fake_run(errors, pauses):
     return run
 
 
-def settle(tmp_path, monkeypatch, errors):
+def settle(tmp_path, monkeypatch, errors, shift=0.0):
     pauses = []
-    monkeypatch.setattr(sampling, "body", lambda *arguments: "")
-    monkeypatch.setattr(sampling, "ngspice_until", fake_run(errors, pauses))
+    clock_waves(tmp_path / "reference", CK_FALLING, CK_FALLING + sampling.T_REF / 2)
+    monkeypatch.setattr(sampling, "body", lambda *arguments, **options: "")
+    monkeypatch.setattr(sampling, "ngspice_until", fake_run(errors, pauses, shift))
     result = sampling.settle(Corner(tmp_path), {}, {"null": NULL})
     cycle = [round((pause - sampling.SEN_ON) / sampling.T_REF - 0.5) for pause in pauses]
     return result, cycle
@@ -345,7 +360,33 @@ def test_settle_without_waves_fails(tmp_path, monkeypatch):
         folder.mkdir()
         return stop
 
-    monkeypatch.setattr(sampling, "body", lambda *arguments: "")
+    clock_waves(tmp_path / "reference", CK_FALLING, CK_FALLING + sampling.T_REF / 2)
+    monkeypatch.setattr(sampling, "body", lambda *arguments, **options: "")
     monkeypatch.setattr(sampling, "ngspice_until", silent)
     with pytest.raises(MeasureError, match="no such file"):
         sampling.settle(Corner(tmp_path), {}, {"null": NULL})
+
+
+def test_settle_without_the_reference_run_fails(tmp_path, monkeypatch):
+    errors = creep(0.0118, 0.0118 - 0.0031, 0.78)
+    monkeypatch.setattr(sampling, "body", lambda *arguments, **options: "")
+    monkeypatch.setattr(sampling, "ngspice_until", fake_run(errors, []))
+    with pytest.raises(sampling.BenchError, match="reference run"):
+        sampling.settle(Corner(tmp_path), {}, {"null": NULL})
+
+
+@pytest.mark.parametrize("shift", [-300e-12, 80e-12])
+def test_settle_with_an_edge_outside_the_swing_fails(tmp_path, monkeypatch, shift):
+    errors = creep(0.0118, 0.0118 - 0.0031, 0.78)
+    errors[0] = START
+    with pytest.raises(sampling.BenchError, match="outside the carrier's full swing"):
+        settle(tmp_path, monkeypatch, errors, shift)
+
+
+def test_settle_on_the_full_carrier_needs_no_window(tmp_path, monkeypatch):
+    errors = creep(0.0118, 0.0118 - 0.0031, 0.78)
+    errors[0] = START
+    monkeypatch.setattr(sampling, "body", lambda *arguments, **options: "")
+    monkeypatch.setattr(sampling, "ngspice_until", fake_run(errors, [], 80e-12))
+    result = sampling.settle(Corner(tmp_path), {}, {"null": NULL}, full=True)
+    assert result["stopped"]
