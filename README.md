@@ -241,9 +241,15 @@ is named in the bench's output.
    successive projections count and lie within 0.2 % of the start of each other, and `settled_pct`
    is the worse of the last projection and the worst error of the last ten cycles, as a share of the
    start. A run that has not settled by cycle 200 gives no figure, and a run that ends a whole cycle
-   away has slipped and gives none either. It runs the full carrier at the 2.5 ps step, since a
-   stand-in tank with longer steps between the sampling edges moved the settled phase
-   (`doc/notes/loop-settling-run.md`).
+   away has slipped and gives none either. The settling run and its own null run a windowed carrier.
+   It swings fully through the sampler's track phase, from 300 ps before ck rises (the dummy's edge)
+   to 100 ps after ck falls, and sits at its common mode through the rest of the hold phase. The step
+   is 2.5 ps around each edge of the source and of ck, at most 20 ps in the rest of the track phase and
+   at most 40 ps in the hold phase, placed from the reference run's edges of ck, and a run whose edges
+   of ck leave the full swing fails. In the note's runs at typ on this host its cycles agree with the
+   full carrier's within 0.016 % of the start, for 0.34 of the CPU. A carrier only around the edges
+   raised K_pd by 9.5 %, because the held value depends on the whole track phase
+   (`doc/notes/settle-carrier-window.md`).
 8. `lock_null`, `lock_late` and `lock_early` go on from the last trim run's instant with the filter
    held at the trimmed vt for the first 2 ns (vt's mean through 100 nH and 630 ohm, which leaves its
    8 GHz ripple alone), which takes the varactors' kick at the restart. The sampling pump is enabled at
@@ -280,9 +286,11 @@ divide-by-three.
 
 Every deck runs trap at reltol 1e-3 with a 2.5 ps maximum step, which keeps the step pinned at 2.5 ps
 so the tank sees the same numerical frequency shift in the fits, the trim and the lock runs
-(`doc/notes/loop-step-size.md`). A bench runs its ngspice decks one at a time, since signoff already
-runs benches and corners side by side on one core each. `KERFCLK_JOBS` raises that for a single bench
-run by hand. Every ngspice log ends with the run's CPU time.
+(`doc/notes/loop-step-size.md`). The settling run and its own null hold that step only around the
+clock edges (step 7), since their oscillator is the Verilog-A carrier, whose phase does not depend on
+the step. A bench runs its ngspice decks one at a time, since signoff already runs benches and corners
+side by side on one core each. `KERFCLK_JOBS` raises that for a single bench run by hand. Every
+ngspice log ends with the run's CPU time.
 
 ## The ILFD bench
 
