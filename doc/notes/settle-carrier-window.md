@@ -76,3 +76,9 @@ earlier. At cycle 150 the three projections spread over 0.194 % of the start on 
 decides it. The worst of cycles 141 to 150 is 1.405 % on the new deck and 1.395 % on the full one,
 so lock_settled at typ reads 0.23 % of the start higher only because it stopped sooner. At slow
 both decks stopped at cycle 190, and the figures agree within 0.001 %.
+
+The whole loop bench at typ on the adopted deck (`signoff sim ... loop --corner typ` at commit
+4ee4df5, this host, three cores) gave settled_pct 1.405 % after 150 cycles, its own null 0.705 ps
+from the transistor null, 367 CPU-s for the settling run and 31 for its own null, and 26.1
+CPU-minutes in all. Its harmonic, division, correction, power and lock_null figures equal the
+README's.
