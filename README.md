@@ -23,8 +23,9 @@ reference.
 Every block is one xschem schematic under `cells/`, drawn on the kit's devices. The levels above are
 hand-written SPICE in `spice/`: the top level `kerfclk.sp`, the coil pi models `coil.sp` (Q = 10 at
 8 GHz and at 4 GHz) and the estimated wire loads `wires.sp`. The benches are in `benches/`, with the
-ngspice runner, the deck builder and the measurements they share beside them. `model/` holds the
-Verilog-A of the behavioural model.
+ngspice runner, the deck builder and the measurements they share beside them. The control logic is
+SystemVerilog in `rtl/`, and `model/` holds the behavioural model of the whole loop (Verilog-A,
+XSPICE and the logic through d_cosim, described in `doc/model.md`).
 
 ## Results
 
@@ -165,16 +166,14 @@ Two commands do all the set-up, from the project's root:
 | `make synth` | maps the logic onto the kit's standard cells with Yosys, log in `build/synth/yosys.log` |
 
 `make loop` shows each of the bench's lines as its run ends, with that run's ngspice CPU seconds, and
-then the figures that `signoff sim` read. It takes about half an hour on one core. Until the behavioural
-model exists it ends with make's "Error 1", because the loop bench's model_agreement row is not
-measured yet (the bench prints no `agree_pct`), so `signoff sim` counts that row as failed while the
-other figures are printed as usual.
+then the figures that `signoff sim` read. It takes about half an hour on one core.
 
 `make signoff` runs every bench at every corner, as CI does (see CPU time). `make crossings` runs
 each block's shortest bench beyond the three corners and writes `doc/crossings.md`, and
 `make ilfd-edges` writes every ILFD code's lock edges to `doc/ilfd-edges.md`. CI runs neither.
 
-The project needs these tools on the path: ngspice, xschem, OpenVAF, Python 3 with numpy and pytest,
+The project needs these tools on the path: ngspice, xschem, OpenVAF, Icarus Verilog, Yosys with
+read_slang, Python 3 with numpy and pytest,
 the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command that judges the
 design against the locked limits in `signoff/kerfclk.limits.toml`. Its last line is the verdict. Only
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
@@ -378,6 +377,27 @@ the lock check compare tap_h with itself in its division test. In `signoff sim` 
 a0eb33e with the patch applied (`--out /tmp/logicbench/fault2`), case 4 ended with status 0x06, lock
 fell but the division error never rose, and the bench printed flag_div3 = 0 and failures = 1, so
 logic_flags_div3 and logic_bench both failed.
+
+## The model
+
+The model is the whole loop in the phase domain, so that ngspice steps at the reference rate and not
+at the carrier: the oscillator is an integrator of its excess phase with the tank's inverse-square law
+f(code, vt), the sampled detector gives the pump's mean current as a sinusoid of the tank's phase at
+each sampling edge and drives it for the hold time, the filter is the lpf cell's R and C values, the
+helper PFD with its dead zone is XSPICE, the dividers are phase thresholds, the ILFD follows Adler's
+equation, and the logic runs in Icarus through d_cosim. `doc/model.md` gives its equations and
+parameters. Three benches run it:
+
+| bench | what it fits at the corner | what it runs |
+|---|---|---|
+| model | the oscillator's tank law (one transient through band codes and vt), the detector held at mid-window, the filter's AC, the helper's pump and dead zones, every ILFD code's free-running frequency and one code's lock range | a 45 us cold start from reset, with the logic, printing `coldstart_us` when the lock bit rises |
+| loopgain | the tank law and tuning curve at both temperature ends, the detector at both ends of the vc window, the filter's AC | the sampled loop's jitter transfer at each lock point (see The loopgain bench) |
+| loop | its own fits (see The loop bench) | the model's phase-step response beside the transistors' (`agree_pct`) |
+
+The logic bench runs it with the plan's nominal figures instead, since no corner bears on the logic
+(see The logic bench). A 45 us cold start takes about 11 CPU-s, about 4 simulated microseconds per
+CPU-second, against about 0.00003 for the whole top level on transistors (model bench and loop bench,
+runs by hand at typ on this host).
 
 ## The loop bench
 
