@@ -475,7 +475,14 @@ is named in the bench's output.
    deliberate step. Each run's own count moves by 0.0008 per ps, so the 4 ps step alone would spend
    0.0032 of the 0.005 band. Both counts are printed, and the bench fails if either rounds to another
    harmonic. `division` is printed for each run.
-9. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
+9. `model` runs the phase-domain model (see The model) on the lock band from the same start step as
+   the half-difference response, with f(vt) from step 2, K_pd from step 6 at the transistor null, the
+   hold time of ck's low half from `lock_late`, and R, C1, C2, R3 and C3 from an AC run of the lpf cell
+   with its wires (`filter`). It runs a late and an early loop and takes half their difference too.
+   `agree_pct` is the largest difference between that response and the transistors' over the eleven
+   sampling instants, as a share of the start step. The bench prints the model's and the whole top
+   level's simulated microseconds per CPU-second beside each other.
+10. `helper` runs pfd_cp on its own as it sits in lock (en and wide high, fb in phase with ck, inside
    the dead zone) for six reference cycles. `power_mw` is lock_late's supply power with pfd_cp's share
    replaced by this run's, and the bench prints both parts.
 
