@@ -24,8 +24,8 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - The band search counts fb in its own Gray counter (31 MHz a count), decides each step against
        8.0 GHz and keeps the nearer of the last two codes. A helper that does not lock tries the
        neighbouring band, then raises band_err.
-     - Logic bench case 2 (boundary), with case 1 (cold) for the band nearest 8.0 GHz. Pending: the
-       model's cold start at every corner.
+     - Logic bench case 2 (boundary), with case 1 (cold) for the band nearest 8.0 GHz, and the model
+       bench's cold start (cold_start) at every corner.
    * - 2
      - 250 MHz/V over a 0.6 V window spans 150 MHz against 80 MHz steps, so adjacent bands overlap by
        0.88 code at typical and 0.53 at slow.
@@ -121,8 +121,8 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - The ten-cycle run goes from the same trimmed state with +4 ps and -4 ps of reference delay, and
        the half-difference of the two error sequences is the phase-step response, so frequency drift
        cancels. Correction and agreement come from that response.
-     - loop bench (lock_correction). Pending: the model's step response against it (model_agreement),
-       and a fault that disconnects sen in the top level.
+     - loop bench (lock_correction, and model_agreement, the model's step response against it), and
+       fault-circuit-model, which takes sen from hen in the top level (loopgain bench, detector_gain).
    * - 15
      - The settling run with a behavioural detector, pump and filter never runs the transistor sampler,
        pump and filter in closed loop for longer than 40 ns, so a pump that drifts out of range as vc
@@ -140,8 +140,9 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - Add the temperature drift to each band's required span and use a 128-cycle window for the
        deciding search counts. The loopgain bench keeps the band found at one temperature end and
        measures at the other.
-     - loopgain bench, which evaluates the band found at each temperature end at the other. Pending:
-       the logic's search window.
+     - loopgain bench, which evaluates the band found at each temperature end at the other, and the
+       logic's 128-cycle counts of the last two codes (logic bench case 1). Pending: the band's span
+       with the drift added (review-band-temperature).
    * - 17
      - In the sign-off run at typ both ten-cycle runs read harmonic 31.92 and correction -1, with start
        errors of -40 and -48 ps against a null at -22 ps, while the oscillator held 8.000 GHz within
