@@ -217,6 +217,23 @@ flight at a sampling edge.
 | `registers.sv` | register block |
 | `kerfclk_logic_cosim.sv` | the same logic with one input and one output vector for ngspice's d_cosim |
 
+| port | direction | use |
+|---|---|---|
+| clk62 | in | 62.5 MHz logic clock, the reference divided by four |
+| rst_n | in | asynchronous reset, active low |
+| fb | in | 250 MHz helper feedback, counted in its own Gray counter |
+| tap_h, tap_o | in | 62.5 MHz monitor taps of the helper chain and of the ILFD chain, each in its own Gray counter |
+| slip | in | pfd_cp's sticky flag, set by any helper pump pulse |
+| b[3:0] | out | oscillator band, code 0 is the highest band |
+| k[2:0] | out | ILFD tank code, code 0 is the highest frequency |
+| hen, sen | out | helper and sampling pump enables |
+| pre | out | ties vc and vt to vmid |
+| en | out | bias enable |
+| wide | out | widens the helper's dead zone to 3 T_ref/8 |
+| clr | out | clears slip |
+| addr[3:0], wdata[7:0], we | in | register port, written on clk62 |
+| rdata[7:0] | out | register read, combinational from addr |
+
 rst_n resets every flop at once and is released on the second edge of each block's own clock. After
 reset the start bit is set, so the sequencer goes through the acquisition steps of the plan. Every
 window starts with 4 cycles of settling, the first 2 of them with clr high, and is judged 2 cycles
