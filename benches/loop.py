@@ -203,13 +203,16 @@ def agreement(corner, say, fit, kpd, late, response):
     loop_filter = fits.filter(corner)
     params = model_params(corner, fit, kpd, late["hold"], loop_filter)
     step = response[0] * 1e-12
-    model = phase_domain.step_response(params, corner.dir / "model", late["vt"], 0, step, len(response) - 1)
+    # The model starts at its own vt for 8.0 GHz, as the transistors start trimmed to it, since a start
+    # at the trimmed vt would leave the model's tank off frequency by the fit's error there.
+    model = phase_domain.step_response(params, corner.dir / "model", None, 0, step, len(response) - 1)
     errors = model["errors"] * 1e12
     if len(errors) != len(response):
         raise BenchError(f"the model gave {len(errors)} samples for the transistors' {len(response)}")
     worst = float(np.max(np.abs(errors - response)))
     say(f"run model ({name}, model fitted at the corner): K_pd {kpd * 1e6:.3f} uA/rad at the transistor null, "
-        f"K_v {model['kv_hz_v'] / 1e6:.1f} MHz/V at vt {late['vt']:.4f} V, hold {late['hold'] * 1e9:.3f} ns, "
+        f"K_v {model['kv_hz_v'] / 1e6:.1f} MHz/V at its vt for 8.0 GHz {model['start_vt']:.4f} V (trimmed vt "
+        f"{late['vt']:.4f} V), hold {late['hold'] * 1e9:.3f} ns, "
         f"filter R {loop_filter['r'] / 1e3:.2f} kohm, C1 {loop_filter['c1'] * 1e12:.2f} pF, "
         f"C2 {loop_filter['c2'] * 1e12:.3f} pF; half-difference response in ps from the transistors' "
         f"{response[0]:.3f} ps start: " + " ".join(f"{value:.3f}" for value in errors), "filter", "model")
