@@ -1,6 +1,7 @@
 """Block runs at the corner that give the behavioural model its parameters."""
 
 import copy
+import itertools
 import re
 
 import numpy as np
@@ -31,9 +32,21 @@ SETTLED = 2e-3
 STARTED = 0.1
 
 # The codes at mid-window fix the four bit weights with one code over. The tune points span the whole
-# of 0 to vdd, closer inside the window, starting at mid-window where the band was chosen.
+# of 0 to vdd, 0.05 vdd apart inside the window so that each varactor group's step holds four or more
+# of them, and they rise from 0 in steps of about the same frequency. The tank settles slowly after a
+# tune step (a 4.4 ns tail and a slower one), so a point of the sweep reads a few MHz below one held at
+# its vt from the start, 8 MHz at typ mid-window. Steps alike shift the curve in vt by about 10 mV
+# rather than bend it, which keeps K_v.
 BAND_CODES = (0, 1, 2, 4, 8, 15)
-TUNE_POINTS = (0.5, 0.0, 0.2, 0.3, 0.4, 0.6, 0.7, 0.8, 1.0)
+TUNE_POINTS = (0.0, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.9, 1.0)
+
+# varactor groups of the tank law, their common width's range in V, and the spreads of the centres over
+# the measured vt from which the fit starts
+GROUPS = 3
+SHARED_WIDTH = True
+WIDTH_RANGE = (0.04, 0.4)
+GROUP_STARTS = ((0.3, 0.5, 0.75), (0.2, 0.45, 0.7), (0.35, 0.55, 0.8), (0.25, 0.6, 0.9))
+LM_ITERATIONS = 100
 
 # detector: the carrier runs off 8.0 GHz so that its phase at the sampling edge walks once round
 # in SWEEP_CYCLES reference cycles, and each whole cycle after the start counts with its own phase
@@ -101,41 +114,22 @@ def bits(code):
     return np.array([(code >> bit) & 1 for bit in range(BITS)], dtype=float)
 
 
-def law_row(code, vt):
-    return np.concatenate(([1.0], bits(code), [vt, vt ** 2, vt ** 3]))
-
-
-def fit_law(points):
-    """c0, the bit weights and the varactor's cubic of 1/f^2 (f in GHz) from (code, vt, f_ghz) points.
-
-    Each row is weighted by f^3 / 2, so the least squares treats every point's frequency error alike.
-    """
-    points = [tuple(point) for point in points]
-    if len(points) < 9:
-        raise measure.MeasureError(f"{len(points)} oscillator points, at least 9 are needed for 8 terms")
-    codes = [point[0] for point in points]
-    if any(int(code) != code or code not in CODES for code in codes):
-        raise measure.MeasureError(f"band codes must be 0 to 15: {codes}")
-    values = np.array([point[1:3] for point in points], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(values[:, 1] <= 0):
-        raise measure.MeasureError("every point needs a finite vt and a positive frequency")
-    rows = np.array([law_row(int(code), vt) for code, (vt, _) in zip(codes, values)])
-    frequency = values[:, 1]
-    weight = frequency ** 3 / 2
-    solution, _, rank, _ = np.linalg.lstsq(rows * weight[:, None], weight / frequency ** 2, rcond=None)
-    if rank < rows.shape[1]:
-        raise measure.MeasureError("the points do not fix every bit weight and the varactor's cubic "
-                                   "(each bit must change somewhere, and vt must take four values)")
-    law = {"c0": float(solution[0]), "cb": [float(value) for value in solution[1:5]],
-           "p": [float(value) for value in solution[5:8]]}
-    law["points"] = [(int(code), float(vt), float(f), float((f - law_frequency(law, code, vt)) * 1e3))
-                     for code, (vt, f) in zip(codes, values)]
-    return law
+def law_groups(law):
+    return [tuple(group) for group in law.get("groups", [])]
 
 
 def law_inverse_square(law, code, vt):
-    return (law["c0"] + float(np.dot(law["cb"], bits(code)))
-            + law["p"][0] * vt + law["p"][1] * vt ** 2 + law["p"][2] * vt ** 3)
+    value = law["c0"] + float(np.dot(law["cb"], bits(code)))
+    value += sum(term * vt ** (power + 1) for power, term in enumerate(law.get("p", [])))
+    value += sum(height * np.tanh((vt - centre) / width) for height, centre, width in law_groups(law))
+    return value
+
+
+def law_slope(law, vt):
+    """d(1/f^2)/dvt."""
+    value = sum((power + 1) * term * vt ** power for power, term in enumerate(law.get("p", [])))
+    value += sum(height / width / np.cosh((vt - centre) / width) ** 2 for height, centre, width in law_groups(law))
+    return value
 
 
 def law_frequency(law, code, vt):
@@ -148,15 +142,143 @@ def law_frequency(law, code, vt):
 
 def law_kv(law, code, vt):
     """df/dvt in GHz/V."""
-    slope = law["p"][0] + 2 * law["p"][1] * vt + 3 * law["p"][2] * vt ** 2
-    return -0.5 * law_frequency(law, code, vt) ** 3 * slope
+    return -0.5 * law_frequency(law, code, vt) ** 3 * law_slope(law, vt)
 
 
-# The varactor's C-V step is close to a tanh about 0.2 V wide, which a cubic over 0 to vdd misses by
-# tens of MHz and whose slope it gets wrong by up to 4 times inside the window. The loop therefore takes
-# f and K_v from the measured tuning curve itself: 1/f^2 of the tuned band through a monotone cubic
-# (PCHIP), moved to other bands by the bits' weights at mid-window. On a tanh of that width the points
-# below give K_v within 10 % across the window.
+def group_rows(codes, vts, centres, widths):
+    steps = np.tanh((vts[:, None] - np.asarray(centres)[None, :]) / np.asarray(widths)[None, :])
+    return np.column_stack([np.ones_like(vts), np.array([bits(code) for code in codes]), steps])
+
+
+def group_solution(codes, vts, frequency, centres, widths, sign):
+    """The linear terms for given centres and widths, every group's height of the given sign or zero, and
+    each point's weighted residual (GHz). Each subset of the groups is solved in turn, since with three
+    groups that is cheaper than an active-set search and never misses the best."""
+    rows = group_rows(codes, vts, centres, widths)
+    weight = frequency ** 3 / 2
+    target = weight / frequency ** 2
+    fixed = 1 + BITS
+    best = None
+    for subset in itertools.product((False, True), repeat=len(centres)):
+        columns = list(range(fixed)) + [fixed + k for k, used in enumerate(subset) if used]
+        part, _, rank, _ = np.linalg.lstsq(rows[:, columns] * weight[:, None], target, rcond=None)
+        if np.any(sign * part[fixed:] < 0):
+            continue
+        solution = np.zeros(rows.shape[1])
+        solution[columns] = part
+        error = weight * (rows @ solution) - target
+        if best is None or error @ error < best[1] @ best[1]:
+            best = (solution, error, rank == len(columns))
+    return best
+
+
+def bounded(value, low, high):
+    return low + (high - low) * 0.5 * (1 + np.tanh(0.5 * value))
+
+
+def unbounded(value, low, high):
+    share = (value - low) / (high - low)
+    return float(np.log(share / (1 - share)))
+
+
+def fit_groups(codes, vts, frequency, sign, shared=SHARED_WIDTH):
+    """Centres and widths of the varactor groups that fit the points best, one width for all if shared.
+
+    Levenberg-Marquardt on the centres and widths, each held inside its range by a logistic map, with the
+    linear terms solved at every trial. A few spreads of the centres are tried and the best kept, since
+    two groups can settle on one step from a poor start.
+    """
+    tuned = np.unique(vts)
+    low, high = float(tuned[0]), float(tuned[-1])
+    count = 1 if shared else GROUPS
+
+    def unpack(state):
+        centres = bounded(state[:GROUPS], low, high)
+        widths = np.broadcast_to(bounded(state[GROUPS:], *WIDTH_RANGE), (GROUPS,))
+        order = np.argsort(centres)
+        return centres[order], np.array(widths[order])
+
+    def residual(state):
+        return group_solution(codes, vts, frequency, *unpack(state), sign)[1]
+
+    best = None
+    for spread in GROUP_STARTS:
+        for width in (0.1, 0.2):
+            centres = [low + share * (high - low) for share in spread]
+            state = np.array([unbounded(centre, low, high) for centre in centres]
+                             + [unbounded(width, *WIDTH_RANGE)] * count)
+            error = residual(state)
+            cost, damping = float(error @ error), 1e-3
+            for _ in range(LM_ITERATIONS):
+                jacobian = np.empty((len(error), len(state)))
+                for k in range(len(state)):
+                    delta = np.zeros_like(state)
+                    delta[k] = 1e-6
+                    jacobian[:, k] = (residual(state + delta) - residual(state - delta)) / 2e-6
+                gradient, curvature = jacobian.T @ error, jacobian.T @ jacobian
+                while damping < 1e10:
+                    step = np.linalg.solve(curvature + damping * np.diag(np.diag(curvature) + 1e-15), -gradient)
+                    trial = residual(state + step)
+                    if trial @ trial < cost:
+                        state, error, cost = state + step, trial, float(trial @ trial)
+                        damping = max(damping / 3, 1e-9)
+                        break
+                    damping *= 4
+                if damping >= 1e10 or np.max(np.abs(step)) < 1e-9:
+                    break
+            if best is None or cost < best[0]:
+                best = (cost, state)
+    return unpack(best[1])
+
+
+def fit_law(points):
+    """c0, the bit weights and the varactor groups of 1/f^2 (f in GHz) from (code, vt, f_ghz) points.
+
+    1/f^2 = c0 + sum cb_i b_i + sum a_g tanh((vt - v_g) / w), with GROUPS groups of one width w, whose
+    centres lie inside the measured vt. Each row is weighted by f^3 / 2, so the least squares treats every
+    point's frequency error alike.
+    """
+    points = [tuple(point) for point in points]
+    terms = 1 + BITS + 2 * GROUPS + 1
+    if len(points) < terms + 1:
+        raise measure.MeasureError(f"{len(points)} oscillator points, at least {terms + 1} are needed for {terms} terms")
+    codes = [point[0] for point in points]
+    if any(int(code) != code or code not in CODES for code in codes):
+        raise measure.MeasureError(f"band codes must be 0 to 15: {codes}")
+    values = np.array([point[1:3] for point in points], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values[:, 1] <= 0):
+        raise measure.MeasureError("every point needs a finite vt and a positive frequency")
+    codes = [int(code) for code in codes]
+    vts, frequency = values[:, 0], values[:, 1]
+    if len(np.unique(vts)) < 2 * GROUPS + 2:
+        raise measure.MeasureError(f"vt takes {len(np.unique(vts))} values, at least {2 * GROUPS + 2} are needed "
+                                   f"for {GROUPS} varactor groups")
+    if np.linalg.matrix_rank(group_rows(codes, vts, [0.0], [1.0])[:, :1 + BITS + 1]) < 1 + BITS + 1:
+        raise measure.MeasureError("the points do not fix every bit weight (each bit must change somewhere)")
+
+    # every group tunes the same way, the way the whole curve goes at the most tuned band
+    band = max(set(codes), key=lambda code: np.ptp(vts[np.array(codes) == code]))
+    inside = np.array(codes) == band
+    order = np.argsort(vts[inside])
+    sign = float(np.sign(frequency[inside][order][0] - frequency[inside][order][-1]))
+    if sign == 0:
+        raise measure.MeasureError(f"band {band} does not tune between vt {vts[inside].min():.3f} and "
+                                   f"{vts[inside].max():.3f} V")
+    centres, widths = fit_groups(codes, vts, frequency, sign)
+    solution, _, fixed = group_solution(codes, vts, frequency, centres, widths, sign)
+    if not fixed:
+        raise measure.MeasureError(f"the varactor groups at {np.round(centres, 3).tolist()} V, "
+                                   f"{np.round(widths, 3).tolist()} V wide, are not each fixed by the points")
+    law = {"c0": float(solution[0]), "cb": [float(value) for value in solution[1:1 + BITS]],
+           "groups": [[float(height), float(centre), float(width)]
+                      for height, centre, width in zip(solution[1 + BITS:], centres, widths)]}
+    law["points"] = [(code, float(vt), float(f), float((f - law_frequency(law, code, vt)) * 1e3))
+                     for code, vt, f in zip(codes, vts, frequency)]
+    return law
+
+
+# measured tuning curve: 1/f^2 of the tuned band through a monotone cubic (PCHIP), moved to other bands
+# by the bits' weights at mid-window, which the loopgain bench judges with
 
 def pchip(x, y, query, derivative=False):
     """Monotone piecewise-cubic Hermite interpolation (Fritsch and Carlson) of y(x), or its slope."""
@@ -232,22 +354,27 @@ def table_kv(table, code, vt):
     return -0.5 * table_frequency(table, code, vt) ** 3 * table_inverse_square(table, code, vt, derivative=True)
 
 
-def table_lock_vt(table, code, vdd, target_ghz=F_TARGET / 1e9):
-    """vt in 0 to vdd where the band reaches the target on the measured tuning curve, or None."""
+def crossing(error, vdd):
+    """The zero of error(vt) in 0 to vdd nearest mid-window, by bisection from a grid, or None."""
     grid = np.linspace(0.0, vdd, 241)
-    error = np.array([table_inverse_square(table, code, vt) for vt in grid]) - target_ghz ** -2
-    changes = np.flatnonzero(np.sign(error[:-1]) != np.sign(error[1:]))
+    values = np.array([error(vt) for vt in grid])
+    changes = np.flatnonzero(np.sign(values[:-1]) != np.sign(values[1:]))
     if not len(changes):
         return None
     index = min(changes, key=lambda k: abs(grid[k] - vdd / 2))
     low, high = grid[index], grid[index + 1]
     for _ in range(60):
         middle = 0.5 * (low + high)
-        if np.sign(table_inverse_square(table, code, middle) - target_ghz ** -2) == np.sign(error[index]):
+        if np.sign(error(middle)) == np.sign(values[index]):
             low = middle
         else:
             high = middle
     return float(0.5 * (low + high))
+
+
+def table_lock_vt(table, code, vdd, target_ghz=F_TARGET / 1e9):
+    """vt in 0 to vdd where the band reaches the target on the measured tuning curve, or None."""
+    return crossing(lambda vt: table_inverse_square(table, code, vt) - target_ghz ** -2, vdd)
 
 
 def table_band(table, vt, target_ghz=F_TARGET / 1e9):
@@ -260,12 +387,7 @@ def nearest_band(law, vt, target_ghz=F_TARGET / 1e9):
 
 def lock_vt(law, code, vdd, target_ghz=F_TARGET / 1e9):
     """vt in 0 to vdd where the band reaches the target, nearest mid-window, or None."""
-    wanted = target_ghz ** -2 - law["c0"] - float(np.dot(law["cb"], bits(code)))
-    roots = np.roots([law["p"][2], law["p"][1], law["p"][0], -wanted])
-    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= vdd + 1e-9]
-    if not inside:
-        return None
-    return float(min(inside, key=lambda root: abs(root - vdd / 2)))
+    return crossing(lambda vt: law_inverse_square(law, code, vt) - target_ghz ** -2, vdd)
 
 
 # ---------------------------------------------------------------- oscillator runs
@@ -335,9 +457,10 @@ def oscillator(corner, temperature=None, band=None):
 
     A few band codes at vt = vdd/2 give the bit weights, and vt stepped over 0 to vdd at one band near
     8.0 GHz gives the varactor. That band is the one nearest 8.0 GHz from the codes' own run, in a second
-    transient, or the band given, in the same transient as the codes. Returns c0, cb (b0 first), p (vt,
-    vt^2, vt^3), amp (differential peak at that band and vt = vdd/2, V), common (V), the band nearest
-    8.0 GHz at vt = vdd/2 by the law, and points, the measured (code, vt, f in GHz, the law's error in MHz).
+    transient, or the band given, in the same transient as the codes. Returns c0, cb (b0 first), groups
+    ([a, centre V, width V] each), amp (differential peak at that band and vt = vdd/2, V), common (V), the
+    band nearest 8.0 GHz at vt = vdd/2 by the measured curve, table (that curve), and points, the measured
+    (code, vt, f in GHz, the law's error in MHz).
     """
     if temperature is not None:
         corner = at_temperature(corner, temperature)
@@ -361,12 +484,20 @@ def oscillator(corner, temperature=None, band=None):
     tuned = [(point["code"], point["vt"], point["f_ghz"], point["amp"], point["common"]) for point in tuned]
     law = fit_law(coded + [point[:3] for point in tuned])
     worst = max(abs(point[3]) for point in law["points"])
+    worst_tuned = max(abs(point[3]) for point in law["points"][len(coded):])
     table = tuning_table(coded, [point[:3] for point in tuned], tuned_band)
-    law.update(amp=tuned[0][3], common=tuned[0][4], band=table_band(table, mid), tuned_band=tuned_band,
-               table=table, temperature=temperature_of(corner), worst_mhz=worst, cpu_s=cpu_since(start))
+    middle = next(point for point in tuned if point[1] == mid)
+    law.update(amp=middle[3], common=middle[4], band=table_band(table, mid), tuned_band=tuned_band,
+               table=table, temperature=temperature_of(corner), worst_mhz=worst, worst_tuned_mhz=worst_tuned,
+               cpu_s=cpu_since(start))
     print(f"fit oscillator ({corner.name}, {law['temperature']:g} C, schematic): band {law['band']} nearest "
           f"{F_TARGET / 1e9:.1f} GHz at vt {mid} V, tuned at band {tuned_band} with amplitude {law['amp']:.3f} V, "
-          f"the law's worst error {worst:.2f} MHz over {len(law['points'])} points, {law['cpu_s']:.0f} CPU-s")
+          f"the law's worst error {worst:.2f} MHz over {len(law['points'])} points and {worst_tuned:.2f} MHz over "
+          f"the tune points, {law['cpu_s']:.0f} CPU-s")
+    print(f"  law: 1/f^2 = {law['c0']:.6f} + "
+          + " + ".join(f"{weight:.6f} b{bit}" for bit, weight in enumerate(law["cb"]))
+          + "".join(f" {height:+.6f} tanh((vt - {centre:.3f}) / {width:.3f})" for height, centre, width in law["groups"])
+          + " (f in GHz)")
     print("  points (code, vt V, GHz, law's error MHz): "
           + ", ".join(f"({code}, {vt:.3f}, {f:.4f}, {error:+.2f})" for code, vt, f, error in law["points"]))
     return law

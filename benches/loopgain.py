@@ -22,6 +22,7 @@ def point(label, law, band, vdd, detector, scale, filter_fit):
         return None
     kv = fits.table_kv(table, band, vt) * 1e9
     kv_law = fits.law_kv(law, band, vt) * 1e9
+    vt_law = fits.lock_vt(law, band, vdd)
     if not kv > 0:
         raise BenchError(f"point {label}: band {band} tunes {kv / 1e6:.1f} MHz/V at vt {vt:.3f} V, not up with vt")
     kpd = fits.kpd_at(detector, vt) * scale
@@ -31,7 +32,10 @@ def point(label, law, band, vdd, detector, scale, filter_fit):
 
     bandwidth, peaking = loop_transfer.figures(kpd, kv, detector["hold"], impedance)
     print(f"point {label}: band {band} at {law['temperature']:g} C, vt {vt:.3f} V, K_v {kv / 1e6:.1f} MHz/V "
-          f"(the cubic law's {kv_law / 1e6:.1f}), "
+          f"(the law's {kv_law / 1e6:.1f} there, "
+          + ("and no lock point" if vt_law is None else
+             f"{fits.law_kv(law, band, vt_law) * 1e3:.1f} at its own lock point {vt_law:.3f} V")
+          + f", its worst error {law['worst_mhz']:.2f} MHz), "
           f"K_pd {kpd * 1e6:.4f} uA/rad, K_pd K_v {kpd * 1e6 * kv / 1e6:.0f} uA MHz/(V rad), "
           f"bw {bandwidth / 1e6:.3f} MHz, peaking {peaking:.3f} dB")
 

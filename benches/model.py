@@ -24,7 +24,8 @@ def parameters(corner):
     ilfd = fits.ilfd(corner, law["amp"], law["common"])
     return {
         "vdd": corner.vdd, "fref": FREF,
-        "oscillator": {"c0": law["c0"], "cb": list(law["cb"]), "p": list(law["p"]), "amp": law["amp"]},
+        "oscillator": {"c0": law["c0"], "cb": list(law["cb"]), "groups": [list(group) for group in law["groups"]],
+                       "amp": law["amp"]},
         "detector": {key: detector[key] for key in ("swing", "offset", "null", "hold")},
         "filter": {key: loop_filter[key] for key in ("r", "c1", "c2", "r3", "c3")},
         "helper": {"pump": helper["pump"],
@@ -39,12 +40,18 @@ def print_parameters(name, params, law):
     loop_filter, helper, ilfd = params["filter"], params["helper"], params["ilfd"]
     print(f"model ({name}): 1/f^2 = {oscillator['c0']:.6f} + "
           + " + ".join(f"{weight:.6f} b{bit}" for bit, weight in enumerate(oscillator["cb"]))
-          + f" + {oscillator['p'][0]:+.6f} vt {oscillator['p'][1]:+.6f} vt^2 {oscillator['p'][2]:+.6f} vt^3 "
-          f"(f in GHz), tank amplitude {oscillator['amp']:.3f} V")
+          + "".join(f" {height:+.6f} tanh((vt - {centre:.3f}) / {width:.3f})"
+                    for height, centre, width in oscillator["groups"])
+          + f" (f in GHz), tank amplitude {oscillator['amp']:.3f} V")
     band = law["band"]
     vt = phase_domain.lock_vt(params, band)
+    table_vt = fits.table_lock_vt(law["table"], band, params["vdd"])
+    measured = "none" if table_vt is None else (f"{fits.table_kv(law['table'], band, table_vt) * 1e3:.1f} MHz/V "
+                                                f"at vt {table_vt:.4f} V")
     print(f"model ({name}): band {band} nearest 8.0 GHz at vdd/2, 8.0 GHz at vt {vt:.4f} V, "
-          f"K_v {phase_domain.gain(params, band, vt) / 1e6:.1f} MHz/V there")
+          f"K_v {phase_domain.gain(params, band, vt) / 1e6:.1f} MHz/V there (the measured curve's {measured}), "
+          f"the law's worst error {law['worst_mhz']:.2f} MHz over the measured points "
+          f"({law['worst_tuned_mhz']:.2f} over the tune points)")
     print(f"model ({name}): mean pump current {detector['offset'] * 1e9:+.2f} nA "
           f"{detector['swing'] * 1e9:+.2f} nA sin(2 pi (x - {detector['null']:.4f})), K_pd "
           f"{phase_domain.kpd(params) * 1e6:.3f} uA/rad at the null, pump acting {detector['hold'] * 1e9:.3f} ns "

@@ -19,6 +19,7 @@ MODULES = ("vco", "lpf", "sampler", "ilfd")
 LOGIC = ROOT / "rtl" / "kerfclk_logic_cosim.sv"
 
 HARMONIC = 32
+GROUPS = 3
 FB_PER_TAP = 4
 MONITOR = 64
 CLK62_DIVISION = 4
@@ -48,7 +49,7 @@ CONTROLS = ["b0", "b1", "b2", "b3", "k0", "k1", "k2", "hen", "sen", "pre", "wide
 
 REQUIRED = {
     "vdd": None, "fref": None,
-    "oscillator": ("c0", "cb", "p"),
+    "oscillator": ("c0", "cb"),
     "detector": ("swing", "offset", "null", "hold"),
     "filter": ("r", "c1", "c2", "r3", "c3"),
     "helper": ("pump", "zone", "zone_wide"),
@@ -69,8 +70,16 @@ def check(params):
             missing += [f"{key}.{field}" for field in fields if field not in params[key]]
     if missing:
         raise ModelError("the parameters lack " + ", ".join(missing))
-    if len(params["oscillator"]["cb"]) != 4 or len(params["oscillator"]["p"]) != 3:
-        raise ModelError("the oscillator needs four band weights cb and three tuning terms p")
+    oscillator = params["oscillator"]
+    if len(oscillator["cb"]) != 4:
+        raise ModelError("the oscillator needs four band weights cb")
+    if "p" not in oscillator and "groups" not in oscillator:
+        raise ModelError("the oscillator needs its tuning, as varactor groups, a polynomial p or both")
+    if len(oscillator.get("p", [0.0] * 3)) != 3:
+        raise ModelError("the oscillator's polynomial p needs three terms (vt, vt^2, vt^3)")
+    groups = oscillator.get("groups", [])
+    if len(groups) > GROUPS or any(len(group) != 3 or not group[2] > 0 for group in groups):
+        raise ModelError(f"the oscillator takes at most {GROUPS} varactor groups, each [a, centre, width > 0]")
     if len(params["ilfd"]["free"]) != 8:
         raise ModelError("the ILFD needs eight free-running frequencies")
     period = 1 / params["fref"]
@@ -106,7 +115,8 @@ def frequency(params, band, vt, shift=0.0):
     oscillator = params["oscillator"]
     vt = min(max(vt, 0.0), params["vdd"])
     inverse = oscillator["c0"] + sum(weight for i, weight in enumerate(oscillator["cb"]) if band >> i & 1)
-    inverse += sum(term * vt ** (power + 1) for power, term in enumerate(oscillator["p"]))
+    inverse += sum(term * vt ** (power + 1) for power, term in enumerate(oscillator.get("p", [])))
+    inverse += sum(height * math.tanh((vt - centre) / width) for height, centre, width in oscillator.get("groups", []))
     if inverse <= 0:
         raise ModelError(f"the tank law gives no frequency at band {band} and vt {vt:.3f} V")
     return 1e9 / math.sqrt(inverse) + shift
@@ -332,7 +342,8 @@ def deck(params, stop, controls=None, logic=None, case=None, copies=None):
 
     # loops on the shared reference, with a forced tank frequency (Hz) and an ILFD stuck at another
     # ratio from a time on
-    cb, p = oscillator["cb"], oscillator["p"]
+    cb, p = oscillator["cb"], oscillator.get("p", [0.0] * 3)
+    groups = list(oscillator.get("groups", [])) + [[0.0, 0.0, 1.0]] * (GROUPS - len(oscillator.get("groups", [])))
     forced_at, forced = case.get("force", (0.0, 0.0))
     stuck_at, stuck = case.get("stuck", (0.0, 0.0))
     free = ilfd["free"]
@@ -340,7 +351,9 @@ def deck(params, stop, controls=None, logic=None, case=None, copies=None):
         "",
         "* loop",
         f".model tank vco_phase c0={oscillator['c0']!r} cb0={cb[0]!r} cb1={cb[1]!r} cb2={cb[2]!r} cb3={cb[3]!r} "
-        f"p1={p[0]!r} p2={p[1]!r} p3={p[2]!r} shift={case.get('shift', 0.0)!r} vdd={vdd} fref={fref!r} "
+        f"p1={p[0]!r} p2={p[1]!r} p3={p[2]!r} "
+        + " ".join(f"a{g}={height!r} v{g}={centre!r} w{g}={width!r}" for g, (height, centre, width) in enumerate(groups, 1))
+        + f" shift={case.get('shift', 0.0)!r} vdd={vdd} fref={fref!r} "
         f"harmonic={HARMONIC} forced={forced!r} forced_at={forced_at!r}",
         f".model pump sampler swing={detector['swing']!r} offset={detector['offset']!r} null={detector['null']!r} "
         f"hold={detector['hold']!r} fref={fref!r} harmonic={HARMONIC} vdd={vdd} origin={origin!r} cycles={cycles}",

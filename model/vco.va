@@ -9,7 +9,7 @@ module vco_phase(vt, b0, b1, b2, b3, excess, freq);
   output freq;
   electrical vt, b0, b1, b2, b3, excess, freq;
 
-  // 1/f^2 = c0 + cb.b + p1 vt + p2 vt^2 + p3 vt^3, f in GHz
+  // 1/f^2 = c0 + cb.b + sum a_g tanh((vt - v_g) / w_g) + p1 vt + p2 vt^2 + p3 vt^3, f in GHz
   parameter real c0 = 0.015625;
   parameter real cb0 = 0;
   parameter real cb1 = 0;
@@ -18,6 +18,15 @@ module vco_phase(vt, b0, b1, b2, b3, excess, freq);
   parameter real p1 = 0;
   parameter real p2 = 0;
   parameter real p3 = 0;
+  parameter real a1 = 0;
+  parameter real v1 = 0;
+  parameter real w1 = 0.1 from (0:inf);
+  parameter real a2 = 0;
+  parameter real v2 = 0;
+  parameter real w2 = 0.1 from (0:inf);
+  parameter real a3 = 0;
+  parameter real v3 = 0;
+  parameter real w3 = 0.1 from (0:inf);
   parameter real shift = 0;
   parameter real vdd = 1.2 from (0:inf);
   parameter real fref = 250e6 from (0:inf);
@@ -40,7 +49,8 @@ module vco_phase(vt, b0, b1, b2, b3, excess, freq);
   analog begin
     v = min(max(V(vt), 0.0), vdd);
     inverse = c0 + cb0 * bit(V(b0), vdd) + cb1 * bit(V(b1), vdd) + cb2 * bit(V(b2), vdd)
-              + cb3 * bit(V(b3), vdd) + p1 * v + p2 * v * v + p3 * v * v * v;
+              + cb3 * bit(V(b3), vdd) + p1 * v + p2 * v * v + p3 * v * v * v
+              + a1 * tanh((v - v1) / w1) + a2 * tanh((v - v2) / w2) + a3 * tanh((v - v3) / w3);
     f = 1e9 / sqrt(max(inverse, 1e-6)) + shift;
     if (forced > 0 && $abstime >= forced_at)
       f = forced;

@@ -11,8 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import fits  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-# a tank about like the design's: 9.35 GHz at code 0 down to 7.57 GHz at code 15, at vt = 0.6 V
-LAW = {"c0": 1 / 8.6 ** 2, "cb": [0.0004, 0.0008, 0.0016, 0.0032], "p": [-0.004, 0.001, -0.0002]}
+# a tank about like the design's: 9.12 GHz at code 0 down to 7.45 GHz at code 15 at vt = 0.6 V, where band
+# 9 reaches 8.0 GHz, on three varactor groups 0.12 V wide whose steps sit near 0.4, 0.65 and 0.9 V
+LAW = {"c0": 0.01215, "cb": [0.0004, 0.0008, 0.0016, 0.0032],
+       "groups": [[-0.00035, 0.42, 0.12], [-0.0002, 0.66, 0.12], [-0.0001, 0.88, 0.12]]}
 
 
 def law_points(law=LAW, band=9, vdd=1.2):
@@ -26,16 +28,27 @@ def law_points(law=LAW, band=9, vdd=1.2):
 
 def test_law_recovered_from_its_points():
     found = fits.fit_law(law_points())
-    assert found["c0"] == pytest.approx(LAW["c0"], rel=1e-9)
-    assert found["cb"] == pytest.approx(LAW["cb"], rel=1e-7)
-    assert found["p"] == pytest.approx(LAW["p"], rel=1e-6)
-    assert max(abs(point[3]) for point in found["points"]) < 1e-6
+    assert found["c0"] == pytest.approx(LAW["c0"], rel=1e-6)
+    assert found["cb"] == pytest.approx(LAW["cb"], rel=1e-5)
+    for group, expected in zip(found["groups"], LAW["groups"]):
+        assert group[0] == pytest.approx(expected[0], rel=1e-4)
+        assert group[1] == pytest.approx(expected[1], abs=1e-5)
+        assert group[2] == pytest.approx(expected[2], abs=1e-5)
+    assert max(abs(point[3]) for point in found["points"]) < 1e-3
 
 
-def test_law_error_shows_a_point_off_the_law():
+def test_law_kv_recovered_at_the_lock_point():
+    found = fits.fit_law(law_points())
+    vt = fits.lock_vt(LAW, 9, 1.2)
+    assert fits.lock_vt(found, 9, 1.2) == pytest.approx(vt, abs=1e-5)
+    assert fits.law_kv(found, 9, vt) == pytest.approx(fits.law_kv(LAW, 9, vt), rel=1e-4)
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_law_error_shows_a_point_off_the_law(offset):
     points = law_points()
     code, vt, frequency = points[3]
-    points[3] = (code, vt, frequency + 0.05)
+    points[3] = (code, vt, frequency + offset)
     found = fits.fit_law(points)
     assert max(abs(point[3]) for point in found["points"]) > 10
 
@@ -43,8 +56,14 @@ def test_law_error_shows_a_point_off_the_law():
 def test_law_swapped_bits_are_seen():
     swapped = dict(LAW, cb=[LAW["cb"][1], LAW["cb"][0]] + LAW["cb"][2:])
     found = fits.fit_law(law_points(swapped))
-    assert found["cb"][0] == pytest.approx(0.0008, rel=1e-6)
-    assert found["cb"][1] == pytest.approx(0.0004, rel=1e-6)
+    assert found["cb"][0] == pytest.approx(0.0008, rel=1e-5)
+    assert found["cb"][1] == pytest.approx(0.0004, rel=1e-5)
+
+
+def test_law_falling_varactor_keeps_its_sign():
+    falling = dict(LAW, groups=[[-height, centre, width] for height, centre, width in LAW["groups"]])
+    found = fits.fit_law(law_points(falling))
+    assert [group[0] for group in found["groups"]] == pytest.approx([0.00035, 0.0002, 0.0001], rel=1e-4)
 
 
 def test_law_frequency_kv_and_lock_point():
@@ -60,12 +79,32 @@ def test_law_frequency_kv_and_lock_point():
     assert fits.lock_vt(LAW, 0, vdd) is None
 
 
+def test_law_by_hand_with_a_polynomial():
+    law = {"c0": 0.016, "cb": [0.001, 0.002, 0.004, 0.008], "p": [-0.002, 0.0005, -0.0001],
+           "groups": [[-0.0001, 0.5, 0.1]]}
+    # band 5 sets b0 and b2; at 0.6 V the polynomial adds -0.0012 + 0.00018 - 0.0000216
+    expected = 0.016 + 0.005 - 0.0012 + 0.00018 - 0.0000216 - 0.0001 * np.tanh(1.0)
+    assert fits.law_frequency(law, 5, 0.6) == pytest.approx(expected ** -0.5, rel=1e-12)
+
+
+def test_law_matches_the_model():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import phase_domain
+
+    params = {"vdd": 1.2, "oscillator": LAW}
+    for code, vt in ((0, 0.1), (9, 0.55), (15, 1.1)):
+        assert phase_domain.frequency(params, code, vt) == pytest.approx(fits.law_frequency(LAW, code, vt) * 1e9,
+                                                                         rel=1e-12)
+
+
 @pytest.mark.parametrize("points", [
-    law_points()[:8],
+    law_points()[:12],
     [(16, 0.6, 8.0)] + law_points()[1:],
     [(0, 0.6, float("nan"))] + law_points()[1:],
     [(0, 0.6, -8.0)] + law_points()[1:],
     [(code, 0.6, f) for code, _, f in law_points()],
+    [(code, vt, 8.0 if code == 9 else f) for code, vt, f in law_points()],
+    [(9, vt, f) for _, vt, f in law_points()],
 ])
 def test_law_refuses_garbled_points(points):
     with pytest.raises(MeasureError):
@@ -228,7 +267,7 @@ def table(band=9):
 def test_table_kv_within_ten_percent_of_a_tanh_varactor():
     found = table()
     grid = np.linspace(0.3, 0.9, 25)
-    exact = np.gradient(tanh_curve(grid), grid)
+    exact = 0.19547 / 0.215 / np.cosh((grid - 0.46) / 0.215) ** 2
     kv = np.array([fits.table_kv(found, 9, vt) for vt in grid])
     assert np.all(np.abs(kv / exact - 1) < 0.1)
     assert fits.table_frequency(found, 9, 0.72) == pytest.approx(tanh_curve(0.72), abs=1e-9)

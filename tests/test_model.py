@@ -31,6 +31,15 @@ def plan():
     }
 
 
+def varactor():
+    """The plan's bands on three varactor groups, whose steps sit 0.25 V apart and whose slopes add to
+    about 400 MHz/V at 8 GHz where the steps meet."""
+    params = plan()
+    params["oscillator"] = {"c0": 0.01327, "cb": [3.125e-4 * 2 ** i for i in range(4)], "amp": 0.8,
+                            "groups": [[-0.000225, 0.4, 0.1], [-0.00015, 0.65, 0.1], [-0.000075, 0.9, 0.1]]}
+    return params
+
+
 def rising(found, name, start=-1.0, stop=1.0):
     return np.array([t for t, value in found[name] if value == "1" and start <= t < stop])
 
@@ -45,6 +54,28 @@ def test_tank_law_by_hand():
     assert loop.frequency(params, 10, 0.5) == pytest.approx(1e9 / math.sqrt(0.0251125), rel=1e-12)
 
 
+def test_varactor_law_by_hand():
+    params = varactor()
+    # at 0.65 V the middle group sits on its centre and the outer two 2.5 widths either side
+    inverse = 0.01327 + 3.125e-4 * 5 - 0.000225 * math.tanh(2.5) + 0.000075 * math.tanh(2.5)
+    assert loop.frequency(params, 5, 0.65) == pytest.approx(1e9 / math.sqrt(inverse), rel=1e-12)
+    params["oscillator"]["p"] = [-0.001, 0.0, 0.0]
+    assert loop.frequency(params, 5, 0.65) == pytest.approx(1e9 / math.sqrt(inverse - 0.00065), rel=1e-12)
+
+
+def test_varactor_gain_follows_the_steps():
+    params = varactor()
+    # K_v = -f^3 / 2 d(1/f^2)/dvt, which at a centre holds that group's a / w plus its neighbours' tails
+    vt = 0.65
+    slope = sum(height / width / math.cosh((vt - centre) / width) ** 2
+                for height, centre, width in params["oscillator"]["groups"])
+    expected = -0.5 * (loop.frequency(params, 8, vt) / 1e9) ** 3 * slope * 1e9
+    assert loop.gain(params, 8, vt, span=1e-5) == pytest.approx(expected, rel=1e-6)
+    assert loop.gain(params, 8, 0.4) > 2 * loop.gain(params, 8, 0.9)
+    vt = loop.lock_vt(params, 8)
+    assert loop.frequency(params, 8, vt) == pytest.approx(F_TANK, rel=1e-12)
+
+
 def test_plan_bands_fall_with_code_and_rise_with_vt():
     params = plan()
     middle = [loop.frequency(params, band, 0.6) for band in range(16)]
@@ -56,10 +87,11 @@ def test_plan_bands_fall_with_code_and_rise_with_vt():
 
 
 @pytest.mark.ngspice
-def test_tank_law_in_the_deck(tmp_path):
+@pytest.mark.parametrize("law", [plan, varactor])
+def test_tank_law_in_the_deck(tmp_path, law):
     # pumps off, vt held by its own capacitors: the excess grows at f - 32 fref
-    params = plan()
-    for band, vt in ((3, 0.45), (12, 0.9)):
+    params = law()
+    for band, vt in ((3, 0.45), (12, 0.9), (8, 0.62)):
         result = loop.run(params, tmp_path / f"band{band}", 60e-9, controls={"band": band}, case={"vc": vt},
                           quiet=True)
         waves = result["waves"]
@@ -274,6 +306,23 @@ def test_missing_parameters_raise():
     params = plan()
     params["oscillator"]["cb"] = [0.0] * 3
     with pytest.raises(loop.ModelError):
+        loop.check(params)
+    params = plan()
+    del params["oscillator"]["p"]
+    with pytest.raises(loop.ModelError, match="tuning"):
+        loop.check(params)
+
+
+@pytest.mark.parametrize("groups", [
+    [[-0.0003, 0.4, 0.1]] * 4,
+    [[-0.0003, 0.4]],
+    [[-0.0003, 0.4, 0.0]],
+    [[-0.0003, 0.4, -0.1]],
+])
+def test_garbled_varactor_groups_raise(groups):
+    params = varactor()
+    params["oscillator"]["groups"] = groups
+    with pytest.raises(loop.ModelError, match="groups"):
         loop.check(params)
 
 
