@@ -9,9 +9,24 @@ bench and the loop bench's comparison with the transistors all run it.
 
 ## Oscillator
 
-The tank's frequency follows the inverse-square law fitted by the vco bench, with f in GHz:
+The tank's frequency follows an inverse-square law in the band bits and vt, with f in GHz:
 
-    1/f^2 = c0 + cb0 b0 + cb1 b1 + cb2 b2 + cb3 b3 + p1 vt + p2 vt^2 + p3 vt^3
+    1/f^2 = c0 + cb0 b0 + cb1 b1 + cb2 b2 + cb3 b3 + sum over g of a_g tanh((vt - v_g) / w_g)
+            + p1 vt + p2 vt^2 + p3 vt^3
+
+Each tanh is one varactor group's C-V step, centred at v_g and w_g wide. The model bench fits three
+groups of one common width to the oscillator's measured points (six band codes at vdd/2 and sixteen
+values of vt rising over 0 to vdd at the band nearest 8.0 GHz), with every a_g of one sign, and leaves
+the polynomial at zero. The polynomial stays for laws that are not fitted to the varactor, such as the
+loop bench's one-band law from its quadratic f(vt) and the logic bench's plan law.
+
+In the model bench's runs by hand on this host at commit 65daac1 (model fitted to the schematic), the
+law met the tune points within 2.41 MHz at typ and 3.94 MHz at slow. The band codes' reading of the
+tuned band at vdd/2 sits 6 to 8 MHz above the sweep's, because the tank has not settled in full after
+each step of vt, so the worst error over every point is 6.42 and 6.13 MHz. K_v at the lock point was
+546.6 MHz/V (band 8, 0.624 V) against the measured curve's 530.1 at typ, and 915.7 (band 4, 0.539 V)
+against 864.5 at slow. The cubic it replaces missed the same kind of points by 24 to 50 MHz and K_v by
+up to three times (`doc/notes/model-tank-law.md`).
 
 Each band bit is its level against vdd/2 through a tanh 5 % of vdd wide, and vt is clipped to 0 to vdd,
 where the fit holds. The state is the excess phase x, in cycles, against 32 f_ref:
@@ -28,8 +43,11 @@ precision and every term that uses it is periodic in it (runs by hand at this co
 | parameter | meaning | unit |
 |---|---|---|
 | `c0`, `cb[0..3]` | constant and band weights of 1/f^2 | 1/GHz^2 |
-| `p[0..2]` | p1, p2, p3 | 1/GHz^2 per V, V^2, V^3 |
+| `groups` | up to three [a_g, v_g, w_g], optional | 1/GHz^2, V, V |
+| `p[0..2]` | p1, p2, p3, optional (zero when absent) | 1/GHz^2 per V, V^2, V^3 |
 | `amp` | tank amplitude, carried for the noise budget (the detector fit already holds it) | V |
+
+A law needs `groups`, `p` or both. With no group, the law is the polynomial alone.
 
 ## Filter
 
