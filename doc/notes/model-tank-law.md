@@ -18,8 +18,11 @@ host (schematic, the law fitted at the corner's own temperature).
 |---|---|---|---|
 | typ | 6.42 / 2.41 MHz | 546.6, 530.1 MHz/V (+3.1 %) | 8, 0.624 V |
 | slow | 6.13 / 3.94 MHz | 915.7, 864.5 MHz/V (+5.9 %) | 4, 0.539 V |
+| fast | 3.92 / 3.92 MHz | 592.7, 539.2 MHz/V (+9.9 %) | 11, 0.571 V |
 
-Both runs were at commit 65daac1, and the cold start with the logic locked at 36.178 us in each. At
+The typ and slow runs were at commit 65daac1 and the fast run at 24fcfb9, with the same benches, and
+the cold start with the logic locked at 36.178 us in each. At fast the measured curve now puts band 11
+nearest 8.0 GHz at mid-window, where the sweep that started at mid-window put band 12. At
 the neighbouring bands' lock points, refitted offline from the printed points, the law's K_v is within
 11 % of the measured curve's (typ bands 7 and 9, slow bands 3 and 5).
 
