@@ -604,10 +604,11 @@ computes its closed-loop jitter transfer. The fits live in `benches/fits.py` and
 
 1. `oscillator` runs the vco with its tank loads (the vco bench's deck) in stepped transients: band
    codes 0, 1, 2, 4, 8 and 15 at vt = vdd/2 for the bit weights, then vt over 0 to vdd at the band
-   nearest 8.0 GHz for the varactor. It fits the tank law 1/f^2 = c0 + cb b + p1 vt + p2 vt^2 + p3 vt^3
-   for the model and prints its worst error. The loop itself takes f and K_v from the measured tuning
-   curve (1/f^2 through a monotone cubic, moved to other bands by the bit weights), because the
-   varactor's step is close to a tanh about 0.2 V wide and the cubic misses it by 24 to 50 MHz.
+   nearest 8.0 GHz for the varactor. It fits the model's tank law (band weights and three tanh
+   varactor groups, `doc/model.md`) and prints its worst error and its K_v beside the measured curve's.
+   The loop itself takes f and K_v from the measured tuning curve (1/f^2 through a monotone
+   piecewise-cubic interpolation, moved to other bands by the bit weights), which follows the varactor's
+   steps without a fitted form.
 2. `detector` holds vc at 0.3 V and at vdd - 0.3 V and runs the top level's sampling blocks around a
    carrier of the fitted amplitude that runs 41.7 MHz above 8.0 GHz, so its phase at the sampling
    edge walks once round the carrier in six reference cycles. Each cycle's mean pump current against

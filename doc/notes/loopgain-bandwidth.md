@@ -31,8 +31,9 @@ The lowest K_pd K_v gives the worst peaking at typ, because the crossover then f
 at f_c/8. At slow the highest gives it, because the crossover rises toward the second pole. This is
 the spread that vco-kv-spread records, carried through to the loop.
 
-The cubic law that the model takes misses the tuning curve by 24 to 50 MHz and gets K_v wrong by up
-to three times at these lock points, so the bench takes K_v from the measured curve. The sinusoid fit
+The cubic law that the model first took missed the tuning curve by 24 to 50 MHz and got K_v wrong by
+up to three times at these lock points, so the bench takes K_v from the measured curve. The model now
+takes three tanh varactor groups instead (`doc/notes/model-tank-law.md`). The sinusoid fit
 of the pump current understates the slope at the lock point, because the characteristic clips (a
 residual of 80 to 85 nA on a 485 nA swing at typ). The secant through the two cycles either side of the
 null is 0.60 / 0.61 uA/rad at typ and 0.50 / 0.51 at slow, and the bench prints each point's bandwidth
