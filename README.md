@@ -413,7 +413,7 @@ parameters. Three benches run it:
 
 The logic bench runs it with the plan's nominal figures instead, since no corner bears on the logic
 (see The logic bench). A 45 us cold start takes about 11 CPU-s, about 4 simulated microseconds per
-CPU-second, against about 0.00003 for the whole top level on transistors (model bench and loop bench,
+CPU-second, against about 0.0003 for the whole top level on transistors (model bench and loop bench,
 runs by hand at typ on this host).
 
 ## The loop bench
