@@ -8,7 +8,7 @@ transistor top level runs at 8.0 GHz. The model's oscillator is the vco fit's f(
 slow). Started at the trimmed vt, the model's tank ran about 7 to 10 MHz off, a phase walk of 3 to 4 ps
 a reference cycle. Half the difference of the late and early runs cancels that walk only while the
 detector is linear, and over ten cycles it is not, so the model's response lagged the transistors'.
-The loop bench at e0b2f21 (runs by hand on this host, model fitted to the schematic) gave
+The loop bench at ef11b89 (runs by hand on this host, model fitted to the schematic) gave
 agree_pct = 30.67 at typ, 20.87 at slow and 14.83 at fast.
 
 ## Fix
