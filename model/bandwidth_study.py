@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Loop bandwidth over the loopgain bench's lock points with K_pd and the filter changed.
 
-The points and filters are those the loopgain bench printed at each corner at commit f9ca595 (runs by hand of
-`signoff sim signoff/kerfclk.toml loopgain`, model fitted to the schematic). This writes the attempts
-table of doc/notes/loopgain-bandwidth.md.
+The points and filters are those the loopgain bench printed at each corner at commit f9ca595 (runs
+by hand of `signoff sim signoff/kerfclk.toml loopgain`, model fitted to the schematic). This writes
+the attempts table of doc/notes/loopgain-bandwidth.md.
 """
 
 import pathlib
