@@ -190,6 +190,9 @@ def model_params(corner, fit, kpd, hold, loop_filter):
     vts = np.linspace(0.3, corner.vdd - 0.3, 9)
     frequencies = np.polyval([c2, c1, c0], vts - fit["vt_mid"])
     p3, p2, p1, base = np.polyfit(vts, (frequencies / 1e9) ** -2, 3)
+
+    # the law meets 8.0 GHz exactly at the fit's vt for it, where the model starts
+    base += (sampling.F_TARGET / 1e9) ** -2 - np.polyval([p3, p2, p1, base], fit["vt_lock"])
     return {"vdd": corner.vdd, "fref": 1 / lock.T_REF,
             "oscillator": {"c0": base, "cb": [0.0] * 4, "p": [p1, p2, p3], "amp": fit["amp"]},
             "detector": {"swing": kpd, "offset": 0.0, "null": 0.0, "hold": hold},
@@ -203,9 +206,10 @@ def agreement(corner, say, fit, kpd, late, response):
     loop_filter = fits.filter(corner)
     params = model_params(corner, fit, kpd, late["hold"], loop_filter)
     step = response[0] * 1e-12
-    # The model starts at its own vt for 8.0 GHz, as the transistors start trimmed to it, since a start
-    # at the trimmed vt would leave the model's tank off frequency by the fit's error there.
-    model = phase_domain.step_response(params, corner.dir / "model", None, 0, step, len(response) - 1)
+    # The model starts at the fit's vt for 8.0 GHz, as the transistors start trimmed to theirs, since a
+    # start at the trimmed vt would leave the model's tank off frequency by the fit's error there. The
+    # fit's quadratic need not reach 8.0 GHz again toward the rails, so the model is not asked to find it.
+    model = phase_domain.step_response(params, corner.dir / "model", fit["vt_lock"], 0, step, len(response) - 1)
     errors = model["errors"] * 1e12
     if len(errors) != len(response):
         raise BenchError(f"the model gave {len(errors)} samples for the transistors' {len(response)}")
