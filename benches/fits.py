@@ -629,13 +629,19 @@ def detector(corner, amplitude=None, common=None):
     if amplitude is None or common is None:
         law = oscillator(corner)
         amplitude, common = law["amp"], law["common"]
-    ends = {end: held_detector(corner, vc, amplitude, common, f"detector_{end}")
-            for end, vc in (("low", WINDOW_EDGE), ("high", corner.vdd - WINDOW_EDGE))}
-    result = {key: 0.5 * (ends["low"][key] + ends["high"][key]) for key in ("swing", "offset", "null", "hold")}
-    result.update(kpd_low=ends["low"]["kpd"], kpd_high=ends["high"]["kpd"], secant_low=ends["low"]["secant"],
-                  secant_high=ends["high"]["secant"], vc_low=WINDOW_EDGE,
-                  vc_high=corner.vdd - WINDOW_EDGE, ends=ends, cpu_s=cpu_since(start))
+    low = held_detector(corner, WINDOW_EDGE, amplitude, common, "detector_low")
+    high = held_detector(corner, corner.vdd - WINDOW_EDGE, amplitude, common, "detector_high")
+    result = window_ends(corner, low, high, start)
     print(f"fit detector ({corner.name}): {result['cpu_s']:.0f} CPU-s")
+    return result
+
+
+def window_ends(corner, low, high, start):
+    """The detector's fit from its runs at both ends of the vc window, as detector returns it."""
+    ends = {"low": low, "high": high}
+    result = {key: 0.5 * (low[key] + high[key]) for key in ("swing", "offset", "null", "hold")}
+    result.update(kpd_low=low["kpd"], kpd_high=high["kpd"], secant_low=low["secant"], secant_high=high["secant"],
+                  vc_low=WINDOW_EDGE, vc_high=corner.vdd - WINDOW_EDGE, ends=ends, cpu_s=cpu_since(start))
     return result
 
 

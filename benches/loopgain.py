@@ -64,19 +64,25 @@ def main():
         mid = round(vdd / 2, 4)
 
         law = fits.oscillator(corner)
-        detector = fits.detector(corner, law["amp"], law["common"])
-        print(f"kpd_ua_rad_low = {detector['kpd_low'] * 1e6:.4f}")
-        print(f"kpd_ua_rad_high = {detector['kpd_high'] * 1e6:.4f}")
-        for end in ("low", "high"):
-            print(f"offset_na_{end} = {detector['ends'][end]['offset'] * 1e9:.2f}")
+        start = len(CPU_SECONDS)
+        low = fits.held_detector(corner, fits.WINDOW_EDGE, law["amp"], law["common"], "detector_low")
+        print(f"kpd_ua_rad_low = {low['kpd'] * 1e6:.4f}")
+        print(f"offset_na_low = {low['offset'] * 1e9:.2f}")
 
-        # a pump with no lock point at either end of the window leaves the loop without gain
-        if detector["kpd_low"] == 0 and detector["kpd_high"] == 0:
-            print("the pump current has no lock point at either end of the vc window, so the loop has no gain")
+        # A pump with no lock point at the low end leaves the loop there without gain, so the bench stops
+        # before the high end and prints no kpd_ua_rad_high, which then counts as failed.
+        if low["kpd"] == 0:
+            print("the pump current has no lock point at the low end of the vc window, so the loop has no gain "
+                  "there; the high end and the lock points are not run")
             print("bw_mhz = 0")
             print(f"run cpu ({corner.name}): {sum(CPU_SECONDS.values()):.0f} CPU-s of ngspice "
                   f"for {len(CPU_SECONDS)} runs")
             return 0
+        high = fits.held_detector(corner, vdd - fits.WINDOW_EDGE, law["amp"], law["common"], "detector_high")
+        detector = fits.window_ends(corner, low, high, start)
+        print(f"kpd_ua_rad_high = {detector['kpd_high'] * 1e6:.4f}")
+        print(f"offset_na_high = {high['offset'] * 1e9:.2f}")
+        print(f"fit detector ({corner.name}): {detector['cpu_s']:.0f} CPU-s")
 
         law_far = fits.oscillator(corner, far, band=law["band"])
         filters = {own: fits.filter(corner), far: fits.filter(fits.at_temperature(corner, far))}
