@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PRESENT := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CONFIG := signoff/kerfclk.toml
 
-.PHONY: all setup cells models test loop signoff crossings ilfd-edges synth clean
+.PHONY: all setup cells models test loop signoff crossings ilfd-edges ilfd-push synth clean
 all: cells models
 
 cells: $(patsubst %,build/cells/%.spice,$(PRESENT))
@@ -50,6 +50,10 @@ crossings: setup all
 # every ILFD code's lock edges at each corner, into doc/ilfd-edges.md; not run by CI
 ilfd-edges: setup all
 	python3 benches/ilfd_edges.py
+
+# the trimmed ILFD code's supply pushing at each corner, into doc/ilfd-push.md; not run by CI
+ilfd-push: setup all
+	python3 benches/ilfd_edges.py push
 
 # the logic mapped to the typical standard-cell library, log in build/synth/yosys.log
 synth:

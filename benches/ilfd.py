@@ -499,7 +499,8 @@ def every_code(corner, amplitude, trimmed, states):
 
 def main():
     every = sys.argv[1:] == ["--every-code"]
-    if sys.argv[1:] and not every:
+    pushed = sys.argv[1:] == ["--push"]
+    if sys.argv[1:] and not (every or pushed):
         raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}")
     corner = Corner()
     ports = cell_ports(corner.netlist, "ilfd")
@@ -532,11 +533,13 @@ def main():
     low, high = edges(corner, "", code, states[code], F_TARGET, amplitude)
     below_pct, above_pct = lock_range(low, high, F_TARGET)
 
-    # supply pushing, with each edge at the middle of its bracket
-    push = push_run(corner, code, states[code], sum(low) / 2, sum(high) / 2, amplitude)
-    print(f"push run: {push['rad_v']:.3f} rad/V at dp and dn, {push['output_rad_v']:.3f} rad/V "
-          f"at outp and outn, ripple {push['ripple_v'] * 1e3:.2f} mV, {push['cpu_s'] / 60:.1f} CPU-minutes; "
-          f"{push['pct_v']:.3f} %/V against the {PUSH_BUDGET} %/V sub-budget")
+    # Supply pushing, with each edge at the middle of its bracket. No row reads it yet, so it runs only
+    # with --push (make ilfd-push), which keeps CI inside its CPU budget.
+    if pushed:
+        push = push_run(corner, code, states[code], sum(low) / 2, sum(high) / 2, amplitude)
+        print(f"push run: {push['rad_v']:.3f} rad/V at dp and dn, {push['output_rad_v']:.3f} rad/V "
+              f"at outp and outn, ripple {push['ripple_v'] * 1e3:.2f} mV, {push['cpu_s'] / 60:.1f} CPU-minutes; "
+              f"{push['pct_v']:.3f} %/V against the {PUSH_BUDGET} %/V sub-budget")
 
     # swing, common mode and currents at 8.0 GHz, locked
     time = waves["time"]
@@ -559,7 +562,8 @@ def main():
     print(f"tap_v = {tap:.3f}")
     print(f"ilfd_ma = {ilfd_current * 1e3:.2f}")
     print(f"other_blocks_ma = {current * 1e3:.2f}")
-    print(f"ilfd_push_pct_v = {push['pct_v']:.3f}")
+    if pushed:
+        print(f"ilfd_push_pct_v = {push['pct_v']:.3f}")
     print(f"cpu_s = {cpu:.0f}")
 
 
