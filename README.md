@@ -531,8 +531,8 @@ ngspice log ends with the run's CPU time.
 The ILFD bench (`benches/ilfd.py`) drives the injection vco_buf from a stand-in for the oscillator's
 tank, a sine of the corner's amplitude with a continuous phase behind 50 ohm, and loads the ILFD as the
 top level does: its wires, the injection dummy, cml_buf into the ADC input and the monitor divider. It
-prints the trimmed code, `below_pct`, `above_pct` and `out_swing_v` for the rows, the drain swing,
-the supply pushing and its own CPU time.
+prints the trimmed code, `below_pct`, `above_pct` and `out_swing_v` for the rows, the drain swing
+and its own CPU time. Run with `--push` (`make ilfd-push`), it also gives the supply pushing.
 
 The injection dummy on injd (its own cell, `cells/injection_dummy.sch`) is a copy of the ILFD's
 injection input, so that both outputs of the injection buffer carry the same load. It has the cell's 450
@@ -561,7 +561,7 @@ can still clear a fixed threshold while it collapses.
 3. `out_swing_v` is the differential peak at outp and outn over the last 3 ns of the trimmed code's
    step in the trim run. Where no code can be trimmed, the bench reads it at the code that drifts
    least at 8.0 GHz, prints it and then fails.
-4. `push` starts the trimmed code from its warm state at 8.0 GHz and after 10 ns puts 10 mV peak of
+4. `push`, with `--push` only, starts the trimmed code from its warm state at 8.0 GHz and after 10 ns puts 10 mV peak of
    20 MHz on the supply of the ILFD and cml_buf. The injection buffer, the bias cell and the monitor
    divider stay on the clean supply. Over the next 50 ns, one ripple cycle, the phase of dp - dn
    against half the injection is fitted with a 20 MHz tone beside an offset, a slope and the
@@ -581,8 +581,11 @@ f_L = 120 MHz, sin(phi) = 0.25, cos(phi) = 0.97 and a pole at 116 MHz. So
 df = 10.1 mrad x |116 + j20| MHz = 1.19 MHz, or 2.95 %/V of the 4.03 GHz free-running frequency.
 The edges are known to 0.5 %, so the figure holds to about 10 %. The plan gives the ILFD 1.5 %/V.
 
-`make ilfd-edges` runs the bench with `--every-code` at typ, slow and fast and writes every code's
-edges to `doc/ilfd-edges.md`, failures included. A code that locks at 8.0 GHz is searched about
+No row reads the pushing yet, so CI runs the bench without the push run, which saves about 3
+CPU-minutes of its budget. `make ilfd-push` runs it with `--push` at typ, slow and fast and records
+every line in `doc/ilfd-push.md`, failures included. `make ilfd-edges` runs the bench with
+`--every-code` at typ, slow and fast and writes every code's edges to `doc/ilfd-edges.md`, failures
+included. A code that locks at 8.0 GHz is searched about
 8.0 GHz, and any other code about twice its free-running frequency. CI does not run it.
 `doc/ilfd-edges.md` has not been written yet, because the first run was stopped at fast for time. Its
 typ and slow results are in `doc/notes/ilfd-bench-lock-decision.md`.
