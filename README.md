@@ -109,9 +109,10 @@ fails it (step_ratio -12.9 at every corner) in runs by hand on the development h
 `detector_gain_high` hold K_pd at each end of the vc window to at least 0.25 uA/rad, two thirds of the
 plan's 0.375, under which the loop falls below the 3 MHz bandwidth row. The loopgain bench prints them
 from its own detector runs. The fault fault-circuit-model takes the sampler's enable from hen, so the
-pump never acts, K_pd is 0 at both ends and the loopgain bench prints `bw_mhz = 0`, which fails
-bandwidth_min (run by hand at typ on a patched copy of the tree, 205 and 272 CPU-s in two runs on
-this host).
+pump never acts and K_pd is 0 at the low end of the window. The loopgain bench then stops before the
+high end and prints `bw_mhz = 0`, so the model's bandwidth_min fails with detector_gain. The fault is
+judged on detector_gain, because bandwidth_min already misses at typ without it (run by hand at typ on
+a patched copy of the tree, 223 CPU-s on this host).
 
 The block benches that no row reads (pfd, divider, refbuf) do not run in CI. Their figures
 come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand (schematic):
