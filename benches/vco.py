@@ -16,10 +16,15 @@ WINDOW_MARGIN = 0.3
 KV_STEP = 0.05
 PUSH_STEP = 0.06
 
-# tune timing: the first point holds until the oscillator is up, every later point settles then counts
+# Point timing: the first point holds until the oscillator is up, then every point settles and counts
+# over the end of its hold. A band switch also takes vt from the high end of the window back to the low
+# end, which settles slower than a tune step: with 6 ns the switch from band 7 to 8 still moved 20 MHz
+# inside its window at typ and -40 C, so a band switch holds 9 ns.
 START = 12e-9
 DWELL = 6e-9
+BAND_DWELL = 9e-9
 COUNT = 3e-9
+EDGE = 100e-12
 STARTED = 0.1
 
 # tank loads per node as cap_cmim (fF): sampler, both vco_buf inputs and their wires
@@ -46,16 +51,28 @@ def ports(netlist, cell):
     raise BenchError(f"{netlist} holds no subcircuit {cell}")
 
 
-def schedule(tunes):
-    """Piecewise-linear tune and the counting window of each point."""
-    points = [(0.0, tunes[0])]
-    windows = [(START - COUNT, START)]
-    end = START
-    for tune in tunes[1:]:
-        points += [(end, points[-1][1]), (end + 100e-12, tune)]
-        end += DWELL
-        windows.append((end - COUNT, end))
-    return points, windows, end
+def sweep(tunes):
+    """(code, vt) of every point of the band sweep: each band in turn over the tune points."""
+    return [(code, tune) for code in CODES for tune in tunes]
+
+
+def schedule(steps):
+    """Counting window of each (code, vt) point in one transient: a band switch settles for BAND_DWELL,
+    a tune step for DWELL."""
+    ends = [START]
+    for before, after in zip(steps, steps[1:]):
+        ends.append(ends[-1] + (BAND_DWELL if after[0] != before[0] else DWELL))
+    return [(end - COUNT, end) for end in ends]
+
+
+def stepped_source(name, node, levels, ends, resistor):
+    """Drive of node that holds each point's level until that point's end, then steps to the next."""
+    points = [(0.0, levels[0])]
+    for end, before, after in zip(ends, levels, levels[1:]):
+        if after != before:
+            points += [(end, before), (end + EDGE, after)]
+    wave = " ".join(f"{time:.4g} {value:.4f}" for time, value in points)
+    return f"v{name} {node}_drive 0 pwl({wave})\nr{name} {node}_drive {node} {resistor}"
 
 
 def body(corner, title, vdd, bands, tune):
@@ -92,48 +109,53 @@ def body(corner, title, vdd, bands, tune):
     return "\n".join(lines)
 
 
-def deck(corner, code, tunes, vdd):
-    points, _, stop = schedule(tunes)
-    bands = [logic_source(f"b{k}", f"b{k}", (code >> k) & 1, vdd).strip() for k in range(4)]
+def deck(corner, title, steps, vdd):
+    ends = [end for _, end in schedule(steps)]
+    bands = [stepped_source(f"b{bit}", f"b{bit}", [((code >> bit) & 1) * vdd for code, _ in steps], ends, "1k")
+             for bit in range(4)]
     tune = ["* tune",
-            "vtune vtsrc 0 pwl(" + " ".join(f"{time:.4g} {value:.4f}" for time, value in points) + ")",
-            "rtune vtsrc vt 100",
+            stepped_source("tune", "vt", [tune for _, tune in steps], ends, "100"),
             "ctune vt vss 1.5p"]
     waves = ["v(tp)", "v(tn)", "v(xvco.vtail)", "i(vsupply)", "i(vsupplybias)"]
-    return body(corner, f"* kerfclk vco band {code}", vdd, bands, tune) + control(waves, stop)
+    return body(corner, title, vdd, bands, tune) + control(waves, ends[-1])
 
 
-def run(corner, name, code, tunes, vdd):
-    folder = corner.dir / name
-    try:
-        ngspice(folder, name, deck(corner, code, tunes, vdd))
-    except SimulationError as error:
-        raise BenchError(str(error)) from None
-    waves = measure.read_wrdata(folder / "waves.txt")
+def measure_points(waves, steps, name):
+    """Frequency, amplitude, vtail and both supply currents over the counting window of every point."""
     time = waves["time"]
     tank = waves["v(tp)"] - waves["v(tn)"]
-    _, windows, _ = schedule(tunes)
     figures = []
-    for tune, (begin, end) in zip(tunes, windows):
+    for (code, tune), (begin, end) in zip(steps, schedule(steps)):
+        where = f"{name} at band {code}, vt = {tune:.3f} V"
         inside = (time >= begin) & (time <= end)
+        if not inside.any():
+            raise BenchError(f"{where}: no samples in {begin:.4g} to {end:.4g} s")
         amplitude = (tank[inside].max() - tank[inside].min()) / 2
         if amplitude < STARTED:
-            raise BenchError(f"{name} at vt = {tune:.3f} V: {amplitude:.3f} V of amplitude, the oscillator did not start")
+            raise BenchError(f"{where}: {amplitude:.3f} V of amplitude, the oscillator did not start")
         try:
             frequency = measure.frequency(time, tank, begin, end)
             half = (begin + end) / 2
             early, late = measure.frequency(time, tank, begin, half), measure.frequency(time, tank, half, end)
         except measure.MeasureError as error:
-            raise BenchError(f"{name} at vt = {tune:.3f} V: {error}") from None
+            raise BenchError(f"{where}: {error}") from None
         if abs(early - late) > 2e-3 * frequency:
-            raise BenchError(f"{name} at vt = {tune:.3f} V: frequency not settled "
-                             f"({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
+            raise BenchError(f"{where}: frequency not settled ({early / 1e9:.4f} then {late / 1e9:.4f} GHz)")
         current = -np.mean(waves["i(vsupply)"][inside])
         bias_current = -np.mean(waves["i(vsupplybias)"][inside])
-        figures.append(dict(tune=tune, frequency=frequency, amplitude=amplitude,
+        figures.append(dict(code=code, tune=tune, frequency=frequency, amplitude=amplitude,
                             vtail=float(np.mean(waves["v(xvco.vtail)"][inside])),
                             current=current, bias_current=bias_current))
     return figures
+
+
+def run(corner, name, title, steps, vdd):
+    folder = corner.dir / name
+    try:
+        ngspice(folder, name, deck(corner, title, steps, vdd))
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
+    return measure_points(measure.read_wrdata(folder / "waves.txt"), steps, name)
 
 
 def reach(curves, tunes):
@@ -176,18 +198,17 @@ def main():
         low, mid, high = WINDOW_MARGIN, round(vdd / 2, 4), round(vdd - WINDOW_MARGIN, 4)
         tunes = (low, mid, high)
 
-        # every band, starting at the low end of the window
+        # every band in one transient, each from the low end of the window up
         curves, rows = {}, []
-        for code in CODES:
-            figures = run(corner, f"band_{code:02d}", code, tunes, vdd)
-            curves[code] = {point["tune"]: point["frequency"] for point in figures}
-            rows += [(code, point) for point in figures]
+        for point in run(corner, "sweep", "* kerfclk vco bands", sweep(tunes), vdd):
+            curves.setdefault(point["code"], {})[point["tune"]] = point["frequency"]
+            rows.append((point["code"], point))
 
-        # lock band: gain around mid-window, then the same point on a raised supply
+        # lock band: gain around mid-window, then mid-window alone on a raised supply
         nearest = min(CODES, key=lambda code: abs(curves[code][mid] - TARGET))
-        gain_tunes = (mid, mid - KV_STEP, mid + KV_STEP)
-        gain = run(corner, "lock", nearest, gain_tunes, vdd)
-        pushed = run(corner, "lock_pushed", nearest, gain_tunes, vdd + PUSH_STEP)
+        gain_steps = [(nearest, tune) for tune in (mid, mid - KV_STEP, mid + KV_STEP)]
+        gain = run(corner, "lock", f"* kerfclk vco band {nearest}", gain_steps, vdd)
+        pushed = run(corner, "lock_pushed", f"* kerfclk vco band {nearest} pushed", gain_steps[:1], vdd + PUSH_STEP)
         kv = (gain[2]["frequency"] - gain[1]["frequency"]) / (2 * KV_STEP)
         pushing = (pushed[0]["frequency"] - gain[0]["frequency"]) / PUSH_STEP
         lock = gain[0]
