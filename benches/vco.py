@@ -19,10 +19,13 @@ PUSH_STEP = 0.06
 # Point timing: the first point holds until the oscillator is up, then every point settles and counts
 # over the end of its hold. A band switch also takes vt from the high end of the window back to the low
 # end, which settles slower than a tune step: with 6 ns the switch from band 7 to 8 still moved 20 MHz
-# inside its window at typ and -40 C, so a band switch holds 9 ns.
+# inside its window at typ and -40 C, so a band switch holds 9 ns. b3 drives the largest part of the
+# bank through the same 1 kohm and turns on last, and at slow and -40 C the switch from band 7 to 8
+# moved 14.7 MHz (97 % of the check) after 9 ns, so a switch that turns b3 on holds 15 ns.
 START = 12e-9
 DWELL = 6e-9
 BAND_DWELL = 9e-9
+TOP_DWELL = 15e-9
 COUNT = 3e-9
 EDGE = 100e-12
 STARTED = 0.1
@@ -56,12 +59,20 @@ def sweep(tunes):
     return [(code, tune) for code in CODES for tune in tunes]
 
 
+def hold(before, after):
+    """Hold of the (code, vt) point after before."""
+    if after[0] == before[0]:
+        return DWELL
+    if after[0] & 8 and not before[0] & 8:
+        return TOP_DWELL
+    return BAND_DWELL
+
+
 def schedule(steps):
-    """Counting window of each (code, vt) point in one transient: a band switch settles for BAND_DWELL,
-    a tune step for DWELL."""
+    """Counting window of each (code, vt) point in one transient."""
     ends = [START]
     for before, after in zip(steps, steps[1:]):
-        ends.append(ends[-1] + (BAND_DWELL if after[0] != before[0] else DWELL))
+        ends.append(ends[-1] + hold(before, after))
     return [(end - COUNT, end) for end in ends]
 
 

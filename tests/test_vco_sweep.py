@@ -62,6 +62,7 @@ def timing(monkeypatch):
     monkeypatch.setattr(vco, "START", 12 * NS)
     monkeypatch.setattr(vco, "DWELL", 6 * NS)
     monkeypatch.setattr(vco, "BAND_DWELL", 9 * NS)
+    monkeypatch.setattr(vco, "TOP_DWELL", 15 * NS)
 
 
 def test_windows_of_band_and_tune(timing):
@@ -71,8 +72,20 @@ def test_windows_of_band_and_tune(timing):
     assert windows[1] == pytest.approx((15 * NS, 18 * NS))
     assert windows[2] == pytest.approx((21 * NS, 24 * NS))
     assert windows[3] == pytest.approx((30 * NS, 33 * NS))
-    assert windows[25] == pytest.approx((183 * NS, 186 * NS))
-    assert windows[47] == pytest.approx((336 * NS, 339 * NS))
+    assert windows[23] == pytest.approx((168 * NS, 171 * NS))
+    assert windows[24] == pytest.approx((183 * NS, 186 * NS))
+    assert windows[25] == pytest.approx((189 * NS, 192 * NS))
+    assert windows[27] == pytest.approx((204 * NS, 207 * NS))
+    assert windows[47] == pytest.approx((342 * NS, 345 * NS))
+
+
+def test_hold_of_each_kind_of_step(timing):
+    assert vco.hold((3, 0.9), (3, 0.6)) == pytest.approx(6 * NS)
+    assert vco.hold((3, 0.9), (4, 0.3)) == pytest.approx(9 * NS)
+    assert vco.hold((7, 0.9), (8, 0.3)) == pytest.approx(15 * NS)
+    assert vco.hold((8, 0.9), (9, 0.3)) == pytest.approx(9 * NS)
+    assert vco.hold((9, 0.9), (7, 0.3)) == pytest.approx(9 * NS)
+    assert vco.hold((2, 0.6), (12, 0.6)) == pytest.approx(15 * NS)
 
 
 def test_one_band_steps_tune_alone(timing):
@@ -91,9 +104,9 @@ def test_band_bits_and_tune_step_at_each_point_end(timing):
             for bit in range(4)]
     tune = pwl(vco.stepped_source("tune", "vt", [value for _, value in steps], ends, "100"))
 
-    # band 8 (b3 alone) holds from the end of band 7's high point, 171 ns, over its three points
+    # band 8 (b3 alone) holds from the end of band 7's high point, 171 ns, over its three points to 198 ns
     for time, expected in ((170 * NS, (1.2, 1.2, 1.2, 0.0)), (172 * NS, (0.0, 0.0, 0.0, 1.2)),
-                           (191 * NS, (0.0, 0.0, 0.0, 1.2)), (193 * NS, (1.2, 0.0, 0.0, 1.2))):
+                           (197 * NS, (0.0, 0.0, 0.0, 1.2)), (199 * NS, (1.2, 0.0, 0.0, 1.2))):
         assert tuple(level_at(points, time) for points in bits) == pytest.approx(expected)
 
     # vt: low through the first window, then mid, high, and low again with band 1
