@@ -701,9 +701,11 @@ comes in at the low end of the window and holds 9 ns there (15 ns for band 8, wh
 ns at each of the mid and high points. The lock band's deck still runs on its own, and the deck on the
 raised supply stops after its first point. In runs by hand on this host at typ of 6fea406, whose band 8
 held 9 ns, it took 246.7 and 222.0 CPU-s at -40 C and 125 C, of which the sweep took 216.7 and 196.9,
-while the 18 decks of 7ce9803 took 278.7 and 253.8 in the same kind of run, so about 12 % less. The low
-ends of the bands now read 9 to 17 MHz higher than in the separate decks and the high ends up to 5 MHz
-higher, because neither reading is settled (`doc/notes/vco-sweep-settling.md`).
+while the 18 decks of 7ce9803 took 278.7 and 253.8 in the same kind of run, so about 12 % less. The
+machine's load moves these figures by 15 % or more, so the two versions also ran side by side at typ and
+-40 C, one core each: 0c203aa took 254.9 CPU-s and 7ce9803 320.6, 20 % less. The low ends of the bands
+now read 9 to 17 MHz higher than in the separate decks and the high ends up to 5 MHz higher, because
+neither reading is settled (`doc/notes/vco-sweep-settling.md`).
 
 The settling run is most of the loop bench. It now runs until three projections of its final value
 agree (140 to 190 cycles) rather than stopping at a small last move (100 cycles at typ, 638 CPU-s on
