@@ -33,32 +33,37 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
-The rows below come from the clean-clone sign-off run of commit 14fd365 given under CPU time (that of
-e5f0d30 gave every figure the same), at the corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C;
-fast: ff, 1.26 V, -40 C; the oscillator's rows also at the other temperature end). Two figures in a cell
-are -40 C / 125 C for the vco bench, and the late / early lock runs for lock_division. The loopgain
-bench's rows come from runs by hand on this host (see The loopgain bench), and a bandwidth range is the
-smallest and largest over its lock points.
+The rows below come from the clean-clone sign-off run of commit 91f1de0 given under CPU time, at the
+corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C; the oscillator's rows
+also at the other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, the low /
+high end of the vc window for detector_gain, and the late / early lock runs for lock_division. A
+bandwidth range is the smallest and largest over the loopgain bench's lock points. The logic's rows
+hold at one corner, since no process corner bears on the logic.
 
 | row | limit | typ | slow | fast | run, source |
 |---|---|---|---|---|---|
 | coil_q_vco | at most 10.05 | 9.991 | 9.991 | 9.991 | coil deck, pi model |
 | coil_q_ilfd | at most 10.05 | 9.991 | 9.991 | 9.991 | coil deck, pi model |
-| vco_low_end (GHz) | at most 7.8 | 7.367 / 7.338 | 7.143 / 7.128 | 7.598 / 7.548 | vco bench, schematic |
+| vco_low_end (GHz) | at most 7.8 | 7.379 / 7.347 | 7.146 / 7.136 | 7.609 / 7.554 | vco bench, schematic |
 | vco_high_end (GHz) | at least 8.2 | 8.663 / 8.662 | 8.499 / 8.493 | 8.821 / 8.821 | vco bench, schematic |
-| vco_band_overlap (codes) | at least 1.0 | 3.33 / 3.92 | 3.20 / 3.52 | 3.56 / 4.54 | vco bench, schematic |
+| vco_band_overlap (codes) | at least 1.0 | 3.23 / 3.84 | 3.30 / 3.50 | 3.37 / 4.43 | vco bench, schematic |
 | vco_band_steps (own row) | at least 0.5 | 0.844 | 0.837 | 0.854 | bands bench, schematic |
 | ilfd_lock_below (%) | at least 2.0 | 2.00 | 2.00 | 3.00 | ilfd bench, schematic |
 | ilfd_lock_above (%) | at least 2.0 | 3.50 | pending: 1.50 | 3.00 | ilfd bench, schematic |
 | adc_clock_swing (V, own row) | at least 0.12 | 0.351 | 0.253 | 0.426 | ilfd bench, schematic |
-| detector_gain, _high (uA/rad, own rows) | at least 0.25 | 0.483 / 0.485 | 0.427 / 0.430 | 0.517 / 0.527 | loopgain bench by hand, schematic around a stiff carrier at the fitted amplitude |
-| bandwidth_min, _max (MHz) | 3 to 6 | pending: 1.44 to 10.2 | pending: 7.48 to 11.3 | pending: 3.58 to 9.61 | loopgain bench by hand, model fitted to the schematic |
-| peaking (dB) | at most 1.5 | pending: 2.02 | pending: 2.95 | 1.24 | loopgain bench by hand, model fitted to the schematic |
-| lock_settled (%) | at most 5 | 1.172 | 1.353 | 1.179 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
+| detector_gain, _high (uA/rad, own rows) | at least 0.25 | 0.484 / 0.486 | 0.426 / 0.429 | 0.519 / 0.529 | loopgain bench, schematic around a stiff carrier at the fitted amplitude |
+| bandwidth_min, _max (MHz) | 3 to 6 | pending: 1.44 to 9.44 | pending: 8.19 to 11.51 | pending: 3.75 to 9.38 | loopgain bench, model fitted to the schematic |
+| peaking (dB) | at most 1.5 | pending: 2.02 | pending: 3.06 | 1.20 | loopgain bench, model fitted to the schematic |
+| cold_start (us) | at most 40 | 36.18 | 36.18 | 36.18 | model bench, model fitted to the schematic, logic through d_cosim |
+| lock_settled (%) | at most 5 | 1.405 | 1.354 | 1.201 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
 | lock_harmonic | 31.995 to 32.005 | 31.99945 | 31.99969 | 32.00010 | loop bench, half-sum of the lock runs, schematic |
 | lock_division | 1.9995 to 2.0005 | 2.00001 / 2.00000 | 2.00000 / 1.99999 | 2.00000 / 2.00000 | loop bench, lock runs, schematic |
 | lock_correction | at least 1 | 1 | 1 | 1 | loop bench, lock runs' half-difference response, schematic |
+| model_agreement (%) | at most 20 | 5.08 | 7.74 | 4.73 | loop bench, the model's half-difference response against the transistors' |
 | power (mW) | at most 36 | 31.628 | (24.033) | (40.305) | loop bench, lock_late run with pfd_cp's own run in lock, schematic |
+| logic_bench, logic_cases | 0 failures, at least 7 cases | 0, 9 | | | logic bench, model with the plan's figures |
+| logic_flags_31st, _div3, logic_cal_error | at least 1 each | 1, 1, 1 | | | logic bench, model with the plan's figures |
+| logic_reset (unknown bits) | at most 0 | 0 | | | Icarus reset test |
 
 The typical-corner rows lock_typ_settled, lock_typ_division, lock_typ_correction and lock_typ_harmonic
 read as the typ column. The same run's loop bench printed these figures on the way:
@@ -84,9 +89,8 @@ upper edge at slow misses (1.50 %). That waits for the ILFD to be rewired as the
 `doc/notes/ilfd-core-bias.md`, `doc/notes/ilfd-tap-loop-attempts.md` and
 `doc/notes/ilfd-current-source-attempts.md`. The bandwidth and peaking rows fail
 where K_pd K_v is far from the plan's, which waits for the oscillator's K_v spread and the detector's
-gain (`doc/notes/loopgain-bandwidth.md`). Every other row (cold start, jitter, supply sideband,
-reference spur, model agreement, the logic's bench and flow) is pending, because its bench or its part
-is not built yet.
+gain (`doc/notes/loopgain-bandwidth.md`). The rows of jitter, supply sideband, reference spur and
+the logic's flow are pending, because their bench or part is not built yet.
 
 The project's own row adc_clock_swing holds the differential peak at outp and outn to at least 0.12 V
 (its reason is in `signoff/kerfclk.toml`). The same run (and that of 6b875f6) puts the ILFD's supply pushing at 2.947,
@@ -641,14 +645,13 @@ harmonic through the cycles of both 0.66 uA/rad at the null. The cycles of the s
 phases lie on one curve (within 24 nA of 450), so the sweep measures what the held runs do, and the
 difference between the figures is the sinusoid's.
 
-Runs by hand of `signoff sim signoff/kerfclk.toml loopgain --corner C` on this host (model fitted to
-the schematic):
+The clean-clone run of 91f1de0 (model fitted to the schematic, this host) gave:
 
 | corner | lock band, vt (V) | K_v (MHz/V) | K_pd (uA/rad) | bw at the lock point (MHz) | bw over the points (MHz) | peaking (dB) | CPU-s |
 |---|---|---|---|---|---|---|---|
-| typ | 8, 0.613 | 494 | 0.484 | 6.95 | 1.44 (band 9) to 10.2 (band 7) | 2.02 (band 9) | 278 |
-| slow | 4, 0.532 | 994 | 0.428 | 11.3 | 7.48 (band 5) to 11.3 (band 4) | 2.95 (band 4) | 267 |
-| fast | 12, 0.698 | 270 | 0.523 | 3.58 | 3.58 (band 12) to 9.61 (band 10 from 125 C) | 1.24 (band 12) | 257 |
+| typ | 8, 0.628 | 530 | 0.485 | 7.43 | 1.44 (band 9) to 9.44 (band 7, also found at 125 C) | 2.02 (band 9) | 346 |
+| slow | 4, 0.542 | 865 | 0.427 | 10.3 | 8.19 (band 5, also found at -40 C) to 11.5 (band 3) | 3.06 (band 3) | 382 |
+| fast | 11, 0.575 | 539 | 0.523 | 7.41 | 3.75 (band 12) to 9.38 (band 10, also found at 125 C) | 1.20 (band 12) | 367 |
 
 `benches/fits.py` also holds the helper's and the ILFD's fits for the model, which the loopgain bench
 does not run. In runs by hand at typ on this host (schematic), `helper` (pfd_cp's bench with fb swept
@@ -660,8 +663,8 @@ Adler's equation, in 46 CPU-s. It gave 221 MHz, about 1.8 times the half-range o
 edges at typ (7.82 to 8.30 GHz, 120 MHz, in the runs given under The ILFD bench), because the locked phase follows Adler's small-signal law while the
 edges end where the swing collapses. A model that tests lock against it would lock too widely.
 
-At fast the search finds band 12 at -40 C and band 10 at 125 C, so a part that acquires hot and is
-taken cold locks on band 10 at 0.47 V, where it tunes 716 MHz/V. Band 13 cannot reach 8.0 GHz.
+At fast the search finds band 11 at -40 C and band 10 at 125 C, so a part that acquires hot and is
+taken cold locks on band 10 at 0.48 V, where it tunes 694 MHz/V (clean-clone run of 91f1de0).
 
 ## CPU time
 
