@@ -72,10 +72,13 @@ read as the typ column. The same run's loop bench printed these figures on the w
 |---|---|---|---|
 | transistor null from ck's falling edge (ps), and from the fit's | -29.17, -2.32 | -43.47, +1.23 | -20.56, +2.93 |
 | K_pd at the transistor null (uA/rad) | 0.770 | 0.627 | 0.967 |
-| the settling run's own null from the transistor null (ps) | -0.70 | -1.75 | +0.25 |
-| settling run: cycles, projected final error (% of the start) | 170, 0.170 | 190, 0.006 | 140, 0.207 |
+| the settling run's own null from the transistor null (ps) | -0.71 | -1.75 | +0.26 |
+| settling run: cycles, projected final error (% of the start) | 150, 0.123 | 190, 0.004 | 140, 0.174 |
 | lock_null: move over the window from the transistor null (ps) | 0.888 | 0.525 | 0.246 |
 | each lock run's own harmonic, late / early | 32.00247 / 31.99644 | 32.00233 / 31.99706 | 32.00307 / 31.99712 |
+| the model's K_v at its vt for 8.0 GHz (MHz/V), and that vt (V) | 585.6, 0.5817 | 482.4, 0.6765 | 493.5, 0.5990 |
+| largest difference of the model's step response from the transistors' (ps) | 0.194 | 0.303 | 0.179 |
+| simulated us per CPU-s, model / whole top level on transistors | 1.76 / 0.00025 | 1.83 / 0.00030 | 1.56 / 0.00025 |
 
 Each lock run's own count differs from the half-sum by the 4 ps step, as it should (0.0030 at typ
 against the 0.0032 of a step corrected in full). The settling run is measured from its own null,
@@ -416,10 +419,30 @@ parameters. Three benches run it:
 | loopgain | the tank law and tuning curve at both temperature ends, the detector at both ends of the vc window, the filter's AC | the sampled loop's jitter transfer at each lock point (see The loopgain bench) |
 | loop | its own fits (see The loop bench) | the model's phase-step response beside the transistors' (`agree_pct`) |
 
+The model bench's fits and cold start in the clean-clone run of 91f1de0 (model fitted to the
+schematic, this host):
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| band nearest 8.0 GHz at vdd/2, and the law's vt for 8.0 GHz (V) | 8, 0.624 | 4, 0.539 | 11, 0.571 |
+| K_v there, law / measured curve (MHz/V) | 547 / 530 | 916 / 865 | 593 / 539 |
+| the law's worst error over its points (MHz) | 6.4 | 6.1 | 3.9 |
+| K_pd at the null, vc at mid-window (uA/rad), pump acting after each edge (ns) | 0.492, 2.04 | 0.432, 2.05 | 0.535, 2.03 |
+| helper pump (uA), dead zone narrow / wide (ns) | 40.6, 1.01 / 1.51 | 42.8, 1.01 / 1.44 | 40.5, 0.92 / 1.41 |
+| ILFD lock half-range at the output (MHz) | 223 | 156 | 231 |
+| cold start: bands tried, codes tried at the end | 0 8 12 10 9 8 9 8, 3 2 | 0 8 4 6 5 4 5 4, 2 1 | 0 8 12 10 11 12 11, 4 3 |
+| coldstart_us (lock bit high) | 36.18 | 36.18 | 36.18 |
+| cold start CPU-s, simulated us per CPU-s | 12.5, 3.6 | 11.2, 4.0 | 10.8, 4.2 |
+
+The cold start is set by the logic's windows: lock rises at the end of the first step-5 window at
+every corner (`doc/notes/logic-acquisition-budget.md`). The ILFD's lock half-range comes from Adler's
+equation on one injected run and is wider than the cell's measured edges (ilfd-model-lock-range in
+`signoff/pending`).
+
 The logic bench runs it with the plan's nominal figures instead, since no corner bears on the logic
 (see The logic bench). A 45 us cold start takes about 11 CPU-s, about 4 simulated microseconds per
-CPU-second, against about 0.0003 for the whole top level on transistors (model bench and loop bench,
-runs by hand at typ on this host).
+CPU-second, against 0.00025 to 0.00030 for the whole top level on transistors (model bench and loop
+bench in the clean-clone run of 91f1de0 on this host).
 
 ## The loop bench
 
