@@ -375,7 +375,7 @@ inside T_ref/4, over 1.5 us, and then drifts it out to 1.25 ns over 4 us. It mea
 at both ends of the drift, so a drift that misses the narrow edge fails the case.
 
 These results are from `signoff sim signoff/kerfclk.toml logic --out /tmp/logicbench/run1` at commit
-a0eb33e (source: model). The nine runs took 112.5 CPU-s together on the development host, 3.0 to
+a0eb33e (source: model), and the clean-clone run of 91f1de0 gave the same figures and verdicts. The nine runs took 112.5 CPU-s together on the development host, 3.0 to
 4.2 simulated us per CPU-s, in 2.0 minutes of wall time on two cores.
 
 | # | case | checks | lock at (us) | at the end | result |
@@ -691,57 +691,43 @@ taken cold locks on band 10 at 0.48 V, where it tunes 694 MHz/V (clean-clone run
 
 ## CPU time
 
-Two clean clones' `.ci/run`, each with a copy of the shared lock beside it as in CI and an empty HOME,
-ran on the development host, where CI runs, with nothing else on the machine (`/usr/bin/time -v`, user
-plus system):
+Clean clones' `.ci/run`, each with a copy of the shared lock beside it as in CI and an empty HOME, ran
+on the development host, where CI runs (`/usr/bin/time -v`, user plus system):
 
 | commit | wall time on 8 cores | CPU-minutes | verdict |
 |---|---|---|---|
 | 14fd365 | 34 min 43 s | 176.4 | SIGNOFF FAIL on one item alone, the pending row of lock_harmonic, which that run met at every corner, so the row left the list |
-| e5f0d30 | 34 min 54 s | 190.6 | SIGNOFF OPEN, 19 of 39 spec items passed, every failing item on the pending list, both faults caught |
+| e5f0d30 | 34 min 54 s | 190.6 | SIGNOFF OPEN, 19 of 39 spec items passed, both faults caught |
+| b0acef5 | 37 min 12 s | 208.7 | SIGNOFF FAIL: the loop bench at typ stopped in its comparison with the model, which was asked to find 8.0 GHz on a quadratic f(vt) that does not reach it again toward the rails (`doc/notes/model-agreement-start.md`, now with a test) |
+| 315215d | 45 min 20 s | 227.6 | SIGNOFF OPEN, 27 of 39 spec items passed, all three faults caught; another job's oscillator runs shared the machine for its first 20 minutes, so its time and CPU say nothing of the budget |
+| 91f1de0 | 34 min 17 s | 188.0 | SIGNOFF OPEN, 27 of 39 spec items passed, every failing item on the pending list, all three faults caught |
 
-Both are inside the 45 minutes and 200 CPU-minutes that CI must keep to, the second by only 5 %. Every
-figure of the two runs is the same. The CPU differs because the loop bench's runs that go side by side
-took up to 1.6 times longer when they shared the machine with the other benches. The spec phase took
-31 minutes and the faults 4. The same history holds a run of 6b875f6 that took 1 h 22 min and 329.3
-CPU-minutes on another host, and the design review ran d6ddb5a in 27 min and 104.3 CPU-minutes on a
-third, so hosts differ about threefold and each figure here is this host's. On a 2-core machine the
-190 CPU-minutes come to at least 95 minutes of wall time.
+The run of 91f1de0 is inside the 45 minutes and 200 CPU-minutes that CI must keep to, by 6 % on CPU.
+The commits after it change only this README and the reasons in `signoff/pending`. Between b0acef5
+and 91f1de0 the loopgain bench learned to stop after the low end of the vc window when the pump has no
+gain there (its fault run), the ILFD bench's push run moved to `make ilfd-push`, and the vco bench
+steps its bands through one transient. The same history holds a run of 6b875f6 that took 1 h 22 min
+and 329.3 CPU-minutes on another host, and the design review ran d6ddb5a in 27 min and 104.3
+CPU-minutes on a third, so hosts differ about threefold and each figure here is this host's. The same
+work also costs 10 to 20 % more CPU when more runs share the machine. On a 2-core machine the 188
+CPU-minutes come to at least 94 minutes of wall time.
 
-| bench | CPU a run, 14fd365 / e5f0d30 (minutes) | what runs |
+The ngspice CPU of each run in the clean-clone run of 91f1de0 (sum of "CPU time of this run" over
+its decks), 185.1 minutes in all:
+
+| bench | CPU a run (minutes) | what runs |
 |---|---|---|
 | coil | under 0.1 | coil deck |
-| vco | 3.8 to 4.1 / 3.3 to 3.5 | 18 decks of the bias cell and the oscillator, at each corner and temperature end |
-| bands | 1.3 to 1.4 / 1.4 | one transient through the 16 band codes |
-| detector | 3.6 to 3.9 / 4.0 to 4.6 | the reference run and four held-vc phases at each end of the vc window |
-| ilfd | 6.4 to 6.6 / 5.9 to 6.7 | the trim run, the edge trials and the push run (0.8 to 0.9) |
-| loop | 31.9 to 35.6 / 36.6 to 41.8 | at slow in e5f0d30: reference 0.6, vco fit 1.9, detector 1.3, settle_null 0.8, ilfd fit 1.8, trim 3.4, null 2.6, settle 19.6, lock_null 3.2, lock_late and lock_early 6.6, helper 0.1 |
-| fault vco-band-weights | 1.3 to 1.4 / 1.4 to 1.5 a corner | the bands bench on the patched oscillator |
-| fault fault-circuit-loop | 3.6 to 3.7 / 3.7 to 3.9 a corner | the detector bench on the miswired top level |
-
-Since those runs the loopgain bench has taken the detector bench's place in CI, and fault-circuit-model
-that of fault-circuit-loop. In runs by hand on this host the loopgain bench took 278, 267 and 257
-CPU-s at typ, slow and fast: the reference run about 40, the oscillator fits 58 to 72 at each
-temperature, the two detector runs 96 to 109 and the filter sweeps under 1. Under the fault it stops
-after the detector and took 205 and 272 CPU-s at typ in two runs, as the machine's load varied. That is about the detector bench's share, so CI's total
-stays near 190 CPU-minutes.
-
-The vco bench now steps its 16 bands through one transient, so the oscillator starts once. Each band
-comes in at the low end of the window and holds 9 ns there (15 ns for band 8, where b3 turns on), then 6
-ns at each of the mid and high points. The lock band's deck still runs on its own, and the deck on the
-raised supply stops after its first point. In runs by hand on this host at typ of 6fea406, whose band 8
-held 9 ns, it took 246.7 and 222.0 CPU-s at -40 C and 125 C, of which the sweep took 216.7 and 196.9,
-while the 18 decks of 7ce9803 took 278.7 and 253.8 in the same kind of run, so about 12 % less. The
-machine's load moves these figures by 15 % or more, so the two versions also ran side by side at typ and
--40 C, one core each: 0c203aa took 254.9 CPU-s and 7ce9803 320.6, 20 % less. The low ends of the bands
-now read 9 to 17 MHz higher than in the separate decks and the high ends up to 5 MHz higher, because
-neither reading is settled (`doc/notes/vco-sweep-settling.md`).
-
-The settling run is most of the loop bench. It now runs until three projections of its final value
-agree (140 to 190 cycles) rather than stopping at a small last move (100 cycles at typ, 638 CPU-s on
-this host), so it costs 758 to 1008 CPU-s a corner, and it runs beside the later steps. The fits run
-fewer points (three tuning points and two searched bands for the oscillator, three phases for the
-detector), the pump-on gate replaces the pump-off run at the same cost, and every deck runs KLU.
+| vco | 3.30 to 3.48 (six runs) | the 16 bands in one transient, the lock band's deck and the raised-supply deck, at each corner and temperature end |
+| bands | 1.78 to 1.81 | one transient through the 16 band codes |
+| ilfd | 6.18 to 6.57 | the trim run and the edge trials |
+| loopgain | 5.76 to 6.36 | the reference run, the oscillator fits at both temperature ends, the detector at both ends of the vc window, the filter sweeps |
+| model | 4.94 to 5.27 | the reference run, the oscillator fit, the detector at mid-window, the filter, the helper's zone sweep, the ILFD's free-running and injected runs, and the 45 us cold start (11 to 12.5 CPU-s) |
+| logic | 1.81 (one run) | the nine cases of the model with the logic through d_cosim |
+| loop | 28.43 to 29.30 | at typ (CPU-s): reference 37, vco fit 143, detector 96, settle_null 30, ilfd fit 87, trim 190, null runs 124, settle 419 (410 and 528 at fast and slow), lock runs 571, filter and model under 1, helper 7 |
+| fault vco-band-weights | 4.87 over its three corners | the bands bench on the patched oscillator |
+| fault fault-circuit-model | 11.53 over its three corners | the loopgain bench on the miswired top level, which stops after the low end of the vc window |
+| fault fault-logic | 1.85 | the logic bench on the patched RTL |
 
 The pfd, divider and refbuf benches, which no row reads, took about 1, 2 and 3.3 CPU-minutes a corner
 when run by hand on an idle machine of another host.
