@@ -74,3 +74,8 @@ times were taken on a machine loaded about 11 times over its 8 cores, where the 
 an idle machine. At typ the mean creeps toward the null, so the figure only falls with a longer run.
 At fast it still creeps away from the null when the run stops (see the note on the settled offset at
 fast).
+
+The settling run has since moved to a carrier that swings fully through the sampler's whole track
+phase, with 2.5 ps steps only around the clock edges. Its cycles agree with the full carrier's, and
+the earlier stand-in's error came from leaving out part of the track phase
+(`doc/notes/settle-carrier-window.md`).
