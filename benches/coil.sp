@@ -9,8 +9,8 @@ rbiasn tn cm 1g
 itp 0 tp dc 0 ac 1
 itn 0 tn dc 0 ac 1 180
 
-* ILFD coil, one side from its gate node with the tap grounded, as the tap's decoupling holds it
-xcoililfd g gfar 0 0 coil_ilfd
+* ILFD coil from its gate end with the drain end grounded
+xcoililfd g 0 0 coil_ilfd
 ig 0 g dc 0 ac 1
 
 .control

@@ -15,7 +15,7 @@ from spice import CPU_SECONDS, BenchError, Corner, SimulationError, control, kic
 
 F_TARGET = 8.0e9
 CODES = range(8)
-PORTS = ["vdd", "vss", "inj", "vig", "k0", "k1", "k2", "gp", "gn", "dp", "dn"]
+PORTS = ["vdd", "vss", "vbn", "inj", "k0", "k1", "k2", "gp", "gn", "dp", "dn"]
 
 # tank stand-in: the oscillator's differential peak by process corner, and its common mode
 TANK_AMPLITUDE = {"typ": 0.75, "slow": 0.62, "fast": 0.80}
@@ -124,7 +124,7 @@ def deck(corner, title, segments, codes, amplitude, ripple=0.0):
     loads = "\n".join(f"cw_{net} {net} vss {wires[net]}" for net in
                       ("tp", "tn", "inj", "injd", "gp", "gn", "dp", "dn", "outp", "outn", "mp", "mn", "tap_o",
                        "vbn", "vcm"))
-    waves = ["v(dp)", "v(dn)", "v(phase)", "v(tap_o)", "i(vdd)", "i(vddilfd)", "v(gp)", "v(vtap)", "v(xilfd.ig)",
+    waves = ["v(dp)", "v(dn)", "v(phase)", "v(tap_o)", "i(vdd)", "i(vddilfd)", "v(gp)", "v(xilfd.ig)",
              "v(outp)", "v(outn)", "v(inj)", "v(injd)", "v(vddilfd)"]
     # the ripple starts with the reading, on the ILFD and cml_buf alone
     supply = f"sin({corner.vdd} {ripple} {RIPPLE_HZ} {PUSH_LEAD})" if ripple else corner.vdd
@@ -137,7 +137,7 @@ vdd vdd 0 {corner.vdd}
 vddilfd vddilfd 0 {supply}
 vss vss 0 0
 ven en 0 {corner.vdd}
-xbias vdd vss en vbn vbp vcm vmid vpg vvar vtap vig bias
+xbias vdd vss en vbn vbp vcm vmid vpg vvar bias
 
 * tank stand-in into the injection buffer
 {phase_source(segments)}btp tp_drive 0 v = {TANK_CM} + {amplitude / 2} * sin(6.283185307179586 * v(phase))
@@ -148,8 +148,9 @@ xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
 {chr(10).join(dummies)}
 
 * divider, its coil and code
-{code_sources(codes, corner.vdd)}xilfd vddilfd vss inj vig k0 k1 k2 gp gn dp dn ilfd
-xcoil gp gn vtap vss coil_ilfd
+{code_sources(codes, corner.vdd)}xilfd vddilfd vss vbn inj k0 k1 k2 gp gn dp dn ilfd
+xcoilp gp dp vss coil_ilfd
+xcoiln gn dn vss coil_ilfd
 
 * output buffer into the ADC clock input, monitor divider
 xoutbuf {output_supply} vss vbn vcm dp dn outp outn cml_buf
@@ -549,7 +550,6 @@ def main():
     common = float(np.mean(0.5 * (waves["v(dp)"][inside] + waves["v(dn)"][inside])))
     ilfd_current = -float(np.mean(waves["i(vddilfd)"][inside]))
     current = -float(np.mean(waves["i(vdd)"][inside]))
-    tap = float(np.mean(waves["v(vtap)"][inside]))
 
     cpu = sum(CPU_SECONDS.values())
     print(f"ilfd {corner.name}: code {code}, locked {low[0] / 1e9:.4f} to {high[0] / 1e9:.4f} GHz, "
@@ -559,7 +559,6 @@ def main():
     print(f"above_pct = {above_pct:.2f}")
     print(f"drain_swing_v = {drain:.3f}")
     print(f"drain_cm_v = {common:.3f}")
-    print(f"tap_v = {tap:.3f}")
     print(f"ilfd_ma = {ilfd_current * 1e3:.2f}")
     print(f"other_blocks_ma = {current * 1e3:.2f}")
     if pushed:

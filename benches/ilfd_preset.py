@@ -18,7 +18,7 @@ LOCK_STOP = 32e-9
 LOCK_WINDOW = 8e-9
 SPAN = 0.015
 
-# The core's tap settles over about 10 ns after injection starts, so a code counts as dividing by two
+# The core's common mode settles over about 10 ns after injection starts, so a code counts as dividing by two
 # once the last 8 ns are within half the loop's division row of it.
 RATIO_TOLERANCE = 2.5e-4
 

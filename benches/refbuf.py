@@ -57,7 +57,7 @@ def deck(corner, vdd, ripple=False):
         raise BenchError("refbuf ports differ from the top level's")
     width = T_REF / 2 - 100e-12
     bias = {"vdd": "vdd", "vss": "vss", "en": "en", "vbn": "vbn", "vbp": "vbp", "vcm": "vcm", "vmid": "vmid",
-            "vpg": "vpg", "vvar": "vvar", "vtap": "vtap", "vig": "vig"}
+            "vpg": "vpg", "vvar": "vvar"}
     sspd = {"vdd": "vdd", "vss": "vss", "vbn": "vbn", "vbp": "vbp", "ck": "ck", "ckb": "ckb", "tp": "tp",
             "tn": "tn", "en": "sen", "vc": "vc"}
     pump = {"vdd": "vdd", "vss": "vss", "vbn": "vbn", "vbp": "vbp", "ref": "ck", "fb": "fb", "en": "hen",

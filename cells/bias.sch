@@ -13,8 +13,6 @@ C {opin.sym} 0 200 0 0 {name=p6 lab=vcm}
 C {opin.sym} 0 240 0 0 {name=p7 lab=vmid}
 C {opin.sym} 0 280 0 0 {name=p8 lab=vpg}
 C {opin.sym} 0 320 0 0 {name=p9 lab=vvar}
-C {opin.sym} 0 360 0 0 {name=p10 lab=vtap}
-C {opin.sym} 0 400 0 0 {name=p11 lab=vig}
 T {bias: constant-gm core, start-up, enable, vcm and vmid divider} 0 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l2 sig_type=std_logic lab=vbn}
@@ -200,44 +198,3 @@ C {lab_pin.sym} 5180 1500 0 0 {name=l_Mvr5g sig_type=std_logic lab=nv}
 C {lab_pin.sym} 5220 1530 0 1 {name=l_Mvr5s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5220 1500 0 1 {name=l_Mvr5b sig_type=std_logic lab=vss}
 T {vvr at 0.82 to 0.94 V, the varactor's step near mid-window} 5140 1570 0 0 0.2 0.2 {}
-T {ILFD tap and injection gate levels} 6000 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6000 900 0 0 {name=Mtap1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6020 930 0 1 {name=l_Mtap1d sig_type=std_logic lab=vtap}
-C {lab_pin.sym} 5980 900 0 0 {name=l_Mtap1g sig_type=std_logic lab=vtap}
-C {lab_pin.sym} 6020 870 0 1 {name=l_Mtap1s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 6020 900 0 1 {name=l_Mtap1b sig_type=std_logic lab=vdd}
-T {0.35u diode, at the rail: it cannot carry Mtap2's 140 uA} 5940 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 900 0 0 {name=Mtap2 l=1u w=14u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6420 870 0 1 {name=l_Mtap2d sig_type=std_logic lab=vtap}
-C {lab_pin.sym} 6380 900 0 0 {name=l_Mtap2g sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 6420 930 0 1 {name=l_Mtap2s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 6420 900 0 1 {name=l_Mtap2b sig_type=std_logic lab=vss}
-T {140 uA from vbn, in triode; holds the tap near vss against the switches' leakage} 6340 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6800 900 0 0 {name=Mig1 l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 6820 930 0 1 {name=l_Mig1d sig_type=std_logic lab=vtc}
-C {lab_pin.sym} 6780 900 0 0 {name=l_Mig1g sig_type=std_logic lab=vtc}
-C {lab_pin.sym} 6820 870 0 1 {name=l_Mig1s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 6820 900 0 1 {name=l_Mig1b sig_type=std_logic lab=vdd}
-T {copy of vtap} 6740 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 900 0 0 {name=Mig2 l=1u w=14.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7220 870 0 1 {name=l_Mig2d sig_type=std_logic lab=vtc}
-C {lab_pin.sym} 7180 900 0 0 {name=l_Mig2g sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 7220 930 0 1 {name=l_Mig2s sig_type=std_logic lab=vss}
-C {lab_pin.sym} 7220 900 0 1 {name=l_Mig2b sig_type=std_logic lab=vss}
-T {145 uA, 5 uA of it from Mig3, vtc at the rail like vtap} 7140 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7600 900 0 0 {name=Mig3 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7620 870 0 1 {name=l_Mig3d sig_type=std_logic lab=vig}
-C {lab_pin.sym} 7580 900 0 0 {name=l_Mig3g sig_type=std_logic lab=vig}
-C {lab_pin.sym} 7620 930 0 1 {name=l_Mig3s sig_type=std_logic lab=vtc}
-C {lab_pin.sym} 7620 900 0 1 {name=l_Mig3b sig_type=std_logic lab=vss}
-T {two switch fingers at 5 uA, about 70 mV below conduction} 7540 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 8000 900 0 0 {name=Mig4 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 8020 930 0 1 {name=l_Mig4d sig_type=std_logic lab=vig}
-C {lab_pin.sym} 7980 900 0 0 {name=l_Mig4g sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 8020 870 0 1 {name=l_Mig4s sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 8020 900 0 1 {name=l_Mig4b sig_type=std_logic lab=vdd}
-T {5 uA, just below conduction} 7940 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 6000 1200 0 0 {name=Ctap model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 6000 1170 0 0 {name=l_Ctapt sig_type=std_logic lab=vtap}
-C {lab_pin.sym} 6000 1230 0 0 {name=l_Ctapb sig_type=std_logic lab=vss}
-T {2 pF, holds the coil tap at 8 GHz common mode; without it lock settles with a 4 ns tail} 5940 1270 0 0 0.2 0.2 {}

@@ -4,215 +4,376 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} 100 0 0 1 {name=p1 lab=vdd}
-C {iopin.sym} 100 1500 0 1 {name=p2 lab=vss}
-C {ipin.sym} 200 1450 0 0 {name=p3 lab=inj}
-C {ipin.sym} 200 1290 0 0 {name=p4 lab=vig}
-C {ipin.sym} 200 1340 0 0 {name=p5 lab=k0}
-C {ipin.sym} 200 1370 0 0 {name=p6 lab=k1}
-C {ipin.sym} 200 1400 0 0 {name=p7 lab=k2}
-C {iopin.sym} 1000 250 0 1 {name=p8 lab=gp}
-C {iopin.sym} 3800 250 0 0 {name=p9 lab=gn}
-C {opin.sym} 4400 540 0 0 {name=p10 lab=dp}
-C {opin.sym} 4400 500 0 0 {name=p11 lab=dn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=M1 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 330 0 1 {name=M7 w=10u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=M1 w=96u l=0.13u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M3 w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=C1 w=6.27u l=6.27u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=R1 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M5 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M7 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 480 0 0 {name=M5 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 700 0 1 {name=M3 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1500 630 0 0 {name=R1 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1620 820 0 0 {name=C1 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
-T {12u, gate at vtap, 0.8 to 1.5 mA a side under injection; wider devices at lower V_SG do not start} 1480 120 0 0 0.15 0.15 {}
-T {10u gate-drain varactor; most of the divider is CV1, since a wide varactor near threshold is lossy} 1120 380 0 0 0.15 0.15 {}
-T {64u, injection switch from drain to gate, off at DC} 1120 530 0 0 0.15 0.15 {}
-T {96u, cross-coupled only through C1 and C2} 1480 780 0 0 0.15 0.15 {}
-T {10 kohm to its own drain, so the pair cannot latch at DC} 1520 620 0 0 0.15 0.15 {}
-T {600 fF, several times the pair gate} 1640 900 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 200 0 1 {name=M2 w=12u l=0.13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 330 0 0 {name=M8 w=10u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
+C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=C11 w=23.04u l=23.04u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 3200 400 0 0 {name=C13 w=17.84u l=17.84u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 400 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 400 0 0 {name=MR2 w=2.4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 400 0 0 {name=MR5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 400 0 0 {name=MR6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 5200 400 0 0 {name=R10 w=0.5u l=76.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=MR3 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6000 400 0 0 {name=C10 w=11.49u l=11.49u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 6400 400 0 0 {name=C9 w=17.25u l=17.25u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/rppd.sym} 6800 400 0 0 {name=R9 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M2 w=96u l=0.13u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=M4 w=10u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 800 0 0 {name=C2 w=6.27u l=6.27u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R2 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M6 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=M8 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 480 0 1 {name=M6 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3360 700 0 0 {name=M4 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 3300 630 0 1 {name=R2 w=0.5u l=19.189u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 3180 820 0 1 {name=C2 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 500 1450 3 0 {name=C9 w=17.25u l=17.25u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/rppd.sym} 500 1290 3 0 {name=R9 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_wire.sym} 800 1450 0 0 {name=l1 sig_type=std_logic lab=ig}
-T {450 fF, passes the injection and blocks the 0.7 V buffer level} 400 1480 0 0 0.15 0.15 {}
-T {5 kohm from the bias cell's vig, 2.25 ns with C9, so the switch sits just below conduction above the tap} 400 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1940 900 0 0 {name=C3 w=3.109u l=3.109u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 2060 900 0 0 {name=C4 w=3.109u l=3.109u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1100 0 0 {name=M9 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1880 1000 0 0 {name=R3 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2140 1000 0 0 {name=R4 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {15 fF unit, about 1.5 % a code} 1960 880 0 0 0.15 0.15 {}
-T {switch, scaled with its caps} 1960 1150 0 0 0.15 0.15 {}
-T {inverter biasing the switch nodes} 1830 250 0 0 0.15 0.15 {}
-T {holds an open switch at vdd} 1890 1050 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 200 0 0 {name=M13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 400 0 0 {name=M14 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2380 900 0 0 {name=C5 w=4.419u l=4.419u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 2500 900 0 0 {name=C6 w=4.419u l=4.419u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 1100 0 0 {name=M12 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2320 1000 0 0 {name=R5 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2580 1000 0 0 {name=R6 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 200 0 0 {name=M16 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 400 0 0 {name=M17 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 2820 900 0 0 {name=C7 w=6.271u l=6.271u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 2940 900 0 0 {name=C8 w=6.271u l=6.271u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1100 0 0 {name=M15 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 2760 1000 0 0 {name=R7 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 3020 1000 0 0 {name=R8 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {ilfd: differential Colpitts divide-by-two} 100 -120 0 0 0.3 0.3 {}
-N 100 0 3920 0 {}
-N 100 1500 3920 1500 {}
-N 1420 170 1420 0 {}
-N 1420 200 1460 200 {}
-N 1460 200 1460 0 {}
-N 1420 230 1420 670 {}
-N 1380 200 1100 200 {}
-N 1320 330 1420 330 {}
-N 1280 300 1100 300 {}
-N 1280 360 1100 360 {}
-N 1280 330 1240 330 {}
-N 1240 330 1240 1500 {}
-N 1320 450 1420 450 {}
-N 1280 480 1060 480 {}
-N 1060 480 1060 1450 {}
-N 1320 510 1100 510 {}
-N 1320 480 1360 480 {}
-N 1360 480 1360 1500 {}
-N 1420 730 1420 1500 {}
-N 1420 700 1380 700 {}
-N 1380 700 1380 1500 {}
-N 1420 560 1500 560 {}
-N 1500 560 1500 600 {}
-N 1460 700 1540 700 {}
-N 1540 700 1540 850 {}
-N 1540 850 1620 850 {}
-N 1500 660 1500 700 {}
-N 1000 250 1100 250 {}
-N 3380 170 3380 0 {}
-N 3380 200 3340 200 {}
-N 3340 200 3340 0 {}
-N 3380 230 3380 670 {}
-N 3420 200 3700 200 {}
-N 3480 330 3380 330 {}
-N 3520 300 3700 300 {}
-N 3520 360 3700 360 {}
-N 3520 330 3560 330 {}
-N 3560 330 3560 1500 {}
-N 3480 450 3380 450 {}
-N 3520 480 3740 480 {}
-N 3740 480 3740 1450 {}
-N 3480 510 3700 510 {}
-N 3480 480 3440 480 {}
-N 3440 480 3440 1500 {}
-N 3380 730 3380 1500 {}
-N 3380 700 3420 700 {}
-N 3420 700 3420 1500 {}
-N 3380 560 3300 560 {}
-N 3300 560 3300 600 {}
-N 3340 700 3260 700 {}
-N 3260 700 3260 850 {}
-N 3260 850 3180 850 {}
-N 3300 660 3300 700 {}
-N 3800 250 3700 250 {}
-N 1100 200 1100 580 {}
-N 1100 580 3180 580 {}
-N 3180 580 3180 790 {}
-N 3700 200 3700 760 {}
-N 3700 760 1620 760 {}
-N 1620 760 1620 790 {}
-N 1420 540 4400 540 {}
-N 3380 500 4400 500 {}
-N 1060 1450 3740 1450 {}
-N 200 1450 470 1450 {}
-N 530 1450 1060 1450 {}
-N 200 1290 470 1290 {}
-N 530 1290 600 1290 {}
-N 600 1290 600 1450 {}
-N 1820 170 1820 0 {}
-N 1820 200 1860 200 {}
-N 1860 200 1860 0 {}
-N 1820 430 1820 1500 {}
-N 1820 400 1860 400 {}
-N 1860 400 1860 1500 {}
-N 1820 230 1820 370 {}
-N 1820 300 2140 300 {}
-N 1780 200 1780 400 {}
-N 1780 400 1780 1100 {}
-N 1780 1100 1780 1340 {}
-N 200 1340 1780 1340 {}
-N 1940 580 1940 870 {}
-N 2060 760 2060 870 {}
-N 1940 930 1940 1070 {}
-N 1940 1130 1940 1180 {}
-N 1940 1180 2060 1180 {}
-N 2060 1180 2060 930 {}
-N 1940 1100 1980 1100 {}
-N 1980 1100 1980 1500 {}
-N 1780 1100 1900 1100 {}
-N 1880 300 1880 970 {}
-N 2140 300 2140 970 {}
-N 1880 1030 1940 1030 {}
-N 2140 1030 2060 1030 {}
-N 2260 170 2260 0 {}
-N 2260 200 2300 200 {}
-N 2300 200 2300 0 {}
-N 2260 430 2260 1500 {}
-N 2260 400 2300 400 {}
-N 2300 400 2300 1500 {}
-N 2260 230 2260 370 {}
-N 2260 300 2580 300 {}
-N 2220 200 2220 400 {}
-N 2220 400 2220 1100 {}
-N 2220 1100 2220 1370 {}
-N 200 1370 2220 1370 {}
-N 2380 580 2380 870 {}
-N 2500 760 2500 870 {}
-N 2380 930 2380 1070 {}
-N 2380 1130 2380 1180 {}
-N 2380 1180 2500 1180 {}
-N 2500 1180 2500 930 {}
-N 2380 1100 2420 1100 {}
-N 2420 1100 2420 1500 {}
-N 2220 1100 2340 1100 {}
-N 2320 300 2320 970 {}
-N 2580 300 2580 970 {}
-N 2320 1030 2380 1030 {}
-N 2580 1030 2500 1030 {}
-N 2700 170 2700 0 {}
-N 2700 200 2740 200 {}
-N 2740 200 2740 0 {}
-N 2700 430 2700 1500 {}
-N 2700 400 2740 400 {}
-N 2740 400 2740 1500 {}
-N 2700 230 2700 370 {}
-N 2700 300 3020 300 {}
-N 2660 200 2660 400 {}
-N 2660 400 2660 1100 {}
-N 2660 1100 2660 1400 {}
-N 200 1400 2660 1400 {}
-N 2820 580 2820 870 {}
-N 2940 760 2940 870 {}
-N 2820 930 2820 1070 {}
-N 2820 1130 2820 1180 {}
-N 2820 1180 2940 1180 {}
-N 2940 1180 2940 930 {}
-N 2820 1100 2860 1100 {}
-N 2860 1100 2860 1500 {}
-N 2660 1100 2780 1100 {}
-N 2760 300 2760 970 {}
-N 3020 300 3020 970 {}
-N 2760 1030 2820 1030 {}
-N 3020 1030 2940 1030 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 410 3 0 {name=CV1 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
-T {600 fF, lossless part of the gate-drain divider} 1120 430 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 3600 410 3 0 {name=CV2 w=19.947u l=19.947u m=1 spiceprefix=X model=cap_cmim}
-N 1100 410 1170 410 {}
-N 1230 410 1420 410 {}
-N 3380 410 3570 410 {}
-N 3630 410 3700 410 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 800 0 0 {name=C12 w=23.04u l=23.04u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 3400 800 0 0 {name=C14 w=17.84u l=17.84u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 800 0 0 {name=M10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4200 800 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4600 800 0 0 {name=C3 w=3.109u l=3.109u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 5000 800 0 0 {name=C4 w=3.109u l=3.109u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 800 0 0 {name=M9 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 5800 800 0 0 {name=R3 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6200 800 0 0 {name=R4 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6600 800 0 0 {name=M13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 800 0 0 {name=M14 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7400 800 0 0 {name=C5 w=4.419u l=4.419u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 7800 800 0 0 {name=C6 w=4.419u l=4.419u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8200 800 0 0 {name=M12 w=8u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 8600 800 0 0 {name=R5 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 9000 800 0 0 {name=R6 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9400 800 0 0 {name=M16 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 9800 800 0 0 {name=M17 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 10200 800 0 0 {name=C7 w=6.271u l=6.271u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 10600 800 0 0 {name=C8 w=6.271u l=6.271u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11000 800 0 0 {name=M15 w=16u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 11400 800 0 0 {name=R7 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 11800 800 0 0 {name=R8 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {iopin.sym} 100 -60 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 100 -100 0 1 {name=p2 lab=vss}
+C {ipin.sym} 100 -140 0 0 {name=p3 lab=vbn}
+C {ipin.sym} 100 -180 0 0 {name=p4 lab=inj}
+C {ipin.sym} 100 -220 0 0 {name=p5 lab=k0}
+C {ipin.sym} 100 -260 0 0 {name=p6 lab=k1}
+C {ipin.sym} 100 -300 0 0 {name=p7 lab=k2}
+C {iopin.sym} 100 -340 0 1 {name=p8 lab=gp}
+C {iopin.sym} 100 -380 0 1 {name=p9 lab=gn}
+C {iopin.sym} 100 -420 0 1 {name=p10 lab=dp}
+C {iopin.sym} 100 -460 0 1 {name=p11 lab=dn}
+C {lab_wire.sym} 140 -500 0 0 {name=l_bp sig_type=std_logic lab=bp}
+C {lab_wire.sym} 140 -540 0 0 {name=l_nb sig_type=std_logic lab=nb}
+C {lab_wire.sym} 140 -580 0 0 {name=l_ig sig_type=std_logic lab=ig}
+C {lab_wire.sym} 140 -620 0 0 {name=l_r sig_type=std_logic lab=r}
+C {lab_wire.sym} 140 -660 0 0 {name=l_vigb sig_type=std_logic lab=vigb}
+C {lab_wire.sym} 140 -700 0 0 {name=l_bn sig_type=std_logic lab=bn}
+C {lab_wire.sym} 140 -740 0 0 {name=l_k0b sig_type=std_logic lab=k0b}
+C {lab_wire.sym} 140 -780 0 0 {name=l_k0p sig_type=std_logic lab=k0p}
+C {lab_wire.sym} 140 -820 0 0 {name=l_k0n sig_type=std_logic lab=k0n}
+C {lab_wire.sym} 140 -860 0 0 {name=l_k1b sig_type=std_logic lab=k1b}
+C {lab_wire.sym} 140 -900 0 0 {name=l_k1p sig_type=std_logic lab=k1p}
+C {lab_wire.sym} 140 -940 0 0 {name=l_k1n sig_type=std_logic lab=k1n}
+C {lab_wire.sym} 140 -980 0 0 {name=l_k2b sig_type=std_logic lab=k2b}
+C {lab_wire.sym} 140 -1020 0 0 {name=l_k2p sig_type=std_logic lab=k2p}
+C {lab_wire.sym} 140 -1060 0 0 {name=l_k2n sig_type=std_logic lab=k2n}
+T {ilfd: pMOS-core differential Colpitts divide-by-two, coils outside from gp to dp and gn to dn} 100 -1220 0 0 0.3 0.3 {}
+T {96u core pMOS: g_m about twice the pair's, so the pair neither latches nor relaxes} 340 450 0 0 0.12 0.12 {}
+T {10u cross-coupled pair, 20 times MR6} 740 450 0 0 0.12 0.12 {}
+T {60 fF from the far drain} 1140 450 0 0 0.12 0.12 {}
+T {10 kohm from nb} 1540 450 0 0 0.12 0.12 {}
+T {64u injection switch across the coil, no DC} 1940 450 0 0 0.12 0.12 {}
+T {2u gate-drain varactor} 2340 450 0 0 0.12 0.12 {}
+T {0.8 pF: Cd/Cg near 0.5 kills the common-mode Colpitts} 2740 450 0 0 0.12 0.12 {}
+T {0.48 pF, the Colpitts divider with the gate side} 3140 450 0 0 0.12 0.12 {}
+T {replica of the core's V_SG, r at the drains' level} 3540 450 0 0 0.12 0.12 {}
+T {24 uA from vbn} 3940 450 0 0 0.12 0.12 {}
+T {mirror of MR1} 4340 450 0 0 0.12 0.12 {}
+T {diode at the pair's length, 1/20 of it} 4740 450 0 0 0.12 0.12 {}
+T {40 kohm feed of vigb} 5140 450 0 0 0.12 0.12 {}
+T {8u diode on r: vigb just below the switches' conduction} 5540 450 0 0 0.12 0.12 {}
+T {200 fF on vigb} 5940 450 0 0 0.12 0.12 {}
+T {450 fF, passes the injection, blocks the buffer's level} 6340 450 0 0 0.12 0.12 {}
+T {5 kohm, 2.25 ns with C9} 6740 450 0 0 0.12 0.12 {}
+T {as M1} 540 850 0 0 0.12 0.12 {}
+T {as M3} 940 850 0 0 0.12 0.12 {}
+T {as C1} 1340 850 0 0 0.12 0.12 {}
+T {as R1} 1740 850 0 0 0.12 0.12 {}
+T {as M5} 2140 850 0 0 0.12 0.12 {}
+T {as M7} 2540 850 0 0 0.12 0.12 {}
+T {as C11} 2940 850 0 0 0.12 0.12 {}
+T {as C13} 3340 850 0 0 0.12 0.12 {}
+T {inverter biasing the switch nodes} 3740 850 0 0 0.12 0.12 {}
+T {} 4140 850 0 0 0.12 0.12 {}
+T {15 fF unit, about 1.5 % a code} 4540 850 0 0 0.12 0.12 {}
+T {} 4940 850 0 0 0.12 0.12 {}
+T {switch, scaled with its caps} 5340 850 0 0 0.12 0.12 {}
+T {holds an open switch at vdd} 5740 850 0 0 0.12 0.12 {}
+T {} 6140 850 0 0 0.12 0.12 {}
+T {inverter biasing the switch nodes} 6540 850 0 0 0.12 0.12 {}
+T {} 6940 850 0 0 0.12 0.12 {}
+T {30 fF} 7340 850 0 0 0.12 0.12 {}
+T {} 7740 850 0 0 0.12 0.12 {}
+T {switch, scaled with its caps} 8140 850 0 0 0.12 0.12 {}
+T {holds an open switch at vdd} 8540 850 0 0 0.12 0.12 {}
+T {} 8940 850 0 0 0.12 0.12 {}
+T {inverter biasing the switch nodes} 9340 850 0 0 0.12 0.12 {}
+T {} 9740 850 0 0 0.12 0.12 {}
+T {60 fF} 10140 850 0 0 0.12 0.12 {}
+T {} 10540 850 0 0 0.12 0.12 {}
+T {switch, scaled with its caps} 10940 850 0 0 0.12 0.12 {}
+T {holds an open switch at vdd} 11340 850 0 0 0.12 0.12 {}
+T {} 11740 850 0 0 0.12 0.12 {}
+N 420 370 420 -60 {}
+N 420 400 460 400 {}
+N 460 400 460 -60 {}
+N 420 430 500 430 {}
+N 500 430 500 -420 {}
+N 380 400 340 400 {}
+N 340 400 340 -340 {}
+N 820 370 820 -420 {}
+N 820 400 860 400 {}
+N 860 400 860 -100 {}
+N 820 430 900 430 {}
+N 900 430 900 -100 {}
+N 780 400 740 400 {}
+N 740 400 740 -500 {}
+N 1200 370 1200 -460 {}
+N 1200 430 1260 430 {}
+N 1260 430 1260 -500 {}
+N 1600 370 1600 -540 {}
+N 1600 430 1660 430 {}
+N 1660 430 1660 -500 {}
+N 2020 370 2020 -420 {}
+N 2020 400 2060 400 {}
+N 2060 400 2060 -100 {}
+N 2020 430 2100 430 {}
+N 2100 430 2100 -340 {}
+N 1980 400 1940 400 {}
+N 1940 400 1940 -580 {}
+N 2420 370 2420 -340 {}
+N 2420 400 2460 400 {}
+N 2460 400 2460 -100 {}
+N 2420 430 2500 430 {}
+N 2500 430 2500 -340 {}
+N 2380 400 2340 400 {}
+N 2340 400 2340 -420 {}
+N 2800 370 2800 -340 {}
+N 2800 430 2860 430 {}
+N 2860 430 2860 -100 {}
+N 3200 370 3200 -420 {}
+N 3200 430 3260 430 {}
+N 3260 430 3260 -100 {}
+N 3620 370 3620 -60 {}
+N 3620 400 3660 400 {}
+N 3660 400 3660 -60 {}
+N 3620 430 3700 430 {}
+N 3700 430 3700 -620 {}
+N 3580 400 3540 400 {}
+N 3540 400 3540 -620 {}
+N 4020 370 4020 -620 {}
+N 4020 400 4060 400 {}
+N 4060 400 4060 -100 {}
+N 4020 430 4100 430 {}
+N 4100 430 4100 -100 {}
+N 3980 400 3940 400 {}
+N 3940 400 3940 -140 {}
+N 4420 370 4420 -60 {}
+N 4420 400 4460 400 {}
+N 4460 400 4460 -60 {}
+N 4420 430 4500 430 {}
+N 4500 430 4500 -540 {}
+N 4380 400 4340 400 {}
+N 4340 400 4340 -620 {}
+N 4820 370 4820 -540 {}
+N 4820 400 4860 400 {}
+N 4860 400 4860 -100 {}
+N 4820 430 4900 430 {}
+N 4900 430 4900 -100 {}
+N 4780 400 4740 400 {}
+N 4740 400 4740 -540 {}
+N 5200 370 5200 -60 {}
+N 5200 430 5260 430 {}
+N 5260 430 5260 -660 {}
+N 5620 370 5620 -660 {}
+N 5620 400 5660 400 {}
+N 5660 400 5660 -100 {}
+N 5620 430 5700 430 {}
+N 5700 430 5700 -620 {}
+N 5580 400 5540 400 {}
+N 5540 400 5540 -660 {}
+N 6000 370 6000 -660 {}
+N 6000 430 6060 430 {}
+N 6060 430 6060 -100 {}
+N 6400 370 6400 -180 {}
+N 6400 430 6460 430 {}
+N 6460 430 6460 -580 {}
+N 6800 370 6800 -660 {}
+N 6800 430 6860 430 {}
+N 6860 430 6860 -580 {}
+N 620 770 620 -60 {}
+N 620 800 660 800 {}
+N 660 800 660 -60 {}
+N 620 830 700 830 {}
+N 700 830 700 -460 {}
+N 580 800 540 800 {}
+N 540 800 540 -380 {}
+N 1020 770 1020 -460 {}
+N 1020 800 1060 800 {}
+N 1060 800 1060 -100 {}
+N 1020 830 1100 830 {}
+N 1100 830 1100 -100 {}
+N 980 800 940 800 {}
+N 940 800 940 -700 {}
+N 1400 770 1400 -420 {}
+N 1400 830 1460 830 {}
+N 1460 830 1460 -700 {}
+N 1800 770 1800 -540 {}
+N 1800 830 1860 830 {}
+N 1860 830 1860 -700 {}
+N 2220 770 2220 -460 {}
+N 2220 800 2260 800 {}
+N 2260 800 2260 -100 {}
+N 2220 830 2300 830 {}
+N 2300 830 2300 -380 {}
+N 2180 800 2140 800 {}
+N 2140 800 2140 -580 {}
+N 2620 770 2620 -380 {}
+N 2620 800 2660 800 {}
+N 2660 800 2660 -100 {}
+N 2620 830 2700 830 {}
+N 2700 830 2700 -380 {}
+N 2580 800 2540 800 {}
+N 2540 800 2540 -460 {}
+N 3000 770 3000 -380 {}
+N 3000 830 3060 830 {}
+N 3060 830 3060 -100 {}
+N 3400 770 3400 -460 {}
+N 3400 830 3460 830 {}
+N 3460 830 3460 -100 {}
+N 3820 770 3820 -60 {}
+N 3820 800 3860 800 {}
+N 3860 800 3860 -60 {}
+N 3820 830 3900 830 {}
+N 3900 830 3900 -740 {}
+N 3780 800 3740 800 {}
+N 3740 800 3740 -220 {}
+N 4220 770 4220 -740 {}
+N 4220 800 4260 800 {}
+N 4260 800 4260 -100 {}
+N 4220 830 4300 830 {}
+N 4300 830 4300 -100 {}
+N 4180 800 4140 800 {}
+N 4140 800 4140 -220 {}
+N 4600 770 4600 -340 {}
+N 4600 830 4660 830 {}
+N 4660 830 4660 -780 {}
+N 5000 770 5000 -380 {}
+N 5000 830 5060 830 {}
+N 5060 830 5060 -820 {}
+N 5420 770 5420 -780 {}
+N 5420 800 5460 800 {}
+N 5460 800 5460 -100 {}
+N 5420 830 5500 830 {}
+N 5500 830 5500 -820 {}
+N 5380 800 5340 800 {}
+N 5340 800 5340 -220 {}
+N 5800 770 5800 -740 {}
+N 5800 830 5860 830 {}
+N 5860 830 5860 -780 {}
+N 6200 770 6200 -740 {}
+N 6200 830 6260 830 {}
+N 6260 830 6260 -820 {}
+N 6620 770 6620 -60 {}
+N 6620 800 6660 800 {}
+N 6660 800 6660 -60 {}
+N 6620 830 6700 830 {}
+N 6700 830 6700 -860 {}
+N 6580 800 6540 800 {}
+N 6540 800 6540 -260 {}
+N 7020 770 7020 -860 {}
+N 7020 800 7060 800 {}
+N 7060 800 7060 -100 {}
+N 7020 830 7100 830 {}
+N 7100 830 7100 -100 {}
+N 6980 800 6940 800 {}
+N 6940 800 6940 -260 {}
+N 7400 770 7400 -340 {}
+N 7400 830 7460 830 {}
+N 7460 830 7460 -900 {}
+N 7800 770 7800 -380 {}
+N 7800 830 7860 830 {}
+N 7860 830 7860 -940 {}
+N 8220 770 8220 -900 {}
+N 8220 800 8260 800 {}
+N 8260 800 8260 -100 {}
+N 8220 830 8300 830 {}
+N 8300 830 8300 -940 {}
+N 8180 800 8140 800 {}
+N 8140 800 8140 -260 {}
+N 8600 770 8600 -860 {}
+N 8600 830 8660 830 {}
+N 8660 830 8660 -900 {}
+N 9000 770 9000 -860 {}
+N 9000 830 9060 830 {}
+N 9060 830 9060 -940 {}
+N 9420 770 9420 -60 {}
+N 9420 800 9460 800 {}
+N 9460 800 9460 -60 {}
+N 9420 830 9500 830 {}
+N 9500 830 9500 -980 {}
+N 9380 800 9340 800 {}
+N 9340 800 9340 -300 {}
+N 9820 770 9820 -980 {}
+N 9820 800 9860 800 {}
+N 9860 800 9860 -100 {}
+N 9820 830 9900 830 {}
+N 9900 830 9900 -100 {}
+N 9780 800 9740 800 {}
+N 9740 800 9740 -300 {}
+N 10200 770 10200 -340 {}
+N 10200 830 10260 830 {}
+N 10260 830 10260 -1020 {}
+N 10600 770 10600 -380 {}
+N 10600 830 10660 830 {}
+N 10660 830 10660 -1060 {}
+N 11020 770 11020 -1020 {}
+N 11020 800 11060 800 {}
+N 11060 800 11060 -100 {}
+N 11020 830 11100 830 {}
+N 11100 830 11100 -1060 {}
+N 10980 800 10940 800 {}
+N 10940 800 10940 -300 {}
+N 11400 770 11400 -980 {}
+N 11400 830 11460 830 {}
+N 11460 830 11460 -1020 {}
+N 11800 770 11800 -980 {}
+N 11800 830 11860 830 {}
+N 11860 830 11860 -1060 {}
+N 100 -60 9460 -60 {}
+N 100 -100 11060 -100 {}
+N 100 -140 3940 -140 {}
+N 100 -180 6400 -180 {}
+N 100 -220 5340 -220 {}
+N 100 -260 8140 -260 {}
+N 100 -300 10940 -300 {}
+N 100 -340 10200 -340 {}
+N 100 -380 10600 -380 {}
+N 100 -420 3200 -420 {}
+N 100 -460 3400 -460 {}
+N 100 -500 1660 -500 {}
+N 100 -540 4820 -540 {}
+N 100 -580 6860 -580 {}
+N 100 -620 5700 -620 {}
+N 100 -660 6800 -660 {}
+N 100 -700 1860 -700 {}
+N 100 -740 6200 -740 {}
+N 100 -780 5860 -780 {}
+N 100 -820 6260 -820 {}
+N 100 -860 9000 -860 {}
+N 100 -900 8660 -900 {}
+N 100 -940 9060 -940 {}
+N 100 -980 11800 -980 {}
+N 100 -1020 11460 -1020 {}
+N 100 -1060 11860 -1060 {}

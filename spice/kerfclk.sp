@@ -4,7 +4,7 @@
 + tap_o clk62
 
 * bias and reference
-xbias vdd vss en vbn vbp vcm vmid vpg vvar vtap vig bias
+xbias vdd vss en vbn vbp vcm vmid vpg vvar bias
 xrefbuf vdd vss refin ck ckb refbuf
 xclkdiv vdd vss ck clk62 tspc_div4
 
@@ -25,9 +25,10 @@ xpfd vdd vss vbn vbp ck fb hen wide clr slip vc pfd_cp
 * divide-by-two and output
 xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
 * dummy on the buffer's other output, a copy of the ILFD's injection input
-xinjdummy vss injd vig vtap injection_dummy
-xilfd vdd vss inj vig k0 k1 k2 gp gn dp dn ilfd
-xcoili gp gn vtap vss coil_ilfd
+xinjdummy vdd vss vbn injd injection_dummy
+xilfd vdd vss vbn inj k0 k1 k2 gp gn dp dn ilfd
+xcoilp gp dp vss coil_ilfd
+xcoiln gn dn vss coil_ilfd
 xoutbuf vdd vss vbn vcm dp dn outp outn cml_buf
 
 * monitor

@@ -217,7 +217,7 @@ def test_choose_returns_the_preset_of_its_runs(monkeypatch, tmp_path):
     monkeypatch.setattr(ilfd_preset, "deck", lambda *args: "")
     monkeypatch.setattr(ilfd_preset, "ngspice", lambda *args: None)
     monkeypatch.setattr(measure, "read_wrdata", read)
-    monkeypatch.setattr(ilfd_preset.top, "inner_nodes", lambda netlist, cell: ["tap"])
+    monkeypatch.setattr(ilfd_preset.top, "inner_nodes", lambda netlist, cell: ["vigb"])
     monkeypatch.setattr(ilfd_preset.top, "warm_state", lambda waves, name, nodes: {"code": waves["code"]})
     corner = SimpleNamespace(dir=tmp_path, netlist=tmp_path / "kerfclk.spice")
 

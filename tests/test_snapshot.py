@@ -60,12 +60,12 @@ def test_take_without_a_coil_current_fails():
 def test_coil_cell_opens_each_inductor_and_carries_its_current():
     text = snapshot.coil_cell(COILS, "coil_ilfd")
     lines = text.splitlines()
-    assert lines[0] == ".subckt coil_ilfd_start a b tap vss ctl i_lseriesa=0 i_lseriesb=0"
-    assert "lseriesa a lseriesa_open 3.8n" in lines
+    assert lines[0] == ".subckt coil_ilfd_start a b vss ctl i_lseries=0"
+    assert "lseries a lseries_open 3.8n" in lines
     # the source runs from the open end back to the first node, so the inductor carries +i from a
-    assert "ilseriesa_hold lseriesa_open a pwl(0 {i_lseriesa} 10f {i_lseriesa} 20f 0)" in lines
-    assert "slseriesa_close lseriesa_open mida ctl 0 coil_start_switch" in lines
-    assert "rseriesa mida tap 8.426" in lines
+    assert "ilseries_hold lseries_open a pwl(0 {i_lseries} 10f {i_lseries} 20f 0)" in lines
+    assert "slseries_close lseries_open mid ctl 0 coil_start_switch" in lines
+    assert "rseries mid b 8.426" in lines
     assert lines[-1] == ".ends coil_ilfd_start"
 
 

@@ -93,7 +93,7 @@ def test_the_dummy_is_found_by_its_cell_not_its_name(tmp_path):
 def test_a_dummy_off_injd_is_refused(monkeypatch):
     import oscillator
 
-    moved = top.Instance("xinjdummy", ["vss", "inj", "vig", "vtap"], top.DUMMY, [])
+    moved = top.Instance("xinjdummy", ["vdd", "vss", "vbn", "inj"], top.DUMMY, [])
     monkeypatch.setattr(top, "instances", lambda *args: (["vss"], [moved]))
     with pytest.raises(BenchError, match="not on injd"):
         oscillator.injection_gates()
