@@ -79,22 +79,32 @@ C {lab_wire.sym} 140 -980 0 0 {name=l_k2b sig_type=std_logic lab=k2b}
 C {lab_wire.sym} 140 -1020 0 0 {name=l_k2p sig_type=std_logic lab=k2p}
 C {lab_wire.sym} 140 -1060 0 0 {name=l_k2n sig_type=std_logic lab=k2n}
 T {ilfd: pMOS-core differential Colpitts divide-by-two, coils outside from gp to dp and gn to dn} 100 -1220 0 0 0.3 0.3 {}
-T {96u core pMOS: g_m about twice the pair's, so the pair neither latches nor relaxes} 340 450 0 0 0.12 0.12 {}
-T {10u cross-coupled pair, 20 times MR6} 740 450 0 0 0.12 0.12 {}
+T {96u core pMOS: g_m about twice the
+pair's, so the pair neither
+latches nor relaxes} 340 450 0 0 0.12 0.12 {}
+T {10u cross-coupled pair, 20 times
+MR6} 740 450 0 0 0.12 0.12 {}
 T {60 fF from the far drain} 1140 450 0 0 0.12 0.12 {}
 T {10 kohm from nb} 1540 450 0 0 0.12 0.12 {}
-T {64u injection switch across the coil, no DC} 1940 450 0 0 0.12 0.12 {}
+T {64u injection switch across the
+coil, no DC} 1940 450 0 0 0.12 0.12 {}
 T {2u gate-drain varactor} 2340 450 0 0 0.12 0.12 {}
-T {0.8 pF: Cd/Cg near 0.5 kills the common-mode Colpitts} 2740 450 0 0 0.12 0.12 {}
-T {0.48 pF, the Colpitts divider with the gate side} 3140 450 0 0 0.12 0.12 {}
-T {replica of the core's V_SG, r at the drains' level} 3540 450 0 0 0.12 0.12 {}
+T {0.8 pF: Cd/Cg near 0.5 kills the
+common-mode Colpitts} 2740 450 0 0 0.12 0.12 {}
+T {0.48 pF, the Colpitts divider with
+the gate side} 3140 450 0 0 0.12 0.12 {}
+T {replica of the core's V_SG, r at
+the drains' level} 3540 450 0 0 0.12 0.12 {}
 T {24 uA from vbn} 3940 450 0 0 0.12 0.12 {}
 T {mirror of MR1} 4340 450 0 0 0.12 0.12 {}
-T {diode at the pair's length, 1/20 of it} 4740 450 0 0 0.12 0.12 {}
+T {diode at the pair's length, 1/20
+of it} 4740 450 0 0 0.12 0.12 {}
 T {40 kohm feed of vigb} 5140 450 0 0 0.12 0.12 {}
-T {8u diode on r: vigb just below the switches' conduction} 5540 450 0 0 0.12 0.12 {}
+T {8u diode on r: vigb just below the
+switches' conduction} 5540 450 0 0 0.12 0.12 {}
 T {200 fF on vigb} 5940 450 0 0 0.12 0.12 {}
-T {450 fF, passes the injection, blocks the buffer's level} 6340 450 0 0 0.12 0.12 {}
+T {450 fF, passes the injection,
+blocks the buffer's level} 6340 450 0 0 0.12 0.12 {}
 T {5 kohm, 2.25 ns with C9} 6740 450 0 0 0.12 0.12 {}
 T {as M1} 540 850 0 0 0.12 0.12 {}
 T {as M3} 940 850 0 0 0.12 0.12 {}
@@ -104,27 +114,31 @@ T {as M5} 2140 850 0 0 0.12 0.12 {}
 T {as M7} 2540 850 0 0 0.12 0.12 {}
 T {as C11} 2940 850 0 0 0.12 0.12 {}
 T {as C13} 3340 850 0 0 0.12 0.12 {}
-T {inverter biasing the switch nodes} 3740 850 0 0 0.12 0.12 {}
-T {} 4140 850 0 0 0.12 0.12 {}
+T {inverter biasing the switch nodes,
+minimum pMOS} 3740 850 0 0 0.12 0.12 {}
+T {inverter, minimum nMOS} 4140 850 0 0 0.12 0.12 {}
 T {15 fF unit, about 1.5 % a code} 4540 850 0 0 0.12 0.12 {}
-T {} 4940 850 0 0 0.12 0.12 {}
+T {15 fF unit, about 1.5 % a code, on
+gn} 4940 850 0 0 0.12 0.12 {}
 T {switch, scaled with its caps} 5340 850 0 0 0.12 0.12 {}
 T {holds an open switch at vdd} 5740 850 0 0 0.12 0.12 {}
-T {} 6140 850 0 0 0.12 0.12 {}
-T {inverter biasing the switch nodes} 6540 850 0 0 0.12 0.12 {}
-T {} 6940 850 0 0 0.12 0.12 {}
-T {30 fF} 7340 850 0 0 0.12 0.12 {}
-T {} 7740 850 0 0 0.12 0.12 {}
+T {as its partner, on the gn side} 6140 850 0 0 0.12 0.12 {}
+T {inverter biasing the switch nodes,
+minimum pMOS} 6540 850 0 0 0.12 0.12 {}
+T {inverter, minimum nMOS} 6940 850 0 0 0.12 0.12 {}
+T {30 fF, twice the unit} 7340 850 0 0 0.12 0.12 {}
+T {30 fF, twice the unit, on gn} 7740 850 0 0 0.12 0.12 {}
 T {switch, scaled with its caps} 8140 850 0 0 0.12 0.12 {}
 T {holds an open switch at vdd} 8540 850 0 0 0.12 0.12 {}
-T {} 8940 850 0 0 0.12 0.12 {}
-T {inverter biasing the switch nodes} 9340 850 0 0 0.12 0.12 {}
-T {} 9740 850 0 0 0.12 0.12 {}
-T {60 fF} 10140 850 0 0 0.12 0.12 {}
-T {} 10540 850 0 0 0.12 0.12 {}
+T {as its partner, on the gn side} 8940 850 0 0 0.12 0.12 {}
+T {inverter biasing the switch nodes,
+minimum pMOS} 9340 850 0 0 0.12 0.12 {}
+T {inverter, minimum nMOS} 9740 850 0 0 0.12 0.12 {}
+T {60 fF, four units} 10140 850 0 0 0.12 0.12 {}
+T {60 fF, four units, on gn} 10540 850 0 0 0.12 0.12 {}
 T {switch, scaled with its caps} 10940 850 0 0 0.12 0.12 {}
 T {holds an open switch at vdd} 11340 850 0 0 0.12 0.12 {}
-T {} 11740 850 0 0 0.12 0.12 {}
+T {as its partner, on the gn side} 11740 850 0 0 0.12 0.12 {}
 N 420 370 420 -60 {}
 N 420 400 460 400 {}
 N 460 400 460 -60 {}

@@ -33,8 +33,10 @@ T {replica diode, as MR1} 2340 450 0 0 0.12 0.12 {}
 T {24 uA from vbn, as MR2} 2740 450 0 0 0.12 0.12 {}
 T {64u, as M5} 540 850 0 0 0.12 0.12 {}
 T {64u, as M6} 940 850 0 0 0.12 0.12 {}
-T {5 kohm, holds the tied channels at the drains' level} 1340 850 0 0 0.12 0.12 {}
-T {1 pF, 5 ns with R2, keeps the channels' 8 GHz charge off r} 1740 850 0 0 0.12 0.12 {}
+T {5 kohm, holds the tied channels at
+the drains' level} 1340 850 0 0 0.12 0.12 {}
+T {1 pF, 5 ns with R2, keeps the
+channels' 8 GHz charge off r} 1740 850 0 0 0.12 0.12 {}
 N 400 370 400 -180 {}
 N 400 430 460 430 {}
 N 460 430 460 -220 {}
