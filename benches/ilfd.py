@@ -54,8 +54,8 @@ LEAD = 2e-9
 RAMP = 1e-9
 RAMP_STEPS = 8
 # probes step out by the first until one fails, then bisection to the resolution
-FIRST_PROBE = 0.02
-REACH = 0.08
+FIRST_PROBE = 0.03
+REACH = 0.18
 RESOLUTION = 0.005
 
 # free-running runs, code by code in one transient

@@ -11,8 +11,8 @@ C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=R1 w=0.5u l=19.189u model=rppd body=vs
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=M5 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=M7 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=C11 w=18.566u l=18.566u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 3200 400 0 0 {name=C13 w=18.566u l=18.566u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 2800 400 0 0 {name=C11 w=18.204u l=18.204u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 3200 400 0 0 {name=C13 w=18.204u l=18.204u m=1 spiceprefix=X model=cap_cmim}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 400 0 0 {name=MT w=144u l=1u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 4000 400 0 0 {name=CT w=36.462u l=36.462u m=1 spiceprefix=X model=cap_cmim}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 400 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -20,7 +20,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4800 400 0 0 {name=MR2 w=2.4u l=1u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 5200 400 0 0 {name=MR5 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 400 0 0 {name=MR6 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 6000 400 0 0 {name=RT w=0.5u l=67.162u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 6400 400 0 0 {name=R10 w=0.5u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6400 400 0 0 {name=R10 w=0.5u l=28.784u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6800 400 0 0 {name=MR3 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 7200 400 0 0 {name=C10 w=11.49u l=11.49u m=1 spiceprefix=X model=cap_cmim}
 C {sg13g2_pr/cap_cmim.sym} 7600 400 0 0 {name=C9 w=17.25u l=17.25u m=1 spiceprefix=X model=cap_cmim}
@@ -32,27 +32,27 @@ C {sg13g2_pr/rppd.sym} 1800 800 0 0 {name=R2 w=0.5u l=19.189u model=rppd body=vs
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 800 0 0 {name=M6 w=64u l=0.13u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 800 0 0 {name=M8 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X rfmode=1
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode"}
-C {sg13g2_pr/cap_cmim.sym} 3000 800 0 0 {name=C12 w=18.566u l=18.566u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 3400 800 0 0 {name=C14 w=18.566u l=18.566u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 3000 800 0 0 {name=C12 w=18.204u l=18.204u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 3400 800 0 0 {name=C14 w=18.204u l=18.204u m=1 spiceprefix=X model=cap_cmim}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 800 0 0 {name=M10 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4200 800 0 0 {name=M11 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 4600 800 0 0 {name=C3 w=7.615u l=7.615u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 5000 800 0 0 {name=C4 w=7.615u l=7.615u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 800 0 0 {name=M9 w=24u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4600 800 0 0 {name=C3 w=5.385u l=5.385u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 5000 800 0 0 {name=C4 w=5.385u l=5.385u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 800 0 0 {name=M9 w=12u l=0.13u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 5800 800 0 0 {name=R3 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 6200 800 0 0 {name=R4 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6600 800 0 0 {name=M13 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7000 800 0 0 {name=M14 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 7400 800 0 0 {name=C5 w=10.824u l=10.824u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 7800 800 0 0 {name=C6 w=10.824u l=10.824u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/sg13_lv_nmos.sym} 8200 800 0 0 {name=M12 w=48u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 7400 800 0 0 {name=C5 w=7.654u l=7.654u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 7800 800 0 0 {name=C6 w=7.654u l=7.654u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8200 800 0 0 {name=M12 w=24u l=0.13u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 8600 800 0 0 {name=R5 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 9000 800 0 0 {name=R6 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 9400 800 0 0 {name=M16 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 9800 800 0 0 {name=M17 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 10200 800 0 0 {name=C7 w=15.361u l=15.361u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/cap_cmim.sym} 10600 800 0 0 {name=C8 w=15.361u l=15.361u m=1 spiceprefix=X model=cap_cmim}
-C {sg13g2_pr/sg13_lv_nmos.sym} 11000 800 0 0 {name=M15 w=96u l=0.13u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 10200 800 0 0 {name=C7 w=10.862u l=10.862u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/cap_cmim.sym} 10600 800 0 0 {name=C8 w=10.862u l=10.862u m=1 spiceprefix=X model=cap_cmim}
+C {sg13g2_pr/sg13_lv_nmos.sym} 11000 800 0 0 {name=M15 w=48u l=0.13u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 11400 800 0 0 {name=R7 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 11800 800 0 0 {name=R8 w=0.5u l=38.651u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {iopin.sym} 100 -60 0 1 {name=p1 lab=vdd}
@@ -98,10 +98,10 @@ coil, no DC} 1940 450 0 0 0.12 0.12 {}
 T {2u gate-drain varactor, small
 since capacitance across the coil
 weakens the divider} 2340 450 0 0 0.12 0.12 {}
-T {0.52 pF, with the bank the gate
+T {0.5 pF, with the bank the gate
 side of the divider; the common
 mode dies with it at every corner} 2740 450 0 0 0.12 0.12 {}
-T {0.52 pF, the drain side of the
+T {0.5 pF, the drain side of the
 divider} 3140 450 0 0 0.12 0.12 {}
 T {tail, 36 times the bias cell's
 4u/1u diode: 1.5 mA whatever the
@@ -116,8 +116,9 @@ T {mirror of MR1} 5140 450 0 0 0.12 0.12 {}
 T {one finger of the pair} 5540 450 0 0 0.12 0.12 {}
 T {35 kohm lifts nb so the tail keeps
 0.19 V at slow} 5940 450 0 0 0.12 0.12 {}
-T {20 kohm feed of vigb; at 40 kohm
-slow locked under 3 %} 6340 450 0 0 0.12 0.12 {}
+T {15 kohm feed of vigb, as close to
+conduction as slow needs for its
+lock range} 6340 450 0 0 0.12 0.12 {}
 T {8u diode on r, vigb just below the
 switches' conduction} 6740 450 0 0 0.12 0.12 {}
 T {200 fF on vigb} 7140 450 0 0 0.12 0.12 {}
@@ -135,26 +136,28 @@ T {as C13} 3340 850 0 0 0.12 0.12 {}
 T {inverter biasing the switch nodes,
 minimum pMOS} 3740 850 0 0 0.12 0.12 {}
 T {inverter, minimum nMOS} 4140 850 0 0 0.12 0.12 {}
-T {90 fF unit, about 1.4 % a code on
-the gate side} 4540 850 0 0 0.12 0.12 {}
-T {90 fF unit, about 1.4 % a code on
-the gate side, on gn} 4940 850 0 0 0.12 0.12 {}
+T {45 fF unit, three times the first
+cut's since the gate side moves
+the tank weakly} 4540 850 0 0 0.12 0.12 {}
+T {45 fF unit, three times the first
+cut's since the gate side moves
+the tank weakly, on gn} 4940 850 0 0 0.12 0.12 {}
 T {switch, scaled with its caps} 5340 850 0 0 0.12 0.12 {}
 T {holds an open switch at vdd} 5740 850 0 0 0.12 0.12 {}
 T {as its partner, on the gn side} 6140 850 0 0 0.12 0.12 {}
 T {inverter biasing the switch nodes,
 minimum pMOS} 6540 850 0 0 0.12 0.12 {}
 T {inverter, minimum nMOS} 6940 850 0 0 0.12 0.12 {}
-T {180 fF, twice the unit} 7340 850 0 0 0.12 0.12 {}
-T {180 fF, twice the unit, on gn} 7740 850 0 0 0.12 0.12 {}
+T {90 fF, twice the unit} 7340 850 0 0 0.12 0.12 {}
+T {90 fF, twice the unit, on gn} 7740 850 0 0 0.12 0.12 {}
 T {switch, scaled with its caps} 8140 850 0 0 0.12 0.12 {}
 T {holds an open switch at vdd} 8540 850 0 0 0.12 0.12 {}
 T {as its partner, on the gn side} 8940 850 0 0 0.12 0.12 {}
 T {inverter biasing the switch nodes,
 minimum pMOS} 9340 850 0 0 0.12 0.12 {}
 T {inverter, minimum nMOS} 9740 850 0 0 0.12 0.12 {}
-T {360 fF, four units} 10140 850 0 0 0.12 0.12 {}
-T {360 fF, four units, on gn} 10540 850 0 0 0.12 0.12 {}
+T {180 fF, four units} 10140 850 0 0 0.12 0.12 {}
+T {180 fF, four units, on gn} 10540 850 0 0 0.12 0.12 {}
 T {switch, scaled with its caps} 10940 850 0 0 0.12 0.12 {}
 T {holds an open switch at vdd} 11340 850 0 0 0.12 0.12 {}
 T {as its partner, on the gn side} 11740 850 0 0 0.12 0.12 {}

@@ -6,7 +6,7 @@ S {}
 E {}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C1 w=17.25u l=17.25u m=1 spiceprefix=X model=cap_cmim}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=R1 w=0.5u l=9.6u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R3 w=0.5u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=R3 w=0.5u l=28.784u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MR3 w=8u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=C3 w=11.49u l=11.49u m=1 spiceprefix=X model=cap_cmim}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MR1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -26,7 +26,7 @@ C {lab_wire.sym} 140 -340 0 0 {name=l_channel sig_type=std_logic lab=channel}
 T {injection_dummy: copy of the ILFD's injection input for the buffer's other output} 100 -500 0 0 0.3 0.3 {}
 T {450 fF, as the ILFD's C9} 340 450 0 0 0.12 0.12 {}
 T {5 kohm from vigb, as R9} 740 450 0 0 0.12 0.12 {}
-T {20 kohm, as R10} 1140 450 0 0 0.12 0.12 {}
+T {15 kohm, as R10} 1140 450 0 0 0.12 0.12 {}
 T {8u diode on r, as MR3} 1540 450 0 0 0.12 0.12 {}
 T {200 fF, as C10} 1940 450 0 0 0.12 0.12 {}
 T {replica diode, as MR1} 2340 450 0 0 0.12 0.12 {}
