@@ -69,6 +69,10 @@ HELPER_WIDE = [round(1.2 + 0.05 * k, 3) for k in range(10)]
 ILFD_CODES = range(8)
 ILFD_FIRST = 12e-9
 ILFD_DWELL = 6e-9
+# Code 4 is where the bank's largest bit turns on, and its switch nodes settle through the 20 kohm
+# holders over about 5 ns, so that code is held longer.
+ILFD_SLOW_CODE = 4
+ILFD_SLOW_DWELL = 16e-9
 ILFD_INJECT_FIRST = 16e-9
 ILFD_INJECT_DWELL = 11e-9
 ILFD_RAMP = 1e-9
@@ -862,8 +866,14 @@ def ilfd_deck(corner, carrier, codes, ends, tunes, stop, waves):
     ]) + control(waves, stop, osdi=[sampling.CARRIER])
 
 
-def ilfd_schedule(count, first, dwell):
-    return [first + index * dwell for index in range(count)]
+def ilfd_schedule(codes, first, dwell, slow_code=None, slow_dwell=None):
+    """End of each code's step: the first after first, every later one dwell on, or slow_dwell at slow_code."""
+    ends, end = [], first
+    for index, code in enumerate(codes):
+        if index:
+            end += slow_dwell if code == slow_code else dwell
+        ends.append(end)
+    return ends
 
 
 def locked_phase(time, output, excess, fnom, begin, end, carrier_hz):
@@ -914,7 +924,7 @@ def ilfd(corner, amplitude=None, common=None):
                "common": common}
 
     codes = list(ILFD_CODES)
-    ends = ilfd_schedule(len(codes), ILFD_FIRST, ILFD_DWELL)
+    ends = ilfd_schedule(codes, ILFD_FIRST, ILFD_DWELL, ILFD_SLOW_CODE, ILFD_SLOW_DWELL)
     folder = corner.dir / "ilfd_free"
     ngspice(folder, "ilfd", ilfd_deck(corner, dict(carrier, amp=0.0), codes, ends, [mid] * len(codes), ends[-1],
                                       ["v(dp)", "v(dn)"]))

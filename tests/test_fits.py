@@ -382,3 +382,9 @@ def test_locked_phase_refuses_a_drifting_output():
     output = np.sin(2 * np.pi * ((injection / 2 + 2e6) * time))
     with pytest.raises(Exception):
         fits.locked_phase(time, output, excess, fnom, 10e-9, 13e-9, injection)
+
+
+def test_the_ilfd_schedule_holds_the_largest_bit_longer():
+    ends = fits.ilfd_schedule([0, 3, 4, 5], 12e-9, 6e-9, 4, 16e-9)
+    assert ends == pytest.approx([12e-9, 18e-9, 34e-9, 40e-9])
+    assert fits.ilfd_schedule([4, 5], 12e-9, 6e-9, 4, 16e-9) == pytest.approx([12e-9, 18e-9])
