@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PRESENT := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 CONFIG := signoff/kerfclk.toml
 
-.PHONY: all setup cells models test loop signoff crossings ilfd-edges ilfd-push synth clean
+.PHONY: all setup cells models test loop signoff crossings ilfd-edges ilfd-push ilfd-paths synth clean
 all: cells models
 
 cells: $(patsubst %,build/cells/%.spice,$(PRESENT))
@@ -51,9 +51,14 @@ crossings: setup all
 ilfd-edges: setup all
 	python3 benches/ilfd_edges.py
 
-# the trimmed ILFD code's supply pushing at each corner, into doc/ilfd-push.md; not run by CI
+# the trimmed ILFD code's supply pushing at each corner and both temperature ends, into doc/ilfd-push.md;
+# not run by CI
 ilfd-push: setup all
 	python3 benches/ilfd_edges.py push
+
+# the share of each ripple path in the ILFD's pushing at typ, into a section of doc/ilfd-push.md; not run by CI
+ilfd-paths: setup all
+	python3 benches/ilfd_edges.py paths
 
 # the logic mapped to the typical standard-cell library, log in build/synth/yosys.log
 synth:

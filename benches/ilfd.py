@@ -47,7 +47,7 @@ TRIM_DWELL = 22e-9
 # warm state: node means over the end of a locked step
 WARM_SPAN = 2e-9
 WARM_CELLS = ("bias", "vco_buf", "ilfd", "cml_buf", "cml_div2")
-FIXED_NETS = {"0", "vdd", "vss", "vddilfd", "en", "k0", "k1", "k2"}
+FIXED_NETS = {"0", "vdd", "vss", "vddilfd", "vddrip", "en", "k0", "k1", "k2"}
 
 # edge trials: from a warm state locked at the centre, a ramp to the trial frequency
 LEAD = 2e-9
@@ -61,6 +61,33 @@ RESOLUTION = 0.005
 # free-running runs, code by code in one transient
 FREE_DWELL = 8e-9
 FREE_WINDOW = 3e-9
+
+# kicked starts, no injection
+START_CODE = 3
+ONE_SIDED_KICK = 0.5e-15
+ONE_SIDED_STOP = 15e-9
+START_WINDOW = 3e-9
+START_BAND = (3.0e9, 5.0e9)
+LATCH_SPLIT = 0.2
+# ngspice's reltol of 1e-3 leaves about 0.7 mV of noise on a 0.7 V node, which would hide the decay of a
+# 0.5 fC kick (about 0.6 mV on a drain). 100 fC moves each drain by about 0.1 V, still small signal,
+# and a mode decaying 10 times a ns stays several mV above that noise at the late window.
+COMMON_KICK = 100e-15
+COMMON_STEP = 1.6e-9
+COMMON_SPAN = 0.3e-9
+COMMON_EDGE = 0.1e-9
+COMMON_FLOOR = 3e-3
+# Decaying at least 2 times a ns, a disturbance of 0.1 V falls under the tolerance noise within about
+# 7 ns, long before the differential start from a fraction of a mV is complete, so the common mode
+# can never compete with it for the pMOS current.
+COMMON_DECAY_MIN = 2.0
+DIFF_ONSET = 10e-3
+
+# power at the output frequency
+F_OUTPUT = F_TARGET / 2
+CHANNELS = {"m1": ("sg13_lv_pmos", "dp", -1), "m2": ("sg13_lv_pmos", "dn", -1),
+            "m3": ("sg13_lv_nmos", "dp", +1), "m4": ("sg13_lv_nmos", "dn", +1)}
+CURRENT_SPREAD_MAX = 10.0
 
 # supply pushing: the trimmed code locked at 8.0 GHz, 20 MHz on the ILFD's and cml_buf's supply only,
 # read over one ripple cycle once the warm start has settled
@@ -80,6 +107,37 @@ def cell_ports(netlist, cell):
         raise BenchError(f"{netlist} has no subcircuit {cell}")
     words = (match.group(1) + " " + match.group(2).replace("+", " ")).split()
     return [word.lower() for word in words if "=" not in word]
+
+
+def channel_vector(device):
+    """The saved channel current of one ILFD device; PSP's ids runs into an nMOS drain and out of a pMOS drain."""
+    model, _, _ = CHANNELS[device]
+    return f"@n.xilfd.x{device}.n{model}[ids]"
+
+
+def banked_copy(netlist_text):
+    """The ilfd subcircuit as ilfd_banked, whose bank inverters' pMOS (gate k0, k1 or k2) take source and bulk from a new last port vddk."""
+    match = re.search(r"^\.subckt\s+ilfd\s.*?^\.ends\b.*?$", netlist_text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError("the netlist has no subcircuit ilfd")
+    lines = match.group(0).splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise BenchError("the ilfd subcircuit has continuation lines, which the copy does not follow")
+    header = lines[0].split()
+    if "vddk" in (word.lower() for word in header):
+        raise BenchError("the ilfd subcircuit already has a port vddk")
+    copied, moved = [" ".join([".subckt", "ilfd_banked", *header[2:], "vddk"])], []
+    for line in lines[1:]:
+        words = line.split()
+        if (len(words) > 5 and words[0].lower().startswith("xm") and "pmos" in words[5].lower()
+                and words[2].lower() in ("k0", "k1", "k2")):
+            words[3:5] = ["vddk", "vddk"]
+            moved.append(words[0])
+            line = " ".join(words)
+        copied.append(line)
+    if len(moved) != 3:
+        raise BenchError(f"the ilfd subcircuit has {len(moved)} bank inverter pMOS, not 3")
+    return "\n".join(copied) + "\n", moved
 
 
 def top_loads():
@@ -118,26 +176,47 @@ def code_sources(schedule, vdd):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, title, segments, codes, amplitude, ripple=0.0):
+PUSH_PATHS = frozenset({"core", "buffer"})
+PATHS = ("core", "buffer", "bank", "bias")
+
+
+def deck(corner, title, segments, codes, amplitude, ripple=0.0, kicked=None, saves=(), rippled=PUSH_PATHS,
+         banked=False, monitor=True):
+    """The bench's deck. The ripple reaches the paths in rippled (core, buffer, bank, bias); the bank
+    inverters have a supply of their own only when banked."""
     wires, dummies = top_loads()
     stop = sum(duration for _, duration in segments)
     loads = "\n".join(f"cw_{net} {net} vss {wires[net]}" for net in
                       ("tp", "tn", "inj", "injd", "gp", "gn", "dp", "dn", "outp", "outn", "mp", "mn", "tap_o",
                        "vbn", "vcm"))
     waves = ["v(dp)", "v(dn)", "v(phase)", "v(tap_o)", "i(vdd)", "i(vddilfd)", "v(gp)", "v(xilfd.ig)",
-             "v(outp)", "v(outn)", "v(inj)", "v(injd)", "v(vddilfd)"]
-    # the ripple starts with the reading, on the ILFD and cml_buf alone
+             "v(outp)", "v(outn)", "v(inj)", "v(injd)", "v(vddilfd)", "v(vddrip)", *saves]
+    # the ripple starts with the reading, on the ILFD and cml_buf alone unless told otherwise
     supply = f"sin({corner.vdd} {ripple} {RIPPLE_HZ} {PUSH_LEAD})" if ripple else corner.vdd
-    output_supply = "vddilfd" if ripple else "vdd"
+    unknown = set(rippled) - set(PATHS)
+    if unknown:
+        raise BenchError(f"unknown supply paths {' '.join(sorted(unknown))}")
+    if "bank" in rippled and not banked and "core" not in rippled:
+        raise BenchError("the bank inverters share the core's supply unless banked")
+    node = {path: ("vddrip" if ripple and path in rippled else "vdd") for path in PATHS}
+    if not banked:
+        node["bank"] = "vddilfd"
+    cell = f"ilfd_banked\n{banked_copy(corner.netlist.read_text())[0]}" if banked else "ilfd"
+    extra_port = f" {node['bank']}" if banked else ""
+    kick_lines = kicked if kicked is not None else kicks([("gp", 50e-15), ("mp", 10e-18)])
+    save_line = f".save all {' '.join(saves)}\n" if saves else ""
+    divider = ("xmdiv vdd vss vbn vcm dp dn mp mn cml_div2\nxtapo vdd vss mp mn tap_o tspc_div32\n" if monitor
+               else "* no monitor divider\n")
     return f"""* kerfclk ilfd bench: {title}
 {corner.includes()}
 
 * supply and bias
 vdd vdd 0 {corner.vdd}
-vddilfd vddilfd 0 {supply}
+vripple vddrip 0 {supply}
+vddilfd vddilfd {node['core']} 0
 vss vss 0 0
 ven en 0 {corner.vdd}
-xbias vdd vss en vbn vbp vcm vmid vpg vvar bias
+xbias {node['bias']} vss en vbn vbp vcm vmid vpg vvar bias
 
 * tank stand-in into the injection buffer
 {phase_source(segments)}btp tp_drive 0 v = {TANK_CM} + {amplitude / 2} * sin(6.283185307179586 * v(phase))
@@ -148,22 +227,20 @@ xinjbuf vdd vss vbn vcm tp tn inj injd vco_buf
 {chr(10).join(dummies)}
 
 * divider, its coil and code
-{code_sources(codes, corner.vdd)}xilfd vddilfd vss vbn inj k0 k1 k2 gp gn dp dn ilfd
+{code_sources(codes, corner.vdd)}xilfd vddilfd vss vbn inj k0 k1 k2 gp gn dp dn{extra_port} {cell}
 xcoilp gp dp vss coil_ilfd
 xcoiln gn dn vss coil_ilfd
 
 * output buffer into the ADC clock input, monitor divider
-xoutbuf {output_supply} vss vbn vcm dp dn outp outn cml_buf
+xoutbuf {node['buffer']} vss vbn vcm dp dn outp outn cml_buf
 xadcp outp vss cap_cmim w={ADC_SIDE_UM}u l={ADC_SIDE_UM}u
 xadcn outn vss cap_cmim w={ADC_SIDE_UM}u l={ADC_SIDE_UM}u
-xmdiv vdd vss vbn vcm dp dn mp mn cml_div2
-xtapo vdd vss mp mn tap_o tspc_div32
-
+{divider}
 * wires as in the top level
 {loads}
 
-{kicks([("gp", 50e-15), ("mp", 10e-18)])}
-{control(waves, stop)}"""
+{kick_lines}
+{save_line}{control(waves, stop)}"""
 
 
 def warm_nodes(corner, text):
@@ -197,9 +274,9 @@ def read_means(log, count):
     return [found[index] for index in range(count)]
 
 
-def simulate(corner, name, segments, codes, amplitude, state=None, averages=(), ripple=0.0):
+def simulate(corner, name, segments, codes, amplitude, state=None, averages=(), ripple=0.0, **options):
     """One deck, started from a warm state if given; returns its waves and the mean of each (node, start, stop)."""
-    text = deck(corner, name, segments, codes, amplitude, ripple)
+    text = deck(corner, name, segments, codes, amplitude, ripple, **options)
     extra = [f".ic v({node})={value:.6f}" for node, value in (state or {}).items()]
     extra += [f".meas tran warm{index} avg v({node}) from={start:.6e} to={stop:.6e}"
               for index, (node, start, stop) in enumerate(averages)]
@@ -306,12 +383,14 @@ def trim_run(corner, amplitude):
     nodes = warm_nodes(corner, deck(corner, "trim", [(F_TARGET, stop)], schedule, amplitude))
     ends = np.cumsum([duration for _, duration in schedule])
     averages = [(node, end - WARM_SPAN, end) for end in ends for node in nodes]
-    waves, means = simulate(corner, "trim", [(F_TARGET, stop)], schedule, amplitude, averages=averages)
+    waves, means = simulate(corner, "trim", [(F_TARGET, stop)], schedule, amplitude, averages=averages,
+                            saves=[channel_vector(device) for device in CHANNELS])
 
     results, states = {}, {}
     for index, ((code, duration), end) in enumerate(zip(schedule, ends)):
         results[code] = step_result(waves, end - duration, end)
         results[code]["end"] = end
+        results[code]["current"] = supply_current(waves, end)
         states[code] = dict(zip(nodes, means[index * len(nodes):(index + 1) * len(nodes)]))
     return results, states, waves
 
@@ -333,7 +412,30 @@ def trial(corner, name, code, state, centre, frequency, amplitude):
     waves, _ = simulate(corner, name, segments, [(code, stop)], amplitude, state=state)
     result = step_result(waves, stop - DWELL, stop)
     result["injected"] = frequency
+    result["current"] = supply_current(waves, stop)
     return result
+
+
+def supply_current(waves, end):
+    """The ILFD's mean supply current over the last window before end, -i(vddilfd)."""
+    if "i(vddilfd)" not in waves or "time" not in waves:
+        raise measure.MeasureError("the waves lack i(vddilfd)")
+    time = waves["time"]
+    end = min(end, time[-1])
+    inside = (time >= end - WINDOW) & (time <= end)
+    if np.count_nonzero(inside) < 8:
+        raise measure.MeasureError(f"{np.count_nonzero(inside)} samples of i(vddilfd) in the last window")
+    return -float(np.mean(waves["i(vddilfd)"][inside]))
+
+
+def current_spread(currents):
+    """Largest minus smallest current over their mean, in %."""
+    values = np.asarray(list(currents), dtype=float)
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} currents, a spread needs at least 2")
+    if not np.all(np.isfinite(values)) or not values.mean() > 0:
+        raise BenchError(f"currents {values.tolist()} are not all finite with a positive mean")
+    return 100 * float(np.ptp(values)) / float(values.mean())
 
 
 def search(probe, side):
@@ -361,14 +463,20 @@ def search(probe, side):
     return locked, failed
 
 
-def edges(corner, label, code, state, centre, amplitude):
-    """Both edges of one code about centre, the two sides side by side; (low, high) each as (locked, failed)."""
+def edges(corner, label, code, state, centre, amplitude, record=None):
+    """Both edges of one code about centre, the two sides side by side; (low, high) each as (locked, failed).
+
+    Every trial's result goes to record when given.
+    """
     def side(sign, name):
         def probe(fraction):
             frequency = centre * (1 + sign * fraction)
             result = trial(corner, f"{label}{name}{100 * fraction:.2f}", code, state, centre, frequency, amplitude)
             print(f"code {code} at {frequency / 1e9:.4f} GHz ({sign * 100 * fraction:+.2f} %): {result['reason']}, "
-                  f"drift {result['drift'] * 1e12:.2f} ps, swing {result['swing']:.3f} V")
+                  f"drift {result['drift'] * 1e12:.2f} ps, swing {result['swing']:.3f} V, "
+                  f"ilfd {result['current'] * 1e3:.3f} mA")
+            if record is not None:
+                record.append(result)
             return result
         return lambda: search(probe, name)
     below, above = run_all([side(-1, "below"), side(+1, "above")])
@@ -416,7 +524,7 @@ def ripple_lock(waves, start, stop):
             "swing": lowest, "reason": "; ".join(reasons) or "locked"}
 
 
-def push_run(corner, code, state, low, high, amplitude):
+def push_run(corner, code, state, low, high, amplitude, name="push", rippled=PUSH_PATHS, banked=False):
     """Output phase pushing of a locked code, as the equivalent free-running shift in %/V, from one ripple run.
 
     low and high are the injection frequencies at the code's lock edges. The phase at dp and dn is read
@@ -424,14 +532,15 @@ def push_run(corner, code, state, low, high, amplitude):
     equation turns that ratio into a free-running shift (measure.adler_pushing).
     """
     stop = PUSH_LEAD + PUSH_SPAN
-    waves, _ = simulate(corner, "push", [(F_TARGET, stop)], [(code, stop)], amplitude, state=state, ripple=RIPPLE)
+    waves, _ = simulate(corner, name, [(F_TARGET, stop)], [(code, stop)], amplitude, state=state, ripple=RIPPLE,
+                        rippled=rippled, banked=banked)
     time = waves["time"]
     stop = min(stop, time[-1])
     result = ripple_lock(waves, PUSH_LEAD, stop)
     if not result["lock"]:
         raise BenchError(f"code {code} loses lock under the supply ripple: {result['reason']}")
 
-    supply = measure.tone(time, waves["v(vddilfd)"], RIPPLE_HZ, PUSH_LEAD, stop)
+    supply = measure.tone(time, waves["v(vddrip)"], RIPPLE_HZ, PUSH_LEAD, stop)
     edges_at, phase = measure.output_phase(time, waves["v(outp)"] - waves["v(outn)"], waves["v(phase)"],
                                            PUSH_LEAD, stop)
     output = abs(measure.tone(edges_at, phase, RIPPLE_HZ, PUSH_LEAD, stop))
@@ -442,7 +551,14 @@ def push_run(corner, code, state, low, high, amplitude):
     # half range at the output and sin(phi) = ((high + low) / 4 - 4.0 GHz) / f_L.
     pushing = 100 * measure.adler_pushing(drains, abs(supply), RIPPLE_HZ, low, high, F_TARGET)
     return {"pct_v": pushing, "rad_v": drains / abs(supply), "output_rad_v": output / abs(supply),
-            "ripple_v": abs(supply), "cpu_s": CPU_SECONDS[str(corner.dir / "push" / "ilfd.sp")]}
+            "ripple_v": abs(supply), "cpu_s": CPU_SECONDS[str(corner.dir / name / "ilfd.sp")]}
+
+
+def path_shares(full, clean):
+    """Each path's share of the phase response, (full - path clean) / full, from rad/V figures."""
+    if not full > 0:
+        raise BenchError(f"the full ripple run reads {full!r} rad/V")
+    return {path: (full - value) / full for path, value in clean.items()}
 
 
 def free_running(corner):
@@ -460,6 +576,187 @@ def free_running(corner):
         else:
             frequencies[code] = measure.frequency(time, output, stop - FREE_WINDOW, stop)
     return frequencies
+
+
+def start_verdict(time, dp, dn, start, stop):
+    """Verdict of a kicked start over [start, stop]: oscillates, latched, relaxing, off the tank or dead."""
+    time, dp = measure._check_trace(time, dp)
+    _, dn = measure._check_trace(time, dn)
+    if not (np.all(np.isfinite(dp)) and np.all(np.isfinite(dn))):
+        raise measure.MeasureError("the drains hold a non-finite value")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 16 or time[0] > start + 1e-13 or time[-1] < stop - 1e-13:
+        raise measure.MeasureError(f"the trace does not cover [{start:.4g}, {stop:.4g}] s")
+    difference = dp[inside] - dn[inside]
+    split = float(np.mean(difference))
+    swing = 0.5 * float(np.ptp(difference))
+    rising = measure.crossings(time[inside], difference - split, 0.0, +1)
+    frequency = (len(rising) - 1) / (rising[-1] - rising[0]) if len(rising) >= 3 else 0.0
+    if swing >= SWING_MIN and START_BAND[0] <= frequency <= START_BAND[1]:
+        verdict = "oscillates"
+    elif swing >= SWING_MIN and frequency < START_BAND[0]:
+        verdict = "relaxing"
+    elif swing >= SWING_MIN:
+        verdict = "off the tank"
+    elif abs(split) > LATCH_SPLIT:
+        verdict = "latched"
+    else:
+        verdict = "dead"
+    return {"verdict": verdict, "swing": swing, "frequency": frequency, "split": split}
+
+
+def one_sided_start(corner):
+    """A small kick on dp alone at the middle code, no injection."""
+    stop = ONE_SIDED_STOP
+    kick = f"ikick0 vss dp pulse(0 {ONE_SIDED_KICK / 10e-12} 10p 1p 1p 10p 1)\n"
+    waves, _ = simulate(corner, "start", [(0.0, stop)], [(START_CODE, stop)], 0.0, kicked=kick)
+    stop = min(stop, waves["time"][-1])
+    result = start_verdict(waves["time"], waves["v(dp)"], waves["v(dn)"], stop - START_WINDOW, stop)
+    result["cpu_s"] = CPU_SECONDS[str(corner.dir / "start" / "ilfd.sp")]
+    return result
+
+
+def envelope(time, values, start, stop):
+    """Half the peak-to-peak of values over [start, stop] less a fitted line."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise measure.MeasureError(f"{np.count_nonzero(inside)} samples in [{start:.4g}, {stop:.4g}] s")
+    times, samples = time[inside], values[inside]
+    line = np.polyval(np.polyfit(times - times[0], samples, 1), times - times[0])
+    return 0.5 * float(np.ptp(samples - line))
+
+
+def common_mode_step(time, dp, dn, start, stop):
+    """Growth of the common mode a ns over one step [start, stop] after an equal kick on both drains.
+
+    The envelope of (dp + dn) / 2 is read over a window early and one late in the step. Where the
+    difference dp - dn passes DIFF_ONSET inside the step, the late window ends there. A late envelope
+    under COMMON_FLOOR counts as the floor, so the growth is then an upper bound.
+    """
+    time, dp = measure._check_trace(time, dp)
+    _, dn = measure._check_trace(time, dn)
+    if not (np.all(np.isfinite(dp)) and np.all(np.isfinite(dn))):
+        raise measure.MeasureError("the drains hold a non-finite value")
+    if time[0] > start + 1e-13 or time[-1] < stop - 1e-13:
+        raise measure.MeasureError(f"the trace does not cover [{start:.4g}, {stop:.4g}] s")
+    common = 0.5 * (dp + dn)
+    difference = dp - dn
+    inside = (time >= start) & (time <= stop)
+    onset = None
+    beyond = np.flatnonzero(np.abs(difference[inside]) > DIFF_ONSET)
+    if len(beyond):
+        onset = float(time[inside][beyond[0]])
+    early = (start + COMMON_EDGE, start + COMMON_EDGE + COMMON_SPAN)
+    late_end = min(stop - COMMON_EDGE, onset if onset is not None else stop)
+    late = (late_end - COMMON_SPAN, late_end)
+    if late[0] < early[1] + COMMON_SPAN:
+        raise measure.MeasureError(f"the differential mode starts at {onset * 1e9:.3f} ns, too early to judge "
+                                   f"the common mode of the step from {start * 1e9:.3f} ns")
+    first = envelope(time, common, *early)
+    last = envelope(time, common, *late)
+    if first < 10 * COMMON_FLOOR:
+        raise measure.MeasureError(f"the kick leaves only {first * 1e3:.2f} mV of common mode")
+    bounded = last < COMMON_FLOOR
+    growth = (max(last, COMMON_FLOOR) / first) ** (1e-9 / (late[1] - early[1]))
+    return {"growth": growth, "bound": bounded, "early": first, "late": last, "onset": onset,
+            "diff_swing": 0.5 * float(np.ptp(difference[inside]))}
+
+
+def worst_common_mode(results):
+    """The code whose common mode grows most (or decays least) a ns."""
+    if not results:
+        raise BenchError("no common-mode steps")
+    return max(sorted(results), key=lambda code: results[code]["growth"])
+
+
+def common_mode_start(corner):
+    """Equal kicks on both drains at the start of every code's step, in one transient with no injection."""
+    schedule = [(code, COMMON_STEP) for code in CODES]
+    stop = COMMON_STEP * len(schedule)
+    # after the 20 ps code edge of each step
+    lines = [f"ikick{index} vss {node} pulse(0 {COMMON_KICK / 10e-12} 30p 1p 1p 10p {COMMON_STEP})"
+             for index, node in enumerate(("dp", "dn"))]
+    # The monitor divider's latches hold a state, which loads dp and dn unequally and started the
+    # differential mode within a ns of the first kick, so this run leaves the divider out to keep the
+    # circuit exactly symmetric.
+    waves, _ = simulate(corner, "common", [(0.0, stop)], schedule, 0.0, kicked="\n".join(lines) + "\n",
+                        monitor=False)
+    results = {}
+    for index, code in enumerate(CODES):
+        start = index * COMMON_STEP
+        try:
+            results[code] = common_mode_step(waves["time"], waves["v(dp)"], waves["v(dn)"], start,
+                                             min(start + COMMON_STEP, waves["time"][-1]))
+        except measure.MeasureError as error:
+            results[code] = {"error": str(error)}
+    return results, CPU_SECONDS[str(corner.dir / "common" / "ilfd.sp")]
+
+
+def kicked_starts(corner):
+    """Both kicked starts with their lines; the reasons that fail the bench, if any."""
+    start = one_sided_start(corner)
+    print(f"start at code {START_CODE} from {ONE_SIDED_KICK * 1e15:.1f} fC on dp: {start['verdict']}, "
+          f"swing {start['swing']:.3f} V, {start['frequency'] / 1e9:.3f} GHz, "
+          f"mean split {start['split'] * 1e3:+.1f} mV, {start['cpu_s']:.1f} CPU-s")
+    common, cpu = common_mode_start(corner)
+    failures = []
+    for code, result in common.items():
+        if "error" in result:
+            print(f"common mode at code {code}: not judged, {result['error']}")
+            failures.append(f"the common mode at code {code} is not judged")
+            continue
+        bound = "at most " if result["bound"] else ""
+        onset = (f", differential mode from {result['onset'] * 1e9:.2f} ns, judged before it"
+                 if result["onset"] is not None else "")
+        print(f"common mode at code {code}: {bound}{result['growth']:.3f} times a ns "
+              f"({result['early'] * 1e3:.1f} to {result['late'] * 1e3:.1f} mV), "
+              f"differential swing {result['diff_swing'] * 1e3:.1f} mV{onset}")
+    judged = {code: result for code, result in common.items() if "error" not in result}
+    worst = worst_common_mode(judged) if judged else None
+    if worst is not None:
+        print(f"common-mode kicks of {COMMON_KICK * 1e15:.0f} fC a drain: worst code {worst}, "
+              f"{common[worst]['growth']:.3f} times a ns, {cpu:.1f} CPU-s")
+    else:
+        print(f"common-mode kicks of {COMMON_KICK * 1e15:.0f} fC a drain: no code judged, {cpu:.1f} CPU-s")
+    if start["verdict"] != "oscillates":
+        failures.append(f"the one-sided start at code {START_CODE} {start['verdict']}")
+    if worst is not None and common[worst]["growth"] > 1 / COMMON_DECAY_MIN:
+        failures.append(f"the common mode at code {worst} decays less than {COMMON_DECAY_MIN:.0f} times a ns")
+    return failures
+
+
+def delivered_power(time, voltage, current, frequency, start, stop):
+    """Power a device delivers at frequency, -0.5 Re(V conj(I)), with current the current into its drain."""
+    volts = measure.tone(time, voltage, frequency, start, stop)
+    amps = measure.tone(time, current, frequency, start, stop)
+    return -0.5 * float((volts * np.conj(amps)).real)
+
+
+def phase_against(time, leading, reference, frequency, start, stop):
+    """Phase of leading against reference at frequency in degrees, in (-180, 180], and their amplitude ratio."""
+    first = measure.tone(time, leading, frequency, start, stop)
+    second = measure.tone(time, reference, frequency, start, stop)
+    if not abs(second) > 0:
+        raise measure.MeasureError("the reference holds no tone")
+    ratio = first / second
+    return float(np.degrees(np.angle(ratio))), float(abs(ratio))
+
+
+def core_power(waves, end):
+    """Powers of the pMOS pair and the nMOS pair at the output frequency, gp against dp, over the last window."""
+    vectors = {device: channel_vector(device) for device in CHANNELS}
+    missing = [name for name in ("time", "v(dp)", "v(dn)", "v(gp)", *vectors.values()) if name not in waves]
+    if missing:
+        raise measure.MeasureError(f"the waves lack {', '.join(missing)}")
+    time = waves["time"]
+    end = min(end, time[-1])
+    start = end - WINDOW
+    power = {}
+    for device, (_, drain, sign) in CHANNELS.items():
+        power[device] = delivered_power(time, waves[f"v({drain})"], sign * waves[vectors[device]], F_OUTPUT, start, end)
+    degrees, ratio = phase_against(time, waves["v(gp)"], waves["v(dp)"], F_OUTPUT, start, end)
+    return {"pmos": power["m1"] + power["m2"], "pair": power["m3"] + power["m4"], "gp_dp_deg": degrees,
+            "gp_dp_ratio": ratio}
 
 
 def every_code(corner, amplitude, trimmed, states):
@@ -501,13 +798,17 @@ def every_code(corner, amplitude, trimmed, states):
 def main():
     every = sys.argv[1:] == ["--every-code"]
     pushed = sys.argv[1:] == ["--push"]
-    if sys.argv[1:] and not (every or pushed):
+    paths = sys.argv[1:] == ["--paths"]
+    if sys.argv[1:] and not (every or pushed or paths):
         raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}")
     corner = Corner()
     ports = cell_ports(corner.netlist, "ilfd")
     if ports != PORTS:
         raise BenchError(f"ilfd ports {ports} differ from {PORTS}")
     amplitude = TANK_AMPLITUDE[corner.family]
+
+    # Kicked starts, no injection. A failed start fails the bench once the rest has printed its figures.
+    start_failures = kicked_starts(corner) if not sys.argv[1:] else []
 
     # trim: every code once at 8.0 GHz
     trimmed, states, waves = trim_run(corner, amplitude)
@@ -531,8 +832,35 @@ def main():
         raise BenchError(failure)
 
     # edges of the trimmed code, each trial from its warm state at 8.0 GHz
-    low, high = edges(corner, "", code, states[code], F_TARGET, amplitude)
+    record = []
+    low, high = edges(corner, "", code, states[code], F_TARGET, amplitude, record)
     below_pct, above_pct = lock_range(low, high, F_TARGET)
+    currents = [result["current"] for result in record if result["lock"]] + [trimmed[code]["current"]]
+    spread = current_spread(currents)
+    print(f"ilfd current over {len(currents)} locked runs of code {code}: {min(currents) * 1e3:.3f} to "
+          f"{max(currents) * 1e3:.3f} mA, against {CURRENT_SPREAD_MAX:.0f} %")
+    print(f"ilfd_current_spread_pct = {spread:.2f}")
+
+    # power at 4.0 GHz in the trimmed code's locked trim step
+    power = core_power(waves, trimmed[code]["end"])
+    print(f"gp against dp at 4.0 GHz: {power['gp_dp_deg']:+.1f} degrees, amplitude ratio {power['gp_dp_ratio']:.3f}")
+    print(f"pmos_uw = {power['pmos'] * 1e6:.1f}")
+    print(f"pair_uw = {power['pair'] * 1e6:.1f}")
+    print(f"gp_dp_deg = {power['gp_dp_deg']:.1f}")
+
+    # The ripple paths, each on a clean supply in turn, with the bank inverters on a supply of their own.
+    # One trim and one edge search serve all five runs.
+    if paths:
+        every_path = frozenset(PATHS)
+        runs = [("paths_full", every_path)] + [(f"paths_{path}_clean", every_path - {path}) for path in PATHS]
+        results = run_all([lambda run=run: push_run(corner, code, states[code], sum(low) / 2, sum(high) / 2,
+                                                     amplitude, run[0], run[1], banked=True) for run in runs])
+        for (name, _), result in zip(runs, results):
+            print(f"{name}: {result['rad_v']:.3f} rad/V at dp and dn, {result['pct_v']:.3f} %/V, "
+                  f"{result['cpu_s'] / 60:.1f} CPU-minutes")
+        shares = path_shares(results[0]["rad_v"], {path: result["rad_v"] for path, result in zip(PATHS, results[1:])})
+        for path, share in shares.items():
+            print(f"share of {path}: {100 * share:.1f} %")
 
     # Supply pushing, with each edge at the middle of its bracket. No row reads it yet, so it runs only
     # with --push (make ilfd-push), which keeps CI inside its CPU budget.
@@ -564,6 +892,8 @@ def main():
     if pushed:
         print(f"ilfd_push_pct_v = {push['pct_v']:.3f}")
     print(f"cpu_s = {cpu:.0f}")
+    if start_failures:
+        raise BenchError("; ".join(start_failures))
 
 
 if __name__ == "__main__":

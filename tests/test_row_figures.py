@@ -237,12 +237,17 @@ def test_edges_bracket_each_side(monkeypatch):
     # and between 2.0 and 2.5 % above
     def trial(corner, name, code, state, centre, frequency, amplitude):
         offset = frequency / centre - 1
-        return {"lock": -0.033 < offset < 0.021, "reason": "", "drift": 0.0, "swing": 0.2}
+        return {"lock": -0.033 < offset < 0.021, "reason": "", "drift": 0.0, "swing": 0.2,
+                "current": 2e-3 * (1 + offset)}
 
     monkeypatch.setattr(ilfd, "trial", trial)
-    low, high = ilfd.edges(None, "", 3, {}, 8.0 * GHZ, 0.75)
+    record = []
+    low, high = ilfd.edges(None, "", 3, {}, 8.0 * GHZ, 0.75, record)
     assert low == pytest.approx([7.76 * GHZ, 7.72 * GHZ])
     assert high == pytest.approx([8.16 * GHZ, 8.20 * GHZ])
+    locked = [result["current"] for result in record if result["lock"]]
+    assert min(locked) == pytest.approx(2e-3 * (1 - 0.03))
+    assert max(locked) == pytest.approx(2e-3 * (1 + 0.02))
 
 
 def test_lock_range_reads_the_locked_trial_of_each_side():
