@@ -617,12 +617,16 @@ def one_sided_start(corner):
 
 
 def envelope(time, values, start, stop):
-    """Half the peak-to-peak of values over [start, stop] less a fitted line."""
+    """Half the peak-to-peak of values over [start, stop] less a fitted parabola.
+
+    The kick also moves the drains' level, which recovers over a ns without ringing, and a line
+    left that recovery's bend in the envelope.
+    """
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 8:
         raise measure.MeasureError(f"{np.count_nonzero(inside)} samples in [{start:.4g}, {stop:.4g}] s")
     times, samples = time[inside], values[inside]
-    line = np.polyval(np.polyfit(times - times[0], samples, 1), times - times[0])
+    line = np.polyval(np.polyfit(times - times[0], samples, 2), times - times[0])
     return 0.5 * float(np.ptp(samples - line))
 
 

@@ -96,7 +96,7 @@ def test_growing_common_mode():
 
 
 def test_common_mode_under_the_floor_is_a_bound():
-    time, dp, dn = ringing(0.001)
+    time, dp, dn = ringing(0.001, amplitude=0.3)
     result = ilfd.common_mode_step(time, dp, dn, 0.0, time[-1])
     assert result["bound"]
     assert result["growth"] > 0.001
