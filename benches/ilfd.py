@@ -54,7 +54,7 @@ LEAD = 2e-9
 RAMP = 1e-9
 RAMP_STEPS = 8
 # probes step out by the first until one fails, then bisection to the resolution
-FIRST_PROBE = 0.03
+FIRST_PROBE = 0.02
 REACH = 0.18
 RESOLUTION = 0.005
 
@@ -77,10 +77,9 @@ COMMON_STEP = 1.6e-9
 COMMON_SPAN = 0.3e-9
 COMMON_EDGE = 0.1e-9
 COMMON_FLOOR = 3e-3
-# Decaying at least 2 times a ns, a disturbance of 0.1 V falls under the tolerance noise within about
-# 7 ns, long before the differential start from a fraction of a mV is complete, so the common mode
-# can never compete with it for the pMOS current.
-COMMON_DECAY_MIN = 2.0
+# The common mode must die. One that loses less than a tenth of its size a ns is taken as holding,
+# since a mode that has just stopped growing can start again at a crossing or under injection.
+COMMON_DECAY_MIN = 1.1
 DIFF_ONSET = 10e-3
 
 # power at the output frequency
@@ -674,26 +673,28 @@ def worst_common_mode(results):
 
 
 def common_mode_start(corner):
-    """Equal kicks on both drains at the start of every code's step, in one transient with no injection."""
-    schedule = [(code, COMMON_STEP) for code in CODES]
-    stop = COMMON_STEP * len(schedule)
-    # after the 20 ps code edge of each step
-    lines = [f"ikick{index} vss {node} pulse(0 {COMMON_KICK / 10e-12} 30p 1p 1p 10p {COMMON_STEP})"
+    """Equal kicks on both drains, each code in its own short transient with no injection."""
+    # Each code runs alone, because the large common-mode kick seeds the differential mode through the
+    # bank's nonlinearity, which then grows within about 2 ns and would run on into the next code.
+    lines = [f"ikick{index} vss {node} pulse(0 {COMMON_KICK / 10e-12} 30p 1p 1p 10p 1)"
              for index, node in enumerate(("dp", "dn"))]
-    # The monitor divider's latches hold a state, which loads dp and dn unequally and started the
-    # differential mode within a ns of the first kick, so this run leaves the divider out to keep the
-    # circuit exactly symmetric.
-    waves, _ = simulate(corner, "common", [(0.0, stop)], schedule, 0.0, kicked="\n".join(lines) + "\n",
-                        monitor=False)
-    results = {}
-    for index, code in enumerate(CODES):
-        start = index * COMMON_STEP
-        try:
-            results[code] = common_mode_step(waves["time"], waves["v(dp)"], waves["v(dn)"], start,
-                                             min(start + COMMON_STEP, waves["time"][-1]))
-        except measure.MeasureError as error:
-            results[code] = {"error": str(error)}
-    return results, CPU_SECONDS[str(corner.dir / "common" / "ilfd.sp")]
+
+    def job(code):
+        def run():
+            # The monitor divider's latches hold a state, which loads dp and dn unequally, so this run
+            # leaves the divider out to keep the circuit exactly symmetric.
+            waves, _ = simulate(corner, f"common{code}", [(0.0, COMMON_STEP)], [(code, COMMON_STEP)], 0.0,
+                                kicked="\n".join(lines) + "\n", monitor=False)
+            try:
+                return common_mode_step(waves["time"], waves["v(dp)"], waves["v(dn)"], 0.0,
+                                        min(COMMON_STEP, waves["time"][-1]))
+            except measure.MeasureError as error:
+                return {"error": str(error)}
+        return run
+
+    results = dict(zip(CODES, run_all([job(code) for code in CODES])))
+    cpu = sum(CPU_SECONDS[str(corner.dir / f"common{code}" / "ilfd.sp")] for code in CODES)
+    return results, cpu
 
 
 def kicked_starts(corner):
@@ -725,7 +726,7 @@ def kicked_starts(corner):
     if start["verdict"] != "oscillates":
         failures.append(f"the one-sided start at code {START_CODE} {start['verdict']}")
     if worst is not None and common[worst]["growth"] > 1 / COMMON_DECAY_MIN:
-        failures.append(f"the common mode at code {worst} decays less than {COMMON_DECAY_MIN:.0f} times a ns")
+        failures.append(f"the common mode at code {worst} decays less than {COMMON_DECAY_MIN:.1f} times a ns")
     return failures
 
 

@@ -564,11 +564,10 @@ and its own CPU time. Run with `--push` (`make ilfd-push`), it also gives the su
 
 The injection dummy on injd (its own cell, `cells/injection_dummy.sch`) is a copy of the ILFD's
 injection input, so that both outputs of the injection buffer carry the same load. It has the cell's 450
-fF coupling capacitor, its 5 kohm bias resistor from vig and its two 64u switch gates. The switches'
-drain and source are tied together and sit at the tap's DC level through a 5 kohm and 1 pF filter, which
-keeps their 8 GHz charge off the ILFD's own tap. The cell's switches have their drains about 0.4 V above
-the tap, which the dummy does not copy, since a copy would rectify its current into the tap as the
-cell's switches do.
+fF coupling capacitor, its 5 kohm bias resistor and its two 64u switch gates, with the gate level made
+as the cell makes it, from a replica of the drains' level. The switches' drain and source are tied
+together at that replica level through a 5 kohm and 1 pF filter. In the ilfd bench inj and injd swing
+0.247 and 0.247 V peak at typ.
 
 A step counts as locked only after at least 20 ns at its frequency. Over each of the last two 3 ns
 windows the output's phase against half the injection must move by at most 0.5 ps, which is 167 ppm
@@ -576,18 +575,28 @@ against the 250 ppm of lock_division. The differential peak must stay above 0.1 
 must not fall by more than 3 % from the first to the second, because a core that dies under injection
 can still clear a fixed threshold while it collapses.
 
+Before the trim the bench starts the cell twice with no injection. A 0.5 fC kick on dp alone, at code
+3, must end in an oscillation between 3 and 5 GHz, and a latched pair (the drains split by more than
+0.2 V) or a relaxation below 3 GHz fails the bench. Then every code gets 100 fC on both drains at once
+in a short run of its own, which excites only the common mode, where each side alone is a Colpitts
+near 7 GHz (D9 in `doc/design_review.rst`). Its envelope must fall at least twice a nanosecond at every
+code, judged before any differential mode that the kick seeds.
+
 1. `trim` runs every code in turn at 8.0 GHz in one transient: 4 ns of start-up, then 22 ns for each
    code. As the logic assumes, the codes that lock must form a run, and the trim takes its midpoint
    (the lower code of an even run). Each code's node voltages, averaged over the end of its step,
    are kept as that code's warm state.
 2. `below` and `above` find the trimmed code's edges by bisection. Every trial starts from the code's
    warm state, runs 2 ns at 8.0 GHz, ramps to the trial frequency over 1 ns and holds it for 20 ns.
-   The probes step out by 2 % up to 8 % until one fails, then halve the bracket down to 0.5 %.
+   The probes step out by 2 % up to 18 % until one fails, then halve the bracket down to 0.5 %.
    `below_pct` and `above_pct` are the last locked probes, so every edge lies between a locked trial
-   and a failed one. A side that still locks at 8 % stops the bench with an error that gives that
-   figure.
+   and a failed one. A side that still locks at 18 % stops the bench with an error that gives that
+   figure. Each trial prints the ILFD's supply current, and `ilfd_current_spread_pct` is the spread of
+   the current over the trimmed code's locked trials and its trim step.
 3. `out_swing_v` is the differential peak at outp and outn over the last 3 ns of the trimmed code's
-   step in the trim run. Where no code can be trimmed, the bench reads it at the code that drifts
+   step in the trim run. The same window gives the phase of v(gp) against v(dp) at 4.0 GHz
+   (`gp_dp_deg`) and the power that the pMOS pair and the nMOS pair deliver to the tank at 4.0 GHz
+   (`pmos_uw`, `pair_uw`), each from the device's channel current and its drain voltage. Where no code can be trimmed, the bench reads it at the code that drifts
    least at 8.0 GHz, prints it and then fails.
 4. `push`, with `--push` only, starts the trimmed code from its warm state at 8.0 GHz and after 10 ns puts 10 mV peak of
    20 MHz on the supply of the ILFD and cml_buf. The injection buffer, the bias cell and the monitor

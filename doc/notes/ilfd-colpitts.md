@@ -43,7 +43,7 @@ Two parts of the changed plan did not carry over as written.
 | 6 | bank at 4 times, 0.56 pF gate and 0.5 pF drain capacitance, switch bias over 40 kohm, ideal 0.19 V injection at slow | by hand at slow: locks neither 3 % below nor 3 % above the centre. 96u switches locked only below and an 800 fF coupling capacitor neither, while a 20 kohm feed locked both |
 | 7 | as 6 with a 15 kohm feed (the design) | bench: typ 6.00 % below and 6.50 % above, slow 4.00 and 2.50 %, fast 4.87 and 12.75 %, with 1.39, 1.32 and 1.40 mA |
 
-The edge search in the bench now steps 3 % at a time out to 18 %, because fast locks 12.75 % above
+The edge search in the bench now steps out to 18 %, because fast locks 12.75 % above
 8.0 GHz. The bank's largest bit settles through its 20 kohm holders in about 5 ns, so the model bench's
 free-running fit holds code 4 for 16 ns.
 
