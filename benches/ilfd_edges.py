@@ -72,7 +72,7 @@ def run(corner, temperature, bench, folder):
     lines = [line for line in (printed + result.stdout + result.stderr).splitlines()
              if line.strip() and not line.startswith("Not a sign-off")]
     shown = [word for word in command if word != "--out" and word != str(out)]
-    return result.returncode or (len(logs) != 1), lines, " ".join(shown)
+    return result.returncode or int(len(logs) != 1), lines, " ".join(shown)
 
 
 def write(doc, target, text):

@@ -9,7 +9,7 @@ failures too. Source: schematic. Written 2026-12-24.
 
 ## typ at -40 C
 
-`signoff sim benches/ilfd_edges.toml ilfd_push --corner typ -j 1 --at temp=-40`, exit False:
+`signoff sim benches/ilfd_edges.toml ilfd_push --corner typ -j 1 --at temp=-40`, exit 0:
 
 ```
 code 0 at 8.0 GHz: locked, drift 0.11 ps, swing 0.449 V (-0.5% a window), output 3.9999 GHz
@@ -56,7 +56,7 @@ ilfd_push typ temp=-40.0: out_swing_v=0.513, ilfd_current_spread_pct=3.26, pmos_
 
 ## typ at 125 C
 
-`signoff sim benches/ilfd_edges.toml ilfd_push --corner typ -j 1 --at temp=125`, exit False:
+`signoff sim benches/ilfd_edges.toml ilfd_push --corner typ -j 1 --at temp=125`, exit 0:
 
 ```
 code 0 at 8.0 GHz: locked, drift 0.08 ps, swing 0.450 V (-0.2% a window), output 4.0000 GHz
@@ -172,7 +172,7 @@ ilfd_push slow temp=-40.0: the command of bench ilfd_push exited with 1: ilfd be
 
 ## fast at -40 C
 
-`signoff sim benches/ilfd_edges.toml ilfd_push --corner fast -j 1 --at temp=-40`, exit False:
+`signoff sim benches/ilfd_edges.toml ilfd_push --corner fast -j 1 --at temp=-40`, exit 0:
 
 ```
 code 0 at 8.0 GHz: locked, drift 0.05 ps, swing 0.350 V (-0.1% a window), output 4.0001 GHz
@@ -221,7 +221,7 @@ ilfd_push fast temp=-40.0: out_swing_v=0.583, ilfd_current_spread_pct=2.38, pmos
 
 ## fast at 125 C
 
-`signoff sim benches/ilfd_edges.toml ilfd_push --corner fast -j 1 --at temp=125`, exit False:
+`signoff sim benches/ilfd_edges.toml ilfd_push --corner fast -j 1 --at temp=125`, exit 0:
 
 ```
 code 0 at 8.0 GHz: drifts 106.96 ps in a window; swing 0.099 V; swing falls 5.2% a window, drift 106.96 ps, swing 0.099 V (-5.2% a window), output 4.1380 GHz
