@@ -324,7 +324,9 @@ stands in ``signoff/pending``.
        0.043 to 0.070 V, and the injection switches rectify 31 uA each into the tap.
      - The cross-coupled nMOS pair sets the current from a vbn mirror, a slow loop on the coil's tap
        holds the drains' common mode, and the injection gates' bias rides on the tap inside the cell.
-     - Pending: ilfd-core-bias.
+     - ilfd bench (each trial's current and ilfd_current_spread_pct) at every corner: 1.39, 1.32 and
+       1.40 mA, spread 2.1, 1.4 and 2.4 % (runs by hand, schematic); a tail from vbn sets the current
+       (doc/notes/ilfd-colpitts.md).
    * - R20
      - At slow the ILFD is short of excess gain: 0.114 V differential at the drains, loaded Q about
        2.7, injection ratio about 0.23, and off frequency the core collapses.
@@ -382,11 +384,15 @@ stands in ``signoff/pending``.
    * - D2
      - The ILFD's pMOS cannot carry the slow corner's mirror current at a low tap.
      - pMOS 2 to 2.5 times wider, the tap at 0.3 V or more, tap and current printed at every corner.
-     - Pending: ilfd-core-bias.
+     - ilfd bench (each trial's current and ilfd_current_spread_pct) at every corner: 1.39, 1.32 and
+       1.40 mA, spread 2.1, 1.4 and 2.4 % (runs by hand, schematic); a tail from vbn sets the current
+       (doc/notes/ilfd-colpitts.md).
    * - D3
      - A tap decoupled to vss lets the ILFD follow 20 MHz ripple.
      - The tap decoupled to vdd, and the ILFD's pushing at 20 MHz measured.
-     - Pending: ilfd-core-bias.
+     - ilfd bench (each trial's current and ilfd_current_spread_pct) at every corner: 1.39, 1.32 and
+       1.40 mA, spread 2.1, 1.4 and 2.4 % (runs by hand, schematic); a tail from vbn sets the current
+       (doc/notes/ilfd-colpitts.md).
    * - D4
      - 40 MHz/V of oscillator pushing fails the sideband row with the other blocks at their
        sub-budgets (-38.9 dBc).
@@ -403,8 +409,9 @@ Review of the ILFD and lock work
 
 The landed ILFD and lock work was read side by side, one kind of fault at a time, with short
 single-core runs cut from the benches' own decks (R27 to R36). A reading of the plan as changed by
-those findings added D6 to D9. The ILFD's findings (R27 to R29, D6, D9) wait for the ILFD to be rewired
-as the reference's Colpitts, so they stay pending.
+those findings added D6 to D9. The ILFD is now rewired as the reference's Colpitts
+(doc/notes/ilfd-colpitts.md). Its findings (R27 to R29, D6, D9) are covered by ilfd bench runs by hand
+at each corner, which no clean-clone run has repeated yet.
 
 .. list-table::
    :header-rows: 1
@@ -421,18 +428,23 @@ as the reference's Colpitts, so they stay pending.
      - Each side's coil from its coil node to its drain, the pMOS gate coupled to the coil node and
        biased so that the pMOS set the current at every corner, with the varactors and injection
        switches across the coil. The tap, vtap and its replica go.
-     - Pending: the ILFD rewired as the reference's Colpitts (ilfd_lock_above at slow, ilfd-core-bias).
+     - ilfd bench (gp_dp_deg, pmos_uw, pair_uw and both lock rows) at every corner: v(gp) at -162.6,
+       -162.8 and -160.8 degrees against v(dp), the pMOS pair delivering 275, 191 and 287 uW at
+       4.0 GHz (runs by hand, schematic).
    * - R28
      - The ILFD's current follows the injection: 1.66, 2.22 and 2.99 mA at slow, typ and fast, and at
        typ 2.585 mA locked at 7.84 GHz against 2.126 mA at 8.28 GHz within one code.
      - R27, with the core current printed at each edge trial.
-     - Pending: ilfd-core-bias.
+     - ilfd bench (each trial's current and ilfd_current_spread_pct) at every corner: 1.39, 1.32 and
+       1.40 mA, spread 2.1, 1.4 and 2.4 % (runs by hand, schematic); a tail from vbn sets the current
+       (doc/notes/ilfd-colpitts.md).
    * - R29
      - Holding the tap stiff lowers the ILFD's phase response only from 1.007 to 0.899 rad/V, and at
        ss, 1.14 V, -40 C the push run reads 3.46 %/V.
      - The push run on the rewired core at both temperature ends of each corner, with each path's
        share found once on a clean supply.
-     - Pending: ilfd-pushing.
+     - make ilfd-push at both temperature ends (doc/ilfd-push.md, runs by hand); pending: ilfd-pushing
+       (slow loses lock under the ripple, fast reads 9.2 %/V at -40 C, the path shares have not run).
    * - R30
      - lock_harmonic counts each run's own tank cycles, so the 4 ps step alone spends 0.0032 of the
        0.005 band and a loop with no pump would pass best.
@@ -487,7 +499,9 @@ as the reference's Colpitts, so they stay pending.
      - A DC-coupled nMOS pair on pMOS current sources latches within 12 ns of a 0.5 fC kick.
      - The pMOS gate stays on its coil node, a diode through the coil at DC, and the pair's gates are
        coupled from the far drains and biased from a vbn mirror.
-     - Pending: the ILFD rewiring, with a kicked start at every corner.
+     - ilfd bench's one-sided kicked start at every corner (oscillates at 3.87 to 4.12 GHz in runs by
+       hand); tests/test_ilfd_starts.py for the latch and relaxation verdicts. The crossings have not
+       run on the rewired cell (crossing-ilfd).
    * - D7
      - The q / (1 - q) projection passes a run that diverges, a turning point and a zero move.
      - A projection counts only while the moves share a sign, shrink (0 < q <= 0.9) and stand above
@@ -503,4 +517,6 @@ as the reference's Colpitts, so they stay pending.
        drains.
      - The kicked start also kicks both drains equally, and fixed gate capacitance moves from gp-gn
        to vss until that mode dies.
-     - Pending: the ILFD rewiring.
+     - ilfd bench's common-mode start at every corner and code (decays to 0.54, 0.40 and 0.81 of
+       itself a ns at typ, slow and fast, runs by hand); tests/test_ilfd_starts.py; pending:
+       ilfd-common-mode-margin.

@@ -48,9 +48,9 @@ hold at one corner, since no process corner bears on the logic.
 | vco_high_end (GHz) | at least 8.2 | 8.663 / 8.662 | 8.499 / 8.493 | 8.821 / 8.821 | vco bench, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 3.23 / 3.84 | 3.30 / 3.50 | 3.37 / 4.43 | vco bench, schematic |
 | vco_band_steps (own row) | at least 0.5 | 0.844 | 0.837 | 0.854 | bands bench, schematic |
-| ilfd_lock_below (%) | at least 2.0 | 2.00 | 2.00 | 3.00 | ilfd bench, schematic |
-| ilfd_lock_above (%) | at least 2.0 | 3.50 | pending: 1.50 | 3.00 | ilfd bench, schematic |
-| adc_clock_swing (V, own row) | at least 0.12 | 0.351 | 0.253 | 0.426 | ilfd bench, schematic |
+| ilfd_lock_below (%) | at least 2.0 | 6.00 | 4.00 | 5.00 | ilfd bench run by hand on the rewired cell at ef3508d, schematic |
+| ilfd_lock_above (%) | at least 2.0 | 6.50 | 2.50 | 12.50 | ilfd bench run by hand on the rewired cell at ef3508d, schematic |
+| adc_clock_swing (V, own row) | at least 0.12 | 0.519 | 0.345 | 0.583 | ilfd bench run by hand on the rewired cell at ef3508d, schematic |
 | detector_gain, _high (uA/rad, own rows) | at least 0.25 | 0.484 / 0.486 | 0.426 / 0.429 | 0.519 / 0.529 | loopgain bench, schematic around a stiff carrier at the fitted amplitude |
 | bandwidth_min, _max (MHz) | 3 to 6 | pending: 1.44 to 9.44 | pending: 8.19 to 11.51 | pending: 3.75 to 9.38 | loopgain bench, model fitted to the schematic |
 | peaking (dB) | at most 1.5 | pending: 2.02 | pending: 3.06 | 1.20 | loopgain bench, model fitted to the schematic |
@@ -86,19 +86,21 @@ since the behavioural tank settles 0.25 to 1.75 ps from the transistor loop's nu
 that null the slow run projected 5.56 % (`doc/notes/loop-settle-offset-fast.md`).
 
 The ILFD bench decides lock strictly (20 ns at each frequency, at most 0.5 ps of drift a window).
-With the repaired core (`doc/notes/ilfd-slow-collapse.md`) it locks at every corner, and only the
-upper edge at slow misses (1.50 %). That waits for the ILFD to be rewired as the reference's Colpitts
-(R27 in `doc/design_review.rst`), since its pMOS absorbs power at 4 GHz. The earlier attempts on the ILFD's core are in
-`doc/notes/ilfd-core-bias.md`, `doc/notes/ilfd-tap-loop-attempts.md` and
-`doc/notes/ilfd-current-source-attempts.md`. The bandwidth and peaking rows fail
+The ILFD is now wired as the reference's Colpitts (`doc/notes/ilfd-colpitts.md`), and its rows above
+come from ilfd bench runs by hand at one corner each, since no clean-clone run has been made on it
+yet. The same runs print the ILFD's current (1.39, 1.32 and 1.40 mA, spread 2.1, 1.4 and 2.4 % over
+the trimmed code's locked trials), v(gp) at -162.6, -162.8 and -160.8 degrees against v(dp), and the
+pMOS pair delivering 275, 191 and 287 uW at 4.0 GHz beside the nMOS pair's 167, 91 and 190 uW. The
+loop bench's lock rows hold on the rewired cell at every corner in runs by hand, with 30.85 mW at typ.
+The bandwidth and peaking rows fail
 where K_pd K_v is far from the plan's, which waits for the oscillator's K_v spread and the detector's
 gain (`doc/notes/loopgain-bandwidth.md`). The rows of jitter, supply sideband, reference spur and
 the logic's flow are pending, because their bench or part is not built yet.
 
 The project's own row adc_clock_swing holds the differential peak at outp and outn to at least 0.12 V
-(its reason is in `signoff/kerfclk.toml`). The same run (and that of 6b875f6) puts the ILFD's supply pushing at 2.947,
-2.442 and 1.955 %/V at typ, slow and fast against its budget of 1.5 %/V (ilfd-pushing in
-`signoff/pending`).
+(its reason is in `signoff/kerfclk.toml`). The rewired ILFD's supply pushing at both temperature ends
+is in `doc/ilfd-push.md` (runs by hand, schematic) and against its budget of 1.5 %/V in ilfd-pushing in
+`signoff/pending`.
 
 Block figures at the lock band, from the vco bench in the run of 7c03252 (schematic), whose oscillator cell has not changed since: K_v is 486 / 627 MHz/V at typ,
 610 / 748 at slow and 399 / 560 at fast, supply pushing is -124 to -269 MHz/V, vtail holds 0.87 to
@@ -611,7 +613,7 @@ frequency that would move the phase as much. Adler's equation, linearised about 
 a free-running shift df to the phase through one pole, so the phase moves by df / |f_L cos(phi) + j f_m|.
 Here f_L is the lock's half range at the output, a quarter of the trimmed code's locked injection range
 with each edge at the middle of its bracket, f_m is 20 MHz, and sin(phi) is the detuning of the range's
-centre from 8.0 GHz over f_L. For example, in the ilfd bench at typ (schematic, the clean-clone run of
+centre from 8.0 GHz over f_L. For example, in the ilfd bench at typ on the earlier tapped cell (schematic, the clean-clone run of
 6b875f6 and a run by hand at 631ae0a, which gave the same figures) the phase at dp and dn moves by
 10.1 mrad for 10 mV, and the edges at the middle of their brackets, 7.82 and 8.30 GHz, give
 f_L = 120 MHz, sin(phi) = 0.25, cos(phi) = 0.97 and a pole at 116 MHz. So
