@@ -589,7 +589,7 @@ N 4420 1060 4440 1060 {lab=vss}
 C {lab_pin.sym} 4440 1060 0 1 {name=l196 sig_type=std_logic lab=vss}
 N 4360 1030 4380 1030 {lab=vbn}
 C {lab_pin.sym} 4360 1030 0 0 {name=l197 sig_type=std_logic lab=vbn}
-T {slip flag: set by any pump pulse, cleared by clr} 4340 1210 0 0 0.25 0.25 {}
+T {slip flag: set by pump pulses wide enough to fire the latch, cleared by clr} 4340 1210 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4400 1300 0 0 {name=Mfp1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4420 1300 4440 1300 {lab=vdd}
 C {lab_pin.sym} 4440 1300 0 1 {name=l198 sig_type=std_logic lab=vdd}

@@ -204,7 +204,7 @@ which is the state of the project today.
 | en | in | bias enable |
 | wide | in | widens the helper's dead zone from T_ref/4 to 3 T_ref/8 once acquisition is done |
 | clr | in | clears slip |
-| slip | out | set by any helper pump pulse |
+| slip | out | set by a helper pump pulse wide enough to fire its latch; the narrowest pulses, just outside the dead zone, pump without setting it |
 | fb | out | 250 MHz helper feedback |
 | tap_h, tap_o | out | 62.5 MHz monitor taps of the helper chain and of the ILFD chain |
 | clk62 | out | reference divided by four, the logic clock |
@@ -233,7 +233,7 @@ flight at a sampling edge.
 | rst_n | in | asynchronous reset, active low |
 | fb | in | 250 MHz helper feedback, counted in its own Gray counter |
 | tap_h, tap_o | in | 62.5 MHz monitor taps of the helper chain and of the ILFD chain, each in its own Gray counter |
-| slip | in | pfd_cp's sticky flag, set by any helper pump pulse |
+| slip | in | pfd_cp's sticky flag, set as on the top-level port |
 | b[3:0] | out | oscillator band, code 0 is the highest band |
 | k[2:0] | out | ILFD tank code, code 0 is the highest frequency |
 | hen, sen | out | helper and sampling pump enables |

@@ -98,7 +98,8 @@ and held in reset while hen is low. The pump current `pump` flows only while a p
 dead zone, a window of `zone` either side of ck's rising edge, or `zone_wide` while wide is high. A
 pulse therefore charges vc with `pump (|dt| - zone)` when fb is dt from ck beyond the zone and not
 at all inside it. The reset overlap, in which both pulses are on, cancels. Any pulse that passes the
-window sets the slip flag, and clr clears it. Every gate, flip-flop and bridge has a 10 ps delay.
+window sets the slip flag, and clr clears it. The cell's own flag misses the narrowest of these
+pulses. Every gate, flip-flop and bridge has a 10 ps delay.
 Note that a PFD that sees ck first takes an early fb for one late by T_ref minus the offset.
 
 | parameter | plan value |
