@@ -39,8 +39,9 @@ pending names a test or run that is not built yet, and its case stands in ``sign
      - high
      - Hold the loop-gain product to 0.8 to 1.25 through the nearer-band search (K_v), amplitude control
        (gm A), rppd degeneration (gm R) and the hold time (tau).
-     - loopgain bench (bandwidth_min, bandwidth_max, peaking) at every corner, at the lock point and the
-       neighbouring bands' lock points. Pending: bandwidth_max fails at every corner, bandwidth_min at
+     - Pending: bandwidth_min, bandwidth_max and peaking read the model bench, which does not print
+       them yet. The loopgain bench computes them at every corner, at the lock point and the
+       neighbouring bands' lock points, where bandwidth_max misses at every corner, bandwidth_min at
        typ and peaking at typ and slow (vco-kv-spread, sspd-gain).
    * - 4
      - From a quarter-cycle error, ten reference cycles move the VCO by 0.06 to 0.12 cycle, so the
@@ -308,7 +309,8 @@ stands in ``signoff/pending``.
        gives 5.7 to 9.4 MHz of bandwidth.
      - K_pd back to 0.375 uA/rad in the top level's loads, and K_v within 15 % across the window from
        varactor groups whose steps are spread across it (D1).
-     - loopgain bench (bandwidth_min, bandwidth_max, peaking). Pending: vco-kv-spread and sspd-gain.
+     - Pending: the bandwidth and peaking rows at the model bench, which does not print them yet, with
+       the loopgain bench's figures in the meantime; vco-kv-spread and sspd-gain.
    * - R17
      - The 37 % rise of K_pd was put on ck's loads, but the detector bench gives 0.5150 uA/rad with
        pfd_cp and tspc_div4 on ck and 0.5196 without.
@@ -371,7 +373,7 @@ stands in ``signoff/pending``.
        divide-by-three; the fault fault-circuit-model takes the sampler's enable from hen. The loop
        bench stops after its detector run once the pump shows no gain, and the fault is aimed at the
        loopgain bench, where K_pd of zero leaves the loop no bandwidth (R36).
-     - tests/test_lock_runs.py; the fault fault-circuit-model (bandwidth_min).
+     - tests/test_lock_runs.py; the fault fault-circuit-model (detector_gain).
    * - R26
      - refbuf pushes -122 ps/V at 20 MHz at slow against 100 ps/V, since its self-bias pole sits at 13
        to 20 MHz.

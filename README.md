@@ -52,8 +52,8 @@ hold at one corner, since no process corner bears on the logic.
 | ilfd_lock_above (%) | at least 2.0 | 6.50 | 2.50 | 12.50 | ilfd bench run by hand on the rewired cell at ef3508d, schematic |
 | adc_clock_swing (V, own row) | at least 0.12 | 0.519 | 0.345 | 0.583 | ilfd bench run by hand on the rewired cell at ef3508d, schematic |
 | detector_gain, _high (uA/rad, own rows) | at least 0.25 | 0.484 / 0.486 | 0.426 / 0.429 | 0.519 / 0.529 | loopgain bench, schematic around a stiff carrier at the fitted amplitude |
-| bandwidth_min, _max (MHz) | 3 to 6 | pending: 1.44 to 9.44 | pending: 8.19 to 11.51 | pending: 3.75 to 9.38 | loopgain bench, model fitted to the schematic |
-| peaking (dB) | at most 1.5 | pending: 2.02 | pending: 3.06 | 1.20 | loopgain bench, model fitted to the schematic |
+| bandwidth_min, _max (MHz) | 3 to 6 | pending: 1.44 to 9.44 | pending: 8.19 to 11.51 | pending: 3.75 to 9.38 | loopgain bench, model fitted to the schematic; the row reads the model bench, which prints none yet |
+| peaking (dB) | at most 1.5 | pending: 2.02 | pending: 3.06 | pending: 1.20 | loopgain bench, model fitted to the schematic; the row reads the model bench, which prints none yet |
 | cold_start (us) | at most 40 | 36.18 | 36.18 | 36.18 | model bench, model fitted to the schematic, logic through d_cosim |
 | lock_settled (%) | at most 5 | 1.405 | 1.354 | 1.201 | loop bench, settle run: bias, refbuf, sspd, lpf and pfd_cp as schematic around the model oscillator |
 | lock_harmonic | 31.995 to 32.005 | 31.99945 | 31.99969 | 32.00010 | loop bench, half-sum of the lock runs, schematic |
@@ -92,9 +92,10 @@ yet. The same runs print the ILFD's current (1.39, 1.32 and 1.40 mA, spread 2.1,
 the trimmed code's locked trials), v(gp) at -162.6, -162.8 and -160.8 degrees against v(dp), and the
 pMOS pair delivering 275, 191 and 287 uW at 4.0 GHz beside the nMOS pair's 167, 91 and 190 uW. The
 loop bench's lock rows hold on the rewired cell at every corner in runs by hand, with 30.85 mW at typ.
-The bandwidth and peaking rows fail
-where K_pd K_v is far from the plan's, which waits for the oscillator's K_v spread and the detector's
-gain (`doc/notes/loopgain-bandwidth.md`). The rows of jitter, supply sideband, reference spur and
+The bandwidth and peaking rows are judged at the model bench, which does not print them yet, so they
+fail at every corner. The loopgain bench still computes them on the same fitted loop, and there they
+miss where K_pd K_v is far from the plan's, which waits for the oscillator's K_v spread and the
+detector's gain (`doc/notes/loopgain-bandwidth.md`). The rows of jitter, supply sideband, reference spur and
 the logic's flow are pending, because their bench or part is not built yet.
 
 The project's own row adc_clock_swing holds the differential peak at outp and outn to at least 0.12 V
@@ -119,9 +120,9 @@ fails it (step_ratio -12.9 at every corner) in runs by hand on the development h
 plan's 0.375, under which the loop falls below the 3 MHz bandwidth row. The loopgain bench prints them
 from its own detector runs. The fault fault-circuit-model takes the sampler's enable from hen, so the
 pump never acts and K_pd is 0 at the low end of the window. The loopgain bench then stops before the
-high end and prints `bw_mhz = 0`, so the model's bandwidth_min fails with detector_gain. The fault is
-judged on detector_gain, because bandwidth_min already misses at typ without it (run by hand at typ on
-a patched copy of the tree, 223 CPU-s on this host).
+high end and prints `bw_mhz = 0`. The fault is judged on detector_gain, because the bandwidth rows
+read the model bench, which prints no bandwidth yet (the loopgain bench under the fault, run by hand
+at typ on a patched copy of the tree, took 223 CPU-s on this host).
 
 The block benches that no row reads (pfd, divider, refbuf) do not run in CI. Their figures
 come from `signoff sim signoff/kerfclk.toml BENCH --corner typ,slow,fast` runs by hand (schematic):
