@@ -413,7 +413,7 @@ The landed ILFD and lock work was read side by side, one kind of fault at a time
 single-core runs cut from the benches' own decks (R27 to R36). A reading of the plan as changed by
 those findings added D6 to D9. The ILFD is now rewired as the reference's Colpitts
 (doc/notes/ilfd-colpitts.md). Its findings (R27 to R29, D6, D9) are covered by ilfd bench runs by hand
-at each corner, which no clean-clone run has repeated yet.
+at each corner, which the clean-clone run of 0d3ce61 repeated with the same figures.
 
 .. list-table::
    :header-rows: 1

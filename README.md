@@ -33,9 +33,9 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. Nothing is drawn yet, so no figure comes from a layout. Rows that are not met or not
 built are listed in `signoff/pending` with their reasons, and every CI run prints that list.
 
-The rows below come from the clean-clone sign-off run of commit 91f1de0 given under CPU time, at the
-corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff, 1.26 V, -40 C; the oscillator's rows
-also at the other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, the low /
+The rows below come from the clean-clone sign-off run of commit 91f1de0 given under CPU time, where
+the row names no other run, at the corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, 125 C; fast: ff,
+1.26 V, -40 C; the oscillator's rows also at the other temperature end). Two figures in a cell are -40 C / 125 C for the vco bench, the low /
 high end of the vc window for detector_gain, and the late / early lock runs for lock_division. A
 bandwidth range is the smallest and largest over the loopgain bench's lock points. The logic's rows
 hold at one corner, since no process corner bears on the logic.
@@ -48,9 +48,9 @@ hold at one corner, since no process corner bears on the logic.
 | vco_high_end (GHz) | at least 8.2 | 8.663 / 8.662 | 8.499 / 8.493 | 8.821 / 8.821 | vco bench, schematic |
 | vco_band_overlap (codes) | at least 1.0 | 3.23 / 3.84 | 3.30 / 3.50 | 3.37 / 4.43 | vco bench, schematic |
 | vco_band_steps (own row) | at least 0.5 | 0.844 | 0.837 | 0.854 | bands bench, schematic |
-| ilfd_lock_below (%) | at least 2.0 | 6.00 | 4.00 | 5.00 | ilfd bench run by hand on the rewired cell at ef3508d, schematic |
-| ilfd_lock_above (%) | at least 2.0 | 6.50 | 2.50 | 12.50 | ilfd bench run by hand on the rewired cell at ef3508d, schematic |
-| adc_clock_swing (V, own row) | at least 0.12 | 0.519 | 0.345 | 0.583 | ilfd bench run by hand on the rewired cell at ef3508d, schematic |
+| ilfd_lock_below (%) | at least 2.0 | 6.00 | 4.00 | 5.00 | ilfd bench, clean-clone run of 0d3ce61, schematic |
+| ilfd_lock_above (%) | at least 2.0 | 6.50 | 2.50 | 12.50 | ilfd bench, clean-clone run of 0d3ce61, schematic |
+| adc_clock_swing (V, own row) | at least 0.12 | 0.519 | 0.345 | 0.583 | ilfd bench, clean-clone run of 0d3ce61, schematic |
 | detector_gain, _high (uA/rad, own rows) | at least 0.25 | 0.484 / 0.486 | 0.426 / 0.429 | 0.519 / 0.529 | loopgain bench, schematic around a stiff carrier at the fitted amplitude |
 | bandwidth_min, _max (MHz) | 3 to 6 | pending: 1.44 to 9.44 | pending: 8.19 to 11.51 | pending: 3.75 to 9.38 | loopgain bench, model fitted to the schematic; the row reads the model bench, which prints none yet |
 | peaking (dB) | at most 1.5 | pending: 2.02 | pending: 3.06 | pending: 1.20 | loopgain bench, model fitted to the schematic; the row reads the model bench, which prints none yet |
@@ -87,11 +87,11 @@ that null the slow run projected 5.56 % (`doc/notes/loop-settle-offset-fast.md`)
 
 The ILFD bench decides lock strictly (20 ns at each frequency, at most 0.5 ps of drift a window).
 The ILFD is now wired as the reference's Colpitts (`doc/notes/ilfd-colpitts.md`), and its rows above
-come from ilfd bench runs by hand at one corner each, since no clean-clone run has been made on it
-yet. The same runs print the ILFD's current (1.39, 1.32 and 1.40 mA, spread 2.1, 1.4 and 2.4 % over
+come from the clean-clone run of 0d3ce61, which gave the same figures as the runs by hand at ef3508d.
+That run prints the ILFD's current (1.39, 1.32 and 1.40 mA, spread 2.1, 1.4 and 2.4 % over
 the trimmed code's locked trials), v(gp) at -162.6, -162.8 and -160.8 degrees against v(dp), and the
-pMOS pair delivering 275, 191 and 287 uW at 4.0 GHz beside the nMOS pair's 167, 91 and 190 uW. The
-loop bench's lock rows hold on the rewired cell at every corner in runs by hand, with 30.85 mW at typ.
+pMOS pair delivering 275, 191 and 287 uW at 4.0 GHz beside the nMOS pair's 167, 91 and 190 uW. In the
+same run the loop bench's lock rows hold on the rewired cell at every corner, with 30.85 mW at typ.
 The bandwidth and peaking rows are judged at the model bench, which does not print them yet, so they
 fail at every corner. The loopgain bench still computes them on the same fitted loop, and there they
 miss where K_pd K_v is far from the plan's, which waits for the oscillator's K_v spread and the
@@ -713,16 +713,18 @@ on the development host, where CI runs (`/usr/bin/time -v`, user plus system):
 | b0acef5 | 37 min 12 s | 208.7 | SIGNOFF FAIL: the loop bench at typ stopped in its comparison with the model, which was asked to find 8.0 GHz on a quadratic f(vt) that does not reach it again toward the rails (`doc/notes/model-agreement-start.md`, now with a test) |
 | 315215d | 45 min 20 s | 227.6 | SIGNOFF OPEN, 27 of 39 spec items passed, all three faults caught; another job's oscillator runs shared the machine for its first 20 minutes, so its time and CPU say nothing of the budget |
 | 91f1de0 | 34 min 17 s | 188.0 | SIGNOFF OPEN, 27 of 39 spec items passed, every failing item on the pending list, all three faults caught |
+| 0d3ce61 | 33 min 31 s | 179.4 | SIGNOFF OPEN, 28 of 39 spec items passed, every failing item on the pending list, all three faults caught |
 
-The run of 91f1de0 is inside the 45 minutes and 200 CPU-minutes that CI must keep to, by 6 % on CPU.
-The commits after it change only this README and the reasons in `signoff/pending`. Between b0acef5
+The run of 0d3ce61, the first on the rewired ILFD, is inside the 45 minutes and 200 CPU-minutes that
+CI must keep to, by 10 % on CPU. The commits after it change only this README, the reasons in
+`signoff/pending` and the design review. Between b0acef5
 and 91f1de0 the loopgain bench learned to stop after the low end of the vc window when the pump has no
 gain there (its fault run), the ILFD bench's push run moved to `make ilfd-push`, and the vco bench
 steps its bands through one transient. The same history holds a run of 6b875f6 that took 1 h 22 min
 and 329.3 CPU-minutes on another host, and the design review ran d6ddb5a in 27 min and 104.3
 CPU-minutes on a third, so hosts differ about threefold and each figure here is this host's. The same
-work also costs 10 to 20 % more CPU when more runs share the machine. On a 2-core machine the 188
-CPU-minutes come to at least 94 minutes of wall time.
+work also costs 10 to 20 % more CPU when more runs share the machine. On a 2-core machine the 179.4
+CPU-minutes of 0d3ce61 come to at least 90 minutes of wall time.
 
 The ngspice CPU of each run in the clean-clone run of 91f1de0 (sum of "CPU time of this run" over
 its decks), 185.1 minutes in all:
